@@ -1,0 +1,49 @@
+# silringclockgen: the commands of the specification. Every simulation goes through signoff's runner, so a hand
+# run uses the same models, corners and netlists as the sign-off.
+SHELL := /bin/bash
+CONFIG := signoff/silringclockgen.toml
+SIM := signoff sim $(CONFIG)
+CODE ?= 31
+TM ?= 1
+PYTHON ?= python3
+
+.PHONY: typ sweep testmode test layout datasheet model pnoise args clean
+
+# CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
+args:
+	@[[ "$(CODE)" =~ ^[0-9]+$$ ]] && (( $(CODE) <= 63 )) || { echo "CODE must be a whole number from 0 to 63, not '$(CODE)'"; exit 2; }
+	@[[ "$(TM)" =~ ^[01]$$ ]] || { echo "TM must be 0 or 1, not '$(TM)'"; exit 2; }
+
+# The whole macro at 1.2 V and 27 C: frequency, supply current and start-up time (the startup bench).
+typ: args
+	$(SIM) startup --corner tt --samples 0 --at code=$(CODE) --out build/typ
+
+# All 64 codes at every corner; a CSV and a PNG of frequency against code.
+sweep:
+	$(SIM) sweep --samples 0 --out build/sweep
+	$(PYTHON) scripts/plot_sweep.py build/sweep docs/plots/sweep.png build/sweep.csv
+
+# The counter's d_cosim image: Icarus, loaded by ngspice's ivlng.
+build/tm_counter.vvp: rtl/tm_counter.sv rtl/tm_counter_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/tm_counter_cosim.sv rtl/tm_counter.sv
+
+# The counter against the transistors, in ngspice with d_cosim (TM = 0 runs the macro with the counter held off).
+testmode: args build/tm_counter.vvp
+	$(SIM) testmode --corner tt --samples 0 --at code=$(CODE) --at tm=$(TM) --out build/testmode
+
+# pytest, then the sign-off, then the list of what is still open.
+test: build/tm_counter.vvp
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+layout:
+	@echo "make layout: the drawn ring core and its extraction come in a later step (signoff/pending lists it)"; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet comes in a later step (signoff/pending lists it)"; exit 1
+
+clean:
+	rm -rf build

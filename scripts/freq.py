@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Frequency, period, start-up and power figures of silringclockgen from ngspice `wrdata` files.
+
+Product code: the benches `ends`, `sweep` and `startup` run their transient in ngspice, write the waveforms with
+`wrdata`, and call this script as their post step; it prints the figures as `name = number`.
+
+A wave file holds, for each saved vector, a time column and a value column (ngspice's wrdata layout). The
+columns are named on the command line with --names, in the order of the wrdata line. The code applied to the
+macro is read back from the pins: the benches save one monitor vector `codemon`, a behavioural source outside the
+macro that is sum(2^k * (CODE[k] > VDD/2)) while EN > VDD/2 and -1 while EN is low. So the script needs no copy of
+the deck's schedule: a segment is a stretch of time where that decoded code stays the same.
+
+Edges are found with hysteresis (a rising edge at VDD/2 counts only after the signal was below 30 % of VDD, and
+the next one only after it was above 70 %), so noise near the threshold adds no edges. Crossing times are
+interpolated linearly between samples. A frequency is taken over whole periods: from the first to the last rising
+edge inside the measurement window.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class FreqError(Exception):
+    """A waveform that cannot give the figure asked for (too few edges, missing columns)."""
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Reading
+
+def read_wrdata(path, names):
+    """{name: (time, value)} from an ngspice wrdata file whose column pairs are the vectors in `names`."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FreqError(f"cannot read wave file {path}: {error}") from None
+    if data.shape[1] != 2 * len(names):
+        raise FreqError(f"{path} has {data.shape[1]} columns, but {len(names)} vectors (= {2 * len(names)} columns) were named")
+    if data.shape[0] < 3:
+        raise FreqError(f"{path} holds {data.shape[0]} samples: too few for any edge")
+    return {name: (data[:, 2 * k], data[:, 2 * k + 1]) for k, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Edges and periods
+
+def rising_edges(t, v, vdd, low=0.3, mid=0.5, high=0.7):
+    """Times where v rises through mid*vdd, with hysteresis between low*vdd and high*vdd, interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    lo, md, hi = low * vdd, mid * vdd, high * vdd
+    edges, armed, fired = [], False, False
+    for k in range(1, len(v)):
+        if v[k] < lo:
+            armed, fired = True, False
+        if armed and not fired and v[k - 1] < md <= v[k]:
+            edges.append(t[k - 1] + (md - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+            fired = True
+        if fired and v[k] > hi:
+            armed = False
+    return np.array(edges)
+
+
+def frequency(edges, t_from, t_to, least=3):
+    """Mean frequency over whole periods between the first and last edge in [t_from, t_to]; least = edges needed."""
+    inside = edges[(edges >= t_from) & (edges <= t_to)]
+    if len(inside) < least:
+        raise FreqError(f"{len(inside)} rising edges between {t_from * 1e9:.3f} ns and {t_to * 1e9:.3f} ns; "
+                        f"at least {least} are needed for a frequency")
+    return (len(inside) - 1) / (inside[-1] - inside[0]), inside
+
+
+def segments(t, codemon):
+    """[(code, start, end)] of stretches where the decoded code stays the same; disabled stretches (-1) left out."""
+    key = np.rint(codemon).astype(int)
+    cut = np.flatnonzero(np.diff(key)) + 1
+    starts, ends = np.r_[0, cut], np.r_[cut - 1, len(t) - 1]
+    return [(int(key[a]), t[a], t[b]) for a, b in zip(starts, ends) if key[a] >= 0]
+
+
+def agree(f_tap, f_out, tolerance=1e-3):
+    """Review R9: the ring's tap and twice CLK_OUT must agree, or the divider drops or adds edges."""
+    if abs(f_tap - 2 * f_out) > tolerance * f_tap:
+        raise FreqError(f"f(TAP) = {f_tap / 1e6:.4f} MHz and 2 f(CLK_OUT) = {2 * f_out / 1e6:.4f} MHz "
+                        f"differ by more than {tolerance * 100:g} %: the divider drops or adds edges")
+
+
+def code_frequencies(waves, vdd, settle, skip=0.0):
+    """{code: (f_tap, f_out, (t_first, t_last) of CLK_OUT's whole periods)} for each enabled code segment.
+
+    Each segment is measured from `settle` after its code changed, and never before `skip` (the start-up)."""
+    tap = rising_edges(*waves["tap"], vdd)
+    out = rising_edges(*waves["clk_out"], vdd)
+    found = {}
+    for value, start, end in segments(*waves["codemon"]):
+        begin = max(start + settle, skip)
+        if end <= begin:
+            continue
+        f_tap, _ = frequency(tap, begin, end)
+        f_out, edges = frequency(out, begin, end)
+        agree(f_tap, f_out)
+        found[value] = (f_tap, f_out, (edges[0], edges[-1]))
+    return found
+
+
+def mean_between(t, y, t_from, t_to):
+    """Time average of y from t_from to t_to (trapezoidal, with the ends interpolated)."""
+    inside = (t > t_from) & (t < t_to)
+    tt = np.r_[t_from, t[inside], t_to]
+    yy = np.r_[np.interp(t_from, t, y), y[inside], np.interp(t_to, t, y)]
+    return np.trapezoid(yy, tt) / (t_to - t_from)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Bench figures
+
+def startup(waves, vdd, t0, skip=20e-9, last=10, least_ns=200):
+    """Start-up after EN rises at t0 (specification, 'Definitions used by the benches').
+
+    Periods of CLK_OUT between consecutive rising edges; the final period is the mean of the last `last`;
+    max_err_pct is the largest |period - final| / final over periods that begin at t0 + skip or later."""
+    t, clk = waves["clk_out"]
+    if t[-1] - t0 < least_ns * 1e-9 * 0.999:
+        raise FreqError(f"the run lasts {(t[-1] - t0) * 1e9:.1f} ns after EN; the definition needs at least {least_ns} ns")
+    edges = rising_edges(t, clk, vdd)
+    edges = edges[edges > t0]
+    if len(edges) < last + 2:
+        raise FreqError(f"{len(edges)} rising edges of CLK_OUT after EN: too few for a start-up figure")
+    periods = np.diff(edges)
+    final = periods[-last:].mean()
+    late = periods[edges[:-1] >= t0 + skip]
+    if len(late) == 0:
+        raise FreqError("no CLK_OUT period begins 20 ns or more after EN")
+    err = np.abs(periods - final) / final * 100
+    late_err = err[edges[:-1] >= t0 + skip]
+    # settle_ns: the start of the first period after which every period stays within 1 % of the final one
+    bad = np.flatnonzero(err > 1.0)
+    settle = (edges[bad[-1] + 1] if len(bad) else edges[0]) - t0
+    tap_f, _ = frequency(rising_edges(*waves["tap"], vdd), edges[-last - 1], edges[-1])
+    agree(tap_f, 1 / final)
+    figures = {"max_err_pct": late_err.max(), "f_mhz": 2 / final / 1e6, "first_edge_ns": (edges[0] - t0) * 1e9,
+               "settle_ns": settle * 1e9}
+    if "i_vdd" in waves:
+        ti, i = waves["i_vdd"]
+        figures["i_ua"] = abs(mean_between(ti, i, edges[-last - 1], edges[-1])) * 1e6
+    return figures
+
+
+def ends(waves, vdd, settle, skip=0.0):
+    """f at code 0 and code 63 (ring frequency, from TAP, checked against 2 f(CLK_OUT)), and f(CLK_OUT) at 63."""
+    found = code_frequencies(waves, vdd, settle, skip)
+    for need in (0, 63):
+        if need not in found:
+            raise FreqError(f"no settled stretch at code {need} in the run")
+    return {"f_code0_mhz": found[0][0] / 1e6, "f_code63_mhz": found[63][0] / 1e6, "f_out63_mhz": found[63][1] / 1e6}
+
+
+def sweep(waves, vdd, settle, skip=0.0, target=480e6):
+    """Steps between adjacent codes, and supply power at the code nearest the target frequency.
+
+    Step k: (f(k+1) - f(k)) / f(k) * 100. Power: VDD times the mean supply current over whole CLK_OUT periods."""
+    found = code_frequencies(waves, vdd, settle, skip)
+    missing = [k for k in range(64) if k not in found]
+    if missing:
+        raise FreqError(f"no settled stretch at codes {missing[:8]}{' ...' if len(missing) > 8 else ''}")
+    f = np.array([found[k][0] for k in range(64)])
+    steps = np.diff(f) / f[:-1] * 100
+    code480 = int(np.argmin(np.abs(f - target)))
+    figures = {"min_step_pct": steps.min(), "max_step_pct": steps.max(), "code480": code480,
+               "worst_step_code": int(np.argmin(steps)), "largest_step_code": int(np.argmax(steps))}
+    if "i_vdd" in waves:
+        ti, i = waves["i_vdd"]
+        a, b = found[code480][2]
+        figures["p480_uw"] = vdd * abs(mean_between(ti, i, a, b)) * 1e6
+    figures |= {f"f{k:02d}_mhz": f[k] / 1e6 for k in range(64)}
+    return figures
+
+
+def carry(waves, vdd, settle, pairs, skip=0.0):
+    """Steps at the named code pairs (issue 4, case 1: the carries 15->16 and 31->32 under mismatch)."""
+    found = code_frequencies(waves, vdd, settle, skip)
+    figures = {}
+    for low, high in pairs:
+        if low not in found or high not in found:
+            raise FreqError(f"no settled stretch at code {low if low not in found else high} in the run")
+        figures[f"step_{low}_{high}_pct"] = (found[high][0] - found[low][0]) / found[low][0] * 100
+    figures["min_step_pct"] = min(figures.values())
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("figure", choices=["startup", "ends", "sweep", "carry"])
+    parser.add_argument("wave", help="the wrdata file (relative paths are taken in $SIGNOFF_DIR when it is set)")
+    parser.add_argument("--names", required=True, help="the vectors of the wrdata line, comma-separated, from: tap, clk_out, "
+                        "codemon, i_vdd")
+    parser.add_argument("--current", help="a second wrdata file with the supply current i(vdd) at the simulator's own "
+                        "time points (not linearised, so that its mean over whole periods is exact)")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--t0", type=float, default=0.0, help="startup: time of EN's edge (s)")
+    parser.add_argument("--settle", type=float, default=5e-9, help="ends, sweep: time left out after each code change (s)")
+    parser.add_argument("--skip", type=float, default=0.0, help="ends, sweep, carry: no measurement before this time (s)")
+    parser.add_argument("--pairs", default="15:16,31:32", help="carry: code pairs LOW:HIGH, comma-separated")
+    parser.add_argument("--csv", help="sweep: also write code,f_mhz rows to this file")
+    args = parser.parse_args(argv)
+    if math.isnan(args.vdd):
+        parser.error("give --vdd (or run under signoff, which sets SIGNOFF_VDD)")
+    path = args.wave if os.path.isabs(args.wave) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.wave)
+    try:
+        waves = read_wrdata(path, [name.strip().lower() for name in args.names.split(",")])
+        if args.current:
+            other = args.current if os.path.isabs(args.current) else os.path.join(os.path.dirname(path), args.current)
+            waves |= read_wrdata(other, ["i_vdd"])
+        if args.figure == "startup":
+            figures = startup(waves, args.vdd, args.t0)
+        elif args.figure == "ends":
+            figures = ends(waves, args.vdd, args.settle, args.skip)
+        elif args.figure == "carry":
+            pairs = [tuple(int(code) for code in pair.split(":")) for pair in args.pairs.split(",")]
+            figures = carry(waves, args.vdd, args.settle, pairs, args.skip)
+        else:
+            figures = sweep(waves, args.vdd, args.settle, args.skip)
+            if args.csv:
+                csv = args.csv if os.path.isabs(args.csv) else os.path.join(os.path.dirname(path), args.csv)
+                with open(csv, "w") as out:
+                    out.write("# generated by: python3 scripts/freq.py sweep (the sweep bench's post step)\ncode,f_mhz\n")
+                    out.writelines(f"{k},{figures[f'f{k:02d}_mhz']:.4f}\n" for k in range(64))
+    except FreqError as error:
+        print(f"freq.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""scripts/freq.py on wave files of known period (written by tests/make_cases.py into tests/cases/)."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import freq  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+NAMES = ["tap", "clk_out", "codemon"]
+VDD = 1.2
+
+
+def waves(name):
+    return freq.read_wrdata(CASES / name, NAMES)
+
+
+def ring(name, t_from=5e-9, t_to=115e-9):
+    w = waves(name)
+    f_tap, _ = freq.frequency(freq.rising_edges(*w["tap"], VDD), t_from, t_to)
+    f_out, _ = freq.frequency(freq.rising_edges(*w["clk_out"], VDD), t_from, t_to)
+    return f_tap, f_out
+
+
+@pytest.mark.parametrize("name, f_ring, tol", [
+    ("clean_500mhz.txt.gz", 500e6, 1e-5),
+    ("slow_300mhz.txt.gz", 300e6, 1e-5),
+    ("noisy_480mhz.txt.gz", 480e6, 2e-4),
+    ("jitter_250mhz.txt.gz", 250e6, 1e-3),
+])
+def test_known_period(name, f_ring, tol):
+    f_tap, f_out = ring(name)
+    assert f_tap == pytest.approx(f_ring, rel=tol)
+    assert 2 * f_out == pytest.approx(f_ring, rel=tol)
+    freq.agree(f_tap, f_out)
+
+
+def test_noise_adds_no_edges():
+    w = waves("noisy_480mhz.txt.gz")
+    edges = freq.rising_edges(*w["tap"], VDD)
+    assert len(edges) == pytest.approx(120e-9 * 480e6, abs=1)
+    assert np.diff(edges).min() > 0.9 / 480e6
+
+
+def test_ends_reads_code_from_pins():
+    figures = freq.ends(waves("ends_400_600mhz.txt.gz"), VDD, settle=5e-9)
+    assert figures["f_code0_mhz"] == pytest.approx(400, rel=1e-5)
+    assert figures["f_code63_mhz"] == pytest.approx(600, rel=1e-5)
+    assert figures["f_out63_mhz"] == pytest.approx(300, rel=1e-5)
+
+
+def test_too_few_edges_is_an_error_not_a_number():
+    with pytest.raises(freq.FreqError, match="rising edges"):
+        ring("few_edges.txt.gz")
+
+
+def test_dropped_divider_edge_voids_the_run():
+    with pytest.raises(freq.FreqError, match="drops or adds edges"):
+        freq.ends(waves("dropped_edge.txt.gz"), VDD, settle=5e-9)
+
+
+def test_startup_of_a_clean_clock_has_no_error():
+    w = waves("clean_500mhz.txt.gz")
+    with pytest.raises(freq.FreqError, match="at least 200 ns"):
+        freq.startup(w, VDD, t0=0.0)
+    figures = freq.startup(w, VDD, t0=0.0, least_ns=100)
+    assert figures["max_err_pct"] < 0.01
+    assert figures["f_mhz"] == pytest.approx(500, rel=1e-5)
+
+
+def test_command_line_fails_with_a_message():
+    done = subprocess.run([sys.executable, ROOT / "scripts" / "freq.py", "ends", str(CASES / "few_edges.txt.gz"),
+                           "--names", ",".join(NAMES), "--vdd", "1.2"], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "freq.py:" in done.stderr and " = " not in done.stdout
+
+
+def test_command_line_prints_figures():
+    done = subprocess.run([sys.executable, ROOT / "scripts" / "freq.py", "ends", str(CASES / "ends_400_600mhz.txt.gz"),
+                           "--names", ",".join(NAMES), "--vdd", "1.2"], capture_output=True, text=True, check=True)
+    assert "f_code0_mhz = 400" in done.stdout
