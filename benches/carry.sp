@@ -13,7 +13,7 @@ VC3 CODE3 0 PWL(0 {vdd} {tseg} {vdd} {tseg+50p} 0 {2*tseg} 0 {2*tseg+50p} {vdd} 
 VC4 CODE4 0 PWL(0 0 {tseg} 0 {tseg+50p} {vdd} {3*tseg} {vdd} {3*tseg+50p} 0)
 VC5 CODE5 0 PWL(0 0 {3*tseg} 0 {3*tseg+50p} {vdd})
 .save v(xdut.tap) v(clk_out) v(codemon)
-.tran 5p {tend}
+.tran 10p {tend}
 .control
 run
 linearize v(xdut.tap) v(clk_out) v(codemon)

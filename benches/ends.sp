@@ -13,7 +13,7 @@ VC3 CODE3 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
 VC4 CODE4 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
 VC5 CODE5 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
 .save v(xdut.tap) v(clk_out) v(codemon)
-.tran 5p {tend}
+.tran 10p {tend}
 .control
 run
 linearize v(xdut.tap) v(clk_out) v(codemon)

@@ -13,7 +13,7 @@ VC3 CODE3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VC4 CODE4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 VC5 CODE5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 .save v(xdut.tap) v(clk_out) i(vdd)
-.tran 5p {tend}
+.tran 10p {tend}
 .control
 run
 wrdata startup_i.txt i(vdd)

@@ -3,6 +3,48 @@
 Each failure met while designing, in three lines: what failed, why, what fixed it. The run that showed it is
 named with it.
 
+## Ring core (first cut, schematic; scratch benches of the ring alone, TAP loaded by a minimum inverter)
+
+- **One long minimum-width switch per bit broke monotonicity.** With the LSB header device 0.15/10 um and ~10 fF
+  nodes, code 1 ran 40 % faster than code 0 and 31->32 fell by 30 %. Each switch's channel charge sits on VP or A
+  and shares into OUT at every edge; its effective capacitance grows with W, not L, so every bit added about the
+  same speed-up whatever its weight (an ideal 672 kOhm resistor in place of the LSB gave the expected +3.3 %).
+  Fixed with shorter switches (LSB 3.9 um), wide P1/N2 (8 um / 3 um) for node capacitance, and each bit's length
+  trimmed in the ring at tt.
+- **A series weight device or charge-dummy MOS capacitors made VP a charge reservoir.** A short switch with an
+  always-on series weight device gave a range f63/f0 of 1.34; complementary dummy capacitors raised f0 2.5x and kept
+  the per-bit pattern. Both carry constant channel charge on the rail. Dropped.
+- **Separate MOS node capacitors gave a fixed-delay share F of 29-36 %:** they add capacitance without drive.
+  Replaced by wider P1/N2, whose gates are the node capacitance (F 25 %, at more power).
+- **K = 24 gave a 4.2 % first step** at tt and ff_cold, over the 4 % limit: back to K = 26 (3.76 % / 3.82 %).
+- **The 31->32 step went negative under mismatch** (carry bench, tt, 30 samples, schematic): -0.029 % in sample
+  28 (sigma 0.56 %). The upper bits' relative width error and threshold mismatch are too large for a 1 LSB step.
+  Open: being worked (see `signoff/pending`).
+
+## Clock path (first cut; chain clkbuf -> tspc_div2 -> outdrv driven by a soft ideal ramp)
+
+- **Q runt when the reset was released just before a CK edge.** With a plain inverter making the reset from RB,
+  releasing RB within ~5 ps before a CK rising edge gave a Q runt (ss_hot) or a mid-rail QB and a skipped edge
+  (ff_cold, 1.4 GHz): Y was half precharged at the evaluating edge, and TSPC nodes do not regenerate. Fixed with a
+  small static release latch that lets the reset go only while CK is high, where the reset state is a held state.
+- **CKDIV rose slower than CLK_OUT** (346 ps at ss_hot with a 0.6 um pull-up): its stage was sized by load ratio
+  and forgot the drain junction. Fixed at 1.0/0.4 um (245 ps).
+
+## Test-mode counter and its bench (d_cosim with Icarus)
+
+- **No output came back from d_cosim:** ngspice maps a vector's bits most significant first, so the first node of
+  the instance's list is din[2] / dout[11], and the lists were reversed. Fixed by listing the nodes MSB first.
+- **Every Verilog 1 arrived in ngspice as UNKNOWN:** this ngspice's Icarus shim hands a 1 and an x over alike, so
+  the counter's power-up x values read as 1s. Fixed: the wrapper sends `=== 1'b1` for every output (x leaves as 0)
+  and the DAC bridge maps UNKNOWN to high.
+- **d_cosim delayed its outputs by 1 ns** (its own `delay` parameter, 1 ns by default): set to 1 ps like the
+  bridges. Relative `sim_args` paths are lower-cased by ngspice: the bench names the image as `$ROOT/...`, which
+  signoff links into the run folder.
+- **Fixed TM time offsets bunched up in CKDIV phase** (0.14 / 0.08 / 0.01 / 0.95 at 240 MHz): fixed by retiming the
+  TM requests with XSPICE flops clocked by CKDIV, its complement and TAP's falls.
+- **The bench took 20 minutes a run at a 5 ps step** (tt, whole macro, 2.4 us): the step is the transient's
+  largest. Raised to 20 ps (see the run time in `docs/sizing.md`).
+
 ## Benches and scripts
 
 - **freq.py test case mislabelled** (tests/test_freq.py, first run): the jittered case expected a 500 MHz ring;
