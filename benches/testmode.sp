@@ -1,9 +1,9 @@
 * testmode: the counter (rtl/tm_counter.sv through d_cosim) on the transistor macro's CKDIV (S6, R2, R3, R9)
 * Prints count (last full measurement), f_mhz (CLK_OUT over that count window) and count_err, the largest
 * |count - f_CLK_OUT x 8 x 20 ns| over every full measurement, each against f measured over its own window.
-* Sequence: EN rises at 0 in 100 ps; TM is entered four times, at phases 0, 1/4, 1/2 and 3/4 of CKDIV's
-* period (retimed by the ring's own CKDIV and TAP); then an abort (TM falls in mid-window) and a full
-* measurement after it. Every window also checks f(TAP) against 2 f(CLK_OUT) within 0.1 % (R9):
+* Sequence: EN rises at 0 in 100 ps; TM is entered at phases 0 and 1/2 of CKDIV's period, then an abort (TM falls
+* in mid-window), then at phases 1/4 and 3/4, full measurements after the abort (phases retimed by the ring's
+* own CKDIV and TAP). Every window also checks f(TAP) against 2 f(CLK_OUT) within 0.1 % (R9):
 * on a disagreement the run is voided (an ERROR line) and count_err is printed out of range (1000).
 * The counter image is built by 'make build/tm_counter.vvp' (iverilog -g2012 from rtl/tm_counter_cosim.sv).
 .include ../analog/silringclockgen.spice
@@ -14,7 +14,7 @@
 * tm = 0 (make testmode TM=0): TM is held low throughout; the run then shows the counter held in reset (DONE low)
 * beside the running macro, and prints f_mhz and done_max only.
 .param tm=1
-.csparam tm={tm}
+.csparam tm_on={tm}
 
 * ---------------------------------------------------------------- macro, supplies, loads
 VDD VDD 0 {vdd}
@@ -34,28 +34,28 @@ CCKDIV CKDIV 0 15f
 * ---------------------------------------------------------------- tester: REF_CLK and TM
 * 50 MHz reference, 100 ps edges; its first rising edge at 5 ns
 VREF REF_CLK 0 PULSE(0 {vdd} 5n 100p 100p {10n-100p} 20n)
-* TM: one request pulse a measurement (RQ1-RQ6), tslot apart, high for thigh, which holds a measurement with
+* TM: one request pulse a measurement (RQ1-RQ5), tslot apart, high for thigh, which holds a measurement with
 * a margin (DONE comes 300-325 ns after TM at 120-680 MHz on CKDIV); TM low for tlow resets both domains.
 * The first four requests are retimed by the ring itself, so that TM enters at four known phases of CKDIV:
 *   RQ1 at a CKDIV rise (phase 0), RQ2 at a CKDIV fall (1/2), RQ3 at the first TAP fall after a CKDIV rise (1/4),
 *   RQ4 at the first TAP fall after a CKDIV fall (3/4); TAP runs at twice CKDIV, so its falls split each half.
 * (The retiming flops have 1 ps delays, so TM's edge lands within a few ps after that CKDIV phase.)
-* RQ5 is the abort: TM high tabort, falling within the window (it opens 60-110 ns after TM and lasts 160 ns);
-* RQ6, after tlow low, is the last full measurement. The log prints each TM edge's phase in the CKDIV period.
+* Order: RQ1, RQ2, then RQ5, the abort (TM high tabort, falling within the window, which opens 60-110 ns after TM
+* and lasts 160 ns), then RQ3 and RQ4, so that the measurements after the abort are full ones at the 1/4 and 3/4
+* phases (a run of five TM pulses, not six: the bench's run time, R10). The log prints each TM edge's phase.
 .param tslot=420n thigh=380n tabort=170n tlow=40n te=100p
-.param tr0=40n tr1={tr0+tslot} tr2={tr0+2*tslot} tr3={tr0+3*tslot}
-.param tra={tr0+4*tslot} tr5={tra+tabort+tlow} tstop={tr5+thigh+40n}
+.param tr0=40n tr1={tr0+tslot} tra={tr0+2*tslot}
+.param tr2={tra+tabort+tlow} tr3={tr2+tslot} tstop={tr3+thigh+40n}
 * the run's length and the request edges, for the .control part
 .csparam tstop={tstop} tra={tra} tabort={tabort} te={te}
-.csparam tr0={tr0} tr1={tr1} tr2={tr2} tr3={tr3} tr5={tr5}
+.csparam tr0={tr0} tr1={tr1} tr2={tr2} tr3={tr3}
 VRQ1 RQ1 0 PWL(0 0 {tr0} 0 {tr0+te} {vdd*tm} {tr0+thigh} {vdd*tm} {tr0+thigh+te} 0)
 VRQ2 RQ2 0 PWL(0 0 {tr1} 0 {tr1+te} {vdd*tm} {tr1+thigh} {vdd*tm} {tr1+thigh+te} 0)
 VRQ3 RQ3 0 PWL(0 0 {tr2} 0 {tr2+te} {vdd*tm} {tr2+thigh} {vdd*tm} {tr2+thigh+te} 0)
 VRQ4 RQ4 0 PWL(0 0 {tr3} 0 {tr3+te} {vdd*tm} {tr3+thigh} {vdd*tm} {tr3+thigh+te} 0)
 VRQ5 RQ5 0 PWL(0 0 {tra} 0 {tra+te} {vdd*tm} {tra+tabort} {vdd*tm} {tra+tabort+te} 0)
-VRQ6 RQ6 0 PWL(0 0 {tr5} 0 {tr5+te} {vdd*tm} {tr5+thigh} {vdd*tm} {tr5+thigh+te} 0)
 * retiming (XSPICE digital, 1 ps delays): CKDIV and TAP as bits, their complements, and the flops
-ARQ [RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 xdut.tap] [rq1 rq2 rq3 rq4 rq5 rq6 tap_d] tobits
+ARQ [RQ1 RQ2 RQ3 RQ4 RQ5 xdut.tap] [rq1 rq2 rq3 rq4 rq5 tap_d] tobits
 ACKN ckdiv_d ckdiv_n inv1p
 ATAPN tap_d tap_n inv1p
 AF1 rq1 ckdiv_d null null tm1 null ff1p
@@ -64,7 +64,7 @@ AF3A rq3 ckdiv_d null null rq3a null ff1p
 AF3 rq3a tap_n null null tm3 null ff1p
 AF4A rq4 ckdiv_n null null rq4a null ff1p
 AF4 rq4a tap_n null null tm4 null ff1p
-AOR [tm1 tm2 tm3 tm4 rq5 rq6] tm_d or1p
+AOR [tm1 tm2 tm3 tm4 rq5] tm_d or1p
 .model inv1p d_inverter rise_delay=1p fall_delay=1p
 .model or1p d_or rise_delay=1p fall_delay=1p
 .model ff1p d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
@@ -94,7 +94,7 @@ BCOUNT COUNT 0 V = v(Q0) + 2*v(Q1) + 4*v(Q2) + 8*v(Q3) + 16*v(Q4) + 32*v(Q5) + 6
 save v(xdut.tap) v(clk_out) v(ckdiv) v(tm) v(win) v(done) v(count)
 tran 20p $&tstop
 let vh = 0.5*@vdd[dc]
-if tm eq 0
+if tm_on eq 0
   let t1 = tstop - 200e-9
   meas tran fc1 when v(clk_out)=$&vh rise=1 td=$&t1 > /dev/null
   meas tran fc9 when v(clk_out)=$&vh rise=9 td=$&t1 > /dev/null
@@ -112,9 +112,9 @@ let errmax = 0
 let bad = 0
 let ndone = 0
 * the requests' rising edges of the full measurements
-compose trise values $&tr0 $&tr1 $&tr2 $&tr3 $&tr5
+compose trise values $&tr0 $&tr1 $&tr2 $&tr3
 * full windows: WIN rises 1-4 and 6 (the 5th is the abort's); DONE rises once each (1-5)
-foreach kw 1 2 3 4 6
+foreach kw 1 2 4 5
   let ndone = ndone + 1
 * TM's edges as they reached the counter (retimed after the request)
   let trq = trise[ndone - 1]
@@ -179,8 +179,8 @@ foreach kw 1 2 3 4 6
     let bad = 1
     echo "ERROR: window $kw: a measure found nothing"
   end
-  if ndone eq 4
-    let cnt4 = cnt
+  if ndone eq 2
+    let cnt_before = cnt
   end
 * phase of TM's edge (its mid-point) in CKDIV's period: share of a period to the next CKDIV rise, for the log
   let tck = -1
@@ -194,13 +194,13 @@ end
 * the 4th result
 let tae = tra + tabort
 let twa = -1
-meas tran twa when v(win)=$&vh rise=5 > /dev/null
+meas tran twa when v(win)=$&vh rise=3 > /dev/null
 let dmax = -1
 meas tran dmax max v(done) from=$&tra to=$&tae > /dev/null
 let tah = tae + te + 30e-9
 let cab = -1
 meas tran cab find v(count) at=$&tah > /dev/null
-let c4 = cnt4
+let c4 = cnt_before
 if twa < tra | twa > tae | dmax > 0.5 | dmax < 0 | cab ne c4
   let bad = 1
   echo "ERROR: the abort was not in mid-window, or DONE rose, or COUNT changed ($&cab against $&c4)"
