@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""Collects the sweep bench's per-corner tables into one CSV and plots frequency against code.
+"""Collects the sweep bench's per-corner tables into one CSV, plots frequency against code, and prints the
+frequency plan's figures (architecture, 'Budgets') for each corner.
 
     python3 scripts/plot_sweep.py OUT_FOLDER PNG CSV
 
 OUT_FOLDER is the --out folder of `signoff sim ... sweep`; each corner's run folder holds the sweep.csv that
 scripts/freq.py wrote there. The PNG and CSV say which run made them. A corner with no table is an error.
+
+The plan's figures come from a fit of each corner's periods to T(code) = a + b / (K + code): a is the fixed delay
+(self-loading, NAND, tap), b / (K + code) the switch-starved part, K the always-on devices' conductance in LSB.
+F = a / T(63) is the fixed share at code 63; S = f(ff_cold) / f(slowest corner) at equal code.
 """
 
 import csv
@@ -12,6 +17,37 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+
+
+def fit(f_mhz):
+    """(a, b, K, rms relative error) of T = a + b / (K + code), with K scanned from 5 to 80 in steps of 0.05."""
+    import numpy as np
+    code, period = np.arange(64), 1e3 / np.asarray(f_mhz)
+    best = None
+    for k in np.arange(5, 80, 0.05):
+        x = np.column_stack([np.ones(64), 1 / (k + code)])
+        (a, b), *_ = np.linalg.lstsq(x, period, rcond=None)
+        err = np.sqrt(np.mean(((x @ [a, b]) - period) ** 2)) / period.mean()
+        if best is None or err < best[3]:
+            best = (a, b, k, err)
+    return best
+
+
+def plan(found):
+    """Markdown rows of the frequency plan's figures at each corner."""
+    slowest = min((c for c in CORNERS if c != "ff_cold"), key=lambda c: found[c][63])
+    lines = ["| corner | f0 (MHz) | f63 (MHz) | range f63/f0 | first step (%) | K (fit) | F at 63 (fit) | fit rms |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        f = found[corner]
+        a, b, k, err = fit(f)
+        lines.append(f"| {corner} | {f[0]:.1f} | {f[63]:.1f} | {f[63] / f[0]:.3f} | {(f[1] - f[0]) / f[0] * 100:.2f} "
+                     f"| {k:.1f} | {a / (1e3 / f[63]) * 100:.1f} % | {err * 100:.2f} % |")
+    spread = [found["ff_cold"][c] / found[slowest][c] for c in range(64)]
+    lines.append("")
+    lines.append(f"S = f(ff_cold) / f({slowest}): {spread[0]:.3f} at code 0, {spread[63]:.3f} at code 63, "
+                 f"{max(spread):.3f} at most over the 64 codes")
+    return "\n".join(lines)
 
 
 def main(out, png, table):
@@ -45,6 +81,7 @@ def main(out, png, table):
     fig.tight_layout()
     fig.savefig(png)
     print(f"wrote {png} and {table}")
+    print(plan(found))
 
 
 if __name__ == "__main__":
