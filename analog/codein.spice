@@ -33,9 +33,10 @@ XCNP3a DN3 CODE3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCNP3b DN3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCNN3a DN3 CODE3 CS3 VSS sg13_lv_nmos w=0.3u l=0.13u
 XCNN3b CS3 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* bit 3 line driver: line load 11 fF (5 footer gates + codeinv input + wire, cgate.csv): RC ~60 ps
-XCDP3 D3 DN3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XCDN3 D3 DN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* bit 3 line driver: line load 18 fF (5 footer gates of 0.3/0.545 um + codeinv input + wire, cgate.csv):
+* scaled 1.6x with the load from the first cut's 0.6/0.3 (RC ~60 ps)
+XCDP3 D3 DN3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XCDN3 D3 DN3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * bit 4: NAND2 of CODE4 and EN, minimum (it drives one inverter gate)
 XCNP4a DN4 CODE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCNP4b DN4 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
