@@ -17,9 +17,21 @@ named with it.
 - **Separate MOS node capacitors gave a fixed-delay share F of 29-36 %:** they add capacitance without drive.
   Replaced by wider P1/N2, whose gates are the node capacitance (F 25 %, at more power).
 - **K = 24 gave a 4.2 % first step** at tt and ff_cold, over the 4 % limit: back to K = 26 (3.76 % / 3.82 %).
-- **The 31->32 step went negative under mismatch** (carry bench, tt, 30 samples, schematic): -0.029 % in sample
-  28 (sigma 0.56 %). The upper bits' relative width error and threshold mismatch are too large for a 1 LSB step.
-  Open: being worked (see `signoff/pending`).
+- **The 31->32 step went negative under mismatch** (`signoff sim ... carry --corner tt --samples 30`, schematic):
+  -0.029 % in sample 28 (sigma 0.56 %). The upper header bits (0.6/0.141 um and smaller) had too much relative width
+  error and threshold mismatch for a 1 LSB step. Fixed by widening header bits 3-5 to 0.3/0.6/1.2 um and footer bit
+  3 to 0.3 um with their lengths scaled up (sigma 0.28 %, smallest 31->32 step 1.49 % over the same 30 seeds, on a
+  deck of the carry bench's codes only), after the three attempts below.
+- **Matching each f(2^k) to the first cut left bit 3 light:** the bigger off switches add drain capacitance on VP
+  and A, which raised f0 by 1 %, so bit 3 ended 0.5 LSB light (7->8 1.1 % at tt). Fixed by trimming each bit so that
+  f(2^k) sits midway between f(2^k - 1) and f(2^k + 1).
+- **Long upper header bits (L ~0.5 um) inverted the corner tracking:** heavy at ss and light at ff (47->48
+  -0.07 % at ff_cold), where the short first cut was the opposite. Fixed with L ~0.3 um, between the two.
+- **Widening header bits 1 and 2 to 0.3 um broke the 47->48 carry:** bit 4's weight then depended on whether bit 5
+  was on (47->48 negative at tt and ff). Dropped.
+- **The wider upper bits loaded the code lines more** (DB5 line 12 -> 24 fF): the inverters of codeinv bits 3-5 and
+  the D3 driver of codein were scaled with their new loads, to keep D and DB within a stage delay (R1); the
+  codestep bench that checks R1 is not built yet.
 
 ## Clock path (first cut; chain clkbuf -> tspc_div2 -> outdrv driven by a soft ideal ramp)
 
