@@ -38,9 +38,30 @@ NAND that closes the ring carries the same networks.
 
 ## Results
 
-Schematic netlists with estimated wire loads, no mismatch unless said; each figure names the run that made it
-(`signoff sim signoff/silringclockgen.toml BENCH --corner C --samples 0`, and `signoff run` for the table that CI
-prints). RESULTS_TABLE
+Schematic netlists with estimated wire loads (the core is not drawn yet). Run: the CI run of commit
+"freq.py: one whole CLK_OUT period suffices at the slow corners ..." (`bash .ci/run` on a fresh clone, that is
+`signoff run signoff/silringclockgen.toml`; 41 minutes on 8 cores), every corner unless the row names fewer.
+
+| id | row | limit | worst | where | state |
+|---|---|---|---|---|---|
+| S1 | ring frequency at code 0 | ≤ 440 MHz | 434.8 MHz | ff_cold | met (schematic) |
+| S1 | ring frequency at code 63 | ≥ 520 MHz | 563.4 MHz | ss_hot | met (schematic) |
+| S1 | code 0, 30 mismatch samples a corner | ≤ 440 MHz | 439.9 MHz | ff_cold, sample 28 | met (schematic), 0.1 MHz to spare |
+| S1 | code 63, 30 mismatch samples a corner | ≥ 520 MHz | 559.5 MHz | ss_hot, sample 12 | met (schematic) |
+| S2 | smallest step over 64 codes | ≥ 0 % | 0.114 % | ff_cold | met (schematic) |
+| S2 | largest step over 64 codes | ≤ 4 % | 3.890 % | ff_cold | met (schematic) |
+| S3 | start-up error, codes 0, 31, 63 | ≤ 1 % | 0.014 % | ff_cold, code 63 | met |
+| S4 | power at the code nearest 480 MHz (code 16) | ≤ 200 µW | 178.2 µW | tt | met |
+| S5 | disabled supply current | ≤ 200 nA | 153.6 nA | ff_hot | met |
+| S6 | test-mode count error, codes 0 and 63 | ≤ 1 count | 0.974 count | ff_hot, code 63 | met (the ±1 of sampling) |
+| S7 | model against extracted transistors | ≤ 3 % | — | — | not built (step 3) |
+| S8 | counter bench failures | 0 | — | — | not built (step 3); a directed RTL bench runs in pytest |
+| S9 | counter at 700 MHz, routed | slack ≥ 0, 0 violations | — | — | not built (step 3) |
+| stretch | phase noise at 1 MHz, estimate | ≤ −88 dBc/Hz | −102.0 dBc/Hz | tt, code 31 | met (estimate, schematic) |
+| project (R9) | CLK_OUT at code 63 | ≤ 680 MHz | 617.8 MHz | ff_cold | met |
+| project (case 1) | steps 15→16 and 31→32, 30 mismatch samples a corner | ≥ 0 % | 1.329 % | ff_cold, sample 29 | met |
+
+The range at each corner, the spread and the go/no-go of the frequency plan are in `docs/sizing.md`.
 
 ## On a fresh machine
 

@@ -65,3 +65,13 @@ named with it.
 - **pnoise.py stopped on a moved last edge** (pnoise bench on a stand-in ring, tt): an injected charge pushed the
   run's last TAP edge past its end, and the script took the edge-count change for an oversized charge. It now
   compares the edges that both runs have, and stops only when an injection moves TAP by a quarter period.
+- **The sweep's post step stopped at the slow corners** (`make sweep`, ss_hot and ss_cold): at code 1 a 24 ns
+  window holds only two CLK_OUT edges (105 MHz), and freq.py asked for three on both TAP and CLK_OUT. One whole
+  CLK_OUT period is enough where TAP, at twice its rate, has its own three edges; freq.py now asks CLK_OUT for two.
+- **`make testmode TM=0` ran the TM = 0 branch at TM = 1** (testmode at tt, code 63): the deck's `.csparam tm`
+  had the name of the saved vector v(tm), so the control block compared the TM node's first sample (0) instead of
+  the parameter. Renamed tm_on.
+- **Bench steps of 5 ps made the mismatch rows too slow for CI, 20 ps too coarse**: ends at tt gave f63 867.3 MHz
+  at 5 ps, 862.5 at 20 ps (-0.56 %) and 866.0 at 10 ps (-0.16 %), at 45, 23 and 28 s a run. The frequency benches
+  run at 10 ps; the testmode bench, whose figure compares a count with the same run's waveform, at 20 ps.
+

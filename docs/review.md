@@ -7,7 +7,7 @@ row says which part.
 
 | finding | what the project does | covered by | state |
 |---|---|---|---|
-| R1 header and footer open at different times on a code change | `codein` buffers every bit inside the macro, with D and DB drivers sized to each line's gate load (`analog/codein.spice`, `analog/codeinv.spice`) | the `codestep` bench (31↔32, 15↔16, 47↔48, 0↔63 at several ring phases, every corner; overshoot_pct, settle_ns) | fix built; bench not built yet (step 2, in `signoff/pending`) |
+| R1 header and footer open at different times on a code change | `codein` buffers every bit inside the macro, with D and DB drivers sized to each line's gate load (`analog/codein.spice`, `analog/codeinv.spice`; rescaled when the upper bits were widened for case 1) | the `codestep` bench (31↔32, 15↔16, 47↔48, 0↔63 at several ring phases, every corner; overshoot_pct, settle_ns) | fix built; bench not built yet (step 2, in `signoff/pending`) |
 | R2 counter clock gated by an AND with the asynchronous TM | latch-based glitch-free gate on CKDIV in `rtl/tm_counter.sv` (behaviour of sg13g2_lgcp_1) | `testmode` bench enters TM at several CKDIV phases and judges a measurement after an abort (S6); `tests/test_counter_rtl.py` | built; the full `logic` bench is step 3 |
 | R3 counter had no reset; clocks absent when one is needed | TM = 0 resets both domains asynchronously, release synchronised in each; window opens after the CKDIV side leaves reset; time-out gives COUNT = 0 with DONE | `tests/test_counter_rtl.py` (abort, re-entry, dead CKDIV, DONE falls with TM); random start state and the rest in the `logic` bench | partly covered; `logic` bench is step 3 |
 | R4 model's start-up and stop never checked | the `startup` bench prints first_edge_ns | `startup`; the `model` bench with edge_err_ns | startup built; model is step 3 |
@@ -19,5 +19,5 @@ row says which part.
 | R10 benches would not fit CI time | few devices, one continuous transient per corner with the code stepped | CI duration in the closing note | built |
 | R11 mismatch of `m` copies drawn wrongly for narrow devices | no `m` copies where mismatch matters; each weight its own instance | mismatch rows of `ends` (S1) and `carry` | built on schematic; extracted comparison is step 2 |
 | R12 divider's dynamic nodes float while disabled | the divider's reset (RB = EN) drives every internal node | `idle` at every corner (S5) | built |
-| case 1 (issue 4) mismatch can make the 31→32 step negative | project row `carry_mismatch`: steps 15→16 and 31→32 stay positive over 30 mismatch samples at every corner | `carry` bench | built |
-| case 2 (issue 4) COUNT held after a measurement yet reset by TM = 0 | TM = 0 resets the control logic, the CKDIV-side counter and DONE, not the COUNT result register, which changes only when a measurement completes | `tests/test_counter_rtl.py` reads COUNT after TM falls | built |
+| case 1 (issue 4) mismatch can make the 31→32 step negative | it did: -0.029 % in one of 30 samples at tt on the first cut. Header bits 3-5 and footer bit 3 widened with their lengths scaled (sigma of the 31→32 step 0.56 → 0.28 %); project row `carry_mismatch`: steps 15→16 and 31→32 stay positive over 30 mismatch samples at every corner | `carry` bench | fixed |
+| case 2 (issue 4) COUNT held after a measurement yet reset by TM = 0 | the plan's two tables disagreed; the RTL follows the ports table: TM = 0 resets the control logic, the CKDIV-side counter and DONE, not the COUNT result register, which changes only when a measurement completes (or is cleared by a time-out) | `tests/test_counter_rtl.py` and the `testmode` bench read COUNT 30 ns after TM falls | fixed |
