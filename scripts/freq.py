@@ -98,7 +98,7 @@ def code_frequencies(waves, vdd, settle, skip=0.0):
         begin = max(start + settle, skip)
         if end <= begin:
             continue
-        # CLK_OUT runs at half the ring: one whole period of it (two edges) is enough where TAP has two or more
+        # CLK_OUT runs at half the ring: one whole period of it (two edges) is enough where TAP has three or more
         f_tap, _ = frequency(tap, begin, end)
         f_out, edges = frequency(out, begin, end, least=2)
         agree(f_tap, f_out)
