@@ -27,6 +27,9 @@ named with it.
   f(2^k) sits midway between f(2^k - 1) and f(2^k + 1).
 - **Long upper header bits (L ~0.5 um) inverted the corner tracking:** heavy at ss and light at ff (47->48
   -0.07 % at ff_cold), where the short first cut was the opposite. Fixed with L ~0.3 um, between the two.
+- **Trimming bits 3-5 exactly binary at tt put the slow corner over 4 %:** with header bits 0.3/0.375, 0.6/0.309,
+  1.2/0.279 um the ring was monotonic, but 7->8 at ss_hot was 4.29 % and 15->16 4.02 %. Fixed by lengthening them to
+  0.391/0.321/0.285 um, about 0.2-0.3 LSB under binary at tt, so the spread over corners stays under 4 %.
 - **Widening header bits 1 and 2 to 0.3 um broke the 47->48 carry:** bit 4's weight then depended on whether bit 5
   was on (47->48 negative at tt and ff). Dropped.
 - **The wider upper bits loaded the code lines more** (DB5 line 12 -> 24 fF): the inverters of codeinv bits 3-5 and
