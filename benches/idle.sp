@@ -5,12 +5,7 @@
 * every node (R6, R12), and leakage at 85 C settles in microseconds. Mean current over the last microsecond.
 .param toff=31n tend={toff+5u}
 VEN EN 0 PWL(0 0 1n 0 1.1n {vdd} {toff} {vdd} {toff+100p} 0)
-VC0 CODE0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VC1 CODE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VC2 CODE2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VC3 CODE3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VC4 CODE4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VC5 CODE5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include code_dc.spice
 .save i(vdd)
 * the step may grow to 2 ns once the ring has stopped
 .tran 10p {tend} 0 2n

@@ -6,12 +6,7 @@
 * as the mean of the last ten, and the error over every period that begins 20 ns or more after EN.
 .param t0=2n tend={t0+220n}
 VEN EN 0 PWL(0 0 {t0} 0 {t0+100p} {vdd})
-VC0 CODE0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VC1 CODE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VC2 CODE2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VC3 CODE3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VC4 CODE4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VC5 CODE5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include code_dc.spice
 .save v(xdut.tap) v(clk_out) i(vdd)
 .tran 10p {tend}
 .control

@@ -19,13 +19,7 @@
 * ---------------------------------------------------------------- macro, supplies, loads
 VDD VDD 0 {vdd}
 VEN EN 0 PWL(0 0 100p {vdd})
-* CODE bits from {code}: bit k is high when floor(code / 2^k) is odd
-VC0 CODE0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VC1 CODE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VC2 CODE2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VC3 CODE3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VC4 CODE4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VC5 CODE5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+.include code_dc.spice
 XDUT EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CLK_OUT CKDIV VDD 0 silringclockgen
 * pad (c2p ~39 fF) and route: 60 fF; the counter's clock pin CKDIV: 15 fF (specification, 'Power')
 CPAD CLK_OUT 0 60f
