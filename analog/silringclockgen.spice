@@ -4,6 +4,8 @@
 * The leaf blocks are included here so that a hand run needs only this file; signoff replaces the listed ones.
 .include ring_core.spice
 .include dcell.spice
+.include header.spice
+.include footer.spice
 .include nand_en.spice
 .include codein.spice
 .include codeinv.spice

@@ -4,7 +4,7 @@
 * EN high from 1 ns to 31 ns (the ring runs), then low for 5 us: the divider's reset and the code gates hold
 * every node (R6, R12), and leakage at 85 C settles in microseconds. Mean current over the last microsecond.
 .param toff=31n tend={toff+5u}
-VEN EN 0 PWL(0 0 1n 0 1.1n {vdd} {toff} {vdd} {toff+100p} 0)
+VEN EN_SRC 0 PWL(0 0 1n 0 1.1n {vdd} {toff} {vdd} {toff+100p} 0)
 .include code_dc.spice
 .save i(vdd)
 * the step may grow to 2 ns once the ring has stopped

@@ -5,7 +5,7 @@
 * The run lasts 220 ns after EN (the definition asks for at least 200 ns); scripts/freq.py takes the final period
 * as the mean of the last ten, and the error over every period that begins 20 ns or more after EN.
 .param t0=2n tend={t0+220n}
-VEN EN 0 PWL(0 0 {t0} 0 {t0+100p} {vdd})
+VEN EN_SRC 0 PWL(0 0 {t0} 0 {t0+100p} {vdd})
 .include code_dc.spice
 .save v(xdut.tap) v(clk_out) i(vdd)
 .tran 10p {tend}

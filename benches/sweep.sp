@@ -7,13 +7,13 @@
 * takes whole periods of TAP and CLK_OUT over the rest of each code. TM = 0: no counter in this deck; CKDIV has
 * its 15 fF pin load.
 .param t0=20n tcode=30n tedge=50p tend={t0+64*tcode}
-VEN EN 0 PWL(0 0 1n 0 1.1n {vdd})
-VC0 CODE0 0 PULSE(0 {vdd} {t0+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
-VC1 CODE1 0 PULSE(0 {vdd} {t0+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-VC2 CODE2 0 PULSE(0 {vdd} {t0+4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-VC3 CODE3 0 PULSE(0 {vdd} {t0+8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
-VC4 CODE4 0 PULSE(0 {vdd} {t0+16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
-VC5 CODE5 0 PULSE(0 {vdd} {t0+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
+VEN EN_SRC 0 PWL(0 0 1n 0 1.1n {vdd})
+VC0 CODE0_SRC 0 PULSE(0 {vdd} {t0+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
+VC1 CODE1_SRC 0 PULSE(0 {vdd} {t0+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+VC2 CODE2_SRC 0 PULSE(0 {vdd} {t0+4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+VC3 CODE3_SRC 0 PULSE(0 {vdd} {t0+8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+VC4 CODE4_SRC 0 PULSE(0 {vdd} {t0+16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
+VC5 CODE5_SRC 0 PULSE(0 {vdd} {t0+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
 .save v(xdut.tap) v(clk_out) v(codemon) i(vdd)
 .tran 10p {tend}
 .control

@@ -6,9 +6,7 @@
 * own CKDIV and TAP). Every window also checks f(TAP) against 2 f(CLK_OUT) within 0.1 % (R9):
 * on a disagreement the run is voided (an ERROR line) and count_err is printed out of range (1000).
 * The counter image is built by 'make build/tm_counter.vvp' (iverilog -g2012 from rtl/tm_counter_cosim.sv).
-.include ../analog/silringclockgen.spice
-* Models and corner for a hand run; signoff supplies its own and drops this line.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include harness.spice
 .param vdd=1.2
 .param code=31
 * tm = 0 (make testmode TM=0): TM is held low throughout; the run then shows the counter held in reset (DONE low)
@@ -16,14 +14,9 @@
 .param tm=1
 .csparam tm_on={tm}
 
-* ---------------------------------------------------------------- macro, supplies, loads
-VDD VDD 0 {vdd}
-VEN EN 0 PWL(0 0 100p {vdd})
+* ---------------------------------------------------------------- macro: EN and the code through the harness
+VEN EN_SRC 0 PWL(0 0 100p {vdd})
 .include code_dc.spice
-XDUT EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CLK_OUT CKDIV VDD 0 silringclockgen
-* pad (c2p ~39 fF) and route: 60 fF; the counter's clock pin CKDIV: 15 fF (specification, 'Power')
-CPAD CLK_OUT 0 60f
-CCKDIV CKDIV 0 15f
 
 * ---------------------------------------------------------------- tester: REF_CLK and TM
 * 50 MHz reference, 100 ps edges; its first rising edge at 5 ns
