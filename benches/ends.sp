@@ -1,21 +1,46 @@
-* ends: ring frequency at code 0 and at code 63 (S1), and CLK_OUT at code 63 (project row f_out63, review R9)
+* ends: ring frequency at codes 0 and 63, and the carries 15->16 and 31->32
+* ==========================================================================================
+* ends.sp    Coverage at both ends of the code, and the carries
+* ==========================================================================================
 .include harness.spice
 .param vdd=1.2
-* EN rises at 1 ns in 100 ps; code 0 until tsw, then 63 (all pins in 50 ps). scripts/freq.py leaves out the
-* first 25 ns (start-up: within 1 % by 20 ns, S3) and 10 ns after the code change (rail settling, R5), and takes
-* whole periods of TAP and CLK_OUT over the rest of each stretch; they must agree within 0.1 % (R9).
-.param tsw=55n tend=90n
-VEN EN_SRC 0 PWL(0 0 1n 0 1.1n {vdd})
-VC0 CODE0_SRC 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
-VC1 CODE1_SRC 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
-VC2 CODE2_SRC 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
-VC3 CODE3_SRC 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
-VC4 CODE4_SRC 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
-VC5 CODE5_SRC 0 PWL(0 0 {tsw} 0 {tsw+50p} {vdd})
-.save v(xdut.tap) v(clk_out) v(codemon)
-.tran 10p {tend}
+
+* ---- enable ------------------------------------------------------------------------------
+VEN   EN_SRC  0  PWL(0 0 1n 0 1.1n {vdd})
+
+* ---- code sequencer ----------------------------------------------------------------------
+* The ring clocks its own code: a state s = 0..6 advances every four TAP periods and selects
+* codes 0, 15, 16, 31, 32, 63, 63; the run stops when s reaches 7. So every window is sized
+* from the corner's own period, and the run is as short as the corner allows.
+ATAP   [xdut.tap]  [tapd]  tobits
+* prescaler: four TAP periods a state
+AP0    p0n  tapd  null null  p0  p0n  dff
+AP1    p1n  p0n   null null  p1  p1n  dff
+* state s2 s1 s0
+AS0    s0n  p1n   null null  s0  s0n  dff
+AS1    s1n  s0n   null null  s1  s1n  dff
+AS2    s2n  s1n   null null  s2  s2n  dff
+* bits 0-3 = s0 | s2 s1;  bit 4 = s1 | s2 s0;  bit 5 = s2;  stop = s2 s1 s0
+AG21   [s2 s1]     g21   and2
+AG20   [s2 s0]     g20   and2
+ALOW   [s0 g21]    clow  or2
+AB4    [s1 g20]    c4    or2
+ASTOP  [g21 s0]    stop  and2
+ACODE  [clow clow clow clow c4 s2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SRC CODE5_SRC STOPV]  tovolts
+* XSPICE's default delays of 1 ns would smear the schedule: 1 ps, and the pins' edges from buf_1
+.model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model tovolts  dac_bridge  out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+.model and2     d_and       rise_delay=1p fall_delay=1p
+.model or2      d_or        rise_delay=1p fall_delay=1p
+
+* ---- run ---------------------------------------------------------------------------------
+* Trapezoidal steps of 10 ps hold every figure up to 900 MHz within 0.05 % of a 2 ps run.
+.options method=trap
+.save v(xdut.tap) v(clk_out) v(codemon) v(stopv)
+.tran 10p 400n
 .control
+stop when v(stopv) > 0.6
 run
-linearize v(xdut.tap) v(clk_out) v(codemon)
 wrdata ends.txt v(xdut.tap) v(clk_out) v(codemon)
 .endc

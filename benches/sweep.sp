@@ -1,24 +1,43 @@
-* sweep: all 64 codes in one continuous transient (S2 monotonic and largest step, S4 power near 480 MHz)
+* sweep: all 64 codes in one transient, for monotonic tuning, the largest step and power
+* ==========================================================================================
+* sweep.sp    All 64 codes, stepped by the ring itself
+* ==========================================================================================
 .include harness.spice
 .param vdd=1.2
-* EN rises at 1 ns in 100 ps. Code n is applied from t0 + n*tcode (code 0 from EN); each bit is a square wave, so
-* every bit that changes at a code boundary changes at once (31->32 included). scripts/freq.py leaves out the first
-* 25 ns (start-up), then 6 ns after each change (rail settling: 12 time constants of the 0.5 ns budget, R5), and
-* takes whole periods of TAP and CLK_OUT over the rest of each code. TM = 0: no counter in this deck; CKDIV has
-* its 15 fF pin load.
-.param t0=20n tcode=30n tedge=50p tend={t0+64*tcode}
-VEN EN_SRC 0 PWL(0 0 1n 0 1.1n {vdd})
-VC0 CODE0_SRC 0 PULSE(0 {vdd} {t0+1*tcode} {tedge} {tedge} {1*tcode-tedge} {2*tcode})
-VC1 CODE1_SRC 0 PULSE(0 {vdd} {t0+2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-VC2 CODE2_SRC 0 PULSE(0 {vdd} {t0+4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-VC3 CODE3_SRC 0 PULSE(0 {vdd} {t0+8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
-VC4 CODE4_SRC 0 PULSE(0 {vdd} {t0+16*tcode} {tedge} {tedge} {16*tcode-tedge} {32*tcode})
-VC5 CODE5_SRC 0 PULSE(0 {vdd} {t0+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
-.save v(xdut.tap) v(clk_out) v(codemon) i(vdd)
-.tran 10p {tend}
+
+* ---- enable ------------------------------------------------------------------------------
+VEN   EN_SRC  0  PWL(0 0 1n 0 1.1n {vdd})
+
+* ---- code counter ------------------------------------------------------------------------
+* The ring clocks its own code: a 6-bit count advances every four TAP periods, from 0 to 63,
+* and the run stops when it reaches 64. Each code thus gets four periods of its own,
+* at every corner. TM = 0: no counter here; CKDIV has its 15 fF pin load.
+ATAP   [xdut.tap]  [tapd]  tobits
+* prescaler: four TAP periods a code
+AP0    p0n  tapd  null null  p0  p0n  dff
+AP1    p1n  p0n   null null  p1  p1n  dff
+* ripple count c6..c0
+AC0    c0n  p1n   null null  c0  c0n  dff
+AC1    c1n  c0n   null null  c1  c1n  dff
+AC2    c2n  c1n   null null  c2  c2n  dff
+AC3    c3n  c2n   null null  c3  c3n  dff
+AC4    c4n  c3n   null null  c4  c4n  dff
+AC5    c5n  c4n   null null  c5  c5n  dff
+AC6    c6n  c5n   null null  c6  c6n  dff
+ACODE  [c0 c1 c2 c3 c4 c5 c6]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SRC CODE5_SRC STOPV]  tovolts
+* XSPICE's default delays of 1 ns would smear the schedule: 1 ps, and the pins' edges from buf_1
+.model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model tovolts  dac_bridge  out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+
+* ---- run ---------------------------------------------------------------------------------
+* Trapezoidal steps of 10 ps, as the ends bench
+.options method=trap
+.save v(xdut.tap) v(clk_out) v(codemon) v(stopv) i(vdd)
+.tran 10p 2u
 .control
+stop when v(stopv) > 0.6
 run
 wrdata sweep_i.txt i(vdd)
-linearize v(xdut.tap) v(clk_out) v(codemon)
 wrdata sweep.txt v(xdut.tap) v(clk_out) v(codemon)
 .endc

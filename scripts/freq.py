@@ -81,28 +81,53 @@ def segments(t, codemon):
 
 
 def agree(f_tap, f_out, tolerance=1e-3):
-    """Review R9: the ring's tap and twice CLK_OUT must agree, or the divider drops or adds edges."""
+    """The ring's tap and twice CLK_OUT must agree, or the divider drops or adds edges."""
     if abs(f_tap - 2 * f_out) > tolerance * f_tap:
         raise FreqError(f"f(TAP) = {f_tap / 1e6:.4f} MHz and 2 f(CLK_OUT) = {2 * f_out / 1e6:.4f} MHz "
                         f"differ by more than {tolerance * 100:g} %: the divider drops or adds edges")
 
 
-def code_frequencies(waves, vdd, settle, skip=0.0):
-    """{code: (f_tap, f_out, (t_first, t_last) of CLK_OUT's whole periods)} for each enabled code segment.
+def divides_by_two(tap, out, t_from):
+    """Every whole CLK_OUT period from t_from on holds exactly two rising edges of TAP.
 
-    Each segment is measured from `settle` after its code changed, and never before `skip` (the start-up)."""
+    This checks the divider over the whole run, also where a code's window is too short for a frequency of
+    CLK_OUT of its own."""
+    out = out[out >= t_from]
+    if len(out) < 2:
+        raise FreqError(f"{len(out)} rising edges of CLK_OUT after {t_from * 1e9:.3f} ns: too few to check the divider")
+    counts = np.histogram(tap, bins=out)[0]
+    if np.any(counts != 2):
+        k = int(np.flatnonzero(counts != 2)[0])
+        raise FreqError(f"the CLK_OUT period from {out[k] * 1e9:.3f} ns holds {counts[k]} TAP edges, not 2: "
+                        f"the divider drops or adds edges")
+
+
+def code_frequencies(waves, vdd, settle=0.0, skip=0.0, settle_periods=0):
+    """{code: (f_tap, f_out or None, (t_first, t_last))} for each enabled code segment.
+
+    Each segment is measured from `settle` after its code changed, and never before `skip` (the start-up); then
+    its first `settle_periods` TAP edges are left out too. f_out comes from CLK_OUT where the window holds a whole
+    period of it, and must then agree with f_tap; the window (t_first, t_last) spans the largest even number of
+    measured TAP periods, so that it is one or more whole periods of the divided waveform."""
     tap = rising_edges(*waves["tap"], vdd)
     out = rising_edges(*waves["clk_out"], vdd)
+    divides_by_two(tap, out, skip)
     found = {}
     for value, start, end in segments(*waves["codemon"]):
         begin = max(start + settle, skip)
         if end <= begin:
             continue
-        # CLK_OUT runs at half the ring: one whole period of it (two edges) is enough where TAP has three or more
-        f_tap, _ = frequency(tap, begin, end)
-        f_out, edges = frequency(out, begin, end, least=2)
-        agree(f_tap, f_out)
-        found[value] = (f_tap, f_out, (edges[0], edges[-1]))
+        inside = tap[(tap >= begin) & (tap <= end)][settle_periods:]
+        if len(inside) < 3:
+            raise FreqError(f"{len(inside)} settled rising edges of TAP at code {value} between "
+                            f"{begin * 1e9:.3f} ns and {end * 1e9:.3f} ns; at least 3 are needed for a frequency")
+        f_tap, _ = frequency(inside, inside[0], inside[-1])
+        whole = inside[: 1 + 2 * ((len(inside) - 1) // 2)]
+        f_out = None
+        if len(out[(out >= inside[0]) & (out <= end)]) >= 2:
+            f_out, _ = frequency(out, inside[0], end, least=2)
+            agree(f_tap, f_out)
+        found[value] = (f_tap, f_out, (whole[0], whole[-1]))
     return found
 
 
@@ -149,20 +174,30 @@ def startup(waves, vdd, t0, skip=20e-9, last=10, least_ns=200):
     return figures
 
 
-def ends(waves, vdd, settle, skip=0.0):
-    """f at code 0 and code 63 (ring frequency, from TAP, checked against 2 f(CLK_OUT)), and f(CLK_OUT) at 63."""
-    found = code_frequencies(waves, vdd, settle, skip)
+def ends(waves, vdd, settle=0.0, skip=0.0, settle_periods=0):
+    """f at code 0 and code 63 (ring frequency from TAP), f(CLK_OUT) at 63, and the carries 15->16, 31->32.
+
+    A carry's step is (f(high) - f(low)) / f(low) * 100; carry_step_pct is the smaller of those the run holds."""
+    found = code_frequencies(waves, vdd, settle, skip, settle_periods)
     for need in (0, 63):
         if need not in found:
             raise FreqError(f"no settled stretch at code {need} in the run")
-    return {"f_code0_mhz": found[0][0] / 1e6, "f_code63_mhz": found[63][0] / 1e6, "f_out63_mhz": found[63][1] / 1e6}
+    if found[63][1] is None:
+        raise FreqError("the code 63 window holds no whole period of CLK_OUT")
+    figures = {"f_code0_mhz": found[0][0] / 1e6, "f_code63_mhz": found[63][0] / 1e6,
+               "f_out63_mhz": found[63][1] / 1e6}
+    steps = {f"step_{low}_{high}_pct": (found[high][0] - found[low][0]) / found[low][0] * 100
+             for low, high in ((15, 16), (31, 32)) if low in found and high in found}
+    if steps:
+        figures |= steps | {"carry_step_pct": min(steps.values())}
+    return figures
 
 
-def sweep(waves, vdd, settle, skip=0.0, target=480e6):
+def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
     """Steps between adjacent codes, and supply power at the code nearest the target frequency.
 
     Step k: (f(k+1) - f(k)) / f(k) * 100. Power: VDD times the mean supply current over whole CLK_OUT periods."""
-    found = code_frequencies(waves, vdd, settle, skip)
+    found = code_frequencies(waves, vdd, settle, skip, settle_periods)
     missing = [k for k in range(64) if k not in found]
     if missing:
         raise FreqError(f"no settled stretch at codes {missing[:8]}{' ...' if len(missing) > 8 else ''}")
@@ -179,21 +214,9 @@ def sweep(waves, vdd, settle, skip=0.0, target=480e6):
     return figures
 
 
-def carry(waves, vdd, settle, pairs, skip=0.0):
-    """Steps at the named code pairs (issue 4, case 1: the carries 15->16 and 31->32 under mismatch)."""
-    found = code_frequencies(waves, vdd, settle, skip)
-    figures = {}
-    for low, high in pairs:
-        if low not in found or high not in found:
-            raise FreqError(f"no settled stretch at code {low if low not in found else high} in the run")
-        figures[f"step_{low}_{high}_pct"] = (found[high][0] - found[low][0]) / found[low][0] * 100
-    figures["min_step_pct"] = min(figures.values())
-    return figures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("figure", choices=["startup", "ends", "sweep", "carry"])
+    parser.add_argument("figure", choices=["startup", "ends", "sweep"])
     parser.add_argument("wave", help="the wrdata file (relative paths are taken in $SIGNOFF_DIR when it is set)")
     parser.add_argument("--names", required=True, help="the vectors of the wrdata line, comma-separated, from: tap, clk_out, "
                         "codemon, i_vdd")
@@ -202,8 +225,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--t0", type=float, default=0.0, help="startup: time of EN's edge (s)")
     parser.add_argument("--settle", type=float, default=5e-9, help="ends, sweep: time left out after each code change (s)")
-    parser.add_argument("--skip", type=float, default=0.0, help="ends, sweep, carry: no measurement before this time (s)")
-    parser.add_argument("--pairs", default="15:16,31:32", help="carry: code pairs LOW:HIGH, comma-separated")
+    parser.add_argument("--skip", type=float, default=0.0, help="ends, sweep: no measurement before this time (s)")
+    parser.add_argument("--settle-periods", type=int, default=0, help="ends, sweep: TAP edges left out after each "
+                        "code change, after --settle")
     parser.add_argument("--csv", help="sweep: also write code,f_mhz rows to this file")
     args = parser.parse_args(argv)
     if math.isnan(args.vdd):
@@ -217,12 +241,9 @@ def main(argv=None):
         if args.figure == "startup":
             figures = startup(waves, args.vdd, args.t0)
         elif args.figure == "ends":
-            figures = ends(waves, args.vdd, args.settle, args.skip)
-        elif args.figure == "carry":
-            pairs = [tuple(int(code) for code in pair.split(":")) for pair in args.pairs.split(",")]
-            figures = carry(waves, args.vdd, args.settle, pairs, args.skip)
+            figures = ends(waves, args.vdd, args.settle, args.skip, args.settle_periods)
         else:
-            figures = sweep(waves, args.vdd, args.settle, args.skip)
+            figures = sweep(waves, args.vdd, args.settle, args.skip, args.settle_periods)
             if args.csv:
                 csv = args.csv if os.path.isabs(args.csv) else os.path.join(os.path.dirname(path), args.csv)
                 with open(csv, "w") as out:

@@ -24,6 +24,16 @@ def square(t, period, edge, phase=0.0):
     return VDD * (up - down)
 
 
+def ramps(t, toggles, edge=20e-12):
+    """A waveform that starts low and toggles at each time given, with linear edges of `edge` seconds."""
+    points_t, points_v, level = [0.0], [0.0], 0.0
+    for when in sorted(toggles):
+        points_t += [when - edge / 2, when + edge / 2]
+        points_v += [level, VDD - level]
+        level = VDD - level
+    return np.interp(t, points_t, points_v)
+
+
 def write(name, columns, note):
     t = columns[0][0]
     table = np.column_stack([part for pair in columns for part in pair])
@@ -75,6 +85,22 @@ def main():
     level = np.where(t > 81e-9, level + 1, level)
     out = VDD * ((level // 2) % 2).astype(float)
     write("dropped_edge.txt.gz", [(t, tap), (t, out), *pins(t, [(0, 63)])], "CLK_OUT skips one TAP edge at 81 ns")
+    # the ends bench's schedule: codes 0, 15, 16, 31, 32, 63 for four ring periods each (63 for eight), each at a
+    # known ring frequency; CLK_OUT toggles 200 ps after every rising edge of TAP, as the divider does
+    plan = [(0, 300e6, 4), (15, 400e6, 4), (16, 410e6, 4), (31, 500e6, 4), (32, 510e6, 4), (63, 800e6, 8)]
+    rises, changes, now = [], [], 1e-9
+    for code, f, periods in plan:
+        changes.append((now + 150e-12 if rises else 0, code))
+        for _ in range(periods):
+            rises.append(now)
+            now += 1 / f
+    rises.append(now)
+    falls = [a + (b - a) / 2 for a, b in zip(rises, rises[1:])]
+    u = np.arange(0, now + 2e-9, STEP)
+    tap = ramps(u, sorted(rises[:-1] + falls))
+    out = ramps(u, [r + 200e-12 for r in rises[:-1:2]] + [r + 200e-12 for r in rises[1:-1:2]])
+    write("ends_carries.txt.gz", [(u, tap), (u, out), *pins(u, changes)],
+          "codes 0, 15, 16, 31, 32, 63 at 300, 400, 410, 500, 510, 800 MHz; CLK_OUT toggles on each TAP rise")
 
 
 if __name__ == "__main__":

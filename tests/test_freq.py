@@ -54,6 +54,21 @@ def test_ends_reads_code_from_pins():
     assert figures["f_out63_mhz"] == pytest.approx(300, rel=1e-5)
 
 
+def test_ends_takes_the_carries_from_the_ring_clocked_schedule():
+    figures = freq.ends(waves("ends_carries.txt.gz"), VDD, settle_periods=1)
+    assert figures["f_code0_mhz"] == pytest.approx(300, rel=1e-4)
+    assert figures["f_code63_mhz"] == pytest.approx(800, rel=1e-4)
+    assert figures["f_out63_mhz"] == pytest.approx(400, rel=1e-4)
+    assert figures["step_15_16_pct"] == pytest.approx(2.5, rel=1e-2)
+    assert figures["step_31_32_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["carry_step_pct"] == figures["step_31_32_pct"]
+
+
+def test_a_window_of_two_ring_periods_is_too_short():
+    with pytest.raises(freq.FreqError, match="settled rising edges of TAP"):
+        freq.ends(waves("ends_carries.txt.gz"), VDD, settle_periods=3)
+
+
 def test_too_few_edges_is_an_error_not_a_number():
     with pytest.raises(freq.FreqError, match="rising edges"):
         ring("few_edges.txt.gz")
