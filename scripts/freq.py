@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Frequency, period, start-up and power figures of silringclockgen from ngspice `wrdata` files.
 
-Product code: the benches `ends`, `sweep` and `startup` run their transient in ngspice, write the waveforms with
+Product code: the benches `ends`, `sweep`, `startup` and `codestep` run their transient in ngspice, write the waveforms with
 `wrdata`, and call this script as their post step; it prints the figures as `name = number`.
 
 A wave file holds, for each saved vector, a time column and a value column (ngspice's wrdata layout). The
@@ -214,9 +214,46 @@ def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
     return figures
 
 
+def codestep(waves, vdd, settle_band=1e-3):
+    """Overshoot and settling of the ring's period across every code change of the run.
+
+    For each change, T_old is the mean of the last two TAP periods that end before it, T_new the mean of the last
+    two periods of the new code's stretch. overshoot_pct: how far any period after the change goes outside
+    [min(T_old, T_new), max(T_old, T_new)], as a share of the larger end. settle_ns: from the change to the start of
+    the first period from which on every period is within settle_band of T_new. Both are the worst over all
+    changes; each change is also printed on a line of its own."""
+    tap = rising_edges(*waves["tap"], vdd)
+    divides_by_two(tap, rising_edges(*waves["clk_out"], vdd), tap[0] if len(tap) else 0.0)
+    stretches = [part for part in segments(*waves["codemon"]) if part[2] > part[1]]
+    periods, starts = np.diff(tap), tap[:-1]
+    overshoot, settle, lines = 0.0, 0.0, []
+    for (old, _, _), (new, t_change, t_end) in zip(stretches, stretches[1:]):
+        before = periods[tap[1:] <= t_change][-2:]
+        after_mask = (tap[1:] > t_change) & (tap[1:] <= t_end)
+        after, after_start = periods[after_mask], starts[after_mask]
+        if len(before) < 2 or len(after) < 3:
+            raise FreqError(f"the change {old}->{new} at {t_change * 1e9:.3f} ns has too few ring periods around it")
+        t_old, t_new = before.mean(), after[-2:].mean()
+        low, high = min(t_old, t_new), max(t_old, t_new)
+        outside = np.maximum.reduce([np.zeros(len(after)), after - high, low - after])
+        share = outside.max() / high * 100
+        off = np.flatnonzero(np.abs(after / t_new - 1) > settle_band)
+        settled_from = after_start[off[-1] + 1] if len(off) else after_start[0]
+        wait = max(settled_from - t_change, 0.0)
+        phase = (t_change - tap[tap <= t_change][-1]) / t_old
+        lines.append(f"change {old}->{new} at {t_change * 1e9:.3f} ns, phase {phase:.2f} of the ring period: "
+                     f"overshoot {share:.3f} %, settled after {wait * 1e9:.3f} ns")
+        overshoot, settle = max(overshoot, share), max(settle, wait)
+    if not lines:
+        raise FreqError("the run holds no code change")
+    for line in lines:
+        print(line)
+    return {"overshoot_pct": overshoot, "settle_ns": settle * 1e9}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("figure", choices=["startup", "ends", "sweep"])
+    parser.add_argument("figure", choices=["startup", "ends", "sweep", "codestep"])
     parser.add_argument("wave", help="the wrdata file (relative paths are taken in $SIGNOFF_DIR when it is set)")
     parser.add_argument("--names", required=True, help="the vectors of the wrdata line, comma-separated, from: tap, clk_out, "
                         "codemon, i_vdd")
@@ -240,6 +277,8 @@ def main(argv=None):
             waves |= read_wrdata(other, ["i_vdd"])
         if args.figure == "startup":
             figures = startup(waves, args.vdd, args.t0)
+        elif args.figure == "codestep":
+            figures = codestep(waves, args.vdd)
         elif args.figure == "ends":
             figures = ends(waves, args.vdd, args.settle, args.skip, args.settle_periods)
         else:
