@@ -3,17 +3,18 @@
 * ==========================================================================================
 * The same weights as the header, from the NMOS column of sizing/gon.csv: one device a weight,
 * at or near minimum width, so that little channel charge sits on A.
+* Lengths are on the kit's 5 nm drawing grid: the layout draws them as written.
 .subckt footer A D0 D1 D2 D3 D4 D5 VDD VSS
 
 * ---- always-on ---------------------------------------------------------------------------
 * K = 26 LSB: sets f(0) and the first step
-XNF_ON  A   VDD  VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.242u
+XNF_ON  A   VDD  VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.24u
 
 * ---- binary switches ---------------------------------------------------------------------
 * 1 LSB: gon.csv, L trimmed in the ring at tt for its channel charge
-XNF0    A   D0   VSS  VSS  sg13_lv_nmos  w=0.15u  l=3.837u
+XNF0    A   D0   VSS  VSS  sg13_lv_nmos  w=0.15u  l=3.835u
 * 2 LSB: gon.csv, trimmed in the ring at tt
-XNF1    A   D1   VSS  VSS  sg13_lv_nmos  w=0.15u  l=1.098u
+XNF1    A   D1   VSS  VSS  sg13_lv_nmos  w=0.15u  l=1.1u
 * 4 LSB: gon.csv, trimmed in the ring at tt
 XNF2    A   D2   VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.49u
 * 8 LSB: half of bit 4's width at a similar L; 0.15 um was the worst carry error

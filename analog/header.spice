@@ -4,23 +4,24 @@
 * Each weight is one device at or near minimum width, its conductance set by L from sizing/gon.csv
 * (tt, g_on*L/W at |VGS| = VDD), so that little channel charge sits on VP. Bits 3-5 are scaled in W
 * and L together so that the 4 nm width error and Pelgrom mismatch keep the carries positive.
+* Lengths are on the kit's 5 nm drawing grid: the layout draws them as written.
 .subckt header VP DB0 DB1 DB2 DB3 DB4 DB5 VDD VSS
 
 * ---- always-on ---------------------------------------------------------------------------
 * K = 26 LSB: sets f(0) and the first step (3.7 % at tt)
-XPH_ON  VP  VSS  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.236u
+XPH_ON  VP  VSS  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.235u
 
 * ---- binary switches ---------------------------------------------------------------------
 * 1 LSB: gon.csv, L trimmed in the ring at tt for its channel charge
 XPH0    VP  DB0  VDD  VDD  sg13_lv_pmos  w=0.15u  l=3.86u
 * 2 LSB: gon.csv, trimmed in the ring at tt
-XPH1    VP  DB1  VDD  VDD  sg13_lv_pmos  w=0.15u  l=1.113u
+XPH1    VP  DB1  VDD  VDD  sg13_lv_pmos  w=0.15u  l=1.115u
 * 4 LSB: gon.csv, trimmed in the ring at tt
-XPH2    VP  DB2  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.503u
+XPH2    VP  DB2  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.505u
 * 8 LSB: 2x width for 1.3 % width error; 0.2 LSB light so 7->8 stays under 4 % at ss_hot
-XPH3    VP  DB3  VDD  VDD  sg13_lv_pmos  w=0.3u   l=0.391u
+XPH3    VP  DB3  VDD  VDD  sg13_lv_pmos  w=0.3u   l=0.39u
 * 16 LSB: L ~0.3 um tracks the long low bits over corners (15->16 1.8-3.7 %)
-XPH4    VP  DB4  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.321u
+XPH4    VP  DB4  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.32u
 * 32 LSB: area 4x the first cut halves Pelgrom and length error (31->32 1.9-3.3 %)
 XPH5    VP  DB5  VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.285u
 .ends header

@@ -1,0 +1,668 @@
+# ==========================================================================================
+# ring_core.py    Layout of the ring core, drawn with gdstk
+# ==========================================================================================
+"""Draws ring_core: the code buffers, nand_en and four dcells in one row.
+
+Usage: python3 layout/ring_core.py [--out build/ring_core.gds] [--png doc/plots/ring_core.png]
+
+Device sizes are read from the subcircuits in analog/*.spice, so that the layout follows the
+schematic; lengths off the kit's 5 nm grid are drawn at the nearest grid point and listed.
+"""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ---- layers (GDS layer, datatype) ------------------------------------------------------
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_TEXT = (50, 25)
+
+GRID = 0.005
+
+
+def on_grid(value):
+    """Nearest point of the 5 nm grid."""
+    return round(round(value / GRID) * GRID, 3)
+
+
+def up_to_grid(value):
+    """Next point of the 5 nm grid at or above value."""
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+
+
+# ---- rules used in the drawing (kit layout rules, um) ----------------------------------
+CONT_SIZE = 0.16        # Cnt.a
+CONT_SPACE = 0.18       # Cnt.b
+CONT_IN_ACTIV = 0.07    # Cnt.c
+CONT_IN_POLY = 0.07     # Cnt.d
+POLY_ENDCAP = 0.18      # Gat.c
+ACTIV_SPACE = 0.21      # Act.b
+VIA_SIZE = 0.19         # V1.a, Vn.a
+M1_ENDCAP = 0.05        # M1.c1, V1.c1
+TRACK = 0.20            # Metal2-4 line width (Mn.a)
+TRACK_PITCH = 0.41      # Mn.a + Mn.b
+WIDE_CONTACT = 0.30     # active width that holds one contact
+
+# ---- vertical plan of every cell in the row (um from the VSS edge) -----------------------
+RAIL = 0.44             # VSS and VDD rails on Metal1
+TIE_LOW, TIE_HIGH = 0.07, 0.37   # substrate tie active under the VSS rail
+NMOS_BOTTOM = 0.75      # NMOS rows sit on this line
+FOOT_HEAD = 2.17        # footer gate contacts
+BAND0 = 2.60            # first Metal2 track of the footer band
+BAND_TRACKS = 8         # tie line, D0..D5, A
+POLY_BAR = BAND0 + TRACK_PITCH * (BAND_TRACKS - 1) + 0.10 + 0.21 + 0.15   # input poly bars
+PAD_HALF = 0.165                                 # input and pin pads on Metal1, 0.29 x 0.33 um
+OUT_WIDTH = 0.29                                 # output bar, as tall as a via pad
+OUT_BAR = POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2
+RING_TRACK0 = OUT_BAR                            # first Metal3 ring track
+RING_TRACKS = 3
+TOP_PAD = RING_TRACK0 + TRACK_PITCH * (RING_TRACKS - 1) + 0.145
+HEIGHT = on_grid(TOP_PAD + 0.21 + 0.10 + (BAND0 + TRACK_PITCH * (BAND_TRACKS - 1)))
+PMOS_TOP = HEIGHT - NMOS_BOTTOM
+NWELL_BOTTOM = on_grid(HEIGHT / 2)
+
+POLY_BAR = on_grid(POLY_BAR)
+OUT_BAR = on_grid(OUT_BAR)
+RING_TRACK0 = on_grid(RING_TRACK0)
+
+
+def low_track(k):
+    """Footer band: 0 is the VDD tie line for the always-on gates, 1-6 are D0-D5, 7 is A."""
+    return on_grid(BAND0 + TRACK_PITCH * k)
+
+
+def high_track(k):
+    """Header band, the mirror image: 0 is the VSS tie line, 1-6 are DB0-DB5, 7 is VP."""
+    return on_grid(HEIGHT - BAND0 - TRACK_PITCH * k)
+
+
+def ring_track(k):
+    return on_grid(RING_TRACK0 + TRACK_PITCH * k)
+
+
+# ==========================================================================================
+# Schematic sizes
+# ==========================================================================================
+SNAPPED = []
+
+
+def read_devices():
+    """{subcircuit: {instance: (model, nets, w, l)}} from analog/*.spice."""
+    devices = {}
+    for path in sorted((ROOT / "analog").glob("*.spice")):
+        name = None
+        for raw in path.read_text().splitlines():
+            line = raw.strip()
+            if line.lower().startswith(".subckt"):
+                name = line.split()[1]
+                devices[name] = {}
+            elif line.lower().startswith(".ends"):
+                name = None
+            elif name and line[:1].upper() == "X" and "sg13_lv_" in line:
+                fields = line.split()
+                model = next(f for f in fields if f.startswith("sg13_lv_"))
+                nets = fields[1:fields.index(model)]
+                params = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u", line))
+                devices[name][fields[0]] = (model, nets, float(params["w"]), float(params["l"]))
+    return devices
+
+
+def size(devices, cell, instance):
+    model, nets, w, l = devices[cell][instance]
+    wg, lg = on_grid(w), on_grid(l)
+    if abs(wg - w) > 1e-6 or abs(lg - l) > 1e-6:
+        SNAPPED.append(f"{cell}.{instance}: w={w} l={l} drawn as w={wg} l={lg}")
+    return wg, lg
+
+
+# ==========================================================================================
+# Drawing primitives
+# ==========================================================================================
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((on_grid(x0), on_grid(x1)))
+    y0, y1 = sorted((on_grid(y0), on_grid(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def vline(cell, layer, x, y0, y1, width):
+    rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def hline(cell, layer, y, x0, x1, width):
+    rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def contact(cell, x, y):
+    rect(cell, CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+
+
+def via(cell, level, x, y, lower_pad=True, upper_pad=True, vertical=True):
+    """Via between Metal(level) and Metal(level+1), with landing pads on both metals.
+
+    A pad is 0.21 x 0.29 um, its long side along the line it sits on (vertical or not)."""
+    cut = {1: VIA1, 2: VIA2, 3: VIA3}[level]
+    metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
+    half = VIA_SIZE / 2
+    rect(cell, cut, x - half, y - half, x + half, y + half)
+    long_half, short_half = 0.145, 0.105
+    for metal, wanted in ((metals[level], lower_pad), (metals[level + 1], upper_pad)):
+        if wanted:
+            if vertical:
+                rect(cell, metal, x - short_half, y - long_half, x + short_half, y + long_half)
+            else:
+                rect(cell, metal, x - long_half, y - short_half, x + long_half, y + short_half)
+
+
+def pin_pad(cell, x, y):
+    """Metal1 pad over a poly contact that also takes a via or a pin label (area 0.096 um2)."""
+    rect(cell, METAL1, x - 0.145, y - PAD_HALF, x + 0.145, y + PAD_HALF)
+
+
+def pad(cell, metal, x, y):
+    """A landing pad that meets the minimum area of Metal2-4 (0.144 um2)."""
+    rect(cell, metal, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
+def stack(cell, x, y, top):
+    """Vias from Metal1 at (x, y) up to Metal(top), with area pads on the metals between."""
+    metals = {2: METAL2, 3: METAL3}
+    for level in range(1, top):
+        via(cell, level, x, y)
+        if level + 1 < top:
+            pad(cell, metals[level + 1], x, y)
+
+
+def poly_contact(cell, x, y, gate_x0=None, gate_x1=None):
+    """Contact on a poly head centred at (x, y), with its Metal1 pad (0.16 x 0.26 um)."""
+    half = CONT_SIZE / 2 + CONT_IN_POLY
+    x0, x1 = x - half, x + half
+    if gate_x0 is not None:
+        x0, x1 = min(x0, gate_x0), max(x1, gate_x1)
+    rect(cell, GATPOLY, x0, y - half, x1, y + half)
+    contact(cell, x, y)
+    rect(cell, METAL1, x - CONT_SIZE / 2, y - CONT_SIZE / 2 - M1_ENDCAP,
+         x + CONT_SIZE / 2, y + CONT_SIZE / 2 + M1_ENDCAP)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (on_grid(x), on_grid(y)), layer=layer[0], texttype=layer[1]))
+
+
+# ==========================================================================================
+# MOS transistor
+# ==========================================================================================
+def contact_gap(length):
+    """Space from the gate to the S/D contact, so that a 0.21 um via pad on the S/D strap clears
+    a 0.16 um gate strap by the Metal1 space (0.18 um)."""
+    return up_to_grid(max(0.15, 0.285 - length / 2))
+
+
+class Mos:
+    """A MOS with nf fingers, gates upright. The active starts at x_left; with align 'bottom' its
+    lower edge is on y_edge, with 'top' its upper edge. Narrow devices get S/D wide enough for a
+    contact, 0.08 um away from the gate."""
+
+    def __init__(self, cell, x_left, y_edge, w, l, align, fingers=1):
+        self.w, self.l, self.fingers = w, l, fingers
+        gap = contact_gap(l)
+        end = gap + CONT_SIZE + CONT_IN_ACTIV
+        middle = gap + CONT_SIZE + gap
+        self.x_left = on_grid(x_left)
+        self.y0 = y_edge if align == "bottom" else y_edge - w
+        self.y1 = self.y0 + w
+        self.gates = []
+        self.sd = []
+        x = self.x_left
+        self.sd.append(on_grid(x + CONT_IN_ACTIV + CONT_SIZE / 2))
+        x += end
+        for finger in range(fingers):
+            self.gates.append((on_grid(x), on_grid(x + l)))
+            x += l
+            if finger < fingers - 1:
+                self.sd.append(on_grid(x + gap + CONT_SIZE / 2))
+                x += middle
+        self.sd.append(on_grid(x + gap + CONT_SIZE / 2))
+        x += end
+        self.x_right = on_grid(x)
+
+        # active: narrow devices get wider S/D regions for their contacts
+        if w >= WIDE_CONTACT:
+            rect(cell, ACTIV, self.x_left, self.y0, self.x_right, self.y1)
+            self.sd_y0, self.sd_y1 = self.y0, self.y1
+        else:
+            assert fingers == 1
+            g0, g1 = self.gates[0]
+            rect(cell, ACTIV, g0 - 0.08, self.y0, g1 + 0.08, self.y1)
+            if align == "bottom":
+                self.sd_y0, self.sd_y1 = self.y0, self.y0 + WIDE_CONTACT
+            else:
+                self.sd_y0, self.sd_y1 = self.y1 - WIDE_CONTACT, self.y1
+            rect(cell, ACTIV, self.x_left, self.sd_y0, g0 - 0.08, self.sd_y1)
+            rect(cell, ACTIV, g1 + 0.08, self.sd_y0, self.x_right, self.sd_y1)
+
+        # contacts and their Metal1 straps, one column a S/D region
+        span = self.sd_y1 - self.sd_y0 - 2 * CONT_IN_ACTIV
+        count = max(1, int((span - CONT_SIZE) / (CONT_SIZE + 0.20) + 1e-6) + 1)
+        pitch = (span - CONT_SIZE) / (count - 1) if count > 1 else 0
+        first = self.sd_y0 + CONT_IN_ACTIV + CONT_SIZE / 2
+        if count == 1:
+            first = (self.sd_y0 + self.sd_y1) / 2
+        self.cont_y = [on_grid(first + i * pitch) for i in range(count)]
+        for x in self.sd:
+            for y in self.cont_y:
+                contact(cell, x, y)
+            vline(cell, METAL1, x, self.cont_y[0] - CONT_SIZE / 2 - M1_ENDCAP,
+                  self.cont_y[-1] + CONT_SIZE / 2 + M1_ENDCAP, CONT_SIZE)
+
+        # gates with their end caps; heads and bars are added by the caller
+        for g0, g1 in self.gates:
+            rect(cell, GATPOLY, g0, self.y0 - POLY_ENDCAP, g1, self.y1 + POLY_ENDCAP)
+
+    def strap(self, cell, index, y):
+        """Extend the Metal1 strap of S/D region index to height y."""
+        x = self.sd[index]
+        low = self.cont_y[0] - CONT_SIZE / 2 - M1_ENDCAP
+        high = self.cont_y[-1] + CONT_SIZE / 2 + M1_ENDCAP
+        vline(cell, METAL1, x, min(low, y), max(high, y), CONT_SIZE)
+
+    def gate_to(self, cell, index, y):
+        """Extend gate index as poly to height y."""
+        g0, g1 = self.gates[index]
+        rect(cell, GATPOLY, g0, min(self.y0 - POLY_ENDCAP, y), g1, max(self.y1 + POLY_ENDCAP, y))
+
+    def gate_centre(self, index=0):
+        g0, g1 = self.gates[index]
+        return on_grid((g0 + g1) / 2)
+
+
+# ==========================================================================================
+# Binary networks: one row of devices, dummy gates at both ends
+# ==========================================================================================
+NETWORK_ORDER = ["ON", "0", "1", "2", "3", "4", "5"]
+
+
+def network(devices, lib, kind):
+    """The footer (NMOS, kind 'footer') or header (PMOS, kind 'header') of one stage.
+
+    Sources go to the rail, drains to the A or VP track, each gate to its code line."""
+    cell = lib.new_cell(kind)
+    prefix = "XNF" if kind == "footer" else "XPH"
+    sizes = [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in NETWORK_ORDER]
+    nmos = kind == "footer"
+    track = low_track if nmos else high_track
+    edge = NMOS_BOTTOM if nmos else PMOS_TOP
+    align = "bottom" if nmos else "top"
+    head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
+    rail = RAIL if nmos else HEIGHT - RAIL
+
+    x = 0.25
+    dummy_w = 0.13
+    widest = max(w for w, _ in sizes)
+    y_lo = edge if nmos else edge - widest
+    y_hi = edge + widest if nmos else edge
+    rect(cell, GATPOLY, x, y_lo - POLY_ENDCAP, x + dummy_w, y_hi + POLY_ENDCAP)
+    x += dummy_w + ACTIV_SPACE
+    drains = []
+    for index, (w, l) in enumerate(sizes):
+        mos = Mos(cell, x, edge, w, l, align)
+        mos.strap(cell, 0, rail)
+        drain_track = track(7)
+        mos.strap(cell, 1, drain_track)
+        via(cell, 1, mos.sd[1], drain_track, upper_pad=False)
+        drains.append(mos.sd[1])
+        # gate: poly to the head, contact, Metal1 stub to its code line
+        g0, g1 = mos.gates[0]
+        centre = mos.gate_centre()
+        mos.gate_to(cell, 0, head)
+        poly_contact(cell, centre, head, g0, g1)
+        line = track(index)
+        vline(cell, METAL1, centre, head, line, CONT_SIZE)
+        via(cell, 1, centre, line, upper_pad=False)
+        x = mos.x_right + ACTIV_SPACE
+    rect(cell, GATPOLY, x, y_lo - POLY_ENDCAP, x + dummy_w, y_hi + POLY_ENDCAP)
+    width = on_grid(x + dummy_w + 0.25)
+    hline(cell, METAL2, track(7), drains[0] - 0.15, drains[-1] + 0.15, TRACK)
+    return cell, width
+
+
+# ==========================================================================================
+# Stage cells
+# ==========================================================================================
+def band_lines(cell, width):
+    """Code lines and tie lines that run through a stage from edge to edge."""
+    for k in range(7):
+        hline(cell, METAL2, low_track(k), 0, width, TRACK)
+        hline(cell, METAL2, high_track(k), 0, width, TRACK)
+
+
+def p_implant(cell, x0, x1, lowest_pmos):
+    rect(cell, PSD, x0, lowest_pmos - 0.30, x1, HEIGHT - 0.45)
+
+
+def dcell(devices, lib, header, footer, row_width):
+    """Starved XNOR stage: the networks, then the inverter P1/N2 and the grounded-input N1."""
+    cell = lib.new_cell("dcell")
+    cell.add(gdstk.Reference(header), gdstk.Reference(footer))
+    w_p1, l_p1 = size(devices, "dcell", "XP1")
+    w_n2, l_n2 = size(devices, "dcell", "XN2")
+    w_n1, l_n1 = size(devices, "dcell", "XN1")
+    x0 = row_width + 0.20
+
+    # ---- N1: drain OUT, gate VSS, source IN ----
+    n1 = Mos(cell, x0 + 0.30, NMOS_BOTTOM + 0.20, w_n1, l_n1, "bottom")
+    n1_head = on_grid(n1.y0 - 0.07 - 0.15)
+    n1.gate_to(cell, 0, n1_head)
+    poly_contact(cell, n1.gate_centre(), n1_head)
+    vline(cell, METAL1, n1.gate_centre(), RAIL, n1_head, CONT_SIZE)
+    x_in = n1.sd[0]
+
+    # ---- N2: two fingers, sources A at the ends, drain OUT in the middle ----
+    n2 = Mos(cell, n1.x_right + ACTIV_SPACE, NMOS_BOTTOM, w_n2 / 2, l_n2, "bottom", fingers=2)
+    for index in (0, 2):
+        n2.strap(cell, index, low_track(7))
+        via(cell, 1, n2.sd[index], low_track(7), upper_pad=False)
+    hline(cell, METAL2, low_track(7), 0.4, n2.sd[2] + 0.15, TRACK)
+
+    # ---- P1: four fingers, sources VP at the ends and centre, drains OUT ----
+    p1 = Mos(cell, x0 + 0.30, PMOS_TOP, w_p1 / 4, l_p1, "top", fingers=4)
+    for index in (0, 2, 4):
+        p1.strap(cell, index, high_track(7))
+        via(cell, 1, p1.sd[index], high_track(7), upper_pad=False)
+    hline(cell, METAL2, high_track(7), 0.4, p1.sd[4] + 0.15, TRACK)
+
+    # ---- input: one poly bar joins the six gates, contact above N1's source ----
+    for index in range(2):
+        n2.gate_to(cell, index, POLY_BAR)
+    for index in range(4):
+        p1.gate_to(cell, index, POLY_BAR)
+    bar_right = max(n2.gates[-1][1], p1.gates[-1][1])
+    rect(cell, GATPOLY, x_in - 0.15, POLY_BAR - 0.15, bar_right, POLY_BAR + 0.15)
+    contact(cell, x_in, POLY_BAR)
+    pin_pad(cell, x_in, POLY_BAR)
+    n1.strap(cell, 0, POLY_BAR)
+
+    # ---- output: one Metal1 bar joins the drains ----
+    n1.strap(cell, 1, OUT_BAR)
+    n2.strap(cell, 1, OUT_BAR)
+    p1.strap(cell, 1, OUT_BAR)
+    p1.strap(cell, 3, OUT_BAR)
+    out_left = n1.sd[1] - 0.08
+    out_right = max(p1.sd[3], n2.sd[1]) + 0.08
+    hline(cell, METAL1, OUT_BAR, out_left, out_right, OUT_WIDTH)
+    x_out = p1.sd[3]
+
+    width = on_grid(max(p1.x_right, n2.x_right) + 0.45)
+    band_lines(cell, width)
+    p_implant(cell, 0, width, min(PMOS_TOP - 1.2, p1.y0))
+    return cell, width, x_in, x_out
+
+
+def nand_en(devices, lib, header, footer, row_width):
+    """NAND2 closing the ring: XPA/XPE to VP, XNA over XNE to the footer's A."""
+    cell = lib.new_cell("nand_en")
+    cell.add(gdstk.Reference(header), gdstk.Reference(footer))
+    w_pa, l_pa = size(devices, "nand_en", "XPA")
+    w_pe, l_pe = size(devices, "nand_en", "XPE")
+    w_na, l_na = size(devices, "nand_en", "XNA")
+    w_ne, l_ne = size(devices, "nand_en", "XNE")
+    x0 = row_width + 0.20
+    x_in = x0 + 0.15
+    # the NM bar runs under XNA and XNE, 0.22 um from the wide VSS rail
+    n_bottom = 1.05
+    nm_bar = 0.76
+
+    # ---- XNA: two fingers, drain Y in the middle, sources NM ----
+    na = Mos(cell, x0 + 0.50, n_bottom, w_na / 2, l_na, "bottom", fingers=2)
+    # ---- XNE: four fingers, sources AF (footer A), drains NM ----
+    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / 4, l_pa, "top", fingers=4)
+    in_right = max(na.gates[-1][1], pa.gates[-1][1])
+    ne_first_gate = in_right + 0.18 + 0.02
+    ne = Mos(cell, ne_first_gate - (contact_gap(l_ne) + CONT_SIZE + CONT_IN_ACTIV), n_bottom,
+             w_ne / 4, l_ne, "bottom", fingers=4)
+    pe = Mos(cell, max(pa.x_right + ACTIV_SPACE, ne.gates[1][0] - 0.45), PMOS_TOP, w_pe, l_pe, "top")
+
+    # NM: XNA sources and XNE drains, on a Metal1 bar under the devices
+    for mos, indices in ((na, (0, 2)), (ne, (1, 3))):
+        for index in indices:
+            mos.strap(cell, index, nm_bar)
+    hline(cell, METAL1, nm_bar, na.sd[0] - 0.08, ne.sd[3] + 0.08, 0.20)
+    # AF: XNE sources to the A track
+    for index in (0, 2, 4):
+        ne.strap(cell, index, low_track(7))
+        via(cell, 1, ne.sd[index], low_track(7), upper_pad=False)
+    hline(cell, METAL2, low_track(7), 0.4, ne.sd[4] + 0.15, TRACK)
+    # VP: XPA and XPE sources
+    for mos, indices in ((pa, (0, 2, 4)), (pe, (0,))):
+        for index in indices:
+            mos.strap(cell, index, high_track(7))
+            via(cell, 1, mos.sd[index], high_track(7), upper_pad=False)
+    hline(cell, METAL2, high_track(7), 0.4, pe.sd[0] + 0.15, TRACK)
+
+    # ---- input A: poly bar over XNA and XPA gates, contact at its left end ----
+    for index in range(2):
+        na.gate_to(cell, index, POLY_BAR)
+    for index in range(4):
+        pa.gate_to(cell, index, POLY_BAR)
+    rect(cell, GATPOLY, x_in - 0.15, POLY_BAR - 0.15, in_right, POLY_BAR + 0.15)
+    contact(cell, x_in, POLY_BAR)
+    pin_pad(cell, x_in, POLY_BAR)
+
+    # ---- input EN: poly bar over XNE and XPE gates, contact at its right end ----
+    for index in range(4):
+        ne.gate_to(cell, index, POLY_BAR)
+    pe.gate_to(cell, 0, POLY_BAR)
+    en_left = min(ne.gates[0][0], pe.gates[0][0])
+    en_right = max(ne.gates[-1][1], pe.gates[0][1])
+    x_en = on_grid(max(en_right + 0.15, ne.sd[4] + 0.08 + 0.18 + 0.145))
+    rect(cell, GATPOLY, en_left, POLY_BAR - 0.15, x_en + 0.15, POLY_BAR + 0.15)
+    contact(cell, x_en, POLY_BAR)
+    pin_pad(cell, x_en, POLY_BAR)
+    stack(cell, x_en, POLY_BAR, 4)
+
+    # ---- output Y: one Metal1 bar joins the drains ----
+    na.strap(cell, 1, OUT_BAR)
+    pa.strap(cell, 1, OUT_BAR)
+    pa.strap(cell, 3, OUT_BAR)
+    pe.strap(cell, 1, OUT_BAR)
+    hline(cell, METAL1, OUT_BAR, min(na.sd[1], pa.sd[1]) - 0.08, pe.sd[1] + 0.08, OUT_WIDTH)
+    x_out = pa.sd[3]
+
+    width = on_grid(max(pe.x_right, ne.x_right, x_en + 0.15) + 0.45)
+    band_lines(cell, width)
+    p_implant(cell, 0, width, min(PMOS_TOP - 1.2, pa.y0, pe.y0))
+    return cell, width, x_in, x_out, x_en
+
+
+# ==========================================================================================
+# Code buffers: one slice a bit (codein NAND2 and line driver, codeinv inverter)
+# ==========================================================================================
+def code_slice(devices, lib, bit):
+    """Columns EN, CODE, DN and D, each a PMOS over an NMOS on one poly gate."""
+    cell = lib.new_cell(f"code_bit{bit}")
+    k = str(bit)
+    columns = [
+        (size(devices, "codein", f"XCNP{k}b"), size(devices, "codein", f"XCNN{k}b")),
+        (size(devices, "codein", f"XCNP{k}a"), size(devices, "codein", f"XCNN{k}a")),
+        (size(devices, "codein", f"XCDP{k}"), size(devices, "codein", f"XCDN{k}")),
+        (size(devices, "codeinv", f"XIP{k}"), size(devices, "codeinv", f"XIN{k}")),
+    ]
+    x = 0.30
+    pmos, nmos = [], []
+    for (wp, lp), (wn, ln) in columns:
+        assert abs(lp - ln) < 1e-9
+        p = Mos(cell, x, PMOS_TOP, wp, lp, "top")
+        n = Mos(cell, x, NMOS_BOTTOM, wn, ln, "bottom")
+        p.gate_to(cell, 0, n.y1)
+        n.gate_to(cell, 0, p.y0)
+        pmos.append(p)
+        nmos.append(n)
+        x = max(p.x_right, n.x_right) + ACTIV_SPACE
+    width = on_grid(x + 0.09)
+    col_en, col_code, col_dn, col_d = range(4)
+    jog = 2.30
+
+    # supplies: EN column P left, DN and D columns left to the rails; CODE column P right
+    for index, side in ((col_en, 0), (col_dn, 0), (col_d, 0), (col_code, 1)):
+        pmos[index].strap(cell, side, HEIGHT - RAIL)
+    for index in (col_en, col_dn, col_d):
+        nmos[index].strap(cell, 0, RAIL)
+
+    # CS: NMOS stack between the EN and CODE columns
+    y_cs = nmos[col_en].cont_y[0]
+    hline(cell, METAL1, y_cs, nmos[col_en].sd[1], nmos[col_code].sd[0], CONT_SIZE)
+
+    # DN: the two PMOS drains, the CODE NMOS drain, the DN column's gate
+    y_dn = pmos[col_en].cont_y[-1]
+    hline(cell, METAL1, y_dn, pmos[col_en].sd[1], pmos[col_code].sd[0], CONT_SIZE)
+    pmos[col_code].strap(cell, 0, jog)
+    nmos[col_code].strap(cell, 1, jog)
+    poly_contact(cell, pmos[col_dn].gate_centre(), jog, *pmos[col_dn].gates[0])
+    hline(cell, METAL1, jog, pmos[col_code].sd[0] - 0.08, pmos[col_dn].gate_centre(), CONT_SIZE)
+
+    # D: driver drains, the D column's gate, the code line D[bit]
+    d_x = pmos[col_dn].sd[1]
+    vline(cell, METAL1, d_x, nmos[col_dn].cont_y[0] - 0.13, pmos[col_dn].cont_y[-1] + 0.13, CONT_SIZE)
+    poly_contact(cell, pmos[col_d].gate_centre(), jog, *pmos[col_d].gates[0])
+    hline(cell, METAL1, jog, d_x, pmos[col_d].gate_centre(), CONT_SIZE)
+    via(cell, 1, d_x, low_track(bit + 1), upper_pad=False)
+
+    # DB: codeinv drains, the code line DB[bit]
+    db_x = pmos[col_d].sd[1]
+    vline(cell, METAL1, db_x, nmos[col_d].cont_y[0] - 0.13, pmos[col_d].cont_y[-1] + 0.13, CONT_SIZE)
+    via(cell, 1, db_x, high_track(bit + 1), upper_pad=False)
+
+    # EN and CODE gate contacts in the middle band; CODE's head leans away from the DN strap
+    en_x = pmos[col_en].gate_centre()
+    poly_contact(cell, en_x, POLY_BAR, *pmos[col_en].gates[0])
+    pin_pad(cell, en_x, POLY_BAR)
+    stack(cell, en_x, POLY_BAR, 4)
+    g0, g1 = pmos[col_code].gates[0]
+    code_x = on_grid(g0 + 0.15)
+    poly_contact(cell, code_x, POLY_BAR, g0, g1)
+    pin_pad(cell, code_x, POLY_BAR)
+
+    p_implant(cell, 0, width, min(p.y0 for p in pmos))
+    return cell, width, en_x, code_x, d_x, db_x
+
+
+# ==========================================================================================
+# ring_core
+# ==========================================================================================
+def supplies(cell, x0, x1):
+    """Rails, substrate and well ties, the N-well over the PMOS half."""
+    rect(cell, METAL1, x0, 0, x1, RAIL)
+    rect(cell, METAL1, x0, HEIGHT - RAIL, x1, HEIGHT)
+    rect(cell, ACTIV, x0 + 0.10, TIE_LOW, x1 - 0.10, TIE_HIGH)
+    rect(cell, PSD, x0 + 0.07, TIE_LOW - 0.03, x1 - 0.07, TIE_HIGH + 0.03)
+    rect(cell, ACTIV, x0 + 0.10, HEIGHT - TIE_HIGH, x1 - 0.10, HEIGHT - TIE_LOW)
+    rect(cell, NWELL, x0 - 0.31, NWELL_BOTTOM, x1 + 0.31, HEIGHT + 0.17)
+    y_tie = (TIE_LOW + TIE_HIGH) / 2
+    count = int((x1 - x0 - 0.4) / 0.36)
+    for i in range(count):
+        x = x0 + 0.28 + 0.36 * i
+        contact(cell, x, y_tie)
+        contact(cell, x, HEIGHT - y_tie)
+
+
+def build(out_path):
+    devices = read_devices()
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    header, header_width = network(devices, lib, "header")
+    footer, footer_width = network(devices, lib, "footer")
+    row_width = max(header_width, footer_width)
+    stage, stage_width, stage_in, stage_out = dcell(devices, lib, header, footer, row_width)
+    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, header, footer, row_width)
+    slices = [code_slice(devices, lib, bit) for bit in range(6)]
+
+    top = lib.new_cell("ring_core")
+
+    # ---- tie lines for the always-on gates, then the six code slices ----
+    x = 0.30
+    tie_vdd_x, tie_vss_x = x + 0.15, x + 0.55
+    vline(top, METAL1, tie_vdd_x, low_track(0), HEIGHT - RAIL, CONT_SIZE)
+    via(top, 1, tie_vdd_x, low_track(0), upper_pad=False)
+    vline(top, METAL1, tie_vss_x, RAIL, high_track(0), CONT_SIZE)
+    via(top, 1, tie_vss_x, high_track(0), upper_pad=False)
+    x += 0.90
+    code_start = x
+    en_points = []
+    line_starts = {low_track(0): tie_vdd_x - 0.15, high_track(0): tie_vss_x - 0.15}
+    for bit, (cell, width, en_x, code_x, d_x, db_x) in enumerate(slices):
+        top.add(gdstk.Reference(cell, (x, 0)))
+        label(top, METAL1_TEXT, f"CODE{bit}", x + code_x, POLY_BAR)
+        line_starts[low_track(bit + 1)] = x + d_x - 0.15
+        line_starts[high_track(bit + 1)] = x + db_x - 0.15
+        en_points.append(x + en_x)
+        x += width
+    for y, start in line_starts.items():
+        hline(top, METAL2, y, start, x, TRACK)
+
+    # ---- the ring: nand_en, then dcell 1-4, all in one orientation ----
+    stage_x = [x]
+    top.add(gdstk.Reference(nand, (x, 0)))
+    x += nand_width
+    for _ in range(4):
+        stage_x.append(x)
+        top.add(gdstk.Reference(stage, (x, 0)))
+        x += stage_width
+    right = x + 0.30
+
+    # ---- EN on Metal4 to every EN gate ----
+    hline(top, METAL4, POLY_BAR, en_points[0] - 0.15, stage_x[0] + nand_en_x + 0.15, TRACK)
+    label(top, METAL1_TEXT, "EN", en_points[0], POLY_BAR)
+
+    # ---- ring nodes on Metal3 tracks ----
+    names = ["R0", "R1", "R2", "R3", "TAP"]
+    outs = [stage_x[0] + nand_out] + [stage_x[i] + stage_out for i in range(1, 5)]
+    ins = [stage_x[i] + stage_in for i in range(1, 5)] + [stage_x[0] + nand_in]
+    for index, name in enumerate(names):
+        track = ring_track(2) if name == "TAP" else ring_track(index % 2)
+        for x_node, y_from in ((outs[index], OUT_BAR), (ins[index], POLY_BAR)):
+            via(top, 1, x_node, y_from)
+            pad(top, METAL2, x_node, y_from)
+            vline(top, METAL2, x_node, y_from, track, 0.21)
+            via(top, 2, x_node, track, upper_pad=False)
+        hline(top, METAL3, track, min(outs[index], ins[index]) - 0.15,
+              max(outs[index], ins[index]) + 0.15, TRACK)
+        label(top, METAL3_TEXT, name, (outs[index] + ins[index]) / 2, track)
+
+    supplies(top, 0, right)
+    label(top, METAL1_TEXT, "VDD", right / 2, HEIGHT - RAIL / 2)
+    label(top, METAL1_TEXT, "VSS", right / 2, RAIL / 2)
+
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out_path))
+    return lib, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/ring_core.gds")
+    args = parser.parse_args()
+    build(pathlib.Path(args.out))
+    for note in SNAPPED:
+        print("grid:", note)
+    print(f"ring_core: height {HEIGHT} um, written to {args.out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
