@@ -68,14 +68,16 @@ TIE_LOW, TIE_HIGH = 0.07, 0.37   # substrate tie active under the VSS rail
 NMOS_BOTTOM = 0.75      # NMOS rows sit on this line
 FOOT_HEAD = 2.17        # footer gate contacts
 BAND0 = 2.60            # first Metal2 track of the footer band
-BAND_TRACKS = 8         # tie line, D0..D5, A
+BAND_TRACKS = 7         # tie line, D0..D5
+ROW_LINE = 1.20         # A and VP collected on Metal2 over the drains, this far from the rail edge
+RING_PITCH = 0.80       # ring tracks kept apart: TAP runs beside the other nodes
 POLY_BAR = BAND0 + TRACK_PITCH * (BAND_TRACKS - 1) + 0.10 + 0.21 + 0.15   # input poly bars
 PAD_HALF = 0.165                                 # input and pin pads on Metal1, 0.29 x 0.33 um
 OUT_WIDTH = 0.29                                 # output bar, as tall as a via pad
 OUT_BAR = POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2
 RING_TRACK0 = OUT_BAR                            # first Metal3 ring track
 RING_TRACKS = 3
-TOP_PAD = RING_TRACK0 + TRACK_PITCH * (RING_TRACKS - 1) + 0.145
+TOP_PAD = RING_TRACK0 + RING_PITCH * (RING_TRACKS - 1) + 0.145
 HEIGHT = on_grid(TOP_PAD + 0.21 + 0.10 + (BAND0 + TRACK_PITCH * (BAND_TRACKS - 1)))
 PMOS_TOP = HEIGHT - NMOS_BOTTOM
 NWELL_BOTTOM = on_grid(HEIGHT / 2)
@@ -86,17 +88,21 @@ RING_TRACK0 = on_grid(RING_TRACK0)
 
 
 def low_track(k):
-    """Footer band: 0 is the VDD tie line for the always-on gates, 1-6 are D0-D5, 7 is A."""
+    """Footer band: 0 is the VDD tie line for the always-on gates, 1-6 are D0-D5."""
     return on_grid(BAND0 + TRACK_PITCH * k)
 
 
 def high_track(k):
-    """Header band, the mirror image: 0 is the VSS tie line, 1-6 are DB0-DB5, 7 is VP."""
+    """Header band, the mirror image: 0 is the VSS tie line, 1-6 are DB0-DB5."""
     return on_grid(HEIGHT - BAND0 - TRACK_PITCH * k)
 
 
 def ring_track(k):
-    return on_grid(RING_TRACK0 + TRACK_PITCH * k)
+    return on_grid(RING_TRACK0 + RING_PITCH * k)
+
+
+A_LINE = ROW_LINE
+VP_LINE = on_grid(HEIGHT - ROW_LINE)
 
 
 # ==========================================================================================
@@ -325,9 +331,11 @@ def network(devices, lib, kind):
     for index, (w, l) in enumerate(sizes):
         mos = Mos(cell, x, edge, w, l, align)
         mos.strap(cell, 0, rail)
-        drain_track = track(7)
-        mos.strap(cell, 1, drain_track)
-        via(cell, 1, mos.sd[1], drain_track, upper_pad=False)
+        drain_line = A_LINE if nmos else VP_LINE
+        # the strap runs 0.3 um past the via, for the Metal1 minimum area on the short drains
+        mos.strap(cell, 1, drain_line - 0.30)
+        mos.strap(cell, 1, drain_line + 0.30)
+        via(cell, 1, mos.sd[1], drain_line, upper_pad=False)
         drains.append(mos.sd[1])
         # gate: poly to the head, contact, Metal1 stub to its code line
         g0, g1 = mos.gates[0]
@@ -340,7 +348,7 @@ def network(devices, lib, kind):
         x = mos.x_right + ACTIV_SPACE
     rect(cell, GATPOLY, x, y_lo - POLY_ENDCAP, x + dummy_w, y_hi + POLY_ENDCAP)
     width = on_grid(x + dummy_w + 0.25)
-    hline(cell, METAL2, track(7), drains[0] - 0.15, drains[-1] + 0.15, TRACK)
+    hline(cell, METAL2, A_LINE if nmos else VP_LINE, drains[0] - 0.15, drains[-1] + 0.15, TRACK)
     return cell, width
 
 
@@ -378,16 +386,14 @@ def dcell(devices, lib, header, footer, row_width):
     # ---- N2: two fingers, sources A at the ends, drain OUT in the middle ----
     n2 = Mos(cell, n1.x_right + ACTIV_SPACE, NMOS_BOTTOM, w_n2 / 2, l_n2, "bottom", fingers=2)
     for index in (0, 2):
-        n2.strap(cell, index, low_track(7))
-        via(cell, 1, n2.sd[index], low_track(7), upper_pad=False)
-    hline(cell, METAL2, low_track(7), 0.4, n2.sd[2] + 0.15, TRACK)
+        via(cell, 1, n2.sd[index], A_LINE, upper_pad=False)
+    hline(cell, METAL2, A_LINE, 0.4, n2.sd[2] + 0.15, TRACK)
 
     # ---- P1: four fingers, sources VP at the ends and centre, drains OUT ----
     p1 = Mos(cell, x0 + 0.30, PMOS_TOP, w_p1 / 4, l_p1, "top", fingers=4)
     for index in (0, 2, 4):
-        p1.strap(cell, index, high_track(7))
-        via(cell, 1, p1.sd[index], high_track(7), upper_pad=False)
-    hline(cell, METAL2, high_track(7), 0.4, p1.sd[4] + 0.15, TRACK)
+        via(cell, 1, p1.sd[index], VP_LINE, upper_pad=False)
+    hline(cell, METAL2, VP_LINE, 0.4, p1.sd[4] + 0.15, TRACK)
 
     # ---- input: one poly bar joins the six gates, contact above N1's source ----
     for index in range(2):
@@ -447,15 +453,15 @@ def nand_en(devices, lib, header, footer, row_width):
     hline(cell, METAL1, nm_bar, na.sd[0] - 0.08, ne.sd[3] + 0.08, 0.20)
     # AF: XNE sources to the A track
     for index in (0, 2, 4):
-        ne.strap(cell, index, low_track(7))
-        via(cell, 1, ne.sd[index], low_track(7), upper_pad=False)
-    hline(cell, METAL2, low_track(7), 0.4, ne.sd[4] + 0.15, TRACK)
+        ne.strap(cell, index, A_LINE)
+        via(cell, 1, ne.sd[index], A_LINE, upper_pad=False)
+    hline(cell, METAL2, A_LINE, 0.4, ne.sd[4] + 0.15, TRACK)
     # VP: XPA and XPE sources
     for mos, indices in ((pa, (0, 2, 4)), (pe, (0,))):
         for index in indices:
-            mos.strap(cell, index, high_track(7))
-            via(cell, 1, mos.sd[index], high_track(7), upper_pad=False)
-    hline(cell, METAL2, high_track(7), 0.4, pe.sd[0] + 0.15, TRACK)
+            mos.strap(cell, index, VP_LINE)
+            via(cell, 1, mos.sd[index], VP_LINE, upper_pad=False)
+    hline(cell, METAL2, VP_LINE, 0.4, pe.sd[0] + 0.15, TRACK)
 
     # ---- input A: poly bar over XNA and XPA gates, contact at its left end ----
     for index in range(2):
