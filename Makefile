@@ -7,7 +7,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: typ sweep testmode test layout datasheet model pnoise args clean
+.PHONY: typ sweep testmode test layout gds datasheet model pnoise args clean
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -40,15 +40,41 @@ else
 	  || { echo "TM = 0: DONE rose, or the run failed: see build/testmode.log"; exit 1; }
 endif
 
-# pytest, then the sign-off, then the list of what is still open.
-test: build/tm_counter.vvp
+# pytest, the drawn core and its own sign-off, then the macro's sign-off, then what is still open.
+test: build/tm_counter.vvp gds
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py build/ring_core.gds --top ring_core
+	signoff run signoff/ring_core.toml
 	signoff run $(CONFIG)
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-layout:
-	@echo "make layout: the drawn ring core and its extraction come in a later step (signoff/pending lists it)"; exit 1
+# The drawn ring core: the gdstk script writes the GDS, which is never committed.
+CORE_BLOCKS := ring_core nand_en dcell header footer codein codeinv
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+build/ring_core.gds: layout/ring_core.py $(CORE_BLOCKS:%=analog/%.spice)
+	@mkdir -p build
+	$(PYTHON) layout/ring_core.py --out $@
+
+gds: build/ring_core.gds
+
+# The kit's KLayout reads devices as M lines, as in its own CDL.
+build/ring_core.cdl: $(CORE_BLOCKS:%=analog/%.spice)
+	@mkdir -p build
+	cat $^ | sed -E 's/^X([A-Za-z0-9_]+)(\s.*sg13_lv_(n|p)mos)/M\1\2/' > $@
+
+# The kit's DRC and LVS, the project's own rule measure, the extraction, then the sweep at every corner
+# on the extracted core. The LVS script exits 0 on a mismatch too, so its pass line is required.
+layout: build/ring_core.gds build/ring_core.cdl
+	rm -rf build/layout_drc build/layout_lvs
+	$(PYTHON) $(KLAYOUT_TECH)/drc/run_drc.py --path=build/ring_core.gds --topcell=ring_core \
+	  --run_dir=build/layout_drc --mp=1 --no_density
+	set -o pipefail; $(PYTHON) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/ring_core.gds \
+	  --netlist=build/ring_core.cdl --run_dir=build/layout_lvs --topcell=ring_core | tee build/layout_lvs.log
+	grep -q "Congratulations! Netlists match." build/layout_lvs.log
+	$(PYTHON) layout/rules.py build/ring_core.gds --top ring_core
+	signoff extract signoff/ring_core.toml ring_core
+	$(SIM) sweep --samples 0 --out build/sweep_extracted
 
 datasheet:
 	@echo "make datasheet: the datasheet comes in a later step (signoff/pending lists it)"; exit 1
