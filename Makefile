@@ -1,5 +1,8 @@
-# silringclockgen: the commands of the specification. Every simulation goes through signoff's runner, so a hand
-# run uses the same models, corners and netlists as the sign-off.
+# ==========================================================================================
+# Makefile    The commands of silringclockgen
+# ==========================================================================================
+# Every simulation goes through signoff's runner, so a hand run uses the same models, corners and
+# netlists as the sign-off.
 SHELL := /bin/bash
 CONFIG := signoff/silringclockgen.toml
 SIM := signoff sim $(CONFIG)
@@ -21,7 +24,7 @@ typ: args
 # All 64 codes at every corner; a CSV and a PNG of frequency against code.
 sweep:
 	$(SIM) sweep --samples 0 --out build/sweep
-	set -o pipefail; $(PYTHON) scripts/plot_sweep.py build/sweep docs/plots/sweep.png docs/plots/sweep.csv | tee build/sweep_plan.md
+	set -o pipefail; $(PYTHON) scripts/plot_sweep.py build/sweep doc/plots/sweep.png doc/plots/sweep.csv | tee build/sweep_plan.md
 
 # The counter's d_cosim image: Icarus, loaded by ngspice's ivlng.
 build/tm_counter.vvp: rtl/tm_counter.sv rtl/tm_counter_cosim.sv

@@ -1,19 +1,13 @@
 #!/usr/bin/env python3
-"""Frequency, period, start-up and power figures of silringclockgen from ngspice `wrdata` files.
+# ==========================================================================================
+# freq.py    Frequency, start-up, steps and power from waveforms
+# ==========================================================================================
+"""Figures of the frequency benches from ngspice wrdata files, printed as name = number.
 
-Product code: the benches `ends`, `sweep`, `startup` and `codestep` run their transient in ngspice, write the waveforms with
-`wrdata`, and call this script as their post step; it prints the figures as `name = number`.
-
-A wave file holds, for each saved vector, a time column and a value column (ngspice's wrdata layout). The
-columns are named on the command line with --names, in the order of the wrdata line. The code applied to the
-macro is read back from the pins: the benches save one monitor vector `codemon`, a behavioural source outside the
-macro that is sum(2^k * (CODE[k] > VDD/2)) while EN > VDD/2 and -1 while EN is low. So the script needs no copy of
-the deck's schedule: a segment is a stretch of time where that decoded code stays the same.
-
-Edges are found with hysteresis (a rising edge at VDD/2 counts only after the signal was below 30 % of VDD, and
-the next one only after it was above 70 %), so noise near the threshold adds no edges. Crossing times are
-interpolated linearly between samples. A frequency is taken over whole periods: from the first to the last rising
-edge inside the measurement window.
+A wave file holds a time and a value column for each vector named with --names. The code applied to the macro is
+read back from the pins through the benches' monitor vector codemon (-1 while EN is low), so a segment is a
+stretch of time with one decoded code. Edges are found with hysteresis (30 % and 70 % of VDD around the 50 %
+crossing) and interpolated linearly; a frequency is taken over whole periods.
 """
 
 import argparse

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==========================================================================================
+# gmid.py    gm/ID, on-conductance and delay tables of sg13_lv
+# ==========================================================================================
 """Sizing tables for silringclockgen from sg13_lv device sweeps in ngspice.
 
 Writes, for the five corners of the specification:

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==========================================================================================
+# plot_sweep.py    Frequency against code at the five corners
+# ==========================================================================================
 """Collects the sweep bench's per-corner tables into one CSV, plots frequency against code, and prints the
 frequency plan's figures (architecture, 'Budgets') for each corner.
 

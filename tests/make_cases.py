@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==========================================================================================
+# make_cases.py    Wave files of known period for the freq.py tests
+# ==========================================================================================
 """Writes the wave files of known period that tests/test_freq.py reads, into tests/cases/.
 
 Each file has ngspice's wrdata layout (a time column before each value column) and opens with a comment line

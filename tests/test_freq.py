@@ -1,3 +1,6 @@
+# ==========================================================================================
+# test_freq.py    scripts/freq.py on waves of known period
+# ==========================================================================================
 """scripts/freq.py on wave files of known period (written by tests/make_cases.py into tests/cases/)."""
 
 import subprocess
