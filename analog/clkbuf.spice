@@ -1,13 +1,21 @@
-* clkbuf: level-restoring buffer from the ring tap to the divider clock.
-* Two inverters (an EVEN number of inversions: CK follows TAP; CK = 1 while the stopped ring holds TAP high).
-* The first stage is near minimum size because it loads one ring node (input budget <= 1 fF);
-* the second stage sharpens the edge for the divider's clock pins (six gates, about 5 fF).
-* Ports: TAP (ring tap, soft edges, 300 MHz - 1.4 GHz), CK (sharp clock), VDD, VSS.
+* ==========================================================================================
+* clkbuf.spice    Level-restoring buffer from the ring tap
+* ==========================================================================================
+* Two inversions, so CK follows TAP and stays high while the stopped ring holds TAP high.
 .subckt clkbuf TAP CK VDD VSS
-* stage 1: minimum NMOS, PMOS 2x for a mid-rail threshold on the tap's soft swing; Cin 0.89 fF tt, 0.94 fF ff (charge over swing)
-XP1 CKB TAP VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XN1 CKB TAP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* stage 2: fan-out about 3 from stage 1; CK edges 53 ps tt, 81 ps ss_hot (10-90)
-XP2 CK CKB VDD VDD sg13_lv_pmos w=0.90u l=0.13u
-XN2 CK CKB VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+
+* ---- first stage --------------------------------------------------------------------------
+* near minimum, it loads a ring node: 0.89 fF at tt, 0.94 fF at ff (charge over swing);
+* PMOS twice the NMOS for a mid-rail threshold on the tap's soft swing
+XP1   CKB  TAP  VDD  VDD  sg13_lv_pmos  w=0.30u  l=0.13u
+XN1   CKB  TAP  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
+
+* ---- second stage -------------------------------------------------------------------------
+* fan-out about 3; CK edges 53 ps at tt, 81 ps at ss_hot (10-90 %)
+XP2   CK   CKB  VDD  VDD  sg13_lv_pmos  w=0.90u  l=0.13u
+XN2   CK   CKB  VSS  VSS  sg13_lv_nmos  w=0.45u  l=0.13u
+
+* ---- estimated wire loads -----------------------------------------------------------------
+* CKB between the two stages, about 3 um: an estimate until the block is drawn
+CWCKB CKB  VSS  0.5f
 .ends clkbuf

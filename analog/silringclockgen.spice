@@ -1,7 +1,8 @@
-* silringclockgen: the analog top of the digitally controlled ring oscillator macro.
-* Ports: EN CODE0..CODE5 CLK_OUT CKDIV VDD VSS. The test-mode counter (rtl/tm_counter.sv) sits beside this
-* subcircuit in the benches, on CKDIV. Inner nets that the benches probe: TAP (ring tap), CK (buffered), Q (ring/2).
-* The leaf blocks are included here so that a hand run needs only this file; signoff replaces the listed ones.
+* ==========================================================================================
+* silringclockgen.spice    Analog top of the ring oscillator macro
+* ==========================================================================================
+* The leaf blocks are included here so that a hand run needs only this file; signoff replaces
+* the listed ones with its own copies.
 .include ring_core.spice
 .include dcell.spice
 .include header.spice
@@ -10,16 +11,30 @@
 .include codein.spice
 .include codeinv.spice
 .include clkbuf.spice
+.include enlatch.spice
 .include tspc_div2.spice
 .include outdrv.spice
 
 .subckt silringclockgen EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CLK_OUT CKDIV VDD VSS
-* ring: NAND enable and four dcells; code buffers inside (R1)
-XCORE EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TAP VDD VSS ring_core
-* level-restoring buffer: the ring tap's soft edges to a sharp CK
-XBUF TAP CK VDD VSS clkbuf
-* divide by two; RB = EN resets every internal node while disabled (R12)
-XDIV CK EN Q VDD VSS tspc_div2
-* pad driver and counter clock; wide devices gated by EN (R6)
-XOUT Q EN CLK_OUT CKDIV VDD VSS outdrv
+
+* ---- ring ---------------------------------------------------------------------------------
+XCORE  ENL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TAP VDD VSS  ring_core
+
+* ---- clock path ---------------------------------------------------------------------------
+XBUF   TAP CK VDD VSS                 clkbuf
+* EN is taken once: ENL runs the ring and the code gates, resets the divider and gates the outputs
+XENL   EN Q CK ENL VDD VSS            enlatch
+XDIV   CK ENL Q VDD VSS               tspc_div2
+XOUT   Q ENL CLK_OUT CKDIV VDD VSS    outdrv
+
+* ---- estimated wire loads -----------------------------------------------------------------
+* Estimates until the clock path is drawn, at about 0.2 fF a um of Metal1-Metal2.
+* TAP from the core's edge to clkbuf, about 10 um
+CWTAP  TAP  VSS  2f
+* CK to the divider's six clock gates and the latch, about 15 um
+CWCK   CK   VSS  3f
+* Q to outdrv and the latch, about 15 um
+CWQ    Q    VSS  3f
+* ENL along the core to nand_en and codein, and to the divider and outdrv, about 50 um
+CWENL  ENL  VSS  10f
 .ends silringclockgen

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Frequency, period, start-up and power figures of silringclockgen from ngspice `wrdata` files.
 
-Product code: the benches `ends`, `sweep` and `startup` run their transient in ngspice, write the waveforms with
+Product code: the benches `ends`, `sweep`, `startup` and `enstop` run their transient in ngspice, write the waveforms with
 `wrdata`, and call this script as their post step; it prints the figures as `name = number`.
 
 A wave file holds, for each saved vector, a time column and a value column (ngspice's wrdata layout). The
@@ -191,12 +191,72 @@ def carry(waves, vdd, settle, pairs, skip=0.0):
     return figures
 
 
+# ---------------------------------------------------------------------------------------------------------------
+# Pulses around EN edges (the enstop bench)
+
+def pulse_widths(t, v, vdd, low=0.3, mid=0.5, high=0.7):
+    """[(width, start, level)] of every whole pulse of v, high (level 1) or low (level 0), between crossings of
+    mid*vdd, interpolated. An excursion that leaves its rail's band (past low*vdd from below, or high*vdd from
+    above) and returns without crossing mid*vdd is a runt: a pulse of width 0. The partial levels before the
+    first and after the last crossing are not pulses."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    lo, md, hi = low * vdd, mid * vdd, high * vdd
+    pulses, last, level = [], None, int(v[0] > md)
+    settled, strayed = False, False
+    for k in range(1, len(v)):
+        inside = v[k] < lo if level == 0 else v[k] > hi
+        if level == 0 and v[k] > md or level == 1 and v[k] <= md:
+            cross = t[k - 1] + (md - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+            if last is not None:
+                pulses.append((cross - last, last, level))
+            last, level, settled, strayed = cross, 1 - level, False, False
+        elif inside and strayed:
+            pulses.append((0.0, t[k], 1 - level))
+            strayed = False
+        elif inside:
+            settled = True
+        elif settled:
+            strayed = True
+    return pulses
+
+
+def enstop(waves, vdd, en_falls, stops):
+    """Shortest high or low pulse of CLK_OUT and CKDIV over a run with EN edges, as a share of the running CLK_OUT
+    period (the median period). An output that does not run after EN's last rise (no whole high pulse before the
+    run ends) gives 0. Otherwise the run must hold `en_falls` falling edges of EN, and CLK_OUT must have stopped
+    (stayed low for more than a period) at least `stops` times, or the bench did not do what it claims."""
+    t, en = waves["en"]
+    high = np.asarray(en) > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if len(rises) == 0 or not high[-1]:
+        raise FreqError("EN never rose, or the run ends with EN low; the bench ends with EN high")
+    last_rise = t[rises[-1] + 1]
+    pulses = {name: pulse_widths(*waves[name], vdd) for name in ("clk_out", "ckdiv")}
+    for name, found in pulses.items():
+        if not any(level == 1 and start > last_rise for width, start, level in found):
+            print(f"freq.py: {name.upper()} gave no whole pulse after EN rose at {last_rise * 1e9:.3f} ns",
+                  file=sys.stderr)
+            return {"min_pulse_pct": 0.0}
+    seen = int(np.count_nonzero(high[:-1] & ~high[1:]))
+    if seen != en_falls:
+        raise FreqError(f"EN fell {seen} times in the run; the bench drives {en_falls} falls")
+    out = rising_edges(*waves["clk_out"], vdd)
+    period = float(np.median(np.diff(out)))
+    stopped = sum(1 for width, start, level in pulses["clk_out"] if level == 0 and width > period)
+    if stopped < stops:
+        raise FreqError(f"CLK_OUT stopped {stopped} times; the bench's EN edges stop it at least {stops} times")
+    shortest = min((*min(found), name.upper()) for name, found in pulses.items())
+    width, start, level, name = shortest
+    print(f"freq.py: shortest pulse: {name} {'high' if level else 'low'} for {width * 1e12:.1f} ps from "
+          f"{start * 1e9:.3f} ns; CLK_OUT period {period * 1e12:.1f} ps; {stopped} stops", file=sys.stderr)
+    return {"min_pulse_pct": width / period * 100}
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("figure", choices=["startup", "ends", "sweep", "carry"])
+    parser.add_argument("figure", choices=["startup", "ends", "sweep", "carry", "enstop"])
     parser.add_argument("wave", help="the wrdata file (relative paths are taken in $SIGNOFF_DIR when it is set)")
     parser.add_argument("--names", required=True, help="the vectors of the wrdata line, comma-separated, from: tap, clk_out, "
-                        "codemon, i_vdd")
+                        "codemon, i_vdd, ckdiv, en")
     parser.add_argument("--current", help="a second wrdata file with the supply current i(vdd) at the simulator's own "
                         "time points (not linearised, so that its mean over whole periods is exact)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -205,6 +265,8 @@ def main(argv=None):
     parser.add_argument("--skip", type=float, default=0.0, help="ends, sweep, carry: no measurement before this time (s)")
     parser.add_argument("--pairs", default="15:16,31:32", help="carry: code pairs LOW:HIGH, comma-separated")
     parser.add_argument("--csv", help="sweep: also write code,f_mhz rows to this file")
+    parser.add_argument("--en-falls", type=int, default=8, help="enstop: falling edges of EN that the bench drives")
+    parser.add_argument("--stops", type=int, default=1, help="enstop: least number of times CLK_OUT must stop")
     args = parser.parse_args(argv)
     if math.isnan(args.vdd):
         parser.error("give --vdd (or run under signoff, which sets SIGNOFF_VDD)")
@@ -218,6 +280,8 @@ def main(argv=None):
             figures = startup(waves, args.vdd, args.t0)
         elif args.figure == "ends":
             figures = ends(waves, args.vdd, args.settle, args.skip)
+        elif args.figure == "enstop":
+            figures = enstop(waves, args.vdd, args.en_falls, args.stops)
         elif args.figure == "carry":
             pairs = [tuple(int(code) for code in pair.split(":")) for pair in args.pairs.split(",")]
             figures = carry(waves, args.vdd, args.settle, pairs, args.skip)

@@ -84,3 +84,68 @@ def test_command_line_prints_figures():
     done = subprocess.run([sys.executable, ROOT / "scripts" / "freq.py", "ends", str(CASES / "ends_400_600mhz.txt.gz"),
                            "--names", ",".join(NAMES), "--vdd", "1.2"], capture_output=True, text=True, check=True)
     assert "f_code0_mhz = 400" in done.stdout
+
+
+# ---- enstop: pulses around EN edges --------------------------------------------------------
+
+def trapezoid(levels, t_end, edge=20e-12, step=2e-12):
+    """A wave from [(time, volts)] steps, each step a linear edge of `edge` seconds."""
+    t = np.arange(0.0, t_end, step)
+    v = np.full_like(t, levels[0][1])
+    for (t0, v0), (t1, v1) in zip(levels, levels[1:]):
+        v = np.where(t >= t1, v1, v)
+        ramp = (t >= t1) & (t < t1 + edge)
+        v[ramp] = v0 + (v1 - v0) * (t[ramp] - t1) / edge
+    return t, v
+
+
+def clock_with_stops(period, t_end, stops, cut=None):
+    """A CLK_OUT that runs at `period`, silent over each (from, to) in stops; cut = (start, width) adds a pulse."""
+    levels, t = [(0.0, 0.0)], 1e-9
+    while t < t_end - period:
+        if not any(a <= t < b for a, b in stops):
+            levels += [(t, VDD), (t + period / 2, 0.0)]
+        t += period
+    if cut:
+        levels += [(cut[0], VDD), (cut[0] + cut[1], 0.0)]
+        levels.sort()
+    return trapezoid(levels, t_end)
+
+
+def enstop_waves(clk, en_steps, t_end):
+    t, v = clk
+    t_en, en = trapezoid(en_steps, t_end)
+    return {"clk_out": (t, v), "ckdiv": (t, v), "en": (t_en, en)}
+
+
+EN_STEPS = [(0.0, VDD), (20e-9, 0.0), (30e-9, VDD), (50e-9, 0.0), (60e-9, VDD)]
+STOPS = [(22e-9, 32e-9), (52e-9, 62e-9)]
+
+
+def test_enstop_whole_pulses_give_half_a_period():
+    waves = enstop_waves(clock_with_stops(2e-9, 80e-9, STOPS), EN_STEPS, 80e-9)
+    assert freq.enstop(waves, VDD, en_falls=2, stops=2)["min_pulse_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_enstop_finds_a_cut_pulse():
+    waves = enstop_waves(clock_with_stops(2e-9, 80e-9, STOPS, cut=(40.4e-9, 0.3e-9)), EN_STEPS, 80e-9)
+    assert freq.enstop(waves, VDD, en_falls=2, stops=2)["min_pulse_pct"] == pytest.approx(15, abs=0.5)
+
+
+def test_runt_below_mid_rail_is_a_pulse_of_zero():
+    t, v = trapezoid([(0.0, 0.0), (1e-9, VDD), (2e-9, 0.0), (3e-9, 0.45 * VDD), (3.1e-9, 0.0),
+                      (4e-9, VDD), (5e-9, 0.0)], 6e-9)
+    widths = [width for width, start, level in freq.pulse_widths(t, v, VDD)]
+    assert min(widths) == 0.0
+    assert max(widths) == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_enstop_dead_clock_after_en_rose_gives_zero():
+    waves = enstop_waves(clock_with_stops(2e-9, 80e-9, [(22e-9, 32e-9), (52e-9, 80e-9)]), EN_STEPS, 80e-9)
+    assert freq.enstop(waves, VDD, en_falls=2, stops=2)["min_pulse_pct"] == 0.0
+
+
+def test_enstop_wrong_en_edges_is_an_error():
+    waves = enstop_waves(clock_with_stops(2e-9, 80e-9, STOPS), EN_STEPS, 80e-9)
+    with pytest.raises(freq.FreqError, match="EN fell"):
+        freq.enstop(waves, VDD, en_falls=8, stops=2)
