@@ -59,7 +59,7 @@ ACTIV_SPACE = 0.21      # Act.b
 VIA_SIZE = 0.19         # V1.a, Vn.a
 M1_ENDCAP = 0.05        # M1.c1, V1.c1
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
-TRACK_PITCH = 0.41      # Mn.a + Mn.b
+TRACK_PITCH = 0.46      # a Metal2 via pad on a Metal3 line clears the Metal2 lines beside it
 WIDE_CONTACT = 0.30     # active width that holds one contact
 
 # ---- vertical plan of every cell in the row (um from the VSS edge) -----------------------
@@ -69,7 +69,7 @@ NMOS_BOTTOM = 0.75      # NMOS rows sit on this line
 FOOT_HEAD = 2.17        # footer gate contacts
 BAND0 = 2.60            # first Metal2 track of the footer band
 BAND_TRACKS = 7         # tie line, D0..D5
-ROW_LINE = 1.20         # A and VP collected on Metal2 over the drains, this far from the rail edge
+ROW_LINE = 1.20         # the NAND's XNE sources join the footer's A bar on Metal2 here
 RING_PITCH = 0.80       # ring tracks kept apart: TAP runs beside the other nodes
 POLY_BAR = BAND0 + TRACK_PITCH * (BAND_TRACKS - 1) + 0.10 + 0.21 + 0.15   # input poly bars
 PAD_HALF = 0.165                                 # input and pin pads on Metal1, 0.29 x 0.33 um
@@ -97,12 +97,25 @@ def high_track(k):
     return on_grid(HEIGHT - BAND0 - TRACK_PITCH * k)
 
 
+def track_metal(k):
+    """Code and tie lines alternate between Metal2 and Metal3, so that neighbours on one metal
+    are two tracks apart."""
+    return METAL2 if k % 2 == 0 else METAL3
+
+
+def to_track(cell, x, k, y):
+    """Via from a Metal1 pad at (x, y) to band track k, through a Metal2 pad for a Metal3 track."""
+    via(cell, 1, x, y, upper_pad=False)
+    if k % 2:
+        pad(cell, METAL2, x, y)
+        via(cell, 2, x, y, upper_pad=False)
+
+
 def ring_track(k):
     return on_grid(RING_TRACK0 + RING_PITCH * k)
 
 
 A_LINE = ROW_LINE
-VP_LINE = on_grid(HEIGHT - ROW_LINE)
 
 
 # ==========================================================================================
@@ -301,55 +314,153 @@ class Mos:
 
 
 # ==========================================================================================
-# Binary networks: one row of devices, dummy gates at both ends
+# Networks: one diffusion strip a network, the inverter device at its end
 # ==========================================================================================
-NETWORK_ORDER = ["ON", "0", "1", "2", "3", "4", "5"]
+class Strip:
+    """Gates side by side on one diffusion strip, each S/D region shared by its two gates.
+
+    gates is a list of (w, l); the strip's lower edge (NMOS) or upper edge (PMOS) is y_edge.
+    Each region is as tall as its taller gate, and at least one contact tall; a gate narrower
+    than its region sits on a neck of active 0.08 um past its edges."""
+
+    NECK = 0.08
+    CONTACT_REACH = 0.66
+
+    def __init__(self, cell, x_left, y_edge, gates, pmos, far=()):
+        self.pmos = pmos
+        self.gates, self.sd, self.heights = [], [], []
+        sign = -1 if pmos else 1
+        self.y_edge = y_edge
+
+        def span(height):
+            y1 = y_edge + sign * height
+            return min(y_edge, y1), max(y_edge, y1)
+
+        x = on_grid(x_left)
+        left_gap = CONT_IN_ACTIV
+        edges = [x]
+        for index, (w, l) in enumerate(gates):
+            gap = contact_gap(l)
+            self.sd.append(on_grid(x + left_gap + CONT_SIZE / 2))
+            x = on_grid(x + left_gap + CONT_SIZE + gap)
+            self.gates.append((x, on_grid(x + l), w))
+            x = on_grid(x + l)
+            left_gap = gap
+        self.sd.append(on_grid(x + left_gap + CONT_SIZE / 2))
+        self.x_right = on_grid(x + left_gap + CONT_SIZE + CONT_IN_ACTIV)
+
+        # regions between the necks, then the channel and necks of each gate
+        for index in range(len(gates) + 1):
+            x0 = self.x_left_of_region(index, x_left)
+            x1 = self.gates[index][0] - self.NECK if index < len(gates) else self.x_right
+            widths = [g[2] for g in self.gates[max(0, index - 1):index + 1]]
+            height = max([WIDE_CONTACT] + widths)
+            self.heights.append(height)
+            rect(cell, ACTIV, x0, *span(height)[:1], x1, span(height)[1])
+        for g0, g1, w in self.gates:
+            rect(cell, ACTIV, g0 - self.NECK, span(w)[0], g1 + self.NECK, span(w)[1])
+            y0, y1 = span(w)
+            rect(cell, GATPOLY, g0, y0 - POLY_ENDCAP, g1, y1 + POLY_ENDCAP)
+
+        # contacts and Metal1 straps, one column a region
+        # Contacts only within CONTACT_REACH of the strip's edge, or of the far edge for the
+        # regions listed in far (the inverter's drains), so that a source strap and a drain
+        # strap never run side by side; the silicided diffusion carries the rest.
+        self.cont_y = []
+        for index, (x_sd, height) in enumerate(zip(self.sd, self.heights)):
+            y0, y1 = span(height)
+            if height > self.CONTACT_REACH:
+                near_edge = (index in far) == pmos
+                y0, y1 = (y0, y0 + self.CONTACT_REACH) if near_edge else (y1 - self.CONTACT_REACH, y1)
+            span_y = y1 - y0 - 2 * CONT_IN_ACTIV
+            count = max(1, int((span_y - CONT_SIZE) / (CONT_SIZE + 0.20) + 1e-6) + 1)
+            pitch = (span_y - CONT_SIZE) / (count - 1) if count > 1 else 0
+            first = y0 + CONT_IN_ACTIV + CONT_SIZE / 2 if count > 1 else (y0 + y1) / 2
+            ys = [on_grid(first + i * pitch) for i in range(count)]
+            self.cont_y.append(ys)
+            for y in ys:
+                contact(cell, x_sd, y)
+            vline(cell, METAL1, x_sd, ys[0] - CONT_SIZE / 2 - M1_ENDCAP,
+                  ys[-1] + CONT_SIZE / 2 + M1_ENDCAP, CONT_SIZE)
+
+    def x_left_of_region(self, index, x_left):
+        return on_grid(x_left) if index == 0 else self.gates[index - 1][1] + self.NECK
+
+    def strap(self, cell, index, y):
+        ys = self.cont_y[index]
+        vline(cell, METAL1, self.sd[index], min(ys[0] - CONT_SIZE / 2 - M1_ENDCAP, y),
+              max(ys[-1] + CONT_SIZE / 2 + M1_ENDCAP, y), CONT_SIZE)
+
+    def gate_to(self, cell, index, y):
+        g0, g1, w = self.gates[index]
+        if self.pmos:
+            rect(cell, GATPOLY, g0, min(y, self.y_edge - w - POLY_ENDCAP), g1, self.y_edge + POLY_ENDCAP)
+        else:
+            rect(cell, GATPOLY, g0, self.y_edge - POLY_ENDCAP, g1, max(y, self.y_edge + w + POLY_ENDCAP))
+
+    def gate_centre(self, index):
+        g0, g1, _ = self.gates[index]
+        return on_grid((g0 + g1) / 2)
 
 
-def network(devices, lib, kind):
-    """The footer (NMOS, kind 'footer') or header (PMOS, kind 'header') of one stage.
+# Order along the strip, from its rail end: the longest device outermost with its source at the
+# end, then pairs about a shared rail region, each pair between two node regions. The device
+# next to the inverter has the longest remaining gate, so that its gate head clears the
+# inverter's taller regions. Every node region is then within about 8 um of the inverter.
+NETWORK_ORDER = ["ON", "0", "1", "2", "3", "4", "5"]   # tracks: tie line, then bits 0-5
+HEADER_ORDER = ["0", "ON", "5", "4", "3", "2", "1"]
+FOOTER_ORDER = ["0", "ON", "2", "3", "4", "1", "5"]
 
-    Sources go to the rail, drains to the A or VP track, each gate to its code line."""
-    cell = lib.new_cell(kind)
-    prefix = "XNF" if kind == "footer" else "XPH"
-    sizes = [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in NETWORK_ORDER]
+
+def node_via(cell, x, y):
+    """Via from a node region's strap to its Metal2 bar, its Metal1 pad tall enough for M1.d."""
+    via(cell, 1, x, y, upper_pad=False)
+    rect(cell, METAL1, x - 0.105, y - 0.23, x + 0.105, y + 0.23)
+
+
+def network_strip(devices, cell, kind, x_left, inverter):
+    """Draws a network's strip, the inverter's fingers (w, l, count) joined at its end.
+
+    Returns the strip, the indices of the network's gates in the strip, and the node bar's y."""
     nmos = kind == "footer"
-    track = low_track if nmos else high_track
+    prefix = "XNF" if nmos else "XPH"
+    order = FOOTER_ORDER if nmos else HEADER_ORDER
+    sizes = [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in order]
+    gates = list(sizes)
+    if inverter:
+        w, l, count = inverter
+        gates += [(w, l)] * count
     edge = NMOS_BOTTOM if nmos else PMOS_TOP
-    align = "bottom" if nmos else "top"
-    head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
     rail = RAIL if nmos else HEIGHT - RAIL
+    head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
+    track = low_track if nmos else high_track
+    node_line = on_grid(edge + 0.15) if nmos else on_grid(edge - 0.15)
 
-    x = 0.25
-    dummy_w = 0.13
+    # dummy gate at the strip's rail end
     widest = max(w for w, _ in sizes)
-    y_lo = edge if nmos else edge - widest
-    y_hi = edge + widest if nmos else edge
-    rect(cell, GATPOLY, x, y_lo - POLY_ENDCAP, x + dummy_w, y_hi + POLY_ENDCAP)
-    x += dummy_w + ACTIV_SPACE
-    drains = []
-    for index, (w, l) in enumerate(sizes):
-        mos = Mos(cell, x, edge, w, l, align)
-        mos.strap(cell, 0, rail)
-        drain_line = A_LINE if nmos else VP_LINE
-        # the strap runs 0.3 um past the via, for the Metal1 minimum area on the short drains
-        mos.strap(cell, 1, drain_line - 0.30)
-        mos.strap(cell, 1, drain_line + 0.30)
-        via(cell, 1, mos.sd[1], drain_line, upper_pad=False)
-        drains.append(mos.sd[1])
-        # gate: poly to the head, contact, Metal1 stub to its code line
-        g0, g1 = mos.gates[0]
-        centre = mos.gate_centre()
-        mos.gate_to(cell, 0, head)
+    y_lo, y_hi = (edge, edge + widest) if nmos else (edge - widest, edge)
+    rect(cell, GATPOLY, x_left, y_lo - POLY_ENDCAP, x_left + 0.13, y_hi + POLY_ENDCAP)
+    drains = range(len(sizes) + 1, len(gates), 2)
+    strip = Strip(cell, x_left + 0.13 + ACTIV_SPACE, edge, gates, pmos=not nmos, far=drains)
+
+    # even regions go to the rail, odd regions are the node (A or VP), joined on Metal2 at the
+    # strip's aligned edge
+    last_node = len(sizes) if not inverter else len(sizes) + inverter[2]
+    for index in range(len(sizes) + 1):
+        if index % 2 == 0:
+            strip.strap(cell, index, rail)
+        else:
+            node_via(cell, strip.sd[index], node_line)
+    for index, name in enumerate(order):
+        g0, g1, _ = strip.gates[index]
+        centre = strip.gate_centre(index)
+        strip.gate_to(cell, index, head)
         poly_contact(cell, centre, head, g0, g1)
-        line = track(index)
+        k = NETWORK_ORDER.index(name)
+        line = track(k)
         vline(cell, METAL1, centre, head, line, CONT_SIZE)
-        via(cell, 1, centre, line, upper_pad=False)
-        x = mos.x_right + ACTIV_SPACE
-    rect(cell, GATPOLY, x, y_lo - POLY_ENDCAP, x + dummy_w, y_hi + POLY_ENDCAP)
-    width = on_grid(x + dummy_w + 0.25)
-    hline(cell, METAL2, A_LINE if nmos else VP_LINE, drains[0] - 0.15, drains[-1] + 0.15, TRACK)
-    return cell, width
+        to_track(cell, centre, k, line)
+    return strip, node_line
 
 
 # ==========================================================================================
@@ -357,75 +468,89 @@ def network(devices, lib, kind):
 # ==========================================================================================
 def band_lines(cell, width):
     """Code lines and tie lines that run through a stage from edge to edge."""
-    for k in range(7):
-        hline(cell, METAL2, low_track(k), 0, width, TRACK)
-        hline(cell, METAL2, high_track(k), 0, width, TRACK)
+    for k in range(BAND_TRACKS):
+        hline(cell, track_metal(k), low_track(k), 0, width, TRACK)
+        hline(cell, track_metal(k), high_track(k), 0, width, TRACK)
 
 
 def p_implant(cell, x0, x1, lowest_pmos):
     rect(cell, PSD, x0, lowest_pmos - 0.30, x1, HEIGHT - 0.45)
 
 
-def dcell(devices, lib, header, footer, row_width):
-    """Starved XNOR stage: the networks, then the inverter P1/N2 and the grounded-input N1."""
+def dcell(devices, lib):
+    """Starved XNOR stage: P1 at the end of the header's strip, N2 at the end of the footer's,
+    so that VP and A are shared diffusions; the grounded-input N1 beside N2."""
     cell = lib.new_cell("dcell")
-    cell.add(gdstk.Reference(header), gdstk.Reference(footer))
     w_p1, l_p1 = size(devices, "dcell", "XP1")
     w_n2, l_n2 = size(devices, "dcell", "XN2")
     w_n1, l_n1 = size(devices, "dcell", "XN1")
-    x0 = row_width + 0.20
+    p1_fingers, n2_fingers = 4, 2
 
-    # ---- N1: drain OUT, gate VSS, source IN ----
-    n1 = Mos(cell, x0 + 0.30, NMOS_BOTTOM + 0.20, w_n1, l_n1, "bottom")
+    # the two strips placed so that P1 and N2 share one centre line
+    scratch = gdstk.Cell("scratch")
+    head_probe = Strip(scratch, 0, PMOS_TOP, [size(devices, "header", "XPH" + ("_ON" if n == "ON" else n))
+                                             for n in HEADER_ORDER] + [(w_p1 / 4, l_p1)] * 4, True)
+    foot_probe = Strip(scratch, 0, NMOS_BOTTOM, [size(devices, "footer", "XNF" + ("_ON" if n == "ON" else n))
+                                                for n in FOOTER_ORDER] + [(w_n2 / 2, l_n2)] * 2, False)
+    p1_centre = (head_probe.gates[7][0] + head_probe.gates[10][1]) / 2
+    n2_centre = (foot_probe.gates[7][0] + foot_probe.gates[8][1]) / 2
+    shift = on_grid(p1_centre - n2_centre)
+    head_x = 0.25 + max(0.0, -shift)
+    foot_x = 0.25 + max(0.0, shift)
+
+    header, vp_line = network_strip(devices, cell, "header", head_x, (w_p1 / p1_fingers, l_p1, p1_fingers))
+    footer, a_line = network_strip(devices, cell, "footer", foot_x, (w_n2 / n2_fingers, l_n2, n2_fingers))
+    p1_gates = range(7, 7 + p1_fingers)
+    n2_gates = range(7, 7 + n2_fingers)
+
+    # ---- VP and A: the inverter's sources, then one short Metal2 bar over each strip ----
+    for index in (9, 11):
+        node_via(cell, header.sd[index], vp_line)
+    node_via(cell, footer.sd[9], a_line)
+    hline(cell, METAL2, vp_line, header.sd[1] - 0.15, header.sd[11] + 0.15, TRACK)
+    hline(cell, METAL2, a_line, footer.sd[1] - 0.15, footer.sd[9] + 0.15, TRACK)
+
+    # ---- N1: drain OUT, gate VSS, source IN, beside N2 ----
+    n1 = Mos(cell, footer.x_right + ACTIV_SPACE, NMOS_BOTTOM + 0.20, w_n1, l_n1, "bottom")
     n1_head = on_grid(n1.y0 - 0.07 - 0.15)
     n1.gate_to(cell, 0, n1_head)
     poly_contact(cell, n1.gate_centre(), n1_head)
     vline(cell, METAL1, n1.gate_centre(), RAIL, n1_head, CONT_SIZE)
-    x_in = n1.sd[0]
-
-    # ---- N2: two fingers, sources A at the ends, drain OUT in the middle ----
-    n2 = Mos(cell, n1.x_right + ACTIV_SPACE, NMOS_BOTTOM, w_n2 / 2, l_n2, "bottom", fingers=2)
-    for index in (0, 2):
-        via(cell, 1, n2.sd[index], A_LINE, upper_pad=False)
-    hline(cell, METAL2, A_LINE, 0.4, n2.sd[2] + 0.15, TRACK)
-
-    # ---- P1: four fingers, sources VP at the ends and centre, drains OUT ----
-    p1 = Mos(cell, x0 + 0.30, PMOS_TOP, w_p1 / 4, l_p1, "top", fingers=4)
-    for index in (0, 2, 4):
-        via(cell, 1, p1.sd[index], VP_LINE, upper_pad=False)
-    hline(cell, METAL2, VP_LINE, 0.4, p1.sd[4] + 0.15, TRACK)
+    x_in = n1.sd[1]
 
     # ---- input: one poly bar joins the six gates, contact above N1's source ----
-    for index in range(2):
-        n2.gate_to(cell, index, POLY_BAR)
-    for index in range(4):
-        p1.gate_to(cell, index, POLY_BAR)
-    bar_right = max(n2.gates[-1][1], p1.gates[-1][1])
-    rect(cell, GATPOLY, x_in - 0.15, POLY_BAR - 0.15, bar_right, POLY_BAR + 0.15)
+    for index in p1_gates:
+        header.gate_to(cell, index, POLY_BAR)
+    for index in n2_gates:
+        footer.gate_to(cell, index, POLY_BAR)
+    bar_left = min(header.gates[7][0], footer.gates[7][0])
+    rect(cell, GATPOLY, bar_left, POLY_BAR - 0.15, x_in + 0.15, POLY_BAR + 0.15)
     contact(cell, x_in, POLY_BAR)
     pin_pad(cell, x_in, POLY_BAR)
-    n1.strap(cell, 0, POLY_BAR)
+    n1.strap(cell, 1, POLY_BAR)
 
     # ---- output: one Metal1 bar joins the drains ----
-    n1.strap(cell, 1, OUT_BAR)
-    n2.strap(cell, 1, OUT_BAR)
-    p1.strap(cell, 1, OUT_BAR)
-    p1.strap(cell, 3, OUT_BAR)
-    out_left = n1.sd[1] - 0.08
-    out_right = max(p1.sd[3], n2.sd[1]) + 0.08
+    n1.strap(cell, 0, OUT_BAR)
+    footer.strap(cell, 8, OUT_BAR)
+    header.strap(cell, 8, OUT_BAR)
+    header.strap(cell, 10, OUT_BAR)
+    out_left = min(header.sd[8], footer.sd[8]) - 0.08
+    out_right = max(header.sd[10], n1.sd[0]) + 0.08
     hline(cell, METAL1, OUT_BAR, out_left, out_right, OUT_WIDTH)
-    x_out = p1.sd[3]
+    x_out = header.sd[10]
 
-    width = on_grid(max(p1.x_right, n2.x_right) + 0.45)
+    width = on_grid(max(header.x_right, footer.x_right, n1.x_right) + 0.45)
     band_lines(cell, width)
-    p_implant(cell, 0, width, min(PMOS_TOP - 1.2, p1.y0))
+    p_implant(cell, 0, width, PMOS_TOP - w_p1 / p1_fingers)
     return cell, width, x_in, x_out
 
 
-def nand_en(devices, lib, header, footer, row_width):
+def nand_en(devices, lib):
     """NAND2 closing the ring: XPA/XPE to VP, XNA over XNE to the footer's A."""
     cell = lib.new_cell("nand_en")
-    cell.add(gdstk.Reference(header), gdstk.Reference(footer))
+    header, vp_line = network_strip(devices, cell, "header", 0.25, None)
+    footer, a_line = network_strip(devices, cell, "footer", 0.25, None)
+    row_width = max(header.x_right, footer.x_right)
     w_pa, l_pa = size(devices, "nand_en", "XPA")
     w_pe, l_pe = size(devices, "nand_en", "XPE")
     w_na, l_na = size(devices, "nand_en", "XNA")
@@ -455,13 +580,16 @@ def nand_en(devices, lib, header, footer, row_width):
     for index in (0, 2, 4):
         ne.strap(cell, index, A_LINE)
         via(cell, 1, ne.sd[index], A_LINE, upper_pad=False)
-    hline(cell, METAL2, A_LINE, 0.4, ne.sd[4] + 0.15, TRACK)
-    # VP: XPA and XPE sources
+    # the strip's bar at its edge, a jog up to the XNE sources' line
+    x_end = footer.sd[7]
+    hline(cell, METAL2, a_line, footer.sd[1] - 0.15, x_end + 0.15, TRACK)
+    vline(cell, METAL2, x_end, a_line, A_LINE, 0.30)
+    hline(cell, METAL2, A_LINE, x_end - 0.15, ne.sd[4] + 0.15, TRACK)
+    # VP: XPA and XPE sources, on the strip's bar
     for mos, indices in ((pa, (0, 2, 4)), (pe, (0,))):
         for index in indices:
-            mos.strap(cell, index, VP_LINE)
-            via(cell, 1, mos.sd[index], VP_LINE, upper_pad=False)
-    hline(cell, METAL2, VP_LINE, 0.4, pe.sd[0] + 0.15, TRACK)
+            node_via(cell, mos.sd[index], vp_line)
+    hline(cell, METAL2, vp_line, header.sd[1] - 0.15, pe.sd[0] + 0.15, TRACK)
 
     # ---- input A: poly bar over XNA and XPA gates, contact at its left end ----
     for index in range(2):
@@ -592,11 +720,8 @@ def supplies(cell, x0, x1):
 def build(out_path):
     devices = read_devices()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    header, header_width = network(devices, lib, "header")
-    footer, footer_width = network(devices, lib, "footer")
-    row_width = max(header_width, footer_width)
-    stage, stage_width, stage_in, stage_out = dcell(devices, lib, header, footer, row_width)
-    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, header, footer, row_width)
+    stage, stage_width, stage_in, stage_out = dcell(devices, lib)
+    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib)
     slices = [code_slice(devices, lib, bit) for bit in range(6)]
 
     top = lib.new_cell("ring_core")
@@ -611,16 +736,21 @@ def build(out_path):
     x += 0.90
     code_start = x
     en_points = []
-    line_starts = {low_track(0): tie_vdd_x - 0.15, high_track(0): tie_vss_x - 0.15}
+    line_starts = {(0, low_track(0)): tie_vdd_x - 0.15, (0, high_track(0)): tie_vss_x - 0.15}
     for bit, (cell, width, en_x, code_x, d_x, db_x) in enumerate(slices):
         top.add(gdstk.Reference(cell, (x, 0)))
         label(top, METAL1_TEXT, f"CODE{bit}", x + code_x, POLY_BAR)
-        line_starts[low_track(bit + 1)] = x + d_x - 0.15
-        line_starts[high_track(bit + 1)] = x + db_x - 0.15
+        line_starts[(bit + 1, low_track(bit + 1))] = x + d_x - 0.15
+        line_starts[(bit + 1, high_track(bit + 1))] = x + db_x - 0.15
+        # the slice lands its outputs on Metal2; Metal3 lines take a via more here
+        if (bit + 1) % 2:
+            for x_pin, y in ((x + d_x, low_track(bit + 1)), (x + db_x, high_track(bit + 1))):
+                pad(top, METAL2, x_pin, y)
+                via(top, 2, x_pin, y, upper_pad=False)
         en_points.append(x + en_x)
         x += width
-    for y, start in line_starts.items():
-        hline(top, METAL2, y, start, x, TRACK)
+    for (k, y), start in line_starts.items():
+        hline(top, track_metal(k), y, start, x, TRACK)
 
     # ---- the ring: nand_en, then dcell 1-4, all in one orientation ----
     stage_x = [x]

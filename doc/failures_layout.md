@@ -10,3 +10,16 @@ them on Metal2 right over the drains brought each node to 3.0 to 3.6 fF, still a
 
 **TAP coupled 4 to 5 fF to R1 and R3.** The three Metal3 ring tracks ran at the minimum pitch, and TAP
 returns over the whole row beside them. The tracks were set 0.8 um apart, which halved the coupling.
+
+**VP and A still carried 3.1 to 3.7 fF with the drains collected over them.** Each network's devices
+stood apart in a row 14 um long, with the inverter beside it, so the Metal2 bar ran about 19 um. Each
+network was drawn as one diffusion strip (the longest device outermost, the others in pairs about a
+shared rail region) ending in P1's or N2's fingers, and the bar shrank to 8 um: 1.6 fF and 1.4 fF.
+
+**P1's source and drain straps coupled 0.57 fF between VP and the ring node.** The four 2 um fingers
+were contacted along their whole height, so each VP strap ran beside an OUT strap. Sources are now
+contacted only near the bar and drains only near the output, which brought VP from 2.2 to 1.6 fF.
+
+**The code lines carried 33 to 70 fF, most of it to their neighbours at the minimum pitch.** The lines
+now alternate between Metal2 and Metal3 at a 0.46 um track pitch, so that lines on one metal are
+0.92 um apart; D and DB lines fell to 15 to 24 fF.
