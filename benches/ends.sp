@@ -12,14 +12,16 @@ VEN   EN_SRC  0  PWL(0 0 1n 0 1.1n {vdd})
 * The ring clocks its own code: a state s = 0..6 advances every four TAP periods and selects
 * codes 0, 15, 16, 31, 32, 63, 63; the run stops when s reaches 7. So every window is sized
 * from the corner's own period, and the run is as short as the corner allows.
-ATAP   [xdut.tap]  [tapd]  tobits
+* The count is held at 0 while EN is low, so that it starts with the ring's own first edge.
+ATAP   [xdut.tap EN]  [tapd en_d]  tobits
+AENN   en_d  en_n  inv
 * prescaler: four TAP periods a state
-AP0    p0n  tapd  null null  p0  p0n  dff
-AP1    p1n  p0n   null null  p1  p1n  dff
+AP0    p0n  tapd  null en_n  p0  p0n  dff
+AP1    p1n  p0n   null en_n  p1  p1n  dff
 * state s2 s1 s0
-AS0    s0n  p1n   null null  s0  s0n  dff
-AS1    s1n  s0n   null null  s1  s1n  dff
-AS2    s2n  s1n   null null  s2  s2n  dff
+AS0    s0n  p1n   null en_n  s0  s0n  dff
+AS1    s1n  s0n   null en_n  s1  s1n  dff
+AS2    s2n  s1n   null en_n  s2  s2n  dff
 * bits 0-3 = s0 | s2 s1;  bit 4 = s1 | s2 s0;  bit 5 = s2;  stop = s2 s1 s0
 AG21   [s2 s1]     g21   and2
 AG20   [s2 s0]     g20   and2
@@ -30,6 +32,7 @@ ACODE  [clow clow clow clow c4 s2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SR
 * XSPICE's default delays of 1 ns would smear the schedule: 1 ps, and the pins' edges from buf_1
 .model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model tovolts  dac_bridge  out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model inv      d_inverter  rise_delay=1p fall_delay=1p
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 .model and2     d_and       rise_delay=1p fall_delay=1p
 .model or2      d_or        rise_delay=1p fall_delay=1p

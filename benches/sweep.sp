@@ -12,22 +12,25 @@ VEN   EN_SRC  0  PWL(0 0 1n 0 1.1n {vdd})
 * The ring clocks its own code: a 6-bit count advances every four TAP periods, from 0 to 63,
 * and the run stops when it reaches 64. Each code thus gets four periods of its own,
 * at every corner. TM = 0: no counter here; CKDIV has its 15 fF pin load.
-ATAP   [xdut.tap]  [tapd]  tobits
+* The count is held at 0 while EN is low, so that it starts with the ring's own first edge.
+ATAP   [xdut.tap EN]  [tapd en_d]  tobits
+AENN   en_d  en_n  inv
 * prescaler: four TAP periods a code
-AP0    p0n  tapd  null null  p0  p0n  dff
-AP1    p1n  p0n   null null  p1  p1n  dff
+AP0    p0n  tapd  null en_n  p0  p0n  dff
+AP1    p1n  p0n   null en_n  p1  p1n  dff
 * ripple count c6..c0
-AC0    c0n  p1n   null null  c0  c0n  dff
-AC1    c1n  c0n   null null  c1  c1n  dff
-AC2    c2n  c1n   null null  c2  c2n  dff
-AC3    c3n  c2n   null null  c3  c3n  dff
-AC4    c4n  c3n   null null  c4  c4n  dff
-AC5    c5n  c4n   null null  c5  c5n  dff
-AC6    c6n  c5n   null null  c6  c6n  dff
+AC0    c0n  p1n   null en_n  c0  c0n  dff
+AC1    c1n  c0n   null en_n  c1  c1n  dff
+AC2    c2n  c1n   null en_n  c2  c2n  dff
+AC3    c3n  c2n   null en_n  c3  c3n  dff
+AC4    c4n  c3n   null en_n  c4  c4n  dff
+AC5    c5n  c4n   null en_n  c5  c5n  dff
+AC6    c6n  c5n   null en_n  c6  c6n  dff
 ACODE  [c0 c1 c2 c3 c4 c5 c6]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SRC CODE5_SRC STOPV]  tovolts
 * XSPICE's default delays of 1 ns would smear the schedule: 1 ps, and the pins' edges from buf_1
 .model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model tovolts  dac_bridge  out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model inv      d_inverter  rise_delay=1p fall_delay=1p
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 
 * ---- run ---------------------------------------------------------------------------------
