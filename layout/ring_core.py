@@ -1,7 +1,7 @@
 # ==========================================================================================
 # ring_core.py    Layout of the ring core, drawn with gdstk
 # ==========================================================================================
-"""Draws ring_core: the code buffers, nand_en and four dcells in one row.
+"""Draws ring_core: nand_en and four dcells stacked in a column, the code buffers in a row below.
 
 Usage: python3 layout/ring_core.py [--out build/ring_core.gds] [--png doc/plots/ring_core.png]
 
@@ -10,6 +10,7 @@ schematic; lengths off the kit's 5 nm grid are drawn at the nearest grid point a
 """
 
 import argparse
+import itertools
 import math
 import pathlib
 import re
@@ -62,60 +63,42 @@ TRACK = 0.20            # Metal2-4 line width (Mn.a)
 TRACK_PITCH = 0.46      # a Metal2 via pad on a Metal3 line clears the Metal2 lines beside it
 WIDE_CONTACT = 0.30     # active width that holds one contact
 
-# ---- vertical plan of every cell in the row (um from the VSS edge) -----------------------
+# ---- vertical plan of a stage slab (um from its VSS edge) --------------------------------
+# VSS rail at the bottom, the footer strip on it with its gate heads above; the header strip hangs
+# from the VDD rail at the top with its heads below. The inverter's N2 and P1 face each other at
+# the right end, across the input poly bar and the output bar, where no code line runs.
 RAIL = 0.44             # VSS and VDD rails on Metal1
-TIE_LOW, TIE_HIGH = 0.07, 0.37   # substrate tie active under the VSS rail
-NMOS_BOTTOM = 0.75      # NMOS rows sit on this line
+TIE_LOW, TIE_HIGH = 0.07, 0.37   # substrate and well tie active under the rails
+NMOS_BOTTOM = 0.75      # NMOS strips sit on this line
 FOOT_HEAD = 2.17        # footer gate contacts
-BAND0 = 2.60            # first Metal2 track of the footer band
-BAND_TRACKS = 7         # tie line, D0..D5
 ROW_LINE = 1.20         # the NAND's XNE sources join the footer's A bar on Metal2 here
-RING_PITCH = 0.80       # ring tracks kept apart: TAP runs beside the other nodes
-POLY_BAR = BAND0 + TRACK_PITCH * (BAND_TRACKS - 1) + 0.10 + 0.21 + 0.15   # input poly bars
+NMOS_TOP = 2.55         # tallest NMOS of the middle (the NAND's XNE fingers)
 PAD_HALF = 0.165                                 # input and pin pads on Metal1, 0.29 x 0.33 um
 OUT_WIDTH = 0.29                                 # output bar, as tall as a via pad
-OUT_BAR = POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2
-RING_TRACK0 = OUT_BAR                            # first Metal3 ring track
+POLY_BAR = on_grid(NMOS_TOP + 0.07 + 0.15)       # input poly bars
+OUT_BAR = on_grid(POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2)
+NWELL_BOTTOM = on_grid(NMOS_TOP + 0.35)
+PMOS_BOTTOM = on_grid(NWELL_BOTTOM + 0.35)       # lower edge of P1's 2 um fingers
+PMOS_TOP = PMOS_BOTTOM + 2.0
+HEIGHT = on_grid(PMOS_TOP + NMOS_BOTTOM)
+SLAB_PITCH = on_grid(HEIGHT + 0.35)              # the next slab's substrate tie clears this N-well (NW.f)
+
+# ---- code lines and ring tracks --------------------------------------------------------
+TRACK = 0.20            # Metal2-4 line width (Mn.a)
+LINE_SEPARATION = 0.46  # least centre distance of two Metal3 code lines, via pads included
+RING_PITCH = 0.80       # ring tracks kept apart: TAP runs beside the other nodes
 RING_TRACKS = 3
-TOP_PAD = RING_TRACK0 + RING_PITCH * (RING_TRACKS - 1) + 0.145
-HEIGHT = on_grid(TOP_PAD + 0.21 + 0.10 + (BAND0 + TRACK_PITCH * (BAND_TRACKS - 1)))
-PMOS_TOP = HEIGHT - NMOS_BOTTOM
-NWELL_BOTTOM = on_grid(HEIGHT / 2)
-
-POLY_BAR = on_grid(POLY_BAR)
-OUT_BAR = on_grid(OUT_BAR)
-RING_TRACK0 = on_grid(RING_TRACK0)
-
-
-def low_track(k):
-    """Footer band: 0 is the VDD tie line for the always-on gates, 1-6 are D0-D5."""
-    return on_grid(BAND0 + TRACK_PITCH * k)
-
-
-def high_track(k):
-    """Header band, the mirror image: 0 is the VSS tie line, 1-6 are DB0-DB5."""
-    return on_grid(HEIGHT - BAND0 - TRACK_PITCH * k)
-
-
-def track_metal(k):
-    """Code and tie lines alternate between Metal2 and Metal3, so that neighbours on one metal
-    are two tracks apart."""
-    return METAL2 if k % 2 == 0 else METAL3
-
-
-def to_track(cell, x, k, y):
-    """Via from a Metal1 pad at (x, y) to band track k, through a Metal2 pad for a Metal3 track."""
-    via(cell, 1, x, y, upper_pad=False)
-    if k % 2:
-        pad(cell, METAL2, x, y)
-        via(cell, 2, x, y, upper_pad=False)
-
-
-def ring_track(k):
-    return on_grid(RING_TRACK0 + RING_PITCH * k)
-
-
 A_LINE = ROW_LINE
+
+# ---- code buffer row and the channel that joins it to the lines --------------------------
+SLICE_HEIGHT = 6.60
+SLICE_PMOS_TOP = SLICE_HEIGHT - NMOS_BOTTOM
+SLICE_NWELL = 3.30
+SLICE_JOG = 2.30        # DN and D gate contacts
+SLICE_PIN = 2.95        # EN and CODE gate contacts
+CHANNEL_EXIT = 0.35     # risers come back to Metal1 this far above the row's VDD rail
+CHANNEL_FIRST = 0.90    # first jog row above the code buffer row
+JOG_PITCH = 0.46
 
 
 # ==========================================================================================
@@ -235,12 +218,15 @@ def contact_gap(length):
     return up_to_grid(max(0.15, 0.285 - length / 2))
 
 
+TOP_ONLY_REACH = 1.0    # sources contacted only this near the top, clear of an output bar below
+
+
 class Mos:
     """A MOS with nf fingers, gates upright. The active starts at x_left; with align 'bottom' its
     lower edge is on y_edge, with 'top' its upper edge. Narrow devices get S/D wide enough for a
     contact, 0.08 um away from the gate."""
 
-    def __init__(self, cell, x_left, y_edge, w, l, align, fingers=1):
+    def __init__(self, cell, x_left, y_edge, w, l, align, fingers=1, top_only=()):
         self.w, self.l, self.fingers = w, l, fingers
         gap = contact_gap(l)
         end = gap + CONT_SIZE + CONT_IN_ACTIV
@@ -286,11 +272,16 @@ class Mos:
         if count == 1:
             first = (self.sd_y0 + self.sd_y1) / 2
         self.cont_y = [on_grid(first + i * pitch) for i in range(count)]
-        for x in self.sd:
-            for y in self.cont_y:
+        self.sd_cont_y = []
+        for index, x in enumerate(self.sd):
+            ys = self.cont_y
+            if index in top_only:
+                ys = [y for y in ys if y >= self.y1 - TOP_ONLY_REACH] or ys[-1:]
+            self.sd_cont_y.append(ys)
+            for y in ys:
                 contact(cell, x, y)
-            vline(cell, METAL1, x, self.cont_y[0] - CONT_SIZE / 2 - M1_ENDCAP,
-                  self.cont_y[-1] + CONT_SIZE / 2 + M1_ENDCAP, CONT_SIZE)
+            vline(cell, METAL1, x, ys[0] - CONT_SIZE / 2 - M1_ENDCAP, ys[-1] + CONT_SIZE / 2 + M1_ENDCAP,
+                  CONT_SIZE)
 
         # gates with their end caps; heads and bars are added by the caller
         for g0, g1 in self.gates:
@@ -299,8 +290,8 @@ class Mos:
     def strap(self, cell, index, y):
         """Extend the Metal1 strap of S/D region index to height y."""
         x = self.sd[index]
-        low = self.cont_y[0] - CONT_SIZE / 2 - M1_ENDCAP
-        high = self.cont_y[-1] + CONT_SIZE / 2 + M1_ENDCAP
+        low = self.sd_cont_y[index][0] - CONT_SIZE / 2 - M1_ENDCAP
+        high = self.sd_cont_y[index][-1] + CONT_SIZE / 2 + M1_ENDCAP
         vline(cell, METAL1, x, min(low, y), max(high, y), CONT_SIZE)
 
     def gate_to(self, cell, index, y):
@@ -403,12 +394,12 @@ class Strip:
         return on_grid((g0 + g1) / 2)
 
 
-# Order along the strip, from its rail end: the longest device outermost with its source at the
-# end, then pairs about a shared rail region, each pair between two node regions. The device
-# next to the inverter has the longest remaining gate, so that its gate head clears the
-# inverter's taller regions. Every node region is then within about 8 um of the inverter.
-NETWORK_ORDER = ["ON", "0", "1", "2", "3", "4", "5"]   # tracks: tie line, then bits 0-5
-HEADER_ORDER = ["0", "ON", "5", "4", "3", "2", "1"]
+# The footer's order along its strip, from the rail end: the longest device outermost with its
+# source at the end, then pairs about a shared rail region, each pair between two node regions. The
+# device next to the inverter has the longest remaining gate, so that its gate head clears the
+# inverter's taller regions. The header's order is chosen by strip_places, so that its code lines
+# fall between the footer's.
+NETWORK_ORDER = ["ON", "0", "1", "2", "3", "4", "5"]
 FOOTER_ORDER = ["0", "ON", "2", "3", "4", "1", "5"]
 
 
@@ -418,13 +409,22 @@ def node_via(cell, x, y):
     rect(cell, METAL1, x - 0.105, y - 0.23, x + 0.105, y + 0.23)
 
 
-def network_strip(devices, cell, kind, x_left, inverter):
+def head_to_line(cell, x, y):
+    """Vias from a gate head's Metal1 pad up to the Metal3 code line that runs over it; the Metal2
+    pad between is tall enough for M2.d and no wider than the via pads."""
+    via(cell, 1, x, y, upper_pad=False)
+    rect(cell, METAL1, x - 0.105, y - 0.22, x + 0.105, y + 0.22)
+    rect(cell, METAL2, x - 0.105, y - 0.35, x + 0.105, y + 0.35)
+    via(cell, 2, x, y, lower_pad=False)
+
+
+def network_strip(devices, cell, kind, x_left, inverter, order=None):
     """Draws a network's strip, the inverter's fingers (w, l, count) joined at its end.
 
-    Returns the strip, the indices of the network's gates in the strip, and the node bar's y."""
+    Returns the strip, the node bar's y and {network name: x of its gate head}."""
     nmos = kind == "footer"
     prefix = "XNF" if nmos else "XPH"
-    order = FOOTER_ORDER if nmos else HEADER_ORDER
+    order = order or FOOTER_ORDER
     sizes = [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in order]
     gates = list(sizes)
     if inverter:
@@ -433,7 +433,6 @@ def network_strip(devices, cell, kind, x_left, inverter):
     edge = NMOS_BOTTOM if nmos else PMOS_TOP
     rail = RAIL if nmos else HEIGHT - RAIL
     head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
-    track = low_track if nmos else high_track
     node_line = on_grid(edge + 0.15) if nmos else on_grid(edge - 0.15)
 
     # dummy gate at the strip's rail end
@@ -445,39 +444,74 @@ def network_strip(devices, cell, kind, x_left, inverter):
 
     # even regions go to the rail, odd regions are the node (A or VP), joined on Metal2 at the
     # strip's aligned edge
-    last_node = len(sizes) if not inverter else len(sizes) + inverter[2]
     for index in range(len(sizes) + 1):
         if index % 2 == 0:
             strip.strap(cell, index, rail)
         else:
             node_via(cell, strip.sd[index], node_line)
+    heads = {}
     for index, name in enumerate(order):
         g0, g1, _ = strip.gates[index]
         centre = strip.gate_centre(index)
         strip.gate_to(cell, index, head)
         poly_contact(cell, centre, head, g0, g1)
-        k = NETWORK_ORDER.index(name)
-        line = track(k)
-        vline(cell, METAL1, centre, head, line, CONT_SIZE)
-        to_track(cell, centre, k, line)
-    return strip, node_line
+        head_to_line(cell, centre, head)
+        heads[name] = centre
+    return strip, node_line, heads
 
 
 # ==========================================================================================
 # Stage cells
 # ==========================================================================================
-def band_lines(cell, width):
-    """Code lines and tie lines that run through a stage from edge to edge."""
-    for k in range(BAND_TRACKS):
-        hline(cell, track_metal(k), low_track(k), 0, width, TRACK)
-        hline(cell, track_metal(k), high_track(k), 0, width, TRACK)
+def p_implant(cell, x0, x1, lowest_pmos, top=HEIGHT):
+    rect(cell, PSD, x0, lowest_pmos - 0.30, x1, top - 0.45)
 
 
-def p_implant(cell, x0, x1, lowest_pmos):
-    rect(cell, PSD, x0, lowest_pmos - 0.30, x1, HEIGHT - 0.45)
+def gate_centres(sizes):
+    """Gate centres of a strip of these (w, l) gates, from its left end, as Strip draws them."""
+    x, left_gap, centres = 0.0, CONT_IN_ACTIV, []
+    for _, length in sizes:
+        gap = contact_gap(length)
+        x = on_grid(x + left_gap + CONT_SIZE + gap)
+        centres.append(on_grid((x + on_grid(x + length)) / 2))
+        x = on_grid(x + length)
+        left_gap = gap
+    return centres
 
 
-def dcell(devices, lib):
+def strip_places(devices):
+    """The header's order and the left ends of both strips, shared by every stage so that each
+    code line runs straight over its gate in all five.
+
+    Every code and tie line passes over both strips, so the header's gates must fall between the
+    footer's: of the header orders that end in a gate long enough for its head to clear P1, the one
+    whose lines stand furthest apart is drawn, at the least offset from the footer."""
+    def sizes(kind, order):
+        prefix = "XNF" if kind == "footer" else "XPH"
+        return [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in order]
+
+    foot_lines = gate_centres(sizes("footer", FOOTER_ORDER))
+    best = None
+    for order in itertools.permutations(NETWORK_ORDER):
+        header = sizes("header", order)
+        if header[-1][1] < 0.30:
+            continue
+        head_lines = gate_centres(header)
+        for step in sorted(range(-600, 601), key=abs):
+            shift = on_grid(step * GRID)
+            lines = sorted(foot_lines + [x - shift for x in head_lines])
+            gap = round(min(b - a for a, b in zip(lines, lines[1:])), 3)
+            if best is None or gap > best[0] or (gap == best[0] and abs(shift) < abs(best[1])):
+                best = (gap, shift, list(order))
+    gap, shift, order = best
+    if gap < LINE_SEPARATION - 1e-9:
+        raise SystemExit(f"ring_core: the code lines cannot be kept {LINE_SEPARATION} um apart")
+    head_x = on_grid(0.25 + max(0.0, -shift))
+    foot_x = on_grid(0.25 + max(0.0, shift))
+    return head_x, foot_x, order
+
+
+def dcell(devices, lib, head_x, foot_x, header_order):
     """Starved XNOR stage: P1 at the end of the header's strip, N2 at the end of the footer's,
     so that VP and A are shared diffusions; the grounded-input N1 beside N2."""
     cell = lib.new_cell("dcell")
@@ -486,20 +520,10 @@ def dcell(devices, lib):
     w_n1, l_n1 = size(devices, "dcell", "XN1")
     p1_fingers, n2_fingers = 4, 2
 
-    # the two strips placed so that P1 and N2 share one centre line
-    scratch = gdstk.Cell("scratch")
-    head_probe = Strip(scratch, 0, PMOS_TOP, [size(devices, "header", "XPH" + ("_ON" if n == "ON" else n))
-                                             for n in HEADER_ORDER] + [(w_p1 / 4, l_p1)] * 4, True)
-    foot_probe = Strip(scratch, 0, NMOS_BOTTOM, [size(devices, "footer", "XNF" + ("_ON" if n == "ON" else n))
-                                                for n in FOOTER_ORDER] + [(w_n2 / 2, l_n2)] * 2, False)
-    p1_centre = (head_probe.gates[7][0] + head_probe.gates[10][1]) / 2
-    n2_centre = (foot_probe.gates[7][0] + foot_probe.gates[8][1]) / 2
-    shift = on_grid(p1_centre - n2_centre)
-    head_x = 0.25 + max(0.0, -shift)
-    foot_x = 0.25 + max(0.0, shift)
-
-    header, vp_line = network_strip(devices, cell, "header", head_x, (w_p1 / p1_fingers, l_p1, p1_fingers))
-    footer, a_line = network_strip(devices, cell, "footer", foot_x, (w_n2 / n2_fingers, l_n2, n2_fingers))
+    header, vp_line, head_heads = network_strip(devices, cell, "header", head_x,
+                                                (w_p1 / p1_fingers, l_p1, p1_fingers), header_order)
+    footer, a_line, foot_heads = network_strip(devices, cell, "footer", foot_x,
+                                               (w_n2 / n2_fingers, l_n2, n2_fingers))
     p1_gates = range(7, 7 + p1_fingers)
     n2_gates = range(7, 7 + n2_fingers)
 
@@ -518,7 +542,7 @@ def dcell(devices, lib):
     vline(cell, METAL1, n1.gate_centre(), RAIL, n1_head, CONT_SIZE)
     x_in = n1.sd[1]
 
-    # ---- input: one poly bar joins the six gates, contact above N1's source ----
+    # ---- input: one poly bar joins the six gates between the strips, contact above N1's source ----
     for index in p1_gates:
         header.gate_to(cell, index, POLY_BAR)
     for index in n2_gates:
@@ -529,7 +553,7 @@ def dcell(devices, lib):
     pin_pad(cell, x_in, POLY_BAR)
     n1.strap(cell, 1, POLY_BAR)
 
-    # ---- output: one Metal1 bar joins the drains ----
+    # ---- output: one Metal1 bar joins the drains, just under P1 ----
     n1.strap(cell, 0, OUT_BAR)
     footer.strap(cell, 8, OUT_BAR)
     header.strap(cell, 8, OUT_BAR)
@@ -539,17 +563,18 @@ def dcell(devices, lib):
     hline(cell, METAL1, OUT_BAR, out_left, out_right, OUT_WIDTH)
     x_out = header.sd[10]
 
-    width = on_grid(max(header.x_right, footer.x_right, n1.x_right) + 0.45)
-    band_lines(cell, width)
-    p_implant(cell, 0, width, PMOS_TOP - w_p1 / p1_fingers)
-    return cell, width, x_in, x_out
+    width = on_grid(max(header.x_right, footer.x_right, n1.x_right, x_in + 0.15))
+    p_implant(cell, 0, width + 0.30, PMOS_TOP - w_p1 / p1_fingers)
+    lines = {"D" + k: x for k, x in foot_heads.items()}
+    lines.update({"DB" + k: x for k, x in head_heads.items()})
+    return cell, width, x_in, x_out, lines
 
 
-def nand_en(devices, lib):
+def nand_en(devices, lib, head_x, foot_x, header_order):
     """NAND2 closing the ring: XPA/XPE to VP, XNA over XNE to the footer's A."""
     cell = lib.new_cell("nand_en")
-    header, vp_line = network_strip(devices, cell, "header", 0.25, None)
-    footer, a_line = network_strip(devices, cell, "footer", 0.25, None)
+    header, vp_line, _ = network_strip(devices, cell, "header", head_x, None, header_order)
+    footer, a_line, _ = network_strip(devices, cell, "footer", foot_x, None)
     row_width = max(header.x_right, footer.x_right)
     w_pa, l_pa = size(devices, "nand_en", "XPA")
     w_pe, l_pe = size(devices, "nand_en", "XPE")
@@ -563,12 +588,14 @@ def nand_en(devices, lib):
 
     # ---- XNA: two fingers, drain Y in the middle, sources NM ----
     na = Mos(cell, x0 + 0.50, n_bottom, w_na / 2, l_na, "bottom", fingers=2)
-    # ---- XNE: four fingers, sources AF (footer A), drains NM ----
-    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / 4, l_pa, "top", fingers=4)
+    # ---- XPA: four fingers, sources VP contacted near the top only, clear of the output bar ----
+    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / 4, l_pa, "top", fingers=4, top_only=(0, 2, 4))
     in_right = max(na.gates[-1][1], pa.gates[-1][1])
     ne_first_gate = in_right + 0.18 + 0.02
+    # ---- XNE: four fingers, sources AF (footer A), drains NM ----
     ne = Mos(cell, ne_first_gate - (contact_gap(l_ne) + CONT_SIZE + CONT_IN_ACTIV), n_bottom,
              w_ne / 4, l_ne, "bottom", fingers=4)
+    assert ne.y1 <= NMOS_TOP + 1e-9
     pe = Mos(cell, max(pa.x_right + ACTIV_SPACE, ne.gates[1][0] - 0.45), PMOS_TOP, w_pe, l_pe, "top")
 
     # NM: XNA sources and XNE drains, on a Metal1 bar under the devices
@@ -620,10 +647,17 @@ def nand_en(devices, lib):
     hline(cell, METAL1, OUT_BAR, min(na.sd[1], pa.sd[1]) - 0.08, pe.sd[1] + 0.08, OUT_WIDTH)
     x_out = pa.sd[3]
 
-    width = on_grid(max(pe.x_right, ne.x_right, x_en + 0.15) + 0.45)
-    band_lines(cell, width)
-    p_implant(cell, 0, width, min(PMOS_TOP - 1.2, pa.y0, pe.y0))
+    # The ring input leaves under the EN stack: Metal2 down from the A contact to this line.
+    via(cell, 1, x_in, POLY_BAR, lower_pad=False)
+    vline(cell, METAL2, x_in, NAND_IN_LINE, POLY_BAR, TRACK)
+    via(cell, 1, x_in, POLY_BAR, lower_pad=False, vertical=False)
+
+    width = on_grid(max(pe.x_right, ne.x_right, x_en + 0.25))
+    p_implant(cell, 0, width + 0.30, min(PMOS_TOP - 2.0, pa.y0, pe.y0))
     return cell, width, x_in, x_out, x_en
+
+
+NAND_IN_LINE = 2.00     # the NAND's ring input runs to its track on Metal2 here, under the EN stack
 
 
 # ==========================================================================================
@@ -643,8 +677,9 @@ def code_slice(devices, lib, bit):
     pmos, nmos = [], []
     for (wp, lp), (wn, ln) in columns:
         assert abs(lp - ln) < 1e-9
-        p = Mos(cell, x, PMOS_TOP, wp, lp, "top")
+        p = Mos(cell, x, SLICE_PMOS_TOP, wp, lp, "top")
         n = Mos(cell, x, NMOS_BOTTOM, wn, ln, "bottom")
+        assert p.y0 >= SLICE_NWELL + 0.31 and n.y1 <= SLICE_NWELL - 0.31
         p.gate_to(cell, 0, n.y1)
         n.gate_to(cell, 0, p.y0)
         pmos.append(p)
@@ -652,11 +687,11 @@ def code_slice(devices, lib, bit):
         x = max(p.x_right, n.x_right) + ACTIV_SPACE
     width = on_grid(x + 0.09)
     col_en, col_code, col_dn, col_d = range(4)
-    jog = 2.30
+    jog = SLICE_JOG
 
     # supplies: EN column P left, DN and D columns left to the rails; CODE column P right
     for index, side in ((col_en, 0), (col_dn, 0), (col_d, 0), (col_code, 1)):
-        pmos[index].strap(cell, side, HEIGHT - RAIL)
+        pmos[index].strap(cell, side, SLICE_HEIGHT - RAIL)
     for index in (col_en, col_dn, col_d):
         nmos[index].strap(cell, 0, RAIL)
 
@@ -672,132 +707,189 @@ def code_slice(devices, lib, bit):
     poly_contact(cell, pmos[col_dn].gate_centre(), jog, *pmos[col_dn].gates[0])
     hline(cell, METAL1, jog, pmos[col_code].sd[0] - 0.08, pmos[col_dn].gate_centre(), CONT_SIZE)
 
-    # D: driver drains, the D column's gate, the code line D[bit]
+    # D: driver drains, the D column's gate; DB: codeinv drains. Each output leaves over the
+    # VDD rail on Metal2 and comes back to Metal1 above it.
     d_x = pmos[col_dn].sd[1]
     vline(cell, METAL1, d_x, nmos[col_dn].cont_y[0] - 0.13, pmos[col_dn].cont_y[-1] + 0.13, CONT_SIZE)
     poly_contact(cell, pmos[col_d].gate_centre(), jog, *pmos[col_d].gates[0])
     hline(cell, METAL1, jog, d_x, pmos[col_d].gate_centre(), CONT_SIZE)
-    via(cell, 1, d_x, low_track(bit + 1), upper_pad=False)
-
-    # DB: codeinv drains, the code line DB[bit]
     db_x = pmos[col_d].sd[1]
     vline(cell, METAL1, db_x, nmos[col_d].cont_y[0] - 0.13, pmos[col_d].cont_y[-1] + 0.13, CONT_SIZE)
-    via(cell, 1, db_x, high_track(bit + 1), upper_pad=False)
+    exit_y = SLICE_HEIGHT + CHANNEL_EXIT
+    for x_out, mos in ((d_x, pmos[col_dn]), (db_x, pmos[col_d])):
+        y_from = mos.cont_y[-1]
+        via(cell, 1, x_out, y_from)
+        vline(cell, METAL2, x_out, y_from - 0.145, exit_y + 0.145, 0.21)
+        via(cell, 1, x_out, exit_y, upper_pad=False)
 
-    # EN and CODE gate contacts in the middle band; CODE's head leans away from the DN strap
+    # EN and CODE gate contacts between the rows; CODE's head leans away from the DN strap
     en_x = pmos[col_en].gate_centre()
-    poly_contact(cell, en_x, POLY_BAR, *pmos[col_en].gates[0])
-    pin_pad(cell, en_x, POLY_BAR)
-    stack(cell, en_x, POLY_BAR, 4)
+    poly_contact(cell, en_x, SLICE_PIN, *pmos[col_en].gates[0])
+    pin_pad(cell, en_x, SLICE_PIN)
+    stack(cell, en_x, SLICE_PIN, 4)
     g0, g1 = pmos[col_code].gates[0]
     code_x = on_grid(g0 + 0.15)
-    poly_contact(cell, code_x, POLY_BAR, g0, g1)
-    pin_pad(cell, code_x, POLY_BAR)
+    poly_contact(cell, code_x, SLICE_PIN, g0, g1)
+    pin_pad(cell, code_x, SLICE_PIN)
 
-    p_implant(cell, 0, width, min(p.y0 for p in pmos))
+    p_implant(cell, 0, width, min(p.y0 for p in pmos), SLICE_HEIGHT)
     return cell, width, en_x, code_x, d_x, db_x
 
 
 # ==========================================================================================
 # ring_core
 # ==========================================================================================
-def supplies(cell, x0, x1):
-    """Rails, substrate and well ties, the N-well over the PMOS half."""
-    rect(cell, METAL1, x0, 0, x1, RAIL)
-    rect(cell, METAL1, x0, HEIGHT - RAIL, x1, HEIGHT)
-    rect(cell, ACTIV, x0 + 0.10, TIE_LOW, x1 - 0.10, TIE_HIGH)
-    rect(cell, PSD, x0 + 0.07, TIE_LOW - 0.03, x1 - 0.07, TIE_HIGH + 0.03)
-    rect(cell, ACTIV, x0 + 0.10, HEIGHT - TIE_HIGH, x1 - 0.10, HEIGHT - TIE_LOW)
-    rect(cell, NWELL, x0 - 0.31, NWELL_BOTTOM, x1 + 0.31, HEIGHT + 0.17)
+def supplies(cell, x0, x1, y0, height, nwell_bottom):
+    """A row's substrate tie under its VSS rail, its well tie under its VDD rail, its N-well."""
     y_tie = (TIE_LOW + TIE_HIGH) / 2
+    rect(cell, ACTIV, x0 + 0.10, y0 + TIE_LOW, x1 - 0.10, y0 + TIE_HIGH)
+    rect(cell, PSD, x0 + 0.07, y0 + TIE_LOW - 0.03, x1 - 0.07, y0 + TIE_HIGH + 0.03)
+    rect(cell, ACTIV, x0 + 0.10, y0 + height - TIE_HIGH, x1 - 0.10, y0 + height - TIE_LOW)
+    rect(cell, NWELL, x0 - 0.31, y0 + nwell_bottom, x1 + 0.31, y0 + height + 0.17)
     count = int((x1 - x0 - 0.4) / 0.36)
     for i in range(count):
         x = x0 + 0.28 + 0.36 * i
-        contact(cell, x, y_tie)
-        contact(cell, x, HEIGHT - y_tie)
+        contact(cell, x, y0 + y_tie)
+        contact(cell, x, y0 + height - y_tie)
+
+
+# Stages from the bottom of the column. Every hop but two spans two slabs; D3 -> D2 is drawn as
+# long as the others, and TAP, the only node that leaves the core, is the short one.
+COLUMN = ["nand", "d4", "d1", "d3", "d2"]
+# ring node: (driving stage, driven stage, track)
+RING = {"R0": ("nand", "d1", 0), "R1": ("d1", "d2", 1), "R2": ("d2", "d3", 0),
+        "R3": ("d3", "d4", 2), "TAP": ("d4", "nand", 1)}
+EQUALISED = "R2"
 
 
 def build(out_path):
     devices = read_devices()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    stage, stage_width, stage_in, stage_out = dcell(devices, lib)
-    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib)
+    head_x, foot_x, header_order = strip_places(devices)
+    stage, stage_width, stage_in, stage_out, lines = dcell(devices, lib, head_x, foot_x, header_order)
+    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, head_x, foot_x, header_order)
     slices = [code_slice(devices, lib, bit) for bit in range(6)]
-
     top = lib.new_cell("ring_core")
 
-    # ---- tie lines for the always-on gates, then the six code slices ----
-    x = 0.30
-    tie_vdd_x, tie_vss_x = x + 0.15, x + 0.55
-    vline(top, METAL1, tie_vdd_x, low_track(0), HEIGHT - RAIL, CONT_SIZE)
-    via(top, 1, tie_vdd_x, low_track(0), upper_pad=False)
-    vline(top, METAL1, tie_vss_x, RAIL, high_track(0), CONT_SIZE)
-    via(top, 1, tie_vss_x, high_track(0), upper_pad=False)
-    x += 0.90
-    code_start = x
-    en_points = []
-    line_starts = {(0, low_track(0)): tie_vdd_x - 0.15, (0, high_track(0)): tie_vss_x - 0.15}
-    for bit, (cell, width, en_x, code_x, d_x, db_x) in enumerate(slices):
+    # ---- the code buffer row, each slice under its two lines ----
+    def mean_line(bit):
+        return (lines[f"D{bit}"] + lines[f"DB{bit}"]) / 2
+
+    order = sorted(range(6), key=mean_line)
+    row_width = sum(s[1] for s in slices)
+    column_width = on_grid(max(stage_width, nand_width) + 0.45 + RING_PITCH * (RING_TRACKS - 1) + 0.55)
+    row_x = on_grid(min(0.0, (column_width - row_width) / 2))
+    x = row_x
+    en_points, risers = [], {}
+    for bit in order:
+        cell, width, en_x, code_x, d_x, db_x = slices[bit]
         top.add(gdstk.Reference(cell, (x, 0)))
-        label(top, METAL1_TEXT, f"CODE{bit}", x + code_x, POLY_BAR)
-        line_starts[(bit + 1, low_track(bit + 1))] = x + d_x - 0.15
-        line_starts[(bit + 1, high_track(bit + 1))] = x + db_x - 0.15
-        # the slice lands its outputs on Metal2; Metal3 lines take a via more here
-        if (bit + 1) % 2:
-            for x_pin, y in ((x + d_x, low_track(bit + 1)), (x + db_x, high_track(bit + 1))):
-                pad(top, METAL2, x_pin, y)
-                via(top, 2, x_pin, y, upper_pad=False)
+        label(top, METAL1_TEXT, f"CODE{bit}", x + code_x, SLICE_PIN)
+        risers[f"D{bit}"] = x + d_x
+        risers[f"DB{bit}"] = x + db_x
         en_points.append(x + en_x)
         x += width
-    for (k, y), start in line_starts.items():
-        hline(top, track_metal(k), y, start, x, TRACK)
+    row_right = x
+    supplies(top, row_x, row_right, 0, SLICE_HEIGHT, SLICE_NWELL)
 
-    # ---- the ring: nand_en, then dcell 1-4, all in one orientation ----
-    stage_x = [x]
-    top.add(gdstk.Reference(nand, (x, 0)))
-    x += nand_width
-    for _ in range(4):
-        stage_x.append(x)
-        top.add(gdstk.Reference(stage, (x, 0)))
-        x += stage_width
-    right = x + 0.30
+    # ---- the channel: Metal1 risers, Metal2 jogs, each to the foot of its Metal3 line ----
+    exit_y = SLICE_HEIGHT + CHANNEL_EXIT
+    column_y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * (len(risers) - 1) + 0.55)
+    slab_y = {name: on_grid(column_y + SLAB_PITCH * i) for i, name in enumerate(COLUMN)}
+    top_y = slab_y[COLUMN[-1]]
+    for row, name in enumerate(sorted(risers, key=lambda n: risers[n])):
+        y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * row)
+        x_riser, x_line = risers[name], lines[name]
+        vline(top, METAL1, x_riser, exit_y, y, TRACK)
+        via(top, 1, x_riser, y, vertical=False)
+        # at least 0.75 um long for M2.d
+        x0, x1 = min(x_riser, x_line) - 0.145, max(x_riser, x_line) + 0.145
+        grow = max(0.0, (0.75 - (x1 - x0)) / 2)
+        hline(top, METAL2, y, x0 - grow, x1 + grow, TRACK)
+        via(top, 2, x_line, y, vertical=False)
+        head = FOOT_HEAD if name.startswith("D") and not name.startswith("DB") else HEIGHT - FOOT_HEAD
+        vline(top, METAL3, x_line, y - 0.145, top_y + head + 0.145, TRACK)
 
-    # ---- EN on Metal4 to every EN gate ----
-    hline(top, METAL4, POLY_BAR, en_points[0] - 0.15, stage_x[0] + nand_en_x + 0.15, TRACK)
-    label(top, METAL1_TEXT, "EN", en_points[0], POLY_BAR)
+    # ---- tie lines: the footers' always-on gates to VDD at the top, the headers' to VSS at the
+    # bottom ----
+    x_tie = lines["DON"]
+    y_rail = top_y + HEIGHT - RAIL / 2
+    vline(top, METAL3, x_tie, column_y + FOOT_HEAD - 0.145, y_rail + 0.145, TRACK)
+    via(top, 1, x_tie, y_rail)
+    pad(top, METAL2, x_tie, y_rail)
+    via(top, 2, x_tie, y_rail)
+    x_tie = lines["DBON"]
+    y_rail = column_y + RAIL / 2
+    vline(top, METAL3, x_tie, y_rail - 0.145, top_y + HEIGHT - FOOT_HEAD + 0.145, TRACK)
+    via(top, 1, x_tie, y_rail)
+    pad(top, METAL2, x_tie, y_rail)
+    via(top, 2, x_tie, y_rail)
 
-    # ---- ring nodes on Metal3 tracks ----
-    names = ["R0", "R1", "R2", "R3", "TAP"]
-    outs = [stage_x[0] + nand_out] + [stage_x[i] + stage_out for i in range(1, 5)]
-    ins = [stage_x[i] + stage_in for i in range(1, 5)] + [stage_x[0] + nand_in]
-    for index, name in enumerate(names):
-        track = ring_track(2) if name == "TAP" else ring_track(index % 2)
-        for x_node, y_from in ((outs[index], OUT_BAR), (ins[index], POLY_BAR)):
-            via(top, 1, x_node, y_from)
-            pad(top, METAL2, x_node, y_from)
-            vline(top, METAL2, x_node, y_from, track, 0.21)
-            via(top, 2, x_node, track, upper_pad=False)
-        hline(top, METAL3, track, min(outs[index], ins[index]) - 0.15,
-              max(outs[index], ins[index]) + 0.15, TRACK)
-        label(top, METAL3_TEXT, name, (outs[index] + ins[index]) / 2, track)
+    # ---- the five stages, one orientation ----
+    cells = {"nand": nand}
+    for name in COLUMN:
+        top.add(gdstk.Reference(cells.get(name, stage), (0, slab_y[name])))
+        supplies(top, 0, column_width, slab_y[name], HEIGHT, NWELL_BOTTOM)
 
-    supplies(top, 0, right)
-    label(top, METAL1_TEXT, "VDD", right / 2, HEIGHT - RAIL / 2)
-    label(top, METAL1_TEXT, "VSS", right / 2, RAIL / 2)
+    # ---- ring nodes: Metal2 stubs to three Metal3 tracks beside the inverters ----
+    track_x = [on_grid(max(stage_width, nand_width) + 0.45 + RING_PITCH * k) for k in range(RING_TRACKS)]
+    outs = {name: (stage_out, OUT_BAR) for name in COLUMN}
+    ins = {name: (stage_in, POLY_BAR) for name in COLUMN}
+    outs["nand"] = (nand_out, OUT_BAR)
+    ins["nand"] = (nand_in, NAND_IN_LINE)
+    lengths = {}
+    for node, (source, sink, track) in RING.items():
+        x_t = track_x[track]
+        ends = []
+        for (x_node, y_node), name in ((outs[source], source), (ins[sink], sink)):
+            y = slab_y[name] + y_node
+            if name != "nand" or (x_node, y_node) == outs["nand"]:
+                via(top, 1, x_node, y, lower_pad=False, vertical=False)
+            hline(top, METAL2, y, x_node - 0.145, x_t + 0.145, TRACK)
+            via(top, 2, x_t, y, vertical=False)
+            ends.append(y)
+        lengths[node] = abs(ends[1] - ends[0])
+        low, high = min(ends), max(ends)
+        if node == EQUALISED:
+            low = high - lengths["R0"]
+        vline(top, METAL3, x_t, low - 0.105, high + 0.105, TRACK)
+        label(top, METAL3_TEXT, node, x_t, (ends[0] + ends[1]) / 2)
+
+    # ---- EN on Metal4: the buffer row's EN gates, then up to the NAND ----
+    y_en = slab_y["nand"] + POLY_BAR
+    hline(top, METAL4, SLICE_PIN, min(en_points) - 0.15, max(max(en_points), nand_en_x) + 0.15, TRACK)
+    vline(top, METAL4, nand_en_x, SLICE_PIN - 0.1, y_en + 0.1, TRACK)
+    label(top, METAL1_TEXT, "EN", en_points[0], SLICE_PIN)
+
+    # ---- rails at the outside: VSS spine on the left, VDD spine on the right ----
+    left = min(row_x, 0) - 1.00
+    right = max(row_right, column_width) + 1.00
+    column_top = top_y + HEIGHT
+    rect(top, METAL1, left, 0, left + 0.60, column_top)
+    rect(top, METAL1, right - 0.60, 0, right, column_top)
+    rect(top, METAL1, left, 0, row_right, RAIL)
+    rect(top, METAL1, row_x, SLICE_HEIGHT - RAIL, right, SLICE_HEIGHT)
+    for name in COLUMN:
+        y = slab_y[name]
+        rect(top, METAL1, left, y, column_width, y + RAIL)
+        rect(top, METAL1, 0, y + HEIGHT - RAIL, right, y + HEIGHT)
+    label(top, METAL1_TEXT, "VSS", left + 0.30, column_top / 2)
+    label(top, METAL1_TEXT, "VDD", right - 0.30, column_top / 2)
 
     out_path.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out_path))
-    return lib, top
+    return lib, top, (right - left, column_top), lengths
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/ring_core.gds")
     args = parser.parse_args()
-    build(pathlib.Path(args.out))
+    _, _, (width, height), lengths = build(pathlib.Path(args.out))
     for note in SNAPPED:
         print("grid:", note)
-    print(f"ring_core: height {HEIGHT} um, written to {args.out}")
+    hops = ", ".join(f"{node} {length:.2f}" for node, length in lengths.items())
+    print(f"ring_core: {width:.2f} x {height:.2f} um, ring hops (um) {hops}, written to {args.out}")
 
 
 if __name__ == "__main__":

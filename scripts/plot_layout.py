@@ -39,7 +39,10 @@ def main():
         return 2
     cell = cells[0].copy(cells[0].name + "_flat").flatten()
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(14, 14 * (y1 - y0) / (x1 - x0) + 1.0), dpi=110)
+    if x1 - x0 >= y1 - y0:
+        figure, axes = plt.subplots(figsize=(14, 14 * (y1 - y0) / (x1 - x0) + 1.0), dpi=110)
+    else:
+        figure, axes = plt.subplots(figsize=(10 * (x1 - x0) / (y1 - y0) + 2.5, 10), dpi=110)
     for layer, name, colour, alpha in LAYERS:
         shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
         for shape in shapes:
@@ -52,7 +55,11 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{cells[0].name}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.35), ncol=len(LAYERS), frameon=False)
+    # a wide layout takes its legend below, a tall one beside
+    if x1 - x0 >= y1 - y0:
+        axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.35), ncol=len(LAYERS), frameon=False)
+    else:
+        axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), frameon=False)
     figure.tight_layout()
     command = "python3 scripts/plot_layout.py " + " ".join(sys.argv[1:])
     figure.savefig(args.png, metadata={"Software": command})

@@ -23,3 +23,16 @@ contacted only near the bar and drains only near the output, which brought VP fr
 **The code lines carried 33 to 70 fF, most of it to their neighbours at the minimum pitch.** The lines
 now alternate between Metal2 and Metal3 at a 0.46 um track pitch, so that lines on one metal are
 0.92 um apart; D and DB lines fell to 15 to 24 fF.
+
+**The column's code lines could not be kept apart.** Every line passes over both strips of each stage, and
+the header's gates stood at nearly the same places as the footer's, so no offset of the header kept the
+fourteen lines 0.46 um apart. The script now chooses the header's order and offset that leave the lines
+furthest apart (0.54 um, the header 1.2 um to the left of the footer).
+
+**The NAND's output was shorted to its VP.** With the output bar just under the PMOS, XPA's source straps,
+contacted along the whole 2 um fingers, reached down onto it. XPA's sources are now contacted only in the
+upper 1 um of the fingers.
+
+**VP and A rose from 1.6 and 1.4 fF to 2.0-2.25 and 1.6 fF in the column.** Each Metal3 code line crosses
+the node bars and straps of both strips in every stage (0.45 to 0.65 fF in all), and each VP bar couples
+0.17 fF to the next stage's A bar across the rails. This drawing does not fix it.
