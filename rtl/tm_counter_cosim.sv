@@ -1,21 +1,16 @@
-// tm_counter_cosim: tm_counter for ngspice's d_cosim (Icarus, simulation="ivlng").
-// One input and one output vector (d_cosim maps ports in order; a vector's bits come most significant first,
-// so the first node of the instance's list is din[2] / dout[11]):
-//   din  = {TM, REF_CLK, CKDIV}          (din[0] = CKDIV)
-//   dout = {WIN, DONE, COUNT[9:0]}       (dout[9:0] = COUNT, dout[10] = DONE, dout[11] = WIN)
-// WIN is the counter's REF-domain window (u_dut.win_ref), brought out for the bench only, so that the
-// testmode bench measures CLK_OUT's frequency over exactly the window that was counted.
-// Every output passes through (x === 1): x and z leave as 0. The Icarus shim of this ngspice hands a 1 and an
-// x over alike (both UNKNOWN), so the bench's DAC reads UNKNOWN as 1 and must never be sent an x (the
-// counter's flops are x until TM = 0 has reset them; COUNT until its first measurement).
-// Simulation only: not part of the synthesised macro.
-// Build: iverilog -g2012 -o build/tm_counter.vvp rtl/tm_counter_cosim.sv rtl/tm_counter.sv
+// ==========================================================================================
+// tm_counter_cosim.sv    tm_counter for ngspice's d_cosim, with an unknown flag
+// ==========================================================================================
+// Simulation only, not part of the synthesised macro. d_cosim maps one input and one output
+// vector, most significant bit first, so the first node of the instance's list is din[3] and
+// dout[12]. WIN is the counter's window, brought out so that a bench measures CLK_OUT over
+// exactly the window that was counted.
 
 `timescale 1ns/1ps
 
 module tm_counter_cosim (
-    input  logic [2:0]  din,
-    output logic [11:0] dout
+    input  logic [3:0]  din,                // {RST_N, TM, REF_CLK, CKDIV}
+    output logic [12:0] dout                // {UNKNOWN, WIN, DONE, COUNT[9:0]}
 );
     logic [9:0] count;
     logic       done;
@@ -24,13 +19,20 @@ module tm_counter_cosim (
         .CKDIV  (din[0]),
         .REF_CLK(din[1]),
         .TM     (din[2]),
+        .RST_N  (din[3]),
         .COUNT  (count),
         .DONE   (done)
     );
 
-    for (genvar i = 0; i < 10; i++) begin : g_count
-        assign dout[i] = (count[i] === 1'b1);
+    // ---- outputs -------------------------------------------------------------------------
+    // This ngspice's Icarus shim hands a Verilog 1 and an x over alike, both as UNKNOWN, so an x
+    // cannot reach the bench as itself. Each bit therefore leaves as a clean 0 or 1, and UNKNOWN
+    // is 1 while any of them is x or z; a bench voids its run when it sees UNKNOWN high.
+    logic [11:0] bits;
+    assign bits = {u_dut.win_ref, done, count};
+
+    for (genvar i = 0; i < 12; i++) begin : g_bit
+        assign dout[i] = (bits[i] === 1'b1);
     end
-    assign dout[10] = (done === 1'b1);
-    assign dout[11] = (u_dut.win_ref === 1'b1);
+    assign dout[12] = (^bits === 1'bx);
 endmodule

@@ -1,30 +1,45 @@
-// tm_counter_tb: directed bench of rtl/tm_counter.sv (first cut; the fuller `logic` bench comes later).
-// Checks: counts at known CKDIV frequencies within +-1 of f x 160 ns, at several TM phases;
-// COUNT held after TM falls (issue 4 case 2); DONE falls with TM; abort mid-window then re-entry;
-// CKDIV dead gives COUNT = 0 with DONE, and a revived CKDIV measures again; saturation at 1023;
-// TM held high after DONE changes nothing. Prints 'N passed, N failed' as its last line.
-// Run: iverilog -g2012 -o tb.vvp tests/cases/tm_counter_tb.sv rtl/tm_counter.sv && vvp tb.vvp
+// ==========================================================================================
+// tm_counter_tb.sv    Directed bench of the test-mode counter
+// ==========================================================================================
+// Prints 'N passed, N failed' as its last line, and 'reset_unknown_bits = N' after the reset
+// that comes before any clock.
 
 `timescale 1ns/1ps
 
 module tm_counter_tb;
-    logic       ckdiv = 1'b0, ref_clk = 1'b0, tm = 1'b0;
+    // inputs start unknown, as at power-up
+    logic       ckdiv = 1'b0, ref_clk = 1'b0;
+    logic       tm, rst_n;
     logic [9:0] count;
     logic       done;
     int         passed = 0, failed = 0;
 
-    tm_counter dut (.CKDIV(ckdiv), .REF_CLK(ref_clk), .TM(tm), .COUNT(count), .DONE(done));
+    tm_counter dut (.CKDIV(ckdiv), .REF_CLK(ref_clk), .RST_N(rst_n), .TM(tm), .COUNT(count),
+                    .DONE(done));
 
-    // 50 MHz tester reference
-    always #10 ref_clk = ~ref_clk;
+    // ---- clocks --------------------------------------------------------------------------
+    // 50 MHz tester reference; ref_on = 0 holds it low
+    bit ref_on = 1'b0;
+    always begin
+        #10;
+        if (ref_on) ref_clk = ~ref_clk;
+    end
 
     // CKDIV: half period in ns; alive = 0 stops it (dead ring)
     real half_ns = 2.0833;
-    bit  alive   = 1'b1;
+    bit  alive   = 1'b0;
     always begin
         #(half_ns);
         if (alive) ckdiv = ~ckdiv;
     end
+
+    // output bits that are x or z
+    function automatic int unknown_bits();
+        int n = 0;
+        for (int i = 0; i < 10; i++) if (count[i] !== 1'b0 && count[i] !== 1'b1) n++;
+        if (done !== 1'b0 && done !== 1'b1) n++;
+        return n;
+    endfunction
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -71,9 +86,9 @@ module tm_counter_tb;
         check(done === 1'b0, {what, ": DONE stays low while TM = 0"});
     endtask
 
-    // Watchdog: a hung handshake fails the bench instead of stalling it.
+    // a hung handshake fails the bench instead of stalling it
     initial begin
-        #50000;
+        #60000;
         failed++;
         $display("FAIL: watchdog at %0t ns", $time);
         $display("%0d passed, %0d failed", passed, failed);
@@ -82,10 +97,26 @@ module tm_counter_tb;
 
     initial begin
         bit rose;
+        int unknown;
         logic [9:0] held;
-        #95;                                 // TM = 0 from t = 0: both domains in reset
 
-        // Known frequencies, TM entered at fractions of the CKDIV period and of REF.
+        // ---- power-up reset, before any clock ------------------------------------------
+        rst_n = 1'b1;
+        #2;
+        check(unknown_bits() > 0, "power-up: the outputs are unknown before RST_N");
+        rst_n = 1'b0;
+        #1;
+        unknown = unknown_bits();
+        $display("reset_unknown_bits = %0d", unknown);
+        check(unknown == 0 && count === 10'd0 && done === 1'b0,
+              "RST_N before any clock: COUNT = 0 and DONE = 0, no unknown bit");
+        tm = 1'b0;
+        ref_on = 1'b1;
+        alive  = 1'b1;
+        #40 rst_n = 1'b1;
+        #52;
+
+        // ---- counts at known frequencies and TM phases -----------------------------------
         measure(240.0, 0.00, "240 MHz, phase 0");      drop_tm("240 MHz, phase 0");
         measure(240.0, 1.04, "240 MHz, phase 1/4");    drop_tm("240 MHz, phase 1/4");
         measure(240.0, 2.08, "240 MHz, phase 1/2");    drop_tm("240 MHz, phase 1/2");
@@ -93,14 +124,14 @@ module tm_counter_tb;
         measure(150.0, 0.37, "150 MHz");               drop_tm("150 MHz");
         measure(700.0, 0.51, "700 MHz");
 
-        // TM stays high after DONE: nothing changes (one measurement per TM rising edge).
+        // TM held high after DONE: one measurement per TM rising edge
         held = count;
         half_ns = 1000.0 / 300.0 / 2.0;
         #1000;
         check(done === 1'b1 && count === held, "TM held high: COUNT and DONE unchanged");
         drop_tm("700 MHz");
 
-        // Abort mid-window, then re-entry.
+        // ---- abort mid-window, then re-entry ----------------------------------------------
         half_ns = 1000.0 / 480.0 / 2.0;
         tm = 1'b1;
         wait (dut.win_ref === 1'b1);
@@ -114,14 +145,14 @@ module tm_counter_tb;
         measure(480.0, 0.7, "re-entry after abort at 480 MHz");
         drop_tm("re-entry");
 
-        // Dead CKDIV: COUNT = 0 with DONE.
+        // ---- dead CKDIV: COUNT = 0 with DONE ------------------------------------------------
         alive = 1'b0;
         #50 tm = 1'b1;
         wait_done(2000, rose);
         check(rose && count === 10'd0, "CKDIV dead: DONE with COUNT = 0");
         drop_tm("CKDIV dead");
 
-        // CKDIV dies mid-window: time-out, COUNT = 0 with DONE.
+        // CKDIV dies in the window: time-out
         alive = 1'b1;
         half_ns = 1000.0 / 240.0 / 2.0;
         tm = 1'b1;
@@ -131,14 +162,39 @@ module tm_counter_tb;
         check(rose && count === 10'd0, "CKDIV dies in the window: DONE with COUNT = 0");
         drop_tm("CKDIV died");
 
-        // Revived: measures again.
+        // revived: measures again
         alive = 1'b1;
         measure(333.0, 1.3, "CKDIV revived at 333 MHz"); drop_tm("revived");
 
-        // Saturation: 10 GHz x 160 ns = 1600 > 1023.
+        // saturation: 10 GHz x 160 ns = 1600 counts
         measure(10000.0, 0.2, "saturation at 10 GHz");
         check(count === 10'd1023, "saturation: COUNT = 1023");
         drop_tm("saturation");
+
+        // ---- RST_N clears COUNT, TM = 0 keeps it ---------------------------------------------
+        measure(400.0, 0.9, "before RST_N at 400 MHz");
+        drop_tm("before RST_N");
+        check(count !== 10'd0, "TM = 0 keeps a non-zero COUNT");
+        rst_n = 1'b0;
+        #0.001;
+        check(count === 10'd0 && done === 1'b0, "RST_N clears COUNT at once, clocks running");
+        #50 rst_n = 1'b1;
+        #60;
+        check(count === 10'd0 && done === 1'b0, "RST_N released: COUNT stays 0 while TM = 0");
+        measure(300.0, 1.7, "after RST_N at 300 MHz");
+
+        // RST_N in mid-window with TM high: all cleared; a new measurement follows its release
+        drop_tm("after RST_N");
+        half_ns = 1000.0 / 550.0 / 2.0;
+        tm = 1'b1;
+        wait (dut.win_ref === 1'b1);
+        #80 rst_n = 1'b0;
+        #0.001;
+        check(count === 10'd0 && done === 1'b0, "RST_N in mid-window: COUNT = 0, DONE = 0");
+        #30 rst_n = 1'b1;
+        wait_done(2000, rose);
+        check(rose && (count > 86 && count < 90), $sformatf("measurement after RST_N with TM high: COUNT %0d against 88 +-1", count));
+        drop_tm("RST_N in mid-window");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
