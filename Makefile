@@ -7,7 +7,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: typ sweep testmode test layout datasheet model pnoise args clean
+.PHONY: typ sweep testmode tmseq test layout datasheet model pnoise args clean
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -28,17 +28,22 @@ build/tm_counter.vvp: rtl/tm_counter.sv rtl/tm_counter_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/tm_counter_cosim.sv rtl/tm_counter.sv
 
-# The counter against the transistors at 1.2 V, 27 C, in ngspice with d_cosim. TM = 1: five TM pulses, count,
-# f_mhz and count_err (S6). TM = 0: TM held low while the macro runs; the S6 row has no count to judge then, so
-# the target passes only when the run printed DONE low throughout (done_max = 0).
+# The counter against the transistors at 1.2 V, 27 C, in ngspice with d_cosim. TM = 1: one measurement,
+# count, f_mhz and count_err. TM = 0: TM held low while the macro runs; there is no count to judge, so the
+# target passes only when the run printed DONE low throughout (done_max = 0) and no error.
 testmode: args build/tm_counter.vvp
 ifeq ($(TM),1)
 	$(SIM) testmode --corner tt --samples 0 --at code=$(CODE) --at tm=1 --out build/testmode
 else
 	-$(SIM) testmode --corner tt --samples 0 --at code=$(CODE) --at tm=0 --out build/testmode | tee build/testmode.log
-	@grep -q "done_max=0\b" build/testmode.log && echo "TM = 0: the counter stayed in reset (DONE low) while the macro ran" \
-	  || { echo "TM = 0: DONE rose, or the run failed: see build/testmode.log"; exit 1; }
+	@grep -q "done_max=0\b" build/testmode.log && ! grep -q "ERROR" build/testmode.log \
+	  && echo "TM = 0: the counter stayed in reset (DONE low, COUNT 0) while the macro ran" \
+	  || { echo "TM = 0: DONE rose, COUNT left 0, or the run failed: see build/testmode.log"; exit 1; }
 endif
+
+# The counter entered at four CKDIV phases and aborted in mid-window, at 1.2 V, 27 C.
+tmseq: build/tm_counter.vvp
+	$(SIM) tmseq --corner tt --samples 0 --out build/tmseq
 
 # pytest, then the sign-off, then the list of what is still open.
 test: build/tm_counter.vvp

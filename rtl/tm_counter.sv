@@ -1,6 +1,6 @@
-// ==========================================================================================
+// =========================================================================================
 // tm_counter.sv    Test-mode frequency counter on the divided ring clock
-// ==========================================================================================
+// =========================================================================================
 // Synthesisable SystemVerilog: no initial blocks, no delays (iverilog -g2012, Yosys read_slang).
 
 `timescale 1ns/1ps
@@ -19,13 +19,13 @@ module tm_counter (
     localparam int WIN_CYCLES = 8;          // 8 x 20 ns window at 50 MHz
     localparam logic [9:0] SAT = 10'h3ff;   // 10-bit result saturates
 
-    // ---- resets --------------------------------------------------------------------------
+    // ---- resets -------------------------------------------------------------------------
     // RST_N clears everything; TM = 0 everything but COUNT. Both assert asynchronously, and each
     // clock domain releases its reset through its own two-flop synchroniser.
     logic run_n;
     assign run_n = TM & RST_N;
 
-    // ---- CKDIV domain, ungated -----------------------------------------------------------
+    // ---- CKDIV domain, ungated ----------------------------------------------------------
     // The synchroniser's output is both the clock gate's enable and the gated domain's reset, so
     // the gated flops leave reset one CKDIV cycle before their first gated edge, and the gate's
     // latch never sees an edge of TM or RST_N near a CKDIV edge.
@@ -40,7 +40,7 @@ module tm_counter (
     logic gclk;
     sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(CKDIV), .GATE(ck_run_n));
 
-    // ---- CKDIV domain, gated -------------------------------------------------------------
+    // ---- CKDIV domain, gated ------------------------------------------------------------
     logic       win_ref;                    // window, REF domain
     logic [1:0] ck_win_sync;                // equal latency on both edges of the window
     logic       ck_rdy;                     // high from the first gated edge
@@ -62,7 +62,7 @@ module tm_counter (
             if (ck_win_sync[1] && ck_count != SAT) ck_count <= ck_count + 10'd1;
         end
 
-    // ---- REF domain resets ---------------------------------------------------------------
+    // ---- REF domain resets --------------------------------------------------------------
     logic [1:0] ref_sync;                   // control: TM and RST_N
     always_ff @(posedge REF_CLK or negedge run_n)
         if (!run_n) ref_sync <= 2'b00;
@@ -77,7 +77,7 @@ module tm_counter (
     logic por_n;
     assign por_n = por_sync[1];
 
-    // ---- REF domain control --------------------------------------------------------------
+    // ---- REF domain control -------------------------------------------------------------
     logic [1:0] ref_rdy_sync, ref_ack_sync; // CKDIV to REF
     typedef enum logic [1:0] {S_WAIT_RDY, S_WINDOW, S_WAIT_ACK, S_DONE} state_t;
     state_t     state;
@@ -125,7 +125,7 @@ module tm_counter (
             endcase
         end
 
-    // ---- result register -----------------------------------------------------------------
+    // ---- result register ----------------------------------------------------------------
     // Kept through TM = 0, so that the tester can drop TM and then read it. The multi-bit path
     // from ck_count is quasi-static: stable for two REF cycles before it is loaded.
     always_ff @(posedge REF_CLK or negedge por_n)
@@ -135,7 +135,7 @@ module tm_counter (
 endmodule
 
 `ifndef SYNTHESIS
-// ---- simulation model of the kit's clock gate sg13g2_lgcp_1 ------------------------------
+// ---- simulation model of the kit's clock gate sg13g2_lgcp_1 -----------------------------
 // Yosys (read_slang) defines SYNTHESIS and takes the cell from the kit's Liberty instead.
 module sg13g2_lgcp_1 (
     output logic GCLK,

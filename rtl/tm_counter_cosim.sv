@@ -1,6 +1,6 @@
-// ==========================================================================================
+// =========================================================================================
 // tm_counter_cosim.sv    tm_counter for ngspice's d_cosim, with an unknown flag
-// ==========================================================================================
+// =========================================================================================
 // Simulation only, not part of the synthesised macro. d_cosim maps one input and one output
 // vector, most significant bit first, so the first node of the instance's list is din[3] and
 // dout[12]. WIN is the counter's window, brought out so that a bench measures CLK_OUT over
@@ -24,7 +24,7 @@ module tm_counter_cosim (
         .DONE   (done)
     );
 
-    // ---- outputs -------------------------------------------------------------------------
+    // ---- outputs ------------------------------------------------------------------------
     // This ngspice's Icarus shim hands a Verilog 1 and an x over alike, both as UNKNOWN, so an x
     // cannot reach the bench as itself. Each bit therefore leaves as a clean 0 or 1, and UNKNOWN
     // is 1 while any of them is x or z; a bench voids its run when it sees UNKNOWN high.

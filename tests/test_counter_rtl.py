@@ -13,7 +13,7 @@ COUNTER = ROOT / "rtl/tm_counter.sv"
 WRAPPER = ROOT / "rtl/tm_counter_cosim.sv"
 
 
-# ---- helpers ---------------------------------------------------------------------------------
+# ---- helpers -----------------------------------------------------------------------------
 def run_bench(tmp_path, sources):
     """Compile and run an Icarus bench; return its output and its 'N passed, N failed' tally."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed: the bench cannot run"
@@ -30,7 +30,7 @@ def run_bench(tmp_path, sources):
     return ran.stdout, passed, failed
 
 
-# ---- counter ---------------------------------------------------------------------------------
+# ---- counter -----------------------------------------------------------------------------
 def test_counter_rtl(tmp_path):
     """Counts, TM phases, abort, dead CKDIV, saturation, and RST_N against TM = 0."""
     out, passed, failed = run_bench(tmp_path, [ROOT / "tests/cases/tm_counter_tb.sv", COUNTER])
@@ -47,7 +47,7 @@ def test_reset_before_any_clock(tmp_path):
     assert "FAIL" not in out.split("reset_unknown_bits")[0], out
 
 
-# ---- d_cosim wrapper ----------------------------------------------------------------------------
+# ---- d_cosim wrapper ---------------------------------------------------------------------
 def test_wrapper_flags_unknown(tmp_path):
     """The wrapper raises UNKNOWN for an x, sends clean bits, and drops the flag after RST_N."""
     out, passed, failed = run_bench(tmp_path, [ROOT / "tests/cases/tm_counter_cosim_tb.sv", WRAPPER, COUNTER])
@@ -55,7 +55,7 @@ def test_wrapper_flags_unknown(tmp_path):
     assert passed >= 7, f"only {passed} checks ran:\n{out}"
 
 
-# ---- synthesis -----------------------------------------------------------------------------------
+# ---- synthesis ---------------------------------------------------------------------------
 def test_counter_synthesisable(tmp_path):
     """Yosys read_slang takes the counter as synthesisable RTL, the clock gate as the kit cell."""
     assert shutil.which("yosys"), "Yosys is not installed: the check cannot run"

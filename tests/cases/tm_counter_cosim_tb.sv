@@ -1,6 +1,6 @@
-// ==========================================================================================
+// =========================================================================================
 // tm_counter_cosim_tb.sv    Unknown flag of the d_cosim wrapper
-// ==========================================================================================
+// =========================================================================================
 // Prints 'N passed, N failed' as its last line.
 
 `timescale 1ns/1ps
@@ -25,7 +25,7 @@ module tm_counter_cosim_tb;
     endtask
 
     initial begin
-        // ---- no reset yet: COUNT is unknown ----------------------------------------------
+        // ---- no reset yet: COUNT is unknown ---------------------------------------------
         rst_n = 1'b1;
         tm    = 1'b0;
         #1;
@@ -33,13 +33,13 @@ module tm_counter_cosim_tb;
         check(dout[9:0] === 10'd0, "an unknown COUNT bit leaves as a clean 0");
         check(!$isunknown(dout), "every output bit is 0 or 1");
 
-        // ---- RST_N clears it ---------------------------------------------------------------
+        // ---- RST_N clears it ------------------------------------------------------------
         rst_n = 1'b0;
         #1;
         check(dout[12] === 1'b0, "UNKNOWN low after RST_N");
         #40 rst_n = 1'b1;
 
-        // ---- a measurement at 400 MHz: 64 counts, UNKNOWN low throughout ------------------
+        // ---- a measurement at 400 MHz: 64 counts, UNKNOWN low throughout ----------------
         #20 tm = 1'b1;
         for (int i = 0; i < 600 && dout[10] !== 1'b1; i++) begin
             #1;

@@ -1,6 +1,6 @@
-// ==========================================================================================
+// =========================================================================================
 // tm_counter_tb.sv    Directed bench of the test-mode counter
-// ==========================================================================================
+// =========================================================================================
 // Prints 'N passed, N failed' as its last line, and 'reset_unknown_bits = N' after the reset
 // that comes before any clock.
 
@@ -17,7 +17,7 @@ module tm_counter_tb;
     tm_counter dut (.CKDIV(ckdiv), .REF_CLK(ref_clk), .RST_N(rst_n), .TM(tm), .COUNT(count),
                     .DONE(done));
 
-    // ---- clocks --------------------------------------------------------------------------
+    // ---- clocks -------------------------------------------------------------------------
     // 50 MHz tester reference; ref_on = 0 holds it low
     bit ref_on = 1'b0;
     always begin
@@ -100,7 +100,7 @@ module tm_counter_tb;
         int unknown;
         logic [9:0] held;
 
-        // ---- power-up reset, before any clock ------------------------------------------
+        // ---- power-up reset, before any clock -------------------------------------------
         rst_n = 1'b1;
         #2;
         check(unknown_bits() > 0, "power-up: the outputs are unknown before RST_N");
@@ -116,7 +116,7 @@ module tm_counter_tb;
         #40 rst_n = 1'b1;
         #52;
 
-        // ---- counts at known frequencies and TM phases -----------------------------------
+        // ---- counts at known frequencies and TM phases ----------------------------------
         measure(240.0, 0.00, "240 MHz, phase 0");      drop_tm("240 MHz, phase 0");
         measure(240.0, 1.04, "240 MHz, phase 1/4");    drop_tm("240 MHz, phase 1/4");
         measure(240.0, 2.08, "240 MHz, phase 1/2");    drop_tm("240 MHz, phase 1/2");
@@ -131,7 +131,7 @@ module tm_counter_tb;
         check(done === 1'b1 && count === held, "TM held high: COUNT and DONE unchanged");
         drop_tm("700 MHz");
 
-        // ---- abort mid-window, then re-entry ----------------------------------------------
+        // ---- abort mid-window, then re-entry --------------------------------------------
         half_ns = 1000.0 / 480.0 / 2.0;
         tm = 1'b1;
         wait (dut.win_ref === 1'b1);
@@ -145,7 +145,7 @@ module tm_counter_tb;
         measure(480.0, 0.7, "re-entry after abort at 480 MHz");
         drop_tm("re-entry");
 
-        // ---- dead CKDIV: COUNT = 0 with DONE ------------------------------------------------
+        // ---- dead CKDIV: COUNT = 0 with DONE --------------------------------------------
         alive = 1'b0;
         #50 tm = 1'b1;
         wait_done(2000, rose);
@@ -171,7 +171,7 @@ module tm_counter_tb;
         check(count === 10'd1023, "saturation: COUNT = 1023");
         drop_tm("saturation");
 
-        // ---- RST_N clears COUNT, TM = 0 keeps it ---------------------------------------------
+        // ---- RST_N clears COUNT, TM = 0 keeps it ----------------------------------------
         measure(400.0, 0.9, "before RST_N at 400 MHz");
         drop_tm("before RST_N");
         check(count !== 10'd0, "TM = 0 keeps a non-zero COUNT");
