@@ -12,6 +12,8 @@ VEN EN_SRC 0 PWL(0 0 100p {vdd})
 
 * ---- tester: RST_N and REF_CLK through the drivers ---------------------------------------
 * RST_N is low at the start, and pulses low again after the last measurement to clear COUNT.
+* Each request is high for thigh, which holds a measurement (DONE 303-315 ns after TM at tt);
+* the abort's request falls inside its window, which opens 85 ns after TM and lasts 160 ns.
 .param te=100p trst=1n
 .param tslot=360n thigh=340n tabort=170n tlow=20n
 .param tr0=5n tr1={tr0+tslot} tra={tr0+2*tslot}

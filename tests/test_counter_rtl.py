@@ -47,6 +47,19 @@ def test_reset_before_any_clock(tmp_path):
     assert "FAIL" not in out.split("reset_unknown_bits")[0], out
 
 
+def test_reset_test_sees_a_missing_reset(tmp_path):
+    """With COUNT's reset removed by a deliberate test patch, the reset check fails."""
+    assert shutil.which("patch"), "patch is not installed: the planted bug cannot be applied"
+    copy = tmp_path / "tm_counter.sv"
+    applied = subprocess.run(["patch", "-o", str(copy), str(COUNTER), str(ROOT / "tests/cases/count_without_reset.patch")],
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    out, _, failed = run_bench(tmp_path, [ROOT / "tests/cases/tm_counter_tb.sv", copy])
+    figure = re.findall(r"(?m)^reset_unknown_bits = (\d+)$", out)
+    assert figure and int(figure[0]) == 10, out
+    assert failed > 0, out
+
+
 # ---- d_cosim wrapper ---------------------------------------------------------------------
 def test_wrapper_flags_unknown(tmp_path):
     """The wrapper raises UNKNOWN for an x, sends clean bits, and drops the flag after RST_N."""
