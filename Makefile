@@ -1,5 +1,8 @@
-# silringclockgen: the commands of the specification. Every simulation goes through signoff's runner, so a hand
-# run uses the same models, corners and netlists as the sign-off.
+# ==========================================================================================
+# Makefile    Commands of the silringclockgen macro
+# ==========================================================================================
+# Every simulation goes through signoff's runner, so that a hand run uses the same models,
+# corners and netlists as the sign-off.
 SHELL := /bin/bash
 CONFIG := signoff/silringclockgen.toml
 SIM := signoff sim $(CONFIG)
