@@ -84,7 +84,8 @@ module tm_counter (
     logic [4:0] timer;
     logic       load_count, load_zero;
 
-    // COUNT loads the frozen count on ACK, or zero on a time-out
+    // The window opens only once RDY shows that the CKDIV side has left reset. COUNT loads the
+    // frozen count on ACK, or zero when RDY or ACK times out on a dead CKDIV.
     assign load_count = (state == S_WAIT_ACK) && ref_ack_sync[1];
     assign load_zero  = ((state == S_WAIT_RDY) && !ref_rdy_sync[1] && timer == 5'(TIMEOUT - 1))
                      || ((state == S_WAIT_ACK) && !ref_ack_sync[1] && timer == 5'(TIMEOUT - 1));
