@@ -17,6 +17,12 @@ CPAD    CLK_OUT  0  60f
 * the counter's clock pin
 CCKDIV  CKDIV    0  15f
 
+* ---- initial state ----------------------------------------------------------------------
+* The macro starts disabled, with ENL low as EN = 0 leaves it. Without this the operating point may
+* take the odd loop's other solution, every ring node at mid-rail with the enable latch holding ENL
+* high, from which the ring starts only at some later numerical disturbance.
+.ic v(xdut.enl)=0
+
 * ---- pin drivers -------------------------------------------------------------------------
 XDRV_EN  EN     EN_SRC     VDRV 0  sg13g2_buf_1
 XDRV_C0  CODE0  CODE0_SRC  VDRV 0  sg13g2_buf_1
