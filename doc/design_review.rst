@@ -1,0 +1,152 @@
+.. ==========================================================================================
+.. design_review.rst    Findings of the design reviews and what covers them
+.. ==========================================================================================
+
+Design review table
+===================
+
+The plan of silringclockgen was read in three rounds: a review of the plan (findings R1 to R12), a second
+reading with two cases (C1, C2), and a review of the first cut with a reading of the changed plan (L1 to
+L12). This table gives, for each finding, its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. The runs named here are those of the CI run given in the README, unless
+a row names another. A row whose test does not exist yet says so, and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - The PLL steps 31->32: D came straight from the pins and DB through small inverters, so one network sat near code 0 or 63 for nanoseconds and the period swung about 35 % outside the two codes' interval.
+     - high
+     - codein buffers each bit inside the macro with drivers sized to its line, codeinv follows; the drawn column keeps the code lines 7-16 fF.
+     - ``codestep`` bench (15<->16, 31<->32, 47<->48, 0<->63 at scattered ring phases, every corner): project rows code_overshoot (at most 5 %) and code_settle (at most 10 ns).
+   * - R2
+     - An AND of CKDIV with the asynchronous TM cut runt pulses on the counter's clock.
+     - high
+     - The counter owns a latch-based glitch-free gate (sg13g2_lgcp_1) on the ungated CKDIV, enabled through a two-flop synchroniser.
+     - ``testmode`` (S6, every corner) and ``tmseq`` (TM entered at four CKDIV phases and an abort, tt): rows testmode, tmseq_failures, tmseq_count_err.
+   * - R3
+     - The counter had no reset; DONE could stay high with an old COUNT, and a late acknowledge could close the next window.
+     - high
+     - TM = 0 resets both domains, each release synchronised; DONE falls with TM; the window opens only after the CKDIV side left reset; a time-out gives COUNT = 0.
+     - ``tests/test_counter_rtl.py`` (directed RTL bench) and ``tmseq``. The full ``logic`` bench with random start, REF stopped and CKDIV revived is not built yet (``signoff/pending``).
+   * - R4
+     - The model's start-up latency and its stop were never checked.
+     - medium
+     - The ``startup`` bench prints first_edge_ns; the model and its ``model`` bench are not built yet.
+     - ``startup`` (first_edge_ns); ``model`` bench and its edge_err_ns row are on ``signoff/pending``.
+   * - R5
+     - Identical parallel unit switches would turn VP and A into slow rails and fail S3.
+     - high
+     - One device a weight, its length setting the weight, at or near minimum width.
+     - ``startup`` at every corner, codes 0, 31, 63 (S3).
+   * - R6
+     - The disabled-current budget used room-temperature leakage and left out gate current.
+     - high
+     - Every code switch off while EN = 0, small exposed off width, the output devices behind an off header.
+     - ``idle`` at every corner, 5 us after a run (S5).
+   * - R7
+     - The fixed-delay share was budgeted below its physical floor.
+     - high
+     - F budgeted at 15 %, measured 23-28 % on the first cut; the NAND carries the networks; the wider stage inverters of the drawn core lower F.
+     - ``sweep`` at five corners; S, F, K and the range in the sizing notes.
+   * - R8
+     - The model's stage tables could not come from the extracted transistors.
+     - medium
+     - An open stage chain drawn by the layout script; not drawn yet.
+     - ``stage`` and ``model`` benches: on ``signoff/pending``.
+   * - R9
+     - A divider that drops or adds edges, or a ring too fast for the counter, passed every row.
+     - medium
+     - Every frequency bench checks that each CLK_OUT period holds exactly two TAP rising edges (``scripts/freq.py``, ``divides_by_two``) and that f(TAP) and 2 f(CLK_OUT) agree within 0.1 % where a window holds a whole CLK_OUT period; project row f_out63 at most 680 MHz.
+     - ``ends``, ``sweep``, ``codestep``, ``startup``, ``testmode``; ``tests/test_freq.py`` (a divider that drops an edge).
+   * - R10
+     - The benches would not fit CI's time.
+     - medium
+     - Few devices; one continuous transient a corner with the code stepped by the ring itself.
+     - ``.ci/run`` prints its duration and CPU-seconds; the CI run in the README.
+   * - R11
+     - Mismatch of ``m`` copies is drawn wrongly for narrow devices.
+     - medium
+     - No ``m`` copies where mismatch matters; each weight its own instance, drawn as its own device.
+     - The S1 mismatch rows (f_code0_mismatch, f_code63_mismatch) and carry_mismatch on the extracted core.
+   * - R12
+     - The divider's dynamic nodes float while disabled and draw crowbar current.
+     - medium
+     - The divider's reset, driven by ENL, drives every internal node.
+     - ``idle`` at every corner (S5).
+   * - C1
+     - Mismatch can make the 31->32 step negative.
+     - high
+     - Header bits 3-5 and footer bit 3 widened with their lengths scaled (sigma of the step 0.56 -> 0.28 % at tt on the schematic).
+     - Project row carry_mismatch: ``ends`` carries 15->16 and 31->32 over 30 samples at every corner.
+   * - C2
+     - The plan's two tables disagreed on whether TM = 0 resets COUNT.
+     - medium
+     - TM = 0 resets all but COUNT, which changes only when a measurement completes or times out; RST_N clears it.
+     - ``tests/test_counter_rtl.py``, ``testmode`` and ``tmseq`` read COUNT after TM falls.
+   * - L1
+     - Coverage was off-centre (f0 at ff_cold 439.9 MHz under mismatch) and the drawn core would move it.
+     - high
+     - The drawn core lost range; the stage inverters were widened 1.32x to regain it and to re-centre both ends (failure notes, 'Drawn core: range lost and regained'). K tracking over corners was not changed.
+     - S1 mismatch rows on the extracted core; margins and K in the sizing notes.
+   * - L2
+     - CI did not fit a 2-core machine.
+     - high
+     - Benches cut to their measured accuracy: ring-clocked windows, carries in ``ends``, one testmode measurement a run, three distinct pnoise nodes, trapezoidal steps.
+     - ``.ci/run`` prints both figures; the per-bench CPU shares in the README.
+   * - L3
+     - Ideal sources drove the macro's pins.
+     - medium
+     - Every input through the kit's ``sg13g2_buf_1`` transistor netlist.
+     - Every bench (``benches/harness.spice``, the counter decks for RST_N, TM and REF_CLK).
+   * - L4
+     - EN falling in mid-pulse left a 120 ps runt on CLK_OUT and CKDIV.
+     - high
+     - The enable latch (``analog/enlatch.spice``) passes EN only while Q is low and CK is high; ENL drives the ring, the code gates, the divider's reset and the output gate. Closing it also at CK's fall was needed: a latch open for all of Q's low phase still cut a pulse; the stop then waits up to one more Q-high pulse.
+     - ``enstop`` (EN falling and rising at eight phases, every corner): project row en_pulse at least 40 %; planted fault ``tests/faults/enlatch_wrong_phase.patch``.
+   * - L5
+     - COUNT was unknown after power-up and the wrapper turned x into 0.
+     - medium
+     - RST_N clears the whole counter; the d_cosim wrapper flags any unknown output bit and the decks void the run.
+     - ``tests/test_counter_rtl.py`` (reset test, planted patch), ``testmode``, ``tmseq``; the locked counter_reset row waits for the ``logic`` bench (``signoff/pending``).
+   * - L6
+     - The process and supply crossings were never run.
+     - medium
+     - Each block's shortest bench at sf and fs at both ends of the range, ff at 1.08 V and 85 C, ss at 1.32 V and 0 C (``signoff/crossings.toml``).
+     - The crossing runs in the sizing notes.
+   * - L7
+     - Files named issues and reviews; the review table was not the one specified.
+     - low
+     - House style applied; this table; the networks as their own blocks.
+     - Reading.
+   * - L8
+     - The phase-noise estimate sat at the inverter-ring bound.
+     - low
+     - ``scripts/pnoise.py`` prints each device group's share, the flicker share and the bound at the run's own power.
+     - ``pnoise`` printout (stretch row).
+   * - L9
+     - The locked file lacked rows at typical and the reset test.
+     - low
+     - The locked file copied unchanged.
+     - coverage_typ_code0 and coverage_typ_code63 run in ``ends``; counter_reset pending.
+   * - L10
+     - The bench drivers' leakage counted as the macro's disabled current.
+     - medium
+     - The drivers have their own supply VDRV.
+     - ``idle`` (S5) and ``sweep`` (S4) read the macro's VDD alone.
+   * - L11
+     - The range budget admitted designs that fail S1.
+     - medium
+     - Budget: worst-sample ratio f63(ss_hot) / f0(ff_cold) at least 1.255 on the extracted core; nothing extra on VP and A.
+     - S1 mismatch rows; the ratio in the sizing notes.
+   * - L12
+     - The CPU budget could not close as planned.
+     - medium
+     - A CPU share for each bench; the total re-checked.
+     - The CI run's CPU-seconds and the per-bench table in the README.

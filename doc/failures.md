@@ -78,3 +78,111 @@ named with it.
   at 5 ps, 862.5 at 20 ps (-0.56 %) and 866.0 at 10 ps (-0.16 %), at 45, 23 and 28 s a run. The frequency benches
   run at 10 ps; the testmode bench, whose figure compares a count with the same run's waveform, at 20 ps.
 
+## Benches and run time (schematic and extracted core, CI-time step)
+
+- **The ends bench at 10 ps Gear steps read f63 0.21 % low** (`ends` at tt against a 2 ps run: 880.2 against
+  882.1 MHz). The error grows with frequency. Trapezoidal steps of 10 ps read 0.05 % low at 880 MHz and 0.02 %
+  at the binding ends (ff_cold code 0, ss_hot code 63), at the cost of a 10 ps Gear run; the frequency benches use them.
+- **`linearize` after `stop when` filled the run out to the deck's end time** (`ends` at tt, first ring-clocked run):
+  it interpolates onto the transient's own tstop, so the stopped run gained 350 ns of stale values and a false
+  CLK_OUT edge. The decks write the simulator's own time points.
+- **The ring-clocked code counter took the bridge's power-up edge for a ring period** (`ends` at ff_cold with 30
+  mismatch samples, 21 of 60 runs voided): TAP started above the bridge threshold, the first state lasted three
+  periods and left two settled edges. The count is held at 0 while EN is low.
+- **The operating point took the odd loop's other solution** (same runs): with the enable latch, a DC point with
+  every ring node at mid-rail and ENL high is consistent, and some samples started there. The harness sets ENL low
+  for the operating point (`.ic`), the state that EN = 0 leaves.
+- **pnoise took 4.5 minutes a transient** (pnoise at tt, 5 ps, reltol 1e-5): trapezoidal 10 ps steps at the
+  configuration's tolerance cut it to about 30 s; an injection's shift is a difference of two runs at one step.
+  Injections 3 periods apart then left no settled edge between them; 4 periods apart do.
+- **pnoise put every device in 'other'** (pnoise at tt, first run of the groups): the schematic ring_core, read after
+  the extracted one, replaced it. The listed blocks' netlist is now read last.
+
+## Drawn core: range lost and regained (extracted core, `ends` at ff_cold and ss_hot, no mismatch)
+
+- **The drawn core lost 6 % of the ratio f63(ss_hot) / f0(ff_cold)**: 1.295 on the schematic, 1.221 extracted, and
+  f0 at ff_cold 446-451 MHz against 440. Removing the wiring on VP and A from the extracted netlist gave back 1 %,
+  removing all wiring left 1.253: the rest is the drawn devices, not the wires. Fixed by widening the stage
+  inverters 1.32x (below), after two attempts on the networks.
+- **Attempt 1, all network lengths 1.04x** (layout of one row): f0 at ff_cold 433.6 MHz, f63 at ss_hot 532.3 MHz,
+  ratio 1.227, margins 1.5 % and 2.4 % at nominal: S1 met, the 3 % margins under mismatch not.
+- **Attempt 2, all network lengths 1.2x and 1.3x** (the column): the ratio rose to 1.260, but the carries fell to
+  0.3 % at ff_cold and, at 1.3x, a sweep at ff_cold gave steps of -0.91 % and 5.2 %: the long LSB's channel charge
+  makes it heavier than one unit as L grows (the effect that set the first cut's trims). Dropped.
+- **Attempt 3, the stage inverters wider** (P1 and N2 1.25x, 1.32x, 1.40x on the extracted netlist): the fixed share
+  falls, the ratio rose to 1.278, 1.291 and 1.305; 1.32x puts f0 at ff_cold at 420.9 MHz and f63 at ss_hot at
+  543.4 MHz, with 197.6 uW at tt (S4: 200 uW) and the largest step 3.90 % at ff_cold. Kept at 1.32x.
+- **A code change cut a period 9.5 % outside the interval of the two codes' periods** (`codestep` at ss_hot, one-row
+  drawing with code lines of 33-70 fF): the low bits left before bit 5 arrived. Shorter, wider-spaced lines
+  (15-24 fF, then 7-16 fF in the column) brought it to 3.5 % at ff_cold.
+
+## Drawn core (layout/ring_core.py)
+
+- **Off-grid network lengths failed the kit's LVS.** Eight header and footer lengths (0.236, 0.242, 3.837 um
+  and others) were trimmed finer than the kit's 5 nm drawing grid, so the drawn devices differed by up to
+  0.8 %, which the kit's KLayout LVS reports as a mismatch. The lengths were put on the grid in the schematic.
+
+- **VP and A carried 11 to 12.5 fF of wiring.** Each stage's drains were collected on a Metal2 track beside
+  the code band, 3 um from the devices, which coupled 5 fF to the neighbouring code line alone. Collecting
+  them on Metal2 right over the drains brought each node to 3.0 to 3.6 fF, still above the 1 fF budget.
+
+- **TAP coupled 4 to 5 fF to R1 and R3.** The three Metal3 ring tracks ran at the minimum pitch, and TAP
+  returns over the whole row beside them. The tracks were set 0.8 um apart, which halved the coupling.
+
+- **VP and A still carried 3.1 to 3.7 fF with the drains collected over them.** Each network's devices
+  stood apart in a row 14 um long, with the inverter beside it, so the Metal2 bar ran about 19 um. Each
+  network was drawn as one diffusion strip (the longest device outermost, the others in pairs about a
+  shared rail region) ending in P1's or N2's fingers, and the bar shrank to 8 um: 1.6 fF and 1.4 fF.
+
+- **P1's source and drain straps coupled 0.57 fF between VP and the ring node.** The four 2 um fingers
+  were contacted along their whole height, so each VP strap ran beside an OUT strap. Sources are now
+  contacted only near the bar and drains only near the output, which brought VP from 2.2 to 1.6 fF.
+
+- **The code lines carried 33 to 70 fF, most of it to their neighbours at the minimum pitch.** The lines
+  now alternate between Metal2 and Metal3 at a 0.46 um track pitch, so that lines on one metal are
+  0.92 um apart; D and DB lines fell to 15 to 24 fF.
+
+- **The column's code lines could not be kept apart.** Every line passes over both strips of each stage, and
+  the header's gates stood at nearly the same places as the footer's, so no offset of the header kept the
+  fourteen lines 0.46 um apart. The script now chooses the header's order and offset that leave the lines
+  furthest apart (0.54 um, the header 1.2 um to the left of the footer).
+
+- **The NAND's output was shorted to its VP.** With the output bar just under the PMOS, XPA's source straps,
+  contacted along the whole 2 um fingers, reached down onto it. XPA's sources are now contacted only in the
+  upper 1 um of the fingers.
+
+- **VP and A rose from 1.6 and 1.4 fF to 2.0-2.25 and 1.6 fF in the column.** Each Metal3 code line crosses
+  the node bars and straps of both strips in every stage (0.45 to 0.65 fF in all), and each VP bar couples
+  0.17 fF to the next stage's A bar across the rails. This drawing does not fix it.
+
+## Enable latch and the enstop bench
+
+- **EN falling in mid-pulse cut CLK_OUT to a runt.** With RB = EN and the NAND on the raw EN, the enstop
+  bench gave min_pulse_pct 3.6 % at tt (an 81 ps high pulse), 7.2 % at ff_cold (116 ps, EN falling just before
+  Q rose) and 0 at ss_hot (a runt that never crossed mid-rail). The divider's reset acts at once, whatever the
+  phase of Q. Fixed by the enable latch: ENL drives the ring, the code gates, the reset and the output gate,
+  and changes only while Q is low (47.0-47.3 % at tt, ss_hot and ff_cold, the outputs' own duty cycle).
+- **The enstop deck's EN never followed its timing.** ngspice takes an analog node and a digital node whose
+  names differ only in case (RQ0 and rq0) as one node, so the request bridges read garbage and EN's low
+  time came out as the request's width. Fixed by naming the digital nodes req0-req7.
+- **A latch open for all of Q's low phase still cut a pulse.** With ENL following EN until Q rose, an EN
+  fall shortly before the CK edge that sets Q let ENL fall with that edge; the reset cut the new Q pulse and
+  CKDIV rose for 233 ps (min_pulse_pct 14.3 % at ff_cold, 15.0 % at tt). Fixed by closing the latch at the
+  CK falling edge too, half a ring period before Q can rise (47.0-47.3 %).
+
+## Counter reset and the counter decks
+
+- **The wrapper's own RTL bench left DONE unknown after RST_N** (`tests/cases/tm_counter_cosim_tb.sv`, first run).
+  TM was declared with the value 0, which Icarus sets without an event, so the reset TM & RST_N never fell and its
+  flops stayed x. The bench now starts TM and RST_N unknown and sets them at time 0, as a power-up does.
+- **One testmode run took 226 CPU-s** (tt, code 63, Gear, reltol 1e-4, 20 ps, 355 ns; the budget allows about 70).
+  Any XSPICE instance, even one adc_bridge whose inputs never switch, raised the time points of 100 ns of the macro
+  from 6,522 to 17,037 under Gear, and the largest step was not the limit (5 ps: 247 CPU-s). Fixed with
+  trapezoidal integration at reltol 1e-3 and 20 ps in the two counter decks: 77-90 CPU-s. Against Gear at 2 ps
+  (612 CPU-s), f_mhz is 0.24 % low and count_err 0.17 count high; Gear at reltol 1e-3 was 0.73 % low.
+- **DONE read 10 ps after TM fell was still high** (testmode at tt, code 63, 15 ps step). The adc_bridge sees a
+  crossing only at the first time point after it, up to one step late, and DONE follows from there. The benches
+  read DONE 200 ps after each TM edge, still far inside a REF cycle.
+- **tmseq found COUNT cleared 5 ns after the last TM fall** (tmseq at tt, code 0, first run). The requests are
+  retimed by CKDIV, so TM fell up to a CKDIV period (6.4 ns) after its request, past the closing RST_N pulse 10 ns
+  after it. The RST_N pulse now comes 25 ns after the last request.
