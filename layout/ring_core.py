@@ -72,16 +72,10 @@ TIE_LOW, TIE_HIGH = 0.07, 0.37   # substrate and well tie active under the rails
 NMOS_BOTTOM = 0.75      # NMOS strips sit on this line
 FOOT_HEAD = 2.17        # footer gate contacts
 ROW_LINE = 1.20         # the NAND's XNE sources join the footer's A bar on Metal2 here
-NMOS_TOP = 2.55         # tallest NMOS of the middle (the NAND's XNE fingers)
+NAND_BOTTOM = 1.05      # the NAND's XNA and XNE sit on this line, over their NM bar
 PAD_HALF = 0.165                                 # input and pin pads on Metal1, 0.29 x 0.33 um
 OUT_WIDTH = 0.29                                 # output bar, as tall as a via pad
-POLY_BAR = on_grid(NMOS_TOP + 0.07 + 0.15)       # input poly bars
-OUT_BAR = on_grid(POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2)
-NWELL_BOTTOM = on_grid(NMOS_TOP + 0.35)
-PMOS_BOTTOM = on_grid(NWELL_BOTTOM + 0.35)       # lower edge of P1's 2 um fingers
-PMOS_TOP = PMOS_BOTTOM + 2.0
-HEIGHT = on_grid(PMOS_TOP + NMOS_BOTTOM)
-SLAB_PITCH = on_grid(HEIGHT + 0.35)              # the next slab's substrate tie clears this N-well (NW.f)
+# The heights above the footer's gate heads follow the inverters' fingers (after read_devices).
 
 # ---- code lines and ring tracks --------------------------------------------------------
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
@@ -134,6 +128,31 @@ def size(devices, cell, instance):
     if abs(wg - w) > 1e-6 or abs(lg - l) > 1e-6:
         SNAPPED.append(f"{cell}.{instance}: w={w} l={l} drawn as w={wg} l={lg}")
     return wg, lg
+
+
+# ---- the slab's middle and top, from the inverters' finger widths -------------------------
+# Each inverter keeps its finger count and grows in height with its width, so that the node bars,
+# the output bar and the stage's width stay as they are.
+DEVICES = read_devices()
+P1_FINGERS, N2_FINGERS = 4, 2                    # dcell
+PA_FINGERS, NA_FINGERS, NE_FINGERS = 4, 2, 4     # nand_en
+
+
+def finger_width(cell, instance, fingers):
+    return on_grid(size(DEVICES, cell, instance)[0] / fingers)
+
+
+NMOS_TOP = on_grid(max(NMOS_BOTTOM + finger_width("dcell", "XN2", N2_FINGERS),
+                       NAND_BOTTOM + finger_width("nand_en", "XNA", NA_FINGERS),
+                       NAND_BOTTOM + finger_width("nand_en", "XNE", NE_FINGERS)))
+PMOS_FINGER = max(finger_width("dcell", "XP1", P1_FINGERS), finger_width("nand_en", "XPA", PA_FINGERS))
+POLY_BAR = on_grid(NMOS_TOP + 0.07 + 0.15)       # input poly bars
+OUT_BAR = on_grid(POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2)
+NWELL_BOTTOM = on_grid(NMOS_TOP + 0.35)
+PMOS_BOTTOM = on_grid(NWELL_BOTTOM + 0.35)       # lower edge of the tallest PMOS fingers
+PMOS_TOP = on_grid(PMOS_BOTTOM + PMOS_FINGER)
+HEIGHT = on_grid(PMOS_TOP + NMOS_BOTTOM)
+SLAB_PITCH = on_grid(HEIGHT + 0.35)              # the next slab's substrate tie clears this N-well (NW.f)
 
 
 # ==========================================================================================
@@ -518,7 +537,7 @@ def dcell(devices, lib, head_x, foot_x, header_order):
     w_p1, l_p1 = size(devices, "dcell", "XP1")
     w_n2, l_n2 = size(devices, "dcell", "XN2")
     w_n1, l_n1 = size(devices, "dcell", "XN1")
-    p1_fingers, n2_fingers = 4, 2
+    p1_fingers, n2_fingers = P1_FINGERS, N2_FINGERS
 
     header, vp_line, head_heads = network_strip(devices, cell, "header", head_x,
                                                 (w_p1 / p1_fingers, l_p1, p1_fingers), header_order)
@@ -583,18 +602,19 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
     x0 = row_width + 0.20
     x_in = x0 + 0.15
     # the NM bar runs under XNA and XNE, 0.22 um from the wide VSS rail
-    n_bottom = 1.05
+    n_bottom = NAND_BOTTOM
     nm_bar = 0.76
 
     # ---- XNA: two fingers, drain Y in the middle, sources NM ----
-    na = Mos(cell, x0 + 0.50, n_bottom, w_na / 2, l_na, "bottom", fingers=2)
+    na = Mos(cell, x0 + 0.50, n_bottom, w_na / NA_FINGERS, l_na, "bottom", fingers=NA_FINGERS)
     # ---- XPA: four fingers, sources VP contacted near the top only, clear of the output bar ----
-    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / 4, l_pa, "top", fingers=4, top_only=(0, 2, 4))
+    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / PA_FINGERS, l_pa, "top", fingers=PA_FINGERS,
+             top_only=(0, 2, 4))
     in_right = max(na.gates[-1][1], pa.gates[-1][1])
     ne_first_gate = in_right + 0.18 + 0.02
     # ---- XNE: four fingers, sources AF (footer A), drains NM ----
     ne = Mos(cell, ne_first_gate - (contact_gap(l_ne) + CONT_SIZE + CONT_IN_ACTIV), n_bottom,
-             w_ne / 4, l_ne, "bottom", fingers=4)
+             w_ne / NE_FINGERS, l_ne, "bottom", fingers=NE_FINGERS)
     assert ne.y1 <= NMOS_TOP + 1e-9
     pe = Mos(cell, max(pa.x_right + ACTIV_SPACE, ne.gates[1][0] - 0.45), PMOS_TOP, w_pe, l_pe, "top")
 
@@ -619,7 +639,7 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
     hline(cell, METAL2, vp_line, header.sd[1] - 0.15, pe.sd[0] + 0.15, TRACK)
 
     # ---- input A: poly bar over XNA and XPA gates, contact at its left end ----
-    for index in range(2):
+    for index in range(NA_FINGERS):
         na.gate_to(cell, index, POLY_BAR)
     for index in range(4):
         pa.gate_to(cell, index, POLY_BAR)
@@ -653,7 +673,7 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
     via(cell, 1, x_in, POLY_BAR, lower_pad=False, vertical=False)
 
     width = on_grid(max(pe.x_right, ne.x_right, x_en + 0.25))
-    p_implant(cell, 0, width + 0.30, min(PMOS_TOP - 2.0, pa.y0, pe.y0))
+    p_implant(cell, 0, width + 0.30, min(pa.y0, pe.y0))
     return cell, width, x_in, x_out, x_en
 
 
