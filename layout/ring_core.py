@@ -60,7 +60,6 @@ ACTIV_SPACE = 0.21      # Act.b
 VIA_SIZE = 0.19         # V1.a, Vn.a
 M1_ENDCAP = 0.05        # M1.c1, V1.c1
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
-TRACK_PITCH = 0.46      # a Metal2 via pad on a Metal3 line clears the Metal2 lines beside it
 WIDE_CONTACT = 0.30     # active width that holds one contact
 
 # ---- vertical plan of a stage slab (um from its VSS edge) --------------------------------
@@ -79,7 +78,7 @@ OUT_WIDTH = 0.29                                 # output bar, as tall as a via 
 
 # ---- code lines and ring tracks --------------------------------------------------------
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
-LINE_SEPARATION = 0.46  # least centre distance of two Metal3 code lines, via pads included
+LINE_SEPARATION = 0.46  # least centre distance of two code lines, via pads included
 RING_PITCH = 0.80       # ring tracks kept apart: TAP runs beside the other nodes
 RING_TRACKS = 3
 A_LINE = ROW_LINE
@@ -428,13 +427,21 @@ def node_via(cell, x, y):
     rect(cell, METAL1, x - 0.105, y - 0.23, x + 0.105, y + 0.23)
 
 
-def head_to_line(cell, x, y):
-    """Vias from a gate head's Metal1 pad up to the Metal3 code line that runs over it; the Metal2
-    pad between is tall enough for M2.d and no wider than the via pads."""
+def head_to_line(cell, x, y, top=4):
+    """Vias from a gate head's Metal1 pad up to the line on Metal(top) that runs over it, Metal4
+    for a code line and Metal3 for a tie line; the pads between are tall enough for Mn.d and no
+    wider than the via pads."""
     via(cell, 1, x, y, upper_pad=False)
     rect(cell, METAL1, x - 0.105, y - 0.22, x + 0.105, y + 0.22)
-    rect(cell, METAL2, x - 0.105, y - 0.35, x + 0.105, y + 0.35)
-    via(cell, 2, x, y, lower_pad=False)
+    tall_via(cell, 2, x, y, top)
+
+
+def tall_via(cell, level, x, y, top=4):
+    """Vias from Metal(level) up to Metal(top) at (x, y), with tall pads on the metals between."""
+    metals = {2: METAL2, 3: METAL3}
+    for step in range(level, top):
+        rect(cell, metals[step], x - 0.105, y - 0.35, x + 0.105, y + 0.35)
+        via(cell, step, x, y, lower_pad=False)
 
 
 def network_strip(devices, cell, kind, x_left, inverter, order=None):
@@ -474,7 +481,7 @@ def network_strip(devices, cell, kind, x_left, inverter, order=None):
         centre = strip.gate_centre(index)
         strip.gate_to(cell, index, head)
         poly_contact(cell, centre, head, g0, g1)
-        head_to_line(cell, centre, head)
+        head_to_line(cell, centre, head, 3 if name == "ON" else 4)
         heads[name] = centre
     return strip, node_line, heads
 
@@ -812,7 +819,7 @@ def build(out_path):
     row_right = x
     supplies(top, row_x, row_right, 0, SLICE_HEIGHT, SLICE_NWELL)
 
-    # ---- the channel: Metal1 risers, Metal2 jogs, each to the foot of its Metal3 line ----
+    # ---- the channel: Metal1 risers, Metal2 jogs, each to the foot of its Metal4 line ----
     exit_y = SLICE_HEIGHT + CHANNEL_EXIT
     column_y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * (len(risers) - 1) + 0.55)
     slab_y = {name: on_grid(column_y + SLAB_PITCH * i) for i, name in enumerate(COLUMN)}
@@ -826,9 +833,12 @@ def build(out_path):
         x0, x1 = min(x_riser, x_line) - 0.145, max(x_riser, x_line) + 0.145
         grow = max(0.0, (0.75 - (x1 - x0)) / 2)
         hline(top, METAL2, y, x0 - grow, x1 + grow, TRACK)
+        # The code lines run on Metal4, one level further than Metal3 from the Metal2 node bars
+        # that they cross in every stage.
         via(top, 2, x_line, y, vertical=False)
+        tall_via(top, 3, x_line, y)
         head = FOOT_HEAD if name.startswith("D") and not name.startswith("DB") else HEIGHT - FOOT_HEAD
-        vline(top, METAL3, x_line, y - 0.145, top_y + head + 0.145, TRACK)
+        vline(top, METAL4, x_line, y - 0.145, top_y + head + 0.145, TRACK)
 
     # ---- tie lines: the footers' always-on gates to VDD at the top, the headers' to VSS at the
     # bottom ----

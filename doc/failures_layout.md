@@ -35,7 +35,7 @@ upper 1 um of the fingers.
 
 **VP and A rose from 1.6 and 1.4 fF to 2.0-2.25 and 1.6 fF in the column.** Each Metal3 code line crosses
 the node bars and straps of both strips in every stage (0.45 to 0.65 fF in all), and each VP bar couples
-0.17 fF to the next stage's A bar across the rails. This drawing does not fix it.
+0.17 fF to the next stage's A bar across the rails. Code lines on Metal4 took 0.10 to 0.15 fF off each.
 
 **The GDS failed the kit's DRC and LVS when the stage inverters were widened.** P1 and XPA grew to 10.56 um
 and N2 and XNA to 3.96 um, but the slab's heights assumed P1 fingers of 2.0 um and N2 fingers of 1.5 um, so
