@@ -10,7 +10,7 @@ XPA   Y    A    VP   VDD  sg13_lv_pmos  w=10.56u  l=0.13u
 XPE   Y    EN   VP   VDD  sg13_lv_pmos  w=0.3u   l=0.13u
 * ring pull-down, as dcell N2
 XNA   Y    A    NM   VSS  sg13_lv_nmos  w=3.96u  l=0.13u
-* 2x N2: the stack costs about one N2 of resistance
+* 1.5x N2, kept at the first cut's 6 um: the stack costs about one N2 and a half
 XNE   NM   EN   AF   VSS  sg13_lv_nmos  w=6.0u   l=0.13u
 
 * ---- networks ----------------------------------------------------------------------------

@@ -60,7 +60,6 @@ ACTIV_SPACE = 0.21      # Act.b
 VIA_SIZE = 0.19         # V1.a, Vn.a
 M1_ENDCAP = 0.05        # M1.c1, V1.c1
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
-TRACK_PITCH = 0.46      # a Metal2 via pad on a Metal3 line clears the Metal2 lines beside it
 WIDE_CONTACT = 0.30     # active width that holds one contact
 
 # ---- vertical plan of a stage slab (um from its VSS edge) --------------------------------
@@ -72,20 +71,14 @@ TIE_LOW, TIE_HIGH = 0.07, 0.37   # substrate and well tie active under the rails
 NMOS_BOTTOM = 0.75      # NMOS strips sit on this line
 FOOT_HEAD = 2.17        # footer gate contacts
 ROW_LINE = 1.20         # the NAND's XNE sources join the footer's A bar on Metal2 here
-NMOS_TOP = 2.55         # tallest NMOS of the middle (the NAND's XNE fingers)
+NAND_BOTTOM = 1.05      # the NAND's XNA and XNE sit on this line, over their NM bar
 PAD_HALF = 0.165                                 # input and pin pads on Metal1, 0.29 x 0.33 um
 OUT_WIDTH = 0.29                                 # output bar, as tall as a via pad
-POLY_BAR = on_grid(NMOS_TOP + 0.07 + 0.15)       # input poly bars
-OUT_BAR = on_grid(POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2)
-NWELL_BOTTOM = on_grid(NMOS_TOP + 0.35)
-PMOS_BOTTOM = on_grid(NWELL_BOTTOM + 0.35)       # lower edge of P1's 2 um fingers
-PMOS_TOP = PMOS_BOTTOM + 2.0
-HEIGHT = on_grid(PMOS_TOP + NMOS_BOTTOM)
-SLAB_PITCH = on_grid(HEIGHT + 0.35)              # the next slab's substrate tie clears this N-well (NW.f)
+# The heights above the footer's gate heads follow the inverters' fingers (after read_devices).
 
 # ---- code lines and ring tracks --------------------------------------------------------
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
-LINE_SEPARATION = 0.46  # least centre distance of two Metal3 code lines, via pads included
+LINE_SEPARATION = 0.46  # least centre distance of two code lines, via pads included
 RING_PITCH = 0.80       # ring tracks kept apart: TAP runs beside the other nodes
 RING_TRACKS = 3
 A_LINE = ROW_LINE
@@ -134,6 +127,31 @@ def size(devices, cell, instance):
     if abs(wg - w) > 1e-6 or abs(lg - l) > 1e-6:
         SNAPPED.append(f"{cell}.{instance}: w={w} l={l} drawn as w={wg} l={lg}")
     return wg, lg
+
+
+# ---- the slab's middle and top, from the inverters' finger widths -------------------------
+# Each inverter keeps its finger count and grows in height with its width, so that the node bars,
+# the output bar and the stage's width stay as they are.
+DEVICES = read_devices()
+P1_FINGERS, N2_FINGERS = 4, 2                    # dcell
+PA_FINGERS, NA_FINGERS, NE_FINGERS = 4, 2, 4     # nand_en
+
+
+def finger_width(cell, instance, fingers):
+    return on_grid(size(DEVICES, cell, instance)[0] / fingers)
+
+
+NMOS_TOP = on_grid(max(NMOS_BOTTOM + finger_width("dcell", "XN2", N2_FINGERS),
+                       NAND_BOTTOM + finger_width("nand_en", "XNA", NA_FINGERS),
+                       NAND_BOTTOM + finger_width("nand_en", "XNE", NE_FINGERS)))
+PMOS_FINGER = max(finger_width("dcell", "XP1", P1_FINGERS), finger_width("nand_en", "XPA", PA_FINGERS))
+POLY_BAR = on_grid(NMOS_TOP + 0.07 + 0.15)       # input poly bars
+OUT_BAR = on_grid(POLY_BAR + PAD_HALF + 0.18 + OUT_WIDTH / 2)
+NWELL_BOTTOM = on_grid(NMOS_TOP + 0.35)
+PMOS_BOTTOM = on_grid(NWELL_BOTTOM + 0.35)       # lower edge of the tallest PMOS fingers
+PMOS_TOP = on_grid(PMOS_BOTTOM + PMOS_FINGER)
+HEIGHT = on_grid(PMOS_TOP + NMOS_BOTTOM)
+SLAB_PITCH = on_grid(HEIGHT + 0.35)              # the next slab's substrate tie clears this N-well (NW.f)
 
 
 # ==========================================================================================
@@ -409,13 +427,21 @@ def node_via(cell, x, y):
     rect(cell, METAL1, x - 0.105, y - 0.23, x + 0.105, y + 0.23)
 
 
-def head_to_line(cell, x, y):
-    """Vias from a gate head's Metal1 pad up to the Metal3 code line that runs over it; the Metal2
-    pad between is tall enough for M2.d and no wider than the via pads."""
+def head_to_line(cell, x, y, top=4):
+    """Vias from a gate head's Metal1 pad up to the line on Metal(top) that runs over it, Metal4
+    for a code line and Metal3 for a tie line; the pads between are tall enough for Mn.d and no
+    wider than the via pads."""
     via(cell, 1, x, y, upper_pad=False)
     rect(cell, METAL1, x - 0.105, y - 0.22, x + 0.105, y + 0.22)
-    rect(cell, METAL2, x - 0.105, y - 0.35, x + 0.105, y + 0.35)
-    via(cell, 2, x, y, lower_pad=False)
+    tall_via(cell, 2, x, y, top)
+
+
+def tall_via(cell, level, x, y, top=4):
+    """Vias from Metal(level) up to Metal(top) at (x, y), with tall pads on the metals between."""
+    metals = {2: METAL2, 3: METAL3}
+    for step in range(level, top):
+        rect(cell, metals[step], x - 0.105, y - 0.35, x + 0.105, y + 0.35)
+        via(cell, step, x, y, lower_pad=False)
 
 
 def network_strip(devices, cell, kind, x_left, inverter, order=None):
@@ -455,7 +481,7 @@ def network_strip(devices, cell, kind, x_left, inverter, order=None):
         centre = strip.gate_centre(index)
         strip.gate_to(cell, index, head)
         poly_contact(cell, centre, head, g0, g1)
-        head_to_line(cell, centre, head)
+        head_to_line(cell, centre, head, 3 if name == "ON" else 4)
         heads[name] = centre
     return strip, node_line, heads
 
@@ -518,7 +544,7 @@ def dcell(devices, lib, head_x, foot_x, header_order):
     w_p1, l_p1 = size(devices, "dcell", "XP1")
     w_n2, l_n2 = size(devices, "dcell", "XN2")
     w_n1, l_n1 = size(devices, "dcell", "XN1")
-    p1_fingers, n2_fingers = 4, 2
+    p1_fingers, n2_fingers = P1_FINGERS, N2_FINGERS
 
     header, vp_line, head_heads = network_strip(devices, cell, "header", head_x,
                                                 (w_p1 / p1_fingers, l_p1, p1_fingers), header_order)
@@ -583,18 +609,19 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
     x0 = row_width + 0.20
     x_in = x0 + 0.15
     # the NM bar runs under XNA and XNE, 0.22 um from the wide VSS rail
-    n_bottom = 1.05
+    n_bottom = NAND_BOTTOM
     nm_bar = 0.76
 
     # ---- XNA: two fingers, drain Y in the middle, sources NM ----
-    na = Mos(cell, x0 + 0.50, n_bottom, w_na / 2, l_na, "bottom", fingers=2)
+    na = Mos(cell, x0 + 0.50, n_bottom, w_na / NA_FINGERS, l_na, "bottom", fingers=NA_FINGERS)
     # ---- XPA: four fingers, sources VP contacted near the top only, clear of the output bar ----
-    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / 4, l_pa, "top", fingers=4, top_only=(0, 2, 4))
+    pa = Mos(cell, x0 + 0.50, PMOS_TOP, w_pa / PA_FINGERS, l_pa, "top", fingers=PA_FINGERS,
+             top_only=(0, 2, 4))
     in_right = max(na.gates[-1][1], pa.gates[-1][1])
     ne_first_gate = in_right + 0.18 + 0.02
     # ---- XNE: four fingers, sources AF (footer A), drains NM ----
     ne = Mos(cell, ne_first_gate - (contact_gap(l_ne) + CONT_SIZE + CONT_IN_ACTIV), n_bottom,
-             w_ne / 4, l_ne, "bottom", fingers=4)
+             w_ne / NE_FINGERS, l_ne, "bottom", fingers=NE_FINGERS)
     assert ne.y1 <= NMOS_TOP + 1e-9
     pe = Mos(cell, max(pa.x_right + ACTIV_SPACE, ne.gates[1][0] - 0.45), PMOS_TOP, w_pe, l_pe, "top")
 
@@ -619,7 +646,7 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
     hline(cell, METAL2, vp_line, header.sd[1] - 0.15, pe.sd[0] + 0.15, TRACK)
 
     # ---- input A: poly bar over XNA and XPA gates, contact at its left end ----
-    for index in range(2):
+    for index in range(NA_FINGERS):
         na.gate_to(cell, index, POLY_BAR)
     for index in range(4):
         pa.gate_to(cell, index, POLY_BAR)
@@ -653,7 +680,7 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
     via(cell, 1, x_in, POLY_BAR, lower_pad=False, vertical=False)
 
     width = on_grid(max(pe.x_right, ne.x_right, x_en + 0.25))
-    p_implant(cell, 0, width + 0.30, min(PMOS_TOP - 2.0, pa.y0, pe.y0))
+    p_implant(cell, 0, width + 0.30, min(pa.y0, pe.y0))
     return cell, width, x_in, x_out, x_en
 
 
@@ -792,7 +819,7 @@ def build(out_path):
     row_right = x
     supplies(top, row_x, row_right, 0, SLICE_HEIGHT, SLICE_NWELL)
 
-    # ---- the channel: Metal1 risers, Metal2 jogs, each to the foot of its Metal3 line ----
+    # ---- the channel: Metal1 risers, Metal2 jogs, each to the foot of its Metal4 line ----
     exit_y = SLICE_HEIGHT + CHANNEL_EXIT
     column_y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * (len(risers) - 1) + 0.55)
     slab_y = {name: on_grid(column_y + SLAB_PITCH * i) for i, name in enumerate(COLUMN)}
@@ -806,9 +833,12 @@ def build(out_path):
         x0, x1 = min(x_riser, x_line) - 0.145, max(x_riser, x_line) + 0.145
         grow = max(0.0, (0.75 - (x1 - x0)) / 2)
         hline(top, METAL2, y, x0 - grow, x1 + grow, TRACK)
+        # The code lines run on Metal4, one level further than Metal3 from the Metal2 node bars
+        # that they cross in every stage.
         via(top, 2, x_line, y, vertical=False)
+        tall_via(top, 3, x_line, y)
         head = FOOT_HEAD if name.startswith("D") and not name.startswith("DB") else HEIGHT - FOOT_HEAD
-        vline(top, METAL3, x_line, y - 0.145, top_y + head + 0.145, TRACK)
+        vline(top, METAL4, x_line, y - 0.145, top_y + head + 0.145, TRACK)
 
     # ---- tie lines: the footers' always-on gates to VDD at the top, the headers' to VSS at the
     # bottom ----
