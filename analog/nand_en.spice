@@ -5,11 +5,11 @@
 
 * ---- NAND --------------------------------------------------------------------------------
 * ring pull-up, as dcell P1
-XPA   Y    A    VP   VDD  sg13_lv_pmos  w=10.56u  l=0.13u
+XPA   Y    A    VP   VDD  sg13_lv_pmos  w=10.4u   l=0.13u
 * holds Y at VP, high through the always-on header, while EN = 0
 XPE   Y    EN   VP   VDD  sg13_lv_pmos  w=0.3u   l=0.13u
 * ring pull-down, as dcell N2
-XNA   Y    A    NM   VSS  sg13_lv_nmos  w=3.96u  l=0.13u
+XNA   Y    A    NM   VSS  sg13_lv_nmos  w=3.9u    l=0.13u
 * 1.5x N2, kept at the first cut's 6 um: the stack costs about one N2 and a half
 XNE   NM   EN   AF   VSS  sg13_lv_nmos  w=6.0u   l=0.13u
 
