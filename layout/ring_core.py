@@ -62,7 +62,7 @@ M1_ENDCAP = 0.05        # M1.c1, V1.c1
 TRACK = 0.20            # Metal2-4 line width (Mn.a)
 WIDE_CONTACT = 0.30     # active width that holds one contact
 
-# ---- vertical plan of a stage slab (um from its VSS edge) --------------------------------
+# ---- heights in a stage slab (um from its VSS edge) ------------------------------------
 # VSS rail at the bottom, the footer strip on it with its gate heads above; the header strip hangs
 # from the VDD rail at the top with its heads below. The inverter's N2 and P1 face each other at
 # the right end, across the input poly bar and the output bar, where no code line runs.

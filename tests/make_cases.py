@@ -90,9 +90,9 @@ def main():
     write("dropped_edge.txt.gz", [(t, tap), (t, out), *pins(t, [(0, 63)])], "CLK_OUT skips one TAP edge at 81 ns")
     # the ends bench's schedule: codes 0, 15, 16, 31, 32, 63 for four ring periods each (63 for eight), each at a
     # known ring frequency; CLK_OUT toggles 200 ps after every rising edge of TAP, as the divider does
-    plan = [(0, 300e6, 4), (15, 400e6, 4), (16, 410e6, 4), (31, 500e6, 4), (32, 510e6, 4), (63, 800e6, 8)]
+    schedule = [(0, 300e6, 4), (15, 400e6, 4), (16, 410e6, 4), (31, 500e6, 4), (32, 510e6, 4), (63, 800e6, 8)]
     rises, changes, now = [], [], 1e-9
-    for code, f, periods in plan:
+    for code, f, periods in schedule:
         changes.append((now + 150e-12 if rises else 0, code))
         for _ in range(periods):
             rises.append(now)
