@@ -93,7 +93,7 @@ a row names another. A row whose test does not exist yet says so, and the item i
    * - L1
      - Coverage was off-centre (f0 at ff_cold 439.9 MHz under mismatch) and the drawn core would move it.
      - high
-     - The drawn core lost range; the stage inverters were widened 1.32x to regain it and to re-centre both ends (failure notes, 'Drawn core: range lost and regained'). K tracking over corners was not changed.
+     - The drawn core lost range; the stage inverters were widened 1.3x to regain it and to re-centre both ends (3.5 % and 3.3 % to spare under mismatch at ff_cold code 0 and ss_hot code 63) (failure notes, 'Drawn core: range lost and regained'). K tracking over corners was not changed.
      - S1 mismatch rows on the extracted core; margins and K in the sizing notes.
    * - L2
      - CI did not fit a 2-core machine.
@@ -119,7 +119,7 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - The process and supply crossings were never run.
      - medium
      - Each block's shortest bench at sf and fs at both ends of the range, ff at 1.08 V and 85 C, ss at 1.32 V and 0 C (``signoff/crossings.toml``).
-     - The crossing runs in the sizing notes.
+     - The crossing runs in the sizing notes (section 5): every block works at all six; S2 misses at fs, 1.32 V, 0 C (47->48 at -0.074 %, first step 4.16 %), listed in ``signoff/pending`` as fs_crossing.
    * - L7
      - Files named issues and reviews; the review table was not the one specified.
      - low

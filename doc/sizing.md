@@ -1,71 +1,116 @@
-# Sizing: the frequency plan measured on the first cut
+# Sizing and the frequency plan
 
-What the architecture's budgets ('Budgets', the frequency plan) asked to be measured in step 1, on the first-cut
-transistors: the spread S, the fixed share F, K, the first step, the range f63/f0 at each corner, the VP/A rail
-time constant, the disabled current at ff_hot, and the CPU time a ring period costs. Every figure is on the
-schematic netlists with estimated wire loads (2 fF a ring node, 8 fF a code line), no mismatch unless said.
+This note gives the measured figures behind the frequency plan of the drawn core: the range and spread at each
+corner, the margins of the coverage rows under mismatch, the wiring that the drawing adds, the process and supply
+crossings, the phase-noise estimate beside its bound, and the cost of each bench. Every figure names its run.
+"Extracted" means the ring core simulated from its extracted layout (`layout/ring_core.py`, capacitance only);
+the clock buffer, enable latch, divider and output driver are still schematics with estimated wire loads.
 
-## Frequency plan at the five corners
+## 1. Frequency plan at the five corners
 
-Run: `make sweep` (that is `signoff sim signoff/silringclockgen.toml sweep --samples 0 --out build/sweep`, then
-`scripts/plot_sweep.py`), on the networks of commit "Ring networks: wider, longer upper header bits ...". At
-ss_hot and ss_cold the bench's post step first stopped (one CLK_OUT period, two edges, in a code's window at
-code 1; freq.py then asked for three edges); after the fix in `scripts/freq.py` the post step was run again on
-those two runs' own waveforms, so these figures are from the same simulations. K and F come from a fit of each
-corner's 64 periods to T = a + b / (K + code) (`scripts/plot_sweep.py`; fit rms 0.4-0.6 %); F = a / T(63).
+Run: `make layout` in a fresh clone of commit "Stage inverters at 1.3x the first cut ..." (it ends with
+`signoff sim signoff/silringclockgen.toml sweep --samples 0`), extracted, no mismatch; then
+`scripts/plot_sweep.py`, which fits each corner's 64 periods to T = a + b / (K + code) (F = a / T(63)). The curves
+are in `doc/plots/sweep.png` and every code in `doc/plots/sweep.csv`.
 
-| corner | f0 (MHz) | f63 (MHz) | range f63/f0 | first step (%) | K (fit) | F at 63 (fit) | smallest step (%) | largest step (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 313.8 | 879.8 | 2.804 | 3.83 | 25.0 | 28.1 % | 0.227 (59→60) | 3.826 (0→1) |
-| ss_hot | 205.2 | 563.4 | 2.745 | 3.43 | 25.9 | 26.4 % | 0.343 (59→60) | 3.744 (7→8) |
-| ss_cold | 212.8 | 598.2 | 2.811 | 3.53 | 24.5 | 28.5 % | 0.516 (59→60) | 3.531 (0→1) |
-| ff_cold | 434.8 | 1235.5 | 2.842 | 3.89 | 24.9 | 27.0 % | 0.114 (55→56) | 3.890 (0→1) |
-| ff_hot | 389.1 | 1097.9 | 2.822 | 3.57 | 26.3 | 22.9 % | 0.147 (59→60) | 3.568 (0→1) |
+| corner | f0 (MHz) | f63 (MHz) | range f63/f0 | first step (%) | K (fit) | F at 63 (fit) | fit rms |
+|---|---|---|---|---|---|---|---|
+| tt | 299.1 | 858.8 | 2.871 | 3.81 | 25.1 | 25.3 % | 0.35 % |
+| ss_hot | 192.4 | 540.1 | 2.806 | 3.40 | 26.1 | 23.5 % | 0.59 % |
+| ss_cold | 199.0 | 572.9 | 2.878 | 3.53 | 24.6 | 25.5 % | 0.39 % |
+| ff_cold | 420.0 | 1224.5 | 2.916 | 3.89 | 25.1 | 23.8 % | 0.36 % |
+| ff_hot | 374.8 | 1082.6 | 2.888 | 3.55 | 26.5 | 19.9 % | 0.42 % |
 
-Frequencies are the ring's (TAP, checked against twice CLK_OUT within 0.1 % in every code's window).
-The curves are in `docs/plots/sweep.png`, the table of every code in `docs/plots/sweep.csv`.
+S = f(ff_cold) / f(ss_hot): 2.182 at code 0, 2.267 at code 63, 2.267 at most over the 64 codes
 
-**Spread S = f(ff_cold) / f(ss_hot)** (ss_hot is the slowest corner): 2.118 at code 0, 2.193 at code 63, 2.193 at
-most over the 64 codes.
+The largest step is the first one, 0->1, at every corner but ss_hot (7->8); it is 3.89 % at ff_cold against S2's
+4 % and the 3.8 % budget. K still runs from 24.6 to 26.5 over the corners: the always-on devices (L about
+0.24 um) do not track the long LSB devices (L about 3.9 um), and ff_cold, with the smallest K, sets the first
+step. This was not changed (`signoff/pending`, k_tracking).
 
-**Go/no-go: S ≤ 2.3 is met (S = 2.19), so the plan goes on.** The fixed share F is not: 23-28 % against the
-15 % budget, so the range is 2.75-2.84 against the plan's 3.06. S1 still closes, but without the plan's margins: it asks
-for a range above (520/440) × S = 2.59 with no margin, and (546/418) × S = 2.86 with the plan's 5 % margins. What is left of the margins at nominal: f0 at ff_cold 434.8 MHz against 440 (1.2 %), f63 at ss_hot 563.4 MHz
-against 520 (8.3 %). Neither the starved NAND nor node capacitance had to be tried to pass the go/no-go: the NAND
-carries the networks from the first cut (R7), and node capacitance is the wide P1/N2 of each cell (8 um / 3 um),
-which set F: separate MOS node capacitors gave F of 29-36 % (docs/failures.md).
+## 2. Coverage margins under mismatch
 
-Under mismatch (`signoff sim signoff/silringclockgen.toml ends --corner ff_cold --samples 30`, build/lead13) f0 at
-ff_cold spans 429.8 to 439.9 MHz over the 30 fixed seeds: S1's mismatch row holds with 0.1 MHz to spare. That is
-the thinnest figure of the design, and the first thing step 2 has to widen (a lower F, or K and the first step
-traded at ff_cold, where the first step is 3.89 % against 4 %).
+Run: the CI run named in the README (`signoff run signoff/silringclockgen.toml`, `ends` with 30 fixed-seed
+mismatch samples at every corner, extracted core). The margin is the distance from the limit as a share of it.
 
-## Rail time constant at VP and A
+| corner | f0 nominal (MHz) | f0, worst sample | margin to 440 MHz | f63 nominal (MHz) | f63, worst sample | margin to 520 MHz | smallest carry step |
+|---|---|---|---|---|---|---|---|
+| tt | 299.1 | 302.6 | 31.2 % | 858.8 | 854.1 | 64.3 % | 1.61 % |
+| ss_hot | 192.4 | 194.7 | 55.8 % | 540.1 | 537.0 | 3.3 % | 2.82 % |
+| ss_cold | 199.0 | 201.3 | 54.3 % | 572.9 | 569.4 | 9.5 % | 2.42 % |
+| ff_cold | 420.0 | 424.7 | 3.5 % | 1224.5 | 1217.2 | 134.1 % | 1.26 % |
+| ff_hot | 374.8 | 378.8 | 13.9 % | 1082.5 | 1076.1 | 106.9 % | 1.94 % |
 
-Estimated by hand on the first-cut networks (R_net from `sizing/gon.csv`, channel charge from `sizing/cgate.csv`):
-about 66 ps at code 0 and 32 ps at code 63, against the 0.5 ns budget (R5). Measured through its effect: the
-`startup` bench (EN edge of 100 ps, 220 ns run) finds every CLK_OUT period from 20 ns on within 0.01 % of the final
-one at every corner and at codes 0, 31 and 63 (`signoff sim ... startup --corner ...` on the first-cut networks);
-the first TAP edge comes 1.3-2.9 ns after EN. On the final networks, in the CI run (`bash .ci/run` on a fresh clone
-of commit "freq.py: one whole CLK_OUT period ..."), the worst is 0.014 % at ff_cold, code 63 (S3: 1 %).
+Both ends keep at least 3 % under mismatch: 3.5 % at ff_cold, code 0 (sample 27) and 3.3 % at ss_hot, code 63
+(sample 11). The worst-sample ratio f63(ss_hot) / f0(ff_cold) is 537.0 / 424.7 = 1.265, against the budget of
+1.255. Mismatch moves f0 at ff_cold up by 1.1 % at most and f63 at ss_hot down by 0.6 %.
 
-## Disabled current
+## 3. Range lost to the drawing, and regained
 
-The `idle` bench in the CI run above (final networks): 153.6 nA at ff_hot (1.32 V, 85 C), 10.6 nA at ff_cold,
-2.9 nA at tt, 2.4 nA at ss_hot, 0.3 nA at ss_cold, against 200 nA (S5) and the plan's 150 nA budget, which is
-missed by 3.6 nA. (`signoff sim ... idle --corner ff_hot` on the first-cut networks gave 151.0 nA.) Of the 151 nA, about 130 nA is the
-ring core (two off 8 um P1 devices at ~4.7 nA/um, N2 and the NAND's 6 um enable device), 21 nA the clock buffer,
-divider and output driver (scratch benches of each block).
+The first drawing of the core (one row of five stages) moved f0 at ff_cold from 434.9 to 445.9 MHz and cut the
+ratio f63(ss_hot) / f0(ff_cold) from 1.295 (schematic) to 1.220. Scratch runs of `ends` at ff_cold and ss_hot on
+edited copies of the extracted netlist located the loss: removing the wiring on VP and A gave back 1.0 % of the
+ratio, removing all wiring left 1.253. Lengthening every network device raised the ratio but broke the binary
+weights (the long LSB's channel charge); widening the stage inverters lowered the fixed share F and raised the
+ratio to 1.278, 1.291 and 1.305 at 1.25x, 1.32x and 1.40x, against power at tt of 192.6, 197.6 and 205.3 uW (S4:
+200 uW). The column drawing with the inverters at 1.3x is the result; its steps are in `doc/failures.md`.
 
-## CPU time a ring period
+## 4. Wiring of the drawn core
 
-From the `make sweep` runs above (one thread each, 5 runs side by side with 3 to 5 other ngspice runs on 8 cores;
-10 ps step): 0.40 s a ring period at tt, 0.59 at ss_hot, 0.57 at ss_cold, 0.32 at ff_cold, 0.35 at ff_hot, for
-the whole analog macro (~200 devices). The ring core alone cost 0.23 s (20 ps step) to 0.35 s (10 ps) at tt. The
-`testmode` bench, with the counter in d_cosim, costs about twice as much per simulated ns (its XSPICE events cut
-the step at every TAP and CKDIV edge): about 10 minutes a run at tt.
+Run: `signoff extract signoff/ring_core.toml ring_core` on the drawing of the commit above; the sum of the
+extracted capacitors on each net, against the estimates that the schematic carried.
 
-The whole CI run above took 2442 s (41 minutes) on 8 cores, against the 60-minute budget (R10); signoff's spec
-check, 394 simulations (155 `ends`, 150 `carry`, 15 `startup`, 10 `testmode`, 5 `sweep`, 5 `idle`, 1 `pnoise`),
-took 2436 s of it. On a 2-core machine the same run would take about four times as long, over CI's 120-minute
-limit; the mismatch runs (305 of the 394) are most of the cost.
+| nets | extracted (fF) | estimate or budget (fF) |
+|---|---|---|
+| ring nodes R0, R1, R2, R3, TAP | 6.09, 6.86, 6.44, 6.70, 5.72 | 2 (estimate) |
+| VP of the four dcells | 2.11, 1.98, 2.11, 2.11 | at most 1 (budget) |
+| A of the four dcells | 1.51, 1.51, 1.51, 1.52 | at most 1 (budget) |
+| the NAND's VP and AF | 2.87, 2.92 | at most 1 (budget) |
+| code lines D0-D5 | 16.2, 16.0, 12.8, 13.2, 13.2, 7.9 | 8 (estimate) |
+| code lines DB0-DB5 | 14.3, 18.9, 15.3, 9.3, 11.6, 14.1 | 8 (estimate) |
+
+The core is 34.1 x 49.8 um: the five stages stacked in one column in one orientation (NAND, D4, D1, D3, D2 from
+the bottom), the code lines vertical on Metal4 past each stage's gates, codein and codeinv below the column.
+
+## 5. Crossings of process and supply
+
+The locked corners are slow or fast in both devices, with the matching supply and temperature. The crossings
+were run by hand, outside CI, on the design of the CI run (`signoff sim signoff/crossings.toml BENCH --corner
+...`, extracted core, no mismatch; `signoff/crossings.toml` adds the six corners below to the configuration):
+`ends`, `idle`, `startup` at code 31, `codestep` and `enstop` at all six, `sweep` at the four sf and fs points.
+
+| corner | process, VDD, temp | f0 / f63 (MHz) | smallest / largest step (%) | start-up error (%) | disabled current (nA) | code change: overshoot (%), settling (ns) | shortest EN pulse (%) |
+|---|---|---|---|---|---|---|---|
+| sf_low_hot | sf, 1.08 V, 85 C | 235.2 / 667.3 | 0.388 / 3.745 | 0.0003 | 46.4 | 2.89, 5.31 | 47.0 |
+| sf_high_cold | sf, 1.32 V, 0 C | 369.4 / 1071.8 | 0.268 / 3.723 | 0.0008 | 3.2 | 1.53, 2.93 | 46.8 |
+| fs_low_hot | fs, 1.08 V, 85 C | 231.8 / 653.7 | 0.143 / 3.759 | 0.0004 | 23.0 | 1.56, 3.19 | 47.7 |
+| fs_high_cold | fs, 1.32 V, 0 C | 368.0 / 1062.6 | **-0.074 / 4.164** | 0.0002 | 3.3 | 1.57, 2.32 | 47.4 |
+| ff_low_hot | ff, 1.08 V, 85 C | 278.2 / 795.5 | not run | 0.0008 | 149.0 | 1.62, 3.46 | 47.4 |
+| ss_high_cold | ss, 1.32 V, 0 C | 321.3 / 924.5 | not run | 0.0011 | 0.7 | 2.12, 3.80 | 47.1 |
+
+Every block works at every crossing, and every row holds but S2 at fs_high_cold: the step 47->48 is -0.074 %
+(f 915.6 to 914.9 MHz) and the first step 0->1 is 4.16 %. At fs the NMOS footer is fast and the PMOS header
+slow, so the header sets more of each stage's delay, and its always-on device and its short bit 4 shift against
+its long low bits. The case is listed in `signoff/pending` (fs_crossing) with these figures; it is the K tracking
+of section 1 again, in the header alone. S1 holds with room at every crossing (f0 at most 369.4 MHz, f63 at least
+653.7 MHz), and the disabled current at most 149.0 nA (ff at 1.08 V and 85 C). Power at the code nearest 480 MHz
+was 161.3, 243.1, 159.2 and 238.6 uW at the four sf and fs points; S4 bounds it at tt only.
+
+## 6. Phase-noise estimate
+
+Run: the CI run's `pnoise` bench (tt, code 31, extracted core; `scripts/pnoise.py`): -101.68 dBc/Hz at 1 MHz
+from a 602.0 MHz ring at 247.6 uW. The inverter-ring bound 10 log(7.33 kT/P (f0/df)^2) at that power is
+-103.52 dBc/Hz, so the estimate sits 1.8 dB above it. Of the estimate, the footer networks give 66.0 %, the header
+networks 21.9 %, the stage inverters (P1, N2, N1) 7.6 %, the NAND's own devices 4.5 % and the clock buffer's
+input under 0.05 %. The flicker share at 1 MHz rounds to 0.00 %: in this estimate each node's noise at 1 MHz is
+below its noise at f0, so only the white part counts. The estimate takes each stage as noisy at every phase,
+so it errs high; it keeps 13.7 dB to the stretch row's -88 dBc/Hz.
+
+## 7. Disabled current, start-up and the budgets
+
+The CI run gives the disabled current at ff_hot as 182.6 nA (S5: 200 nA), above the 160 nA budget: the wider stage
+inverters leak more, and the enable latch adds about 9 nA. Start-up holds within 0.0031 % from 20 ns on at every
+corner and code (S3: 1 %); the first CLK_OUT edge comes at most 6.75 ns after EN (code 0, slow corners). Power at
+tt is 199.55 uW at code 18 against S4's 200 uW and the 185 uW budget; with a supply a block (scratch deck, code 18,
+tt), the ring core takes 148 uW, the output driver 34 uW, the clock buffer 10 uW, the divider 8 uW and the enable
+latch 1 uW.
