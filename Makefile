@@ -1,6 +1,9 @@
 # ==========================================================================================
 # Makefile    The commands of silringclockgen
-# ===================================================================================SHELL := /bin/bash
+# ==========================================================================================
+# Every simulation goes through signoff's runner, so that a hand run uses the same models,
+# corners and netlists as the sign-off.
+SHELL := /bin/bash
 CONFIG := signoff/silringclockgen.toml
 SIM := signoff sim $(CONFIG)
 CODE ?= 31
