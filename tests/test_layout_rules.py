@@ -53,26 +53,27 @@ def test_clean_layout_passes(tmp_path):
     assert rules.check(write(tmp_path, clean_cell())) == []
 
 
-def test_nplus_far_from_tie_breaks_lu_b(tmp_path):
+# Each case adds shapes to the clean layout that break one rule once.
+BREAKS = {
+    "nplus_far_from_tie": ("LU.b", [(ACTIV, 0, 25.0, 1.0, 26.0)]),              # 24.7 um above the tie
+    "part_of_an_active_far_from_tie": ("LU.b", [(ACTIV, 0, 8.0, 0.3, 24.0)]),  # starts near it, ends beyond 20 um
+    "metal1_beside_wide_line": ("M1.e", [(METAL1, 0, 30.0, 3.0, 30.4),          # 0.4 um wide
+                                         (METAL1, 0, 30.6, 3.0, 30.76)]),       # 0.20 um away over 3 um
+    "metal2_beside_wide_line": ("M2.e", [(METAL2, 0, 30.0, 3.0, 30.5),
+                                         (METAL2, 0, 30.72, 3.0, 30.92)]),      # 0.22 um away
+    "topmetal2_beside_wide_line": ("TM2", [(TOPMETAL2, 100.0, 0, 106.0, 60.0),  # 6 um wide, 60 um long
+                                           (TOPMETAL2, 110.0, 0, 112.0, 60.0)]),  # 4 um away
+}
+
+
+@pytest.mark.parametrize("case", sorted(BREAKS))
+def test_each_rule_is_broken_once(tmp_path, case):
+    rule, shapes = BREAKS[case]
     cell = clean_cell()
-    box(cell, ACTIV, 0, 25.0, 1.0, 26.0)                # 24.7 um above the tie
+    for layer, *corners in shapes:
+        box(cell, layer, *corners)
     found = rules.check(write(tmp_path, cell))
-    assert len(found) == 1 and found[0].startswith("LU.b")
-
-
-def test_part_of_an_active_far_from_tie_breaks_lu_b(tmp_path):
-    cell = clean_cell()
-    box(cell, ACTIV, 0, 8.0, 0.3, 24.0)                 # starts near the tie, ends beyond 20 um
-    found = rules.check(write(tmp_path, cell))
-    assert len(found) == 1 and found[0].startswith("LU.b")
-
-
-def test_metal1_beside_wide_line_breaks_m1_e(tmp_path):
-    cell = clean_cell()
-    box(cell, METAL1, 0, 30.0, 3.0, 30.4)               # 0.4 um wide
-    box(cell, METAL1, 0, 30.6, 3.0, 30.76)              # 0.20 um away over 3 um
-    found = rules.check(write(tmp_path, cell))
-    assert len(found) == 1 and found[0].startswith("M1.e")
+    assert len(found) == 1 and found[0].startswith(rule)
 
 
 def test_short_run_beside_wide_line_is_legal(tmp_path):
@@ -82,28 +83,12 @@ def test_short_run_beside_wide_line_is_legal(tmp_path):
     assert rules.check(write(tmp_path, cell)) == []
 
 
-def test_metal2_beside_wide_line_breaks_m2_e(tmp_path):
-    cell = clean_cell()
-    box(cell, METAL2, 0, 30.0, 3.0, 30.5)
-    box(cell, METAL2, 0, 30.72, 3.0, 30.92)             # 0.22 um away
-    found = rules.check(write(tmp_path, cell))
-    assert len(found) == 1 and found[0].startswith("M2.e")
-
-
 def test_very_wide_line_breaks_m2_f(tmp_path):
     cell = clean_cell()
     box(cell, METAL2, 50.0, 0, 62.0, 12.0)              # 12 um square
     box(cell, METAL2, 62.5, 0, 63.0, 12.0)              # 0.5 um away over 12 um
     found = rules.check(write(tmp_path, cell))
     assert [f[:4] for f in found] == ["M2.f"]
-
-
-def test_topmetal2_beside_wide_line_breaks_tm2(tmp_path):
-    cell = clean_cell()
-    box(cell, TOPMETAL2, 100.0, 0, 106.0, 60.0)         # 6 um wide, 60 um long
-    box(cell, TOPMETAL2, 110.0, 0, 112.0, 60.0)         # 4 um away
-    found = rules.check(write(tmp_path, cell))
-    assert len(found) == 1 and found[0].startswith("TM2")
 
 
 def test_unreadable_layouts_fail(tmp_path):

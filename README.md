@@ -25,15 +25,15 @@ wire loads. Not signed off.** The sign-off ends SIGNOFF OPEN: what is not met or
 Each stage is a three-transistor XNOR cell with its grounded input on the footer, a binary-weighted NMOS footer and
 PMOS header (one device a weight, plus an always-on device), so frequency rises monotonically with the code. The
 NAND that closes the ring carries the same networks. EN is taken once, in a latch that lets it through only while
-the divider output Q is low and CK is high: a stop waits for the end of a Q-high pulse, and no EN edge cuts a pulse
-on CLK_OUT or CKDIV.
+the divider output Q is low and CK is high: a stop waits for the end of a Q-high pulse (at most one more than the
+present one), and no EN edge cuts a pulse on CLK_OUT or CKDIV.
 
 ## Pins
 
 | pin | dir | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.08–1.32 V |
-| EN | in | 1 runs the ring; 0 stops it after the present CLK_OUT pulse, with every code switch off and the divider in reset |
+| EN | in | 1 runs the ring; 0 stops it at the end of a whole CLK_OUT pulse (the present one, or the next when EN falls late in a low phase), with every code switch off and the divider in reset |
 | CODE[5:0] | in | binary code, 63 fastest; may change at any time |
 | CLK_OUT | out | ring ÷ 2 to the pad (bench load 60 fF) |
 | CKDIV | out | ring ÷ 2 to the counter's clock pin (15 fF) |

@@ -92,6 +92,9 @@ named with it.
 - **The operating point took the odd loop's other solution** (same runs): with the enable latch, a DC point with
   every ring node at mid-rail and ENL high is consistent, and some samples started there. The harness sets ENL low
   for the operating point (`.ic`), the state that EN = 0 leaves.
+- **`make typ` and `make testmode` stopped on their argument check** (both on a fresh clone after the CI run): a
+  merge of two versions of the Makefile's banner left `SHELL := /bin/bash` on the banner's comment line, so the
+  recipes ran under /bin/sh, which has no `[[`. The banner's lines are whole again; `make test` had not used `[[`.
 - **pnoise took 4.5 minutes a transient** (pnoise at tt, 5 ps, reltol 1e-5): trapezoidal 10 ps steps at the
   configuration's tolerance cut it to about 30 s; an injection's shift is a difference of two runs at one step.
   Injections 3 periods apart then left no settled edge between them; 4 periods apart do.
