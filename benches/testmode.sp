@@ -34,9 +34,9 @@ XDRV_REF  REF_CLK  REF_SRC    VDRV 0  sg13g2_buf_1
 * destroy a 600 MHz clock.
 AIN  [RST_N TM REF_CLK CKDIV] [rst_d tm_d ref_d ckdiv_d] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d win_d done_d q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tmcount
+ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d win_d done_d cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] tmcount
 .model tmcount d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/tm_counter.vvp"]
-AOUT [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done_d win_d unk_d] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN UNK]
+AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d unk_d] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN UNK]
 + tovolts
 * The shim hands a Verilog 1 over as UNKNOWN, so UNKNOWN reads high. The wrapper sends only
 * clean bits, and flags an x or z on its own output UNK.

@@ -39,16 +39,16 @@ VRQ2 RQ2 0 PWL(0 0 {tr1} 0 {tr1+te} {vdd} {tr1+thigh} {vdd} {tr1+thigh+te} 0)
 VRQ3 RQ3 0 PWL(0 0 {tr2} 0 {tr2+te} {vdd} {tr2+thigh} {vdd} {tr2+thigh+te} 0)
 VRQ4 RQ4 0 PWL(0 0 {tr3} 0 {tr3+te} {vdd} {tr3+thigh} {vdd} {tr3+thigh+te} 0)
 VRQ5 RQ5 0 PWL(0 0 {tra} 0 {tra+te} {vdd} {tra+tabort} {vdd} {tra+tabort+te} 0)
-ARQ  [RQ1 RQ2 RQ3 RQ4 RQ5 xdut.tap] [rq1 rq2 rq3 rq4 rq5 tap_d] tobits
+ARQ  [RQ1 RQ2 RQ3 RQ4 RQ5 xdut.tap] [req1 req2 req3 req4 req5 tap_d] tobits
 ACKN ckdiv_d ckdiv_n inv1p
 ATAPN tap_d tap_n inv1p
-AF1  rq1  ckdiv_d  null null tm1  null ff1p
-AF2  rq2  ckdiv_n  null null tm2  null ff1p
-AF3A rq3  ckdiv_d  null null rq3a null ff1p
-AF3  rq3a tap_n    null null tm3  null ff1p
-AF4A rq4  ckdiv_n  null null rq4a null ff1p
-AF4  rq4a tap_n    null null tm4  null ff1p
-AOR  [tm1 tm2 tm3 tm4 rq5] tm_req or1p
+AF1  req1  ckdiv_d  null null tm1  null ff1p
+AF2  req2  ckdiv_n  null null tm2  null ff1p
+AF3A req3  ckdiv_d  null null req3a null ff1p
+AF3  req3a tap_n    null null tm3  null ff1p
+AF4A req4  ckdiv_n  null null req4a null ff1p
+AF4  req4a tap_n    null null tm4  null ff1p
+AOR  [tm1 tm2 tm3 tm4 req5] tm_req or1p
 .model inv1p d_inverter rise_delay=1p fall_delay=1p
 .model or1p d_or rise_delay=1p fall_delay=1p
 .model ff1p d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
@@ -62,9 +62,9 @@ XDRV_TM  TM  TM_SRC  VDRV 0  sg13g2_buf_1
 * destroy a 600 MHz clock.
 AIN  [RST_N TM REF_CLK CKDIV] [rst_d tm_d ref_d ckdiv_d] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d win_d done_d q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tmcount
+ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d win_d done_d cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] tmcount
 .model tmcount d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/tm_counter.vvp"]
-AOUT [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done_d win_d unk_d] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN UNK]
+AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d unk_d] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN UNK]
 + tovolts
 * The shim hands a Verilog 1 over as UNKNOWN, so UNKNOWN reads high. The wrapper sends only
 * clean bits, and flags an x or z on its own output UNK.

@@ -92,6 +92,10 @@ named with it.
 - **The operating point took the odd loop's other solution** (same runs): with the enable latch, a DC point with
   every ring node at mid-rail and ENL high is consistent, and some samples started there. The harness sets ENL low
   for the operating point (`.ic`), the state that EN = 0 leaves.
+- **The counter decks bridged nodes to themselves** (a two-line deck: a PWL on RQ1 through an adc_bridge to rq1
+  and a dac_bridge back gave the rise at 1.06 ns and lost the fall at 2 ns). ngspice takes an analog and a
+  digital node whose names differ only in case as one, as the enstop deck had found; testmode and tmseq bridged
+  RQ1-RQ5 to rq1-rq5 and the count bits q0-q9 to Q0-Q9. The digital nodes are now req1-req5 and cnt0-cnt9.
 - **`make typ` and `make testmode` stopped on their argument check** (both on a fresh clone after the CI run): a
   merge of two versions of the Makefile's banner left `SHELL := /bin/bash` on the banner's comment line, so the
   recipes ran under /bin/sh, which has no `[[`. The banner's lines are whole again; `make test` had not used `[[`.
