@@ -52,36 +52,42 @@ tmseq: build/tm_counter.vvp
 test: build/tm_counter.vvp gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/ring_core.gds --top ring_core
+	$(PYTHON) layout/rules.py build/stage_chain.gds --top stage_chain
 	signoff run signoff/ring_core.toml
 	signoff run $(CONFIG)
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# The drawn ring core: the gdstk script writes the GDS, which is never committed.
-CORE_BLOCKS := ring_core nand_en dcell header footer codein codeinv
+# The drawn ring core and the open stage chain: one run of the gdstk script writes both GDS files,
+# which are never committed.
+DRAWN := ring_core stage_chain
+CELL_BLOCKS := nand_en dcell header footer codein codeinv
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-build/ring_core.gds: layout/ring_core.py $(CORE_BLOCKS:%=analog/%.spice)
+build/ring_core.gds build/stage_chain.gds &: layout/ring_core.py $(DRAWN:%=analog/%.spice) $(CELL_BLOCKS:%=analog/%.spice)
 	@mkdir -p build
-	$(PYTHON) layout/ring_core.py --out $@
+	$(PYTHON) layout/ring_core.py --out build/ring_core.gds --chain-out build/stage_chain.gds
 
-gds: build/ring_core.gds
+gds: $(DRAWN:%=build/%.gds)
 
 # The kit's KLayout reads devices as M lines, as in its own CDL.
-build/ring_core.cdl: $(CORE_BLOCKS:%=analog/%.spice)
+build/%.cdl: analog/%.spice $(CELL_BLOCKS:%=analog/%.spice)
 	@mkdir -p build
 	cat $^ | sed -E 's/^X([A-Za-z0-9_]+)(\s.*sg13_lv_(n|p)mos)/M\1\2/' > $@
 
-# The kit's DRC and LVS, the project's own rule measure, the extraction, then the sweep at every corner
-# on the extracted core. The LVS script exits 0 on a mismatch too, so its pass line is required.
-layout: build/ring_core.gds build/ring_core.cdl
-	rm -rf build/layout_drc build/layout_lvs
-	$(PYTHON) $(KLAYOUT_TECH)/drc/run_drc.py --path=build/ring_core.gds --topcell=ring_core \
-	  --run_dir=build/layout_drc --mp=1 --no_density
-	set -o pipefail; $(PYTHON) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/ring_core.gds \
-	  --netlist=build/ring_core.cdl --run_dir=build/layout_lvs --topcell=ring_core | tee build/layout_lvs.log
-	grep -q "Congratulations! Netlists match." build/layout_lvs.log
-	$(PYTHON) layout/rules.py build/ring_core.gds --top ring_core
-	signoff extract signoff/ring_core.toml ring_core
+# For each drawn cell the kit's DRC and LVS and the project's own rule measure; then the extraction,
+# and the sweep at every corner on the extracted core. The LVS script exits 0 on a mismatch too, so
+# its pass line is required.
+layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%.cdl)
+	set -o pipefail; for cell in $(DRAWN); do \
+	  rm -rf build/layout_drc_$$cell build/layout_lvs_$$cell; \
+	  $(PYTHON) $(KLAYOUT_TECH)/drc/run_drc.py --path=build/$$cell.gds --topcell=$$cell \
+	    --run_dir=build/layout_drc_$$cell --mp=1 --no_density || exit 1; \
+	  $(PYTHON) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/$$cell.gds --netlist=build/$$cell.cdl \
+	    --run_dir=build/layout_lvs_$$cell --topcell=$$cell | tee build/layout_lvs_$$cell.log || exit 1; \
+	  grep -q "Congratulations! Netlists match." build/layout_lvs_$$cell.log || exit 1; \
+	  $(PYTHON) layout/rules.py build/$$cell.gds --top $$cell || exit 1; \
+	done
+	signoff extract signoff/ring_core.toml $(DRAWN)
 	$(SIM) sweep --samples 0 --out build/sweep_extracted
 
 datasheet:

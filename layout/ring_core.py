@@ -1,9 +1,13 @@
 # ==========================================================================================
-# ring_core.py    Layout of the ring core, drawn with gdstk
+# ring_core.py    Layout of the ring core and the open stage chain, drawn with gdstk
 # ==========================================================================================
-"""Draws ring_core: nand_en and four dcells stacked in a column, the code buffers in a row below.
+"""Draws ring_core and stage_chain from the same cells, stages in a column over the code buffers.
 
-Usage: python3 layout/ring_core.py [--out build/ring_core.gds] [--png doc/plots/ring_core.png]
+Usage: python3 layout/ring_core.py [--out build/ring_core.gds] [--chain-out build/stage_chain.gds]
+
+ring_core is the ring: nand_en and four dcells. stage_chain is the open stage chain: each ring
+position between the stages that drive and load it in the ring, its input and output wired as long
+as their ring nodes, for the model's stage tables.
 
 Device sizes are read from the subcircuits in analog/*.spice, so that the layout follows the
 schematic; lengths off the kit's 5 nm grid are drawn at the nearest grid point and listed.
@@ -764,7 +768,7 @@ def code_slice(devices, lib, bit):
 
 
 # ==========================================================================================
-# ring_core
+# Top cells: stages in one column over the code buffer row
 # ==========================================================================================
 def supplies(cell, x0, x1, y0, height, nwell_bottom):
     """A row's substrate tie under its VSS rail, its well tie under its VDD rail, its N-well."""
@@ -780,50 +784,52 @@ def supplies(cell, x0, x1, y0, height, nwell_bottom):
         contact(cell, x, y0 + height - y_tie)
 
 
-# Stages from the bottom of the column. Every hop but two spans two slabs; D3 -> D2 is drawn as
-# long as the others, and TAP, the only node that leaves the core, is the short one.
-COLUMN = ["nand", "d4", "d1", "d3", "d2"]
-# ring node: (driving stage, driven stage, track)
-RING = {"R0": ("nand", "d1", 0), "R1": ("d1", "d2", 1), "R2": ("d2", "d3", 0),
-        "R3": ("d3", "d4", 2), "TAP": ("d4", "nand", 1)}
-EQUALISED = "R2"
+def draw_cells(devices, lib):
+    """The cells that both top cells place: one dcell, one nand_en and the six code slices.
 
-
-def build(out_path):
-    devices = read_devices()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    Each stage is given as its cell, its input pad and its output bar (x, y in the slab); the
+    NAND's input runs down to NAND_IN_LINE on Metal2, and its EN stack stands at x "en"."""
     head_x, foot_x, header_order = strip_places(devices)
     stage, stage_width, stage_in, stage_out, lines = dcell(devices, lib, head_x, foot_x, header_order)
     nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, head_x, foot_x, header_order)
     slices = [code_slice(devices, lib, bit) for bit in range(6)]
-    top = lib.new_cell("ring_core")
+    stages = {"dcell": {"cell": stage, "input": (stage_in, POLY_BAR), "output": (stage_out, OUT_BAR)},
+              "nand": {"cell": nand, "input": (nand_in, NAND_IN_LINE), "output": (nand_out, OUT_BAR),
+                       "en": nand_en_x}}
+    return stages, max(stage_width, nand_width), lines, slices
 
+
+def column(top, stages, kinds, lines, slices, width):
+    """The code buffer row, the channel, the stages (kinds from the bottom) in one column and one
+    orientation with the code and tie lines over them, EN up to the highest NAND, and the rails.
+
+    Returns each slab's y, the x of the ring tracks and the cell's size."""
     # ---- the code buffer row, each slice under its two lines ----
     def mean_line(bit):
         return (lines[f"D{bit}"] + lines[f"DB{bit}"]) / 2
 
     order = sorted(range(6), key=mean_line)
     row_width = sum(s[1] for s in slices)
-    column_width = on_grid(max(stage_width, nand_width) + 0.45 + RING_PITCH * (RING_TRACKS - 1) + 0.55)
+    column_width = on_grid(width + 0.45 + RING_PITCH * (RING_TRACKS - 1) + 0.55)
     row_x = on_grid(min(0.0, (column_width - row_width) / 2))
     x = row_x
     en_points, risers = [], {}
     for bit in order:
-        cell, width, en_x, code_x, d_x, db_x = slices[bit]
+        cell, slice_width, en_x, code_x, d_x, db_x = slices[bit]
         top.add(gdstk.Reference(cell, (x, 0)))
         label(top, METAL1_TEXT, f"CODE{bit}", x + code_x, SLICE_PIN)
         risers[f"D{bit}"] = x + d_x
         risers[f"DB{bit}"] = x + db_x
         en_points.append(x + en_x)
-        x += width
+        x += slice_width
     row_right = x
     supplies(top, row_x, row_right, 0, SLICE_HEIGHT, SLICE_NWELL)
 
     # ---- the channel: Metal1 risers, Metal2 jogs, each to the foot of its Metal4 line ----
     exit_y = SLICE_HEIGHT + CHANNEL_EXIT
     column_y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * (len(risers) - 1) + 0.55)
-    slab_y = {name: on_grid(column_y + SLAB_PITCH * i) for i, name in enumerate(COLUMN)}
-    top_y = slab_y[COLUMN[-1]]
+    slab_y = [on_grid(column_y + SLAB_PITCH * i) for i in range(len(kinds))]
+    top_y = slab_y[-1]
     for row, name in enumerate(sorted(risers, key=lambda n: risers[n])):
         y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * row)
         x_riser, x_line = risers[name], lines[name]
@@ -855,38 +861,14 @@ def build(out_path):
     pad(top, METAL2, x_tie, y_rail)
     via(top, 2, x_tie, y_rail)
 
-    # ---- the five stages, one orientation ----
-    cells = {"nand": nand}
-    for name in COLUMN:
-        top.add(gdstk.Reference(cells.get(name, stage), (0, slab_y[name])))
-        supplies(top, 0, column_width, slab_y[name], HEIGHT, NWELL_BOTTOM)
+    # ---- the stages, one orientation ----
+    for kind, y in zip(kinds, slab_y):
+        top.add(gdstk.Reference(stages[kind]["cell"], (0, y)))
+        supplies(top, 0, column_width, y, HEIGHT, NWELL_BOTTOM)
 
-    # ---- ring nodes: Metal2 stubs to three Metal3 tracks beside the inverters ----
-    track_x = [on_grid(max(stage_width, nand_width) + 0.45 + RING_PITCH * k) for k in range(RING_TRACKS)]
-    outs = {name: (stage_out, OUT_BAR) for name in COLUMN}
-    ins = {name: (stage_in, POLY_BAR) for name in COLUMN}
-    outs["nand"] = (nand_out, OUT_BAR)
-    ins["nand"] = (nand_in, NAND_IN_LINE)
-    lengths = {}
-    for node, (source, sink, track) in RING.items():
-        x_t = track_x[track]
-        ends = []
-        for (x_node, y_node), name in ((outs[source], source), (ins[sink], sink)):
-            y = slab_y[name] + y_node
-            if name != "nand" or (x_node, y_node) == outs["nand"]:
-                via(top, 1, x_node, y, lower_pad=False, vertical=False)
-            hline(top, METAL2, y, x_node - 0.145, x_t + 0.145, TRACK)
-            via(top, 2, x_t, y, vertical=False)
-            ends.append(y)
-        lengths[node] = abs(ends[1] - ends[0])
-        low, high = min(ends), max(ends)
-        if node == EQUALISED:
-            low = high - lengths["R0"]
-        vline(top, METAL3, x_t, low - 0.105, high + 0.105, TRACK)
-        label(top, METAL3_TEXT, node, x_t, (ends[0] + ends[1]) / 2)
-
-    # ---- EN on Metal4: the buffer row's EN gates, then up to the NAND ----
-    y_en = slab_y["nand"] + POLY_BAR
+    # ---- EN on Metal4: the buffer row's EN gates, then up past every NAND's EN stack ----
+    nand_en_x = stages["nand"]["en"]
+    y_en = max(y for kind, y in zip(kinds, slab_y) if kind == "nand") + POLY_BAR
     hline(top, METAL4, SLICE_PIN, min(en_points) - 0.15, max(max(en_points), nand_en_x) + 0.15, TRACK)
     vline(top, METAL4, nand_en_x, SLICE_PIN - 0.1, y_en + 0.1, TRACK)
     label(top, METAL1_TEXT, "EN", en_points[0], SLICE_PIN)
@@ -899,27 +881,141 @@ def build(out_path):
     rect(top, METAL1, right - 0.60, 0, right, column_top)
     rect(top, METAL1, left, 0, row_right, RAIL)
     rect(top, METAL1, row_x, SLICE_HEIGHT - RAIL, right, SLICE_HEIGHT)
-    for name in COLUMN:
-        y = slab_y[name]
+    for y in slab_y:
         rect(top, METAL1, left, y, column_width, y + RAIL)
         rect(top, METAL1, 0, y + HEIGHT - RAIL, right, y + HEIGHT)
     label(top, METAL1_TEXT, "VSS", left + 0.30, column_top / 2)
     label(top, METAL1_TEXT, "VDD", right - 0.30, column_top / 2)
 
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out_path))
-    return lib, top, (right - left, column_top), lengths
+    track_x = [on_grid(width + 0.45 + RING_PITCH * k) for k in range(RING_TRACKS)]
+    return slab_y, track_x, (right - left, column_top)
+
+
+def end(stage, slab, side):
+    """(x, y, via) of a stage's input or output in a slab at y = slab; the NAND's input is on
+    Metal2 already and takes no via."""
+    x, y = stage[side]
+    return x, slab + y, not (side == "input" and "en" in stage)
+
+
+def node_wire(top, x_track, ends, length=0.0, extend="down"):
+    """A node between two stages: from each end a Metal2 stub to its Metal3 track, the track
+    between them, drawn at least length long from the end away from extend.
+
+    Returns the y of both ends and the track's length."""
+    ys = []
+    for x, y, needs_via in ends:
+        if needs_via:
+            via(top, 1, x, y, lower_pad=False, vertical=False)
+        hline(top, METAL2, y, x - 0.145, x_track + 0.145, TRACK)
+        via(top, 2, x_track, y, vertical=False)
+        ys.append(y)
+    low, high = min(ys), max(ys)
+    if extend == "down":
+        low = min(low, high - length)
+    else:
+        high = max(high, low + length)
+    vline(top, METAL3, x_track, low - 0.105, high + 0.105, TRACK)
+    return ys, high - low
+
+
+# ==========================================================================================
+# ring_core
+# ==========================================================================================
+# Stages from the bottom of the column. Every hop but two spans two slabs; D3 -> D2 is drawn as
+# long as the others, and TAP, the only node that leaves the core, is the short one.
+COLUMN = ["nand", "d4", "d1", "d3", "d2"]
+# ring node: (driving stage, driven stage, track)
+RING = {"R0": ("nand", "d1", 0), "R1": ("d1", "d2", 1), "R2": ("d2", "d3", 0),
+        "R3": ("d3", "d4", 2), "TAP": ("d4", "nand", 1)}
+EQUALISED = "R2"
+
+
+def ring_core(lib, stages, width, lines, slices):
+    """Returns the cell, its size, each ring hop's length and each ring track's drawn length."""
+    top = lib.new_cell("ring_core")
+    kinds = ["nand" if name == "nand" else "dcell" for name in COLUMN]
+    slabs, track_x, size = column(top, stages, kinds, lines, slices, width)
+    slab_y = dict(zip(COLUMN, slabs))
+
+    # ---- ring nodes: Metal2 stubs to three Metal3 tracks beside the inverters ----
+    hops, drawn = {}, {}
+    for node, (source, sink, track) in RING.items():
+        ends = [end(stages[kinds[COLUMN.index(source)]], slab_y[source], "output"),
+                end(stages[kinds[COLUMN.index(sink)]], slab_y[sink], "input")]
+        length = drawn["R0"] if node == EQUALISED else 0.0
+        ys, drawn[node] = node_wire(top, track_x[track], ends, length)
+        hops[node] = abs(ys[1] - ys[0])
+        label(top, METAL3_TEXT, node, track_x[track], (ys[0] + ys[1]) / 2)
+    return top, size, hops, drawn
+
+
+# ==========================================================================================
+# stage_chain
+# ==========================================================================================
+# Each ring position between the stages that drive and load it in the ring, three slabs a position
+# from the bottom: (position, driver, stage under test, load, ring node of A, ring node of Y, Y's
+# track). A and Y copy their ring nodes' Metal3 track lengths. A runs on the first track; Y runs on
+# the next one where the ring runs the two nodes side by side (the NAND and dcell2), which couples
+# them 2.2 fF instead of 1.6 fF, and on the last one elsewhere.
+CHAIN = [("N", "dcell", "nand", "dcell", "TAP", "R0", 1),
+         ("1", "nand", "dcell", "dcell", "R0", "R1", 2),
+         ("2", "dcell", "dcell", "dcell", "R1", "R2", 1),
+         ("3", "dcell", "dcell", "dcell", "R2", "R3", 2),
+         ("4", "dcell", "dcell", "nand", "R3", "TAP", 2)]
+A_TRACK = 0
+
+
+def stage_chain(lib, stages, width, lines, slices, drawn):
+    """Returns the cell, its size and the track length of each A and Y."""
+    top = lib.new_cell("stage_chain")
+    kinds = [kind for position in CHAIN for kind in position[1:4]]
+    slabs, track_x, size = column(top, stages, kinds, lines, slices, width)
+    lengths = {}
+    for index, (position, driver, dut, load, a_node, y_node, y_track) in enumerate(CHAIN):
+        y_driver, y_dut, y_load = slabs[3 * index:3 * index + 3]
+        driver, dut, load = stages[driver], stages[dut], stages[load]
+        # A runs up from the driver, Y down from the load, each as long as its ring node's track
+        ends = [end(driver, y_driver, "output"), end(dut, y_dut, "input")]
+        ys, lengths[f"A{position}"] = node_wire(top, track_x[A_TRACK], ends, drawn[a_node], "up")
+        label(top, METAL3_TEXT, f"A{position}", track_x[A_TRACK], (ys[0] + ys[1]) / 2)
+        ends = [end(dut, y_dut, "output"), end(load, y_load, "input")]
+        ys, lengths[f"Y{position}"] = node_wire(top, track_x[y_track], ends, drawn[y_node], "down")
+        label(top, METAL3_TEXT, f"Y{position}", track_x[y_track], (ys[0] + ys[1]) / 2)
+        # S on the driver's input pad, Z on the load's output bar
+        label(top, METAL1_TEXT, f"S{position}", driver["input"][0], y_driver + POLY_BAR)
+        label(top, METAL1_TEXT, f"Z{position}", load["output"][0], y_load + OUT_BAR)
+    return top, size, lengths
+
+
+# ==========================================================================================
+def write(top, path):
+    """One GDS a top cell, holding the same cell objects as the other."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/ring_core.gds")
+    parser.add_argument("--chain-out", default="build/stage_chain.gds")
     args = parser.parse_args()
-    _, _, (width, height), lengths = build(pathlib.Path(args.out))
+    devices = read_devices()
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    stages, width, lines, slices = draw_cells(devices, lib)
+    core, (core_width, core_height), hops, drawn = ring_core(lib, stages, width, lines, slices)
+    chain, (chain_width, chain_height), lengths = stage_chain(lib, stages, width, lines, slices, drawn)
+    write(core, pathlib.Path(args.out))
+    write(chain, pathlib.Path(args.chain_out))
     for note in SNAPPED:
         print("grid:", note)
-    hops = ", ".join(f"{node} {length:.2f}" for node, length in lengths.items())
-    print(f"ring_core: {width:.2f} x {height:.2f} um, ring hops (um) {hops}, written to {args.out}")
+    hops = ", ".join(f"{node} {length:.2f}" for node, length in hops.items())
+    print(f"ring_core: {core_width:.2f} x {core_height:.2f} um, ring hops (um) {hops}, written to {args.out}")
+    tracks = ", ".join(f"{node} {length:.2f}" for node, length in lengths.items())
+    print(f"stage_chain: {chain_width:.2f} x {chain_height:.2f} um, A and Y tracks (um) {tracks}, "
+          f"written to {args.chain_out}")
 
 
 if __name__ == "__main__":
