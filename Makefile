@@ -10,7 +10,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: typ sweep testmode tmseq test layout gds datasheet model pnoise args clean
+.PHONY: typ sweep testmode tmseq test layout gds layout_plot datasheet model pnoise args clean
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -89,6 +89,10 @@ layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%.cdl)
 	done
 	signoff extract signoff/ring_core.toml $(DRAWN)
 	$(SIM) sweep --samples 0 --out build/sweep_extracted
+
+# The datasheet's layout figure: both drawn cells side by side, at one scale.
+layout_plot: $(DRAWN:%=build/%.gds)
+	$(PYTHON) scripts/plot_layout.py doc/plots/layout.png $(foreach cell,$(DRAWN),build/$(cell).gds:$(cell))
 
 datasheet:
 	@echo "make datasheet: the datasheet comes in a later step (signoff/pending lists it)"; exit 1

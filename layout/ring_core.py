@@ -594,7 +594,8 @@ def dcell(devices, lib, head_x, foot_x, header_order):
     x_out = header.sd[10]
 
     width = on_grid(max(header.x_right, footer.x_right, n1.x_right, x_in + 0.15))
-    p_implant(cell, 0, width + 0.30, PMOS_TOP - w_p1 / p1_fingers)
+    # pSD down to the header strip's tallest region, be it P1's finger or a network device
+    p_implant(cell, 0, width + 0.30, PMOS_TOP - max(header.heights))
     lines = {"D" + k: x for k, x in foot_heads.items()}
     lines.update({"DB" + k: x for k, x in head_heads.items()})
     return cell, width, x_in, x_out, lines

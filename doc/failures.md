@@ -165,6 +165,19 @@ named with it.
   and N2 and XNA to 3.96 um, but the slab's heights assumed P1 fingers of 2.0 um and N2 fingers of 1.5 um, so
   the fingers ran into the input bar and the N-well edge. The heights are now derived from the finger widths.
 
+## Open stage chain (layout/ring_core.py, stage_chain)
+
+- **A dcell with a narrower inverter had its VP shorted to VDD** (the planted fault's first draw, P1 at a
+  quarter of its width, Magic's extraction through `signoff extract`). The dcell's pSD reached down only as
+  far as P1's fingers, so the header's 1.2 um XPH5 hung out of it below 0.65 um fingers: N+ in the N-well,
+  a well tie on VP. pSD now reaches the header strip's tallest region; the drawn ring_core and stage_chain
+  are unchanged, polygon for polygon.
+- **A narrower P1 hardly moved the stage.** P1 at a quarter of its width slowed dcell1's rise by 16 % but
+  sped its fall by 25 % (less drain load on Y1, a lighter and sharper A1): the stage's sum fell 4 % and the
+  chain's period 0.8 % at tt (chain_period on the patched copy), below the model's 3 %. N2 at an eighth of
+  its width speeds the rise too (11 %), but doubles the fall: the stage's sum rises 44 to 50 % and the
+  chain's period 9 to 10 % at tt, ss_hot and ff_cold. The planted fault narrows N2.
+
 ## Enable latch and the enstop bench
 
 - **EN falling in mid-pulse cut CLK_OUT to a runt.** With RB = EN and the NAND on the raw EN, the enstop
