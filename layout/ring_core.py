@@ -5,9 +5,9 @@
 
 Usage: python3 layout/ring_core.py [--out build/ring_core.gds] [--chain-out build/stage_chain.gds]
 
-ring_core is the ring: nand_en and four dcells. stage_chain is the open stage chain: each ring
-position between the stages that drive and load it in the ring, its input and output wired as long
-as their ring nodes, for the model's stage tables.
+ring_core is the ring: nand_en and four dcells. stage_chain is the open stage chain for the model's
+stage tables: each ring position between the stages that drive and load it in the ring, in the ring's
+own slabs, with the four nodes around it drawn as the ring's wires.
 
 Device sizes are read from the subcircuits in analog/*.spice, so that the layout follows the
 schematic; lengths off the kit's 5 nm grid are drawn at the nearest grid point and listed.
@@ -801,7 +801,7 @@ def draw_cells(devices, lib):
 
 
 def column(top, stages, kinds, lines, slices, width):
-    """The code buffer row, the channel, the stages (kinds from the bottom) in one column and one
+    """The code buffer row, the channel, the stages (kinds from the bottom, None for an empty slab) in one column and one
     orientation with the code and tie lines over them, EN up to the highest NAND, and the rails.
 
     Returns each slab's y, the x of the ring tracks and the cell's size."""
@@ -862,9 +862,10 @@ def column(top, stages, kinds, lines, slices, width):
     pad(top, METAL2, x_tie, y_rail)
     via(top, 2, x_tie, y_rail)
 
-    # ---- the stages, one orientation ----
+    # ---- the stages, one orientation; a slab of kind None keeps its rails and ties only ----
     for kind, y in zip(kinds, slab_y):
-        top.add(gdstk.Reference(stages[kind]["cell"], (0, y)))
+        if kind:
+            top.add(gdstk.Reference(stages[kind]["cell"], (0, y)))
         supplies(top, 0, column_width, y, HEIGHT, NWELL_BOTTOM)
 
     # ---- EN on Metal4: the buffer row's EN gates, then up past every NAND's EN stack ----
@@ -892,11 +893,11 @@ def column(top, stages, kinds, lines, slices, width):
     return slab_y, track_x, (right - left, column_top)
 
 
-def end(stage, slab, side):
+def end(stage, slab, side, present=True):
     """(x, y, via) of a stage's input or output in a slab at y = slab; the NAND's input is on
-    Metal2 already and takes no via."""
+    Metal2 already and takes no via, and a stage that is not placed takes none either."""
     x, y = stage[side]
-    return x, slab + y, not (side == "input" and "en" in stage)
+    return x, slab + y, present and not (side == "input" and "en" in stage)
 
 
 def node_wire(top, x_track, ends, length=0.0, extend="down"):
@@ -954,38 +955,41 @@ def ring_core(lib, stages, width, lines, slices):
 # ==========================================================================================
 # stage_chain
 # ==========================================================================================
-# Each ring position between the stages that drive and load it in the ring, three slabs a position
-# from the bottom: (position, driver, stage under test, load, ring node of A, ring node of Y, Y's
-# track). A and Y copy their ring nodes' Metal3 track lengths. A runs on the first track; Y runs on
-# the next one where the ring runs the two nodes side by side (the NAND and dcell2), which couples
-# them 2.2 fF instead of 1.6 fF, and on the last one elsewhere.
-CHAIN = [("N", "dcell", "nand", "dcell", "TAP", "R0", 1),
-         ("1", "nand", "dcell", "dcell", "R0", "R1", 2),
-         ("2", "dcell", "dcell", "dcell", "R1", "R2", 1),
-         ("3", "dcell", "dcell", "dcell", "R2", "R3", 2),
-         ("4", "dcell", "dcell", "nand", "R3", "TAP", 2)]
-A_TRACK = 0
+# Each ring position in a column of its own, five slabs drawn as the ring's: its driver, the stage
+# under test and its load stand in their ring slabs, the other two slabs are left empty, and the four
+# nodes around the stage under test are the ring's own wires on the ring's tracks: S (the driver's
+# input), A, Y and Z (the load's output). Each node's neighbours on the tracks and their couplings
+# are then the ring's, but for the fifth ring node, which is not drawn. (position, driver, stage
+# under test, load), by their ring names.
+CHAIN = [("N", "d4", "nand", "d1"),
+         ("1", "nand", "d1", "d2"),
+         ("2", "d1", "d2", "d3"),
+         ("3", "d2", "d3", "d4"),
+         ("4", "d3", "d4", "nand")]
 
 
 def stage_chain(lib, stages, width, lines, slices, drawn):
-    """Returns the cell, its size and the track length of each A and Y."""
+    """Returns the cell, its size and the track length of each node."""
     top = lib.new_cell("stage_chain")
-    kinds = [kind for position in CHAIN for kind in position[1:4]]
+    into = {sink: node for node, (_, sink, _) in RING.items()}
+    out_of = {source: node for node, (source, _, _) in RING.items()}
+    kind_of = {name: "nand" if name == "nand" else "dcell" for name in COLUMN}
+    kinds = []
+    for _, driver, dut, load in CHAIN:
+        kinds += [kind_of[name] if name in (driver, dut, load) else None for name in COLUMN]
     slabs, track_x, size = column(top, stages, kinds, lines, slices, width)
     lengths = {}
-    for index, (position, driver, dut, load, a_node, y_node, y_track) in enumerate(CHAIN):
-        y_driver, y_dut, y_load = slabs[3 * index:3 * index + 3]
-        driver, dut, load = stages[driver], stages[dut], stages[load]
-        # A runs up from the driver, Y down from the load, each as long as its ring node's track
-        ends = [end(driver, y_driver, "output"), end(dut, y_dut, "input")]
-        ys, lengths[f"A{position}"] = node_wire(top, track_x[A_TRACK], ends, drawn[a_node], "up")
-        label(top, METAL3_TEXT, f"A{position}", track_x[A_TRACK], (ys[0] + ys[1]) / 2)
-        ends = [end(dut, y_dut, "output"), end(load, y_load, "input")]
-        ys, lengths[f"Y{position}"] = node_wire(top, track_x[y_track], ends, drawn[y_node], "down")
-        label(top, METAL3_TEXT, f"Y{position}", track_x[y_track], (ys[0] + ys[1]) / 2)
-        # S on the driver's input pad, Z on the load's output bar
-        label(top, METAL1_TEXT, f"S{position}", driver["input"][0], y_driver + POLY_BAR)
-        label(top, METAL1_TEXT, f"Z{position}", load["output"][0], y_load + OUT_BAR)
+    for index, (position, driver, dut, load) in enumerate(CHAIN):
+        slab_y = dict(zip(COLUMN, slabs[len(COLUMN) * index:len(COLUMN) * (index + 1)]))
+        placed = (driver, dut, load)
+        nodes = {"S": into[driver], "A": into[dut], "Y": out_of[dut], "Z": out_of[load]}
+        for port, node in nodes.items():
+            source, sink, track = RING[node]
+            ends = [end(stages[kind_of[source]], slab_y[source], "output", source in placed),
+                    end(stages[kind_of[sink]], slab_y[sink], "input", sink in placed)]
+            length = drawn["R0"] if node == EQUALISED else 0.0
+            ys, lengths[f"{port}{position}"] = node_wire(top, track_x[track], ends, length)
+            label(top, METAL3_TEXT, f"{port}{position}", track_x[track], (ys[0] + ys[1]) / 2)
     return top, size, lengths
 
 
@@ -1015,7 +1019,7 @@ def main():
     hops = ", ".join(f"{node} {length:.2f}" for node, length in hops.items())
     print(f"ring_core: {core_width:.2f} x {core_height:.2f} um, ring hops (um) {hops}, written to {args.out}")
     tracks = ", ".join(f"{node} {length:.2f}" for node, length in lengths.items())
-    print(f"stage_chain: {chain_width:.2f} x {chain_height:.2f} um, A and Y tracks (um) {tracks}, "
+    print(f"stage_chain: {chain_width:.2f} x {chain_height:.2f} um, node tracks (um) {tracks}, "
           f"written to {args.chain_out}")
 
 

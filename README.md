@@ -5,8 +5,8 @@ all-digital PLL of a duty-cycled wearable biosignal chip. A 6-bit code spans 480
 (ring frequency; the pad sees ring ÷ 2), the ring starts within nanoseconds of EN, and a test-mode counter lets the
 production tester read the frequency. Supply 1.08–1.32 V, 0–85 °C.
 
-**State: the ring core is drawn, checked and extracted; the rest of the analog macro is schematic with estimated
-wire loads. Not signed off.** The sign-off ends SIGNOFF OPEN: what is not met or not built yet is in
+**State: the ring core and the open stage chain (the model's characterisation cell) are drawn, checked and
+extracted; the rest of the analog macro is schematic with estimated wire loads. Not signed off.** The sign-off ends SIGNOFF OPEN: what is not met or not built yet is in
 `signoff/pending`, each row with its reason.
 
 ## Block diagram
@@ -43,7 +43,7 @@ present one), and no EN edge cuts a pulse on CLK_OUT or CKDIV.
 
 ## Results
 
-All figures below are from the CI run of commit "Sweep plot and table from make layout's sweep on the extracted
+All figures below but the stage chain's are from the CI run of commit "Sweep plot and table from make layout's sweep on the extracted
 core" (`bash .ci/run` on a fresh clone with an empty HOME, that is `make test`: pytest, `signoff run
 signoff/ring_core.toml`, `signoff run signoff/silringclockgen.toml`; 1582 s on 8 cores, 9769 CPU-seconds). The
 ring core is simulated from its extracted layout (capacitance only); the clock buffer, enable latch, divider and
@@ -74,6 +74,10 @@ schematic". Every corner unless the row names fewer.
 | project | settling to 0.1 % after a code change | ≤ 10 ns | 4.47 ns | ss_hot | met |
 | project | counter entered at four CKDIV phases, an abort, RST_N (tt) | 0 failures, ≤ 1 count | 0, 0.076 count | tt | met |
 | ring_core | core alone at code 63, extracted (its own configuration); DRC, LVS, extraction | ≥ 520 MHz | 545.0 MHz | ss_hot | SIGNOFF PASS |
+| ring_core | open stage chain, the five positions' rise and fall delays summed at code 63, extracted; DRC, LVS, extraction | ≤ 1923 ps | 1837.4 ps | ss_hot | SIGNOFF PASS |
+
+The stage chain's row is from `signoff run signoff/ring_core.toml -j 2` on the commit that drew the chain (the
+whole sign-off of the core and the chain: SIGNOFF PASS, 117 CPU-seconds against 43 for the core alone).
 
 The thinnest figure is S4: 199.55 µW at tt, of which the ring core takes 148 µW and the output driver 34 µW. The
 3 % margins that the frequency plan keeps at both ends of S1 under mismatch hold at every corner. Outside CI, at
@@ -103,6 +107,7 @@ summed from their run folders (one thread a run, all eight cores busy):
 | `pnoise` | 1 | 184 |
 | `idle` (S5) | 5 | 84 |
 | `ring_core` sign-off (drc, lvs, pex, three core runs, the planted layout fault), pytest, the GDS | | about 150 |
+| the open stage chain in that sign-off (drc, lvs, pex, three `chain_period` runs) | 3 | about 75 |
 
 ## On a fresh machine
 
@@ -110,8 +115,9 @@ summed from their run folders (one thread a run, all eight cores busy):
     make test            # pytest, the drawn core's sign-off, the macro's sign-off, the open items (what CI runs)
 
 Other commands: `make sweep` (all 64 codes at every corner, `doc/plots/sweep.png` and `doc/plots/sweep.csv`),
-`make layout` (draws the ring core, runs the kit's KLayout DRC and LVS and the project's latch-up and wide-metal
-measure, extracts the core's capacitance and runs the sweep on it), `make testmode TM=1 CODE=40` (the counter in
+`make layout` (draws the ring core and the open stage chain, runs the kit's KLayout DRC and LVS and the
+project's latch-up and wide-metal measure on each, extracts their capacitance and runs the sweep on the core),
+`make layout_plot` (`doc/plots/layout.png`, both drawn cells from their GDS), `make testmode TM=1 CODE=40` (the counter in
 ngspice with d_cosim against the transistors), `make tmseq` (the counter entered at four CKDIV phases and
 aborted). `make datasheet` and `make model` are not built yet and say so.
 
@@ -131,7 +137,7 @@ aborted). `make datasheet` and `make model` are not built yet and say so.
 | `analog/` | one block a file; `silringclockgen.spice` is the analog top |
 | `rtl/` | the test-mode counter and its d_cosim wrapper |
 | `benches/` | one ngspice deck a bench; `harness.spice` is the macro with its pin drivers and loads |
-| `layout/` | `ring_core.py` (gdstk) draws the core; `rules.py` measures latch-up and wide-metal spacing |
+| `layout/` | `ring_core.py` (gdstk) draws the core and the open stage chain; `rules.py` measures latch-up and wide-metal spacing |
 | `scripts/` | `freq.py` (frequency, steps, start-up, power, pulses from waveforms), `gmid.py` (sizing tables), `pnoise.py`, `plot_sweep.py`, `plot_layout.py` |
 | `sizing/` | the tables that `scripts/gmid.py` writes |
 | `signoff/` | the configurations, the locked limits copy, `pending` |

@@ -167,6 +167,12 @@ named with it.
 
 ## Open stage chain (layout/ring_core.py, stage_chain)
 
+- **The first chain's nodes carried 3 to 20 % less wiring than their ring nodes** (`signoff extract`, the sum
+  of each net's capacitors: A1 5.90 against R0's 6.09 fF, Y1 5.48 against R1's 6.86 fF). Each position stood
+  in three slabs with only A and Y drawn, on tracks of the ring's lengths, so the couplings to the ring's
+  other nodes (R1 has 2.18 fF to R2 alone) were missing, and the sum of the delays came out 1.1 % short of
+  the ring's period at ss_hot (chain_period against core_ring). Each position is now the ring's five slabs
+  with S, A, Y and Z drawn as the ring's own wires: every node within -4.3 to +2.8 % of its ring node.
 - **A dcell with a narrower inverter had its VP shorted to VDD** (the planted fault's first draw, P1 at a
   quarter of its width, Magic's extraction through `signoff extract`). The dcell's pSD reached down only as
   far as P1's fingers, so the header's 1.2 um XPH5 hung out of it below 0.65 um fingers: N+ in the N-well,
@@ -175,7 +181,7 @@ named with it.
 - **A narrower P1 hardly moved the stage.** P1 at a quarter of its width slowed dcell1's rise by 16 % but
   sped its fall by 25 % (less drain load on Y1, a lighter and sharper A1): the stage's sum fell 4 % and the
   chain's period 0.8 % at tt (chain_period on the patched copy), below the model's 3 %. N2 at an eighth of
-  its width speeds the rise too (11 %), but doubles the fall: the stage's sum rises 44 to 50 % and the
+  its width speeds the rise too (11 %), but doubles the fall: the stage's sum rises 44 to 51 % and the
   chain's period 9 to 10 % at tt, ss_hot and ff_cold. The planted fault narrows N2.
 
 ## Enable latch and the enstop bench

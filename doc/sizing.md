@@ -72,6 +72,37 @@ extracted capacitors on each net, against the estimates that the schematic carri
 The core is 34.1 x 49.8 um: the five stages stacked in one column in one orientation (NAND, D4, D1, D3, D2 from
 the bottom), the code lines vertical on Metal4 past each stage's gates, codein and codeinv below the column.
 
+### The open stage chain against the ring
+
+`layout/ring_core.py` draws `stage_chain` from the same cells: each ring position in five slabs laid out as the
+ring's, its driver, the stage under test and its load in their ring slabs, the other two slabs empty, and the
+four nodes around the stage under test (S, A, Y, Z) drawn as the ring's own wires on the ring's tracks. Run:
+`signoff extract signoff/ring_core.toml ring_core stage_chain`, the sum of the extracted capacitors on each net.
+
+| chain net (ring net) | N: A, Y | 1: A, Y | 2: A, Y | 3: A, Y | 4: A, Y |
+|---|---|---|---|---|---|
+| ring node | TAP, R0 | R0, R1 | R1, R2 | R2, R3 | R3, TAP |
+| ring (fF) | 5.72, 6.09 | 6.09, 6.86 | 6.86, 6.44 | 6.44, 6.70 | 6.70, 5.72 |
+| chain (fF) | 5.76, 6.26 | 6.24, 6.63 | 6.93, 6.60 | 6.60, 6.74 | 6.41, 5.72 |
+
+VP and A of the stages under test: 2.12-2.14 and 1.52 fF (ring 1.98-2.11 and 1.51-1.52), the NAND's VP 2.88 fF
+(2.87). The fifth ring node, not drawn, coupled 0.25-0.59 fF to the ring's A and Y.
+
+The sum of the five positions' rise and fall delays against the ring's period (`chain_period` and `core_ring`,
+`signoff run signoff/ring_core.toml`; code 0 by hand, the same two decks with the code low):
+
+| code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 63: chain / ring (ps) | 1161.3 / 1154.6 (+0.58 %) | 1837.4 / 1834.8 (+0.14 %) | 821.2 / 811.0 (+1.26 %) |
+| 0: chain / ring (ps) | 3436.3 / 3308.9 (+3.85 %) | 5263.4 / 5144.1 (+2.3 %) | not run |
+
+The wiring is the ring's; the rest of the difference is in the edges. The bench drives S from a standard-cell
+buffer: with S ramped over 0.15 ns instead, the code-63 sum at tt is 1154.7 ps, the ring's own. The load's
+output Z drives no gate: 15 fF on each Z takes 0.8 % off the code-0 sum. What remains at code 0 (+2.3 % at tt)
+is in the rises (4-5 % late at tt, the falls 1 %) and goes with a sharper input: A1 falls from 80 to 20 % in
+182 ps in the chain (S ramped over 0.5 ns, 15 fF on each Z), R0 in 232 ps in the ring (tt, code 0). The chain's delays stand for the ring's at the
+ring's own input slew, so the model's stage tables must be read against the input slew.
+
 ## 5. Crossings of process and supply
 
 The locked corners are slow or fast in both devices, with the matching supply and temperature. The crossings
