@@ -96,12 +96,13 @@ The sum of the five positions' rise and fall delays against the ring's period (`
 | 63: chain / ring (ps) | 1161.3 / 1154.6 (+0.58 %) | 1837.4 / 1834.8 (+0.14 %) | 821.2 / 811.0 (+1.26 %) |
 | 0: chain / ring (ps) | 3436.3 / 3308.9 (+3.85 %) | 5263.4 / 5144.1 (+2.3 %) | not run |
 
-The wiring is the ring's; the rest of the difference is in the edges. The bench drives S from a standard-cell
-buffer: with S ramped over 0.15 ns instead, the code-63 sum at tt is 1154.7 ps, the ring's own. The load's
-output Z drives no gate: 15 fF on each Z takes 0.8 % off the code-0 sum. What remains at code 0 (+2.3 % at tt)
-is in the rises (4-5 % late at tt, the falls 1 %) and goes with a sharper input: A1 falls from 80 to 20 % in
-182 ps in the chain (S ramped over 0.5 ns, 15 fF on each Z), R0 in 232 ps in the ring (tt, code 0). The chain's delays stand for the ring's at the
-ring's own input slew, so the model's stage tables must be read against the input slew.
+The wiring is the ring's; the rest of the difference is in how the bench drives the chain, one edge each way
+from rest, S from a standard-cell buffer, Z driving no gate. At code 63, S ramped over 0.15 ns instead gives
+1154.7 ps at tt, the ring's own period. At code 0 the chain's rises come 4-5 % late at tt (the falls 1 %);
+S ramped over 0.5 ns takes 0.7 % off the sum and 15 fF on each Z 0.8 % more, and S pulsed at the ring's period (3.31 ns) with 0.5 ns ramps, 15 fF
+on each Z and the third edges measured brings it to 3327.2 ps, +0.55 % from the ring's (tt; variants of
+chain_period by hand). The model's stage tables stand for the ring when they are taken in that state: a
+stage in its ring rhythm, its driver's input and its load's output loaded as in the ring.
 
 ## 5. Crossings of process and supply
 
