@@ -58,8 +58,8 @@ a row names another. A row whose test does not exist yet says so, and the item i
    * - R8
      - The model's stage tables could not come from the extracted transistors.
      - medium
-     - An open stage chain drawn by the layout script; not drawn yet.
-     - ``stage`` and ``model`` benches: on ``signoff/pending``.
+     - An open stage chain drawn by the layout script from the ring's cells: each position in the ring's own slabs, the four nodes around it drawn as the ring's wires, each within -4.3 to +2.8 % of its ring node's wiring; DRC, LVS and extraction beside the core.
+     - ``chain_period`` against ``core_ring`` in ``signoff run signoff/ring_core.toml`` (the sum of the five positions' delays within +0.14 to +1.26 % of the core's period at code 63; sizing notes, section 4). The ``model`` bench: on ``signoff/pending``.
    * - R9
      - A divider that drops or adds edges, or a ring too fast for the counter, passed every row.
      - medium
