@@ -10,7 +10,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: typ sweep testmode tmseq test layout gds datasheet model pnoise args clean
+.PHONY: typ sweep testmode tmseq flow test layout gds datasheet model pnoise args clean
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -47,6 +47,10 @@ endif
 # The counter entered at four CKDIV phases and aborted in mid-window, at 1.2 V, 27 C.
 tmseq: build/tm_counter.vvp
 	$(SIM) tmseq --corner tt --samples 0 --out build/tmseq
+
+# The counter through the kit's stock OpenROAD flow at 700 MHz, timed at the slow and fast corners.
+flow:
+	$(SIM) flow --out build/flow_signoff
 
 # pytest, the drawn core and its own sign-off, then the macro's sign-off, then what is still open.
 test: build/tm_counter.vvp gds

@@ -196,3 +196,9 @@ named with it.
 - **tmseq found COUNT cleared 5 ns after the last TM fall** (tmseq at tt, code 0, first run). The requests are
   retimed by CKDIV, so TM fell up to a CKDIV period (6.4 ns) after its request, past the closing RST_N pulse 10 ns
   after it. The RST_N pulse now comes 25 ns after the last request.
+- **The routed counter missed 700 MHz by 0.20 ns at the slow corner** (flow/run.sh, first run: the kit's slow
+  Liberty corner with the 5 % late derate). The path was the 10-bit increment and its compare with 1023 for the
+  saturation, one CKDIV cycle. Fixed by splitting the count: the low nibble counts every window edge, its wrap is
+  registered and counted by the six high bits one edge later, and a sticky flag marks more than 1023 edges, so
+  COUNT saturates where the full count wrapped. The same flow then gave +0.085 ns setup slack at the slow
+  corner and +0.064 ns hold slack at the fast corner, with no violation.
