@@ -22,8 +22,13 @@ module tm_counter (
     // ---- resets -------------------------------------------------------------------------
     // RST_N clears everything; TM = 0 everything but COUNT. Both assert asynchronously, and each
     // clock domain releases its reset through its own two-flop synchroniser.
-    logic run_n;
-    assign run_n = TM & RST_N;
+    // The reset terms are always_comb, not continuous assignments: always_comb runs once at time
+    // zero after every flop's process has started, so a reset held from power-up (TM tied low,
+    // RST_N low from the start) reaches the flops in simulation as an edge. With assign it did
+    // not, and DONE, or COUNT too, stayed unknown after RST_N until the first clock edge.
+    logic run_n, rst_in_n;
+    always_comb run_n    = TM & RST_N;
+    always_comb rst_in_n = RST_N;
 
     // ---- CKDIV domain, ungated ----------------------------------------------------------
     // The synchroniser's output is both the clock gate's enable and the gated domain's reset, so
@@ -71,9 +76,9 @@ module tm_counter (
     assign ref_run_n = ref_sync[1];
 
     logic [1:0] por_sync;                   // result register: RST_N alone
-    always_ff @(posedge REF_CLK or negedge RST_N)
-        if (!RST_N) por_sync <= 2'b00;
-        else        por_sync <= {por_sync[0], 1'b1};
+    always_ff @(posedge REF_CLK or negedge rst_in_n)
+        if (!rst_in_n) por_sync <= 2'b00;
+        else           por_sync <= {por_sync[0], 1'b1};
     logic por_n;
     assign por_n = por_sync[1];
 

@@ -196,3 +196,10 @@ named with it.
 - **tmseq found COUNT cleared 5 ns after the last TM fall** (tmseq at tt, code 0, first run). The requests are
   retimed by CKDIV, so TM fell up to a CKDIV period (6.4 ns) after its request, past the closing RST_N pulse 10 ns
   after it. The RST_N pulse now comes 25 ns after the last request.
+
+## The counter's own bench (`benches/logic.py`, Icarus)
+
+- **DONE stayed unknown after RST_N with TM low from power-up, and COUNT too with RST_N low from the start**,
+  until the first REF edge (`benches/logic_reset_tb.sv`, first run: reset_unknown_bits = 20 over 36 cases).
+  The reset terms were continuous assignments, whose first value Icarus sets before the flops wait on them, so no
+  reset edge came. They are now always_comb, which runs at time zero after every process has started: 0 bits.
