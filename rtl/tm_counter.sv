@@ -51,20 +51,33 @@ module tm_counter (
     logic       ck_rdy;                     // high from the first gated edge
     logic       ck_seen;                    // synchronised window has been high
     logic       ck_ack;                     // window closed, count frozen
-    logic [9:0] ck_count;
+    // The count is split so that no carry crosses more than six bits in one CKDIV cycle: the low
+    // nibble counts every edge of the window, its wrap is registered, and the high six bits count
+    // it one edge later. A full 10-bit increment with its saturation compare missed 700 MHz at the
+    // slow corner by 0.2 ns. The last carry lands on the edge that raises ACK.
+    logic [3:0] ck_count_lo;
+    logic       ck_carry;                   // the low nibble wrapped on the last edge
+    logic [5:0] ck_count_hi;
+    logic       ck_over;                    // more than 1023 edges: COUNT saturates
     always_ff @(posedge gclk or negedge ck_run_n)
         if (!ck_run_n) begin
             ck_win_sync <= 2'b00;
             ck_rdy      <= 1'b0;
             ck_seen     <= 1'b0;
             ck_ack      <= 1'b0;
-            ck_count    <= '0;
+            ck_count_lo <= '0;
+            ck_carry    <= 1'b0;
+            ck_count_hi <= '0;
+            ck_over     <= 1'b0;
         end else begin
             ck_win_sync <= {ck_win_sync[0], win_ref};
             ck_rdy      <= 1'b1;
             if (ck_win_sync[1])              ck_seen <= 1'b1;
             if (ck_seen && !ck_win_sync[1])  ck_ack  <= 1'b1;
-            if (ck_win_sync[1] && ck_count != SAT) ck_count <= ck_count + 10'd1;
+            if (ck_win_sync[1])              ck_count_lo <= ck_count_lo + 4'd1;
+            ck_carry <= ck_win_sync[1] && (ck_count_lo == 4'hf);
+            if (ck_carry)                    ck_count_hi <= ck_count_hi + 6'd1;
+            if (ck_carry && ck_count_hi == 6'h3f) ck_over <= 1'b1;
         end
 
     // ---- REF domain resets --------------------------------------------------------------
@@ -133,10 +146,10 @@ module tm_counter (
 
     // ---- result register ----------------------------------------------------------------
     // Kept through TM = 0, so that the tester can drop TM and then read it. The multi-bit path
-    // from ck_count is quasi-static: stable for two REF cycles before it is loaded.
+    // from the count is quasi-static: stable for two REF cycles before it is loaded.
     always_ff @(posedge REF_CLK or negedge por_n)
         if (!por_n)          COUNT <= '0;
-        else if (load_count) COUNT <= ck_count;
+        else if (load_count) COUNT <= ck_over ? SAT : {ck_count_hi, ck_count_lo};
         else if (load_zero)  COUNT <= '0;
 endmodule
 
