@@ -177,13 +177,23 @@ module logic_tb;
         gated_since_win = 0;
         first_step      = 1'b1;
     end
-    always @(u_dut.ck_count)
-        if (!garbage && u_dut.ck_count !== 10'd0) begin
-            check(u_dut.ck_ack !== 1'b1, "the count stands still once ACK is up");
-            if (first_step)
-                check(gated_since_win >= 3, $sformatf("the count starts on gated edge %0d of the window, not before the third",
-                                                      gated_since_win));
-            first_step = 1'b0;
+    // The count is the low nibble, its registered carry and the high six bits, so the count of
+    // the window is whole one gated edge after the window's last: with ACK, not before.
+    wire [9:0] ck_count = {u_dut.ck_count_hi, u_dut.ck_count_lo};
+    always @(posedge u_dut.gclk)
+        if (!garbage) begin
+            logic [9:0] count_before;
+            logic       ack_before;
+            count_before = ck_count;
+            ack_before = u_dut.ck_ack;
+            #0.001;
+            if (ck_count !== count_before && ck_count !== 10'd0) begin
+                check(ack_before !== 1'b1, "the count stands still once ACK is up");
+                if (first_step)
+                    check(gated_since_win >= 3, $sformatf("the count starts on gated edge %0d of the window, not before the third",
+                                                          gated_since_win));
+                first_step = 1'b0;
+            end
         end
     always @(posedge u_dut.win_ref)
         if (!garbage)
@@ -267,31 +277,40 @@ module logic_tb;
 
     // ---- random start state -------------------------------------------------------------
     // Every register of the counter at a random value; RST_N must clear what matters. The kit
-    // cell's gate latch is a primitive and cannot be set from here.
+    // cell's gate latch is a primitive and cannot be set from here. The synchronisers go first:
+    // a domain whose synchroniser then holds its reset has its registers at zero, as a held
+    // asynchronous reset keeps them, and a deposit there would stay in the simulator.
     task automatic scramble();
         int r;
         garbage = 1'b1;
         u_dut.ck_sync      = $random(seed);
-        u_dut.ck_win_sync  = $random(seed);
-        u_dut.ck_rdy       = $random(seed);
-        u_dut.ck_seen      = $random(seed);
-        u_dut.ck_ack       = $random(seed);
-        u_dut.ck_count     = $random(seed);
         u_dut.ref_sync     = $random(seed);
         u_dut.por_sync     = $random(seed);
-        u_dut.ref_rdy_sync = $random(seed);
-        u_dut.ref_ack_sync = $random(seed);
-        u_dut.timer        = $random(seed);
-        u_dut.win_ref      = $random(seed);
-        u_dut.DONE         = $random(seed);
-        u_dut.COUNT        = $random(seed);
-        r = $random(seed) & 3;
-        case (r)
-            0:       u_dut.state = u_dut.S_WAIT_RDY;
-            1:       u_dut.state = u_dut.S_WINDOW;
-            2:       u_dut.state = u_dut.S_WAIT_ACK;
-            default: u_dut.state = u_dut.S_DONE;
-        endcase
+        if (u_dut.ck_sync[1] === 1'b1) begin
+            u_dut.ck_win_sync  = $random(seed);
+            u_dut.ck_rdy       = $random(seed);
+            u_dut.ck_seen      = $random(seed);
+            u_dut.ck_ack       = $random(seed);
+            u_dut.ck_count_lo  = $random(seed);
+            u_dut.ck_carry     = $random(seed);
+            u_dut.ck_count_hi  = $random(seed);
+            u_dut.ck_over      = $random(seed);
+        end
+        if (u_dut.ref_sync[1] === 1'b1) begin
+            u_dut.ref_rdy_sync = $random(seed);
+            u_dut.ref_ack_sync = $random(seed);
+            u_dut.timer        = $random(seed);
+            u_dut.win_ref      = $random(seed);
+            u_dut.DONE         = $random(seed);
+            r = $random(seed) & 3;
+            case (r)
+                0:       u_dut.state = u_dut.S_WAIT_RDY;
+                1:       u_dut.state = u_dut.S_WINDOW;
+                2:       u_dut.state = u_dut.S_WAIT_ACK;
+                default: u_dut.state = u_dut.S_DONE;
+            endcase
+        end
+        if (u_dut.por_sync[1] === 1'b1) u_dut.COUNT = $random(seed);
     endtask
 
     // RST_N falls just after the scramble, before any clock edge can move the registers. The
