@@ -203,3 +203,15 @@ named with it.
   until the first REF edge (`benches/logic_reset_tb.sv`, first run: reset_unknown_bits = 20 over 36 cases).
   The reset terms were continuous assignments, whose first value Icarus sets before the flops wait on them, so no
   reset edge came. They are now always_comb, which runs at time zero after every process has started: 0 bits.
+- **The random-state check found COUNT at 1023 and ACK up after RST_N** (`python3 benches/logic.py --table
+  tests/cases/model_typical.tbl`, first run on the model: failures = 98, random state 2). The scramble had set the
+  gated count while its synchroniser held the reset, so no reset edge came; it now leaves such a domain at zero: 0.
+
+## The real-number model (`model/silringclockgen_model.sv`, `tests/test_model.py`)
+
+- **The ring ran with no delay at all** (first run, every delay 0.1 ns): an event control on one bit of the ring
+  vector woke on a change of any bit and took that for a cancelled edge. Each node now waits on the level of its
+  own target, so only a real change cancels a pending edge.
+- **A stop with EN falling late in Q's low phase ended one pulse early** (`tests/test_model.py`, stop at 11 of 32
+  phases). At the CK rise that sets Q the latch saw CK high and Q still low, and passed EN. The latch is now open
+  only while the divider's state is low too, as the transistors' inverted CK and slow stack keep it closed there.
