@@ -209,9 +209,9 @@ named with it.
 
 ## The real-number model (`model/silringclockgen_model.sv`, `tests/test_model.py`)
 
-- **The ring ran with no delay at all** (first run, every delay 0.1 ns): an event control on one bit of the ring
-  vector woke on a change of any bit and took that for a cancelled edge. Each node now waits on the level of its
-  own target, so only a real change cancels a pending edge.
+- **The ring switched with no delay and the run hung at EN** (first run, every delay 0.1 ns): an event control
+  on one bit of the ring vector woke on a change of any bit and took that for a cancelled edge. Each node now
+  waits on the level of its own target, so only a real change cancels a pending edge.
 - **A stop with EN falling late in Q's low phase ended one pulse early** (`tests/test_model.py`, code 63, EN
   falling 11/16 of a CLK_OUT period after a rise). At the CK rise that sets Q the latch saw CK high and Q still
   low, and passed EN. The latch is now open only while the divider's state is low too, as the transistors'
