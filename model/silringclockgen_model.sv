@@ -149,6 +149,9 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
     end
 
     // ---- ring: R0 = not (TAP and ENL), R(k) = not R(k-1) ----------------------------------
+    // The period is the sum of the ten delays. From rest the tap falls four stages after the
+    // NAND's release and rises a half period later, and that CK rise sets Q: the first edge
+    // comes about a whole ring period after ENL, not half of one.
     // R0 falls after the NAND's release delay when ENL rose after the tap, else after its own
     // fall delay; ENL falling raises R0 as the tap falling does.
     for (genvar p = 0; p < POSITIONS; p++) begin : g_position
@@ -159,9 +162,9 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
             wait (loaded && ring[p] !== target[p]);
             level = target[p];
             code  = code_now();
-            if (level)                             delay = rise_ns[code * POSITIONS + p];
+            if (level)                                   delay = rise_ns[code * POSITIONS + p];
             else if (p == 0 && t_enl_rise >= t_tap_rise) delay = enl_nand_fall[code];
-            else                                   delay = fall_ns[code * POSITIONS + p];
+            else                                         delay = fall_ns[code * POSITIONS + p];
             fork
                 #(delay);
                 wait (target[p] !== level);
