@@ -215,3 +215,29 @@ named with it.
 - **tmseq found COUNT cleared 5 ns after the last TM fall** (tmseq at tt, code 0, first run). The requests are
   retimed by CKDIV, so TM fell up to a CKDIV period (6.4 ns) after its request, past the closing RST_N pulse 10 ns
   after it. The RST_N pulse now comes 25 ns after the last request.
+- **The routed counter missed 700 MHz by 0.20 ns at the slow corner** (flow/run.sh, first run: the kit's slow
+  Liberty corner with the 5 % late derate). The path was the 10-bit increment and its compare with 1023 for the
+  saturation, one CKDIV cycle. Fixed by splitting the count: the low nibble counts every window edge, its wrap is
+  registered and counted by the six high bits one edge later, and a sticky flag marks more than 1023 edges, so
+  COUNT saturates where the full count wrapped. The same flow then gave +0.085 ns setup slack at the slow
+  corner and +0.064 ns hold slack at the fast corner, with no violation.
+
+## The counter's own bench (`benches/logic.py`, Icarus)
+
+- **DONE stayed unknown after RST_N with TM low from power-up, and COUNT too with RST_N low from the start**,
+  until the first REF edge (`benches/logic_reset_tb.sv`, first run: reset_unknown_bits = 20 over 36 cases).
+  The reset terms were continuous assignments, whose first value Icarus sets before the flops wait on them, so no
+  reset edge came. They are now always_comb, which runs at time zero after every process has started: 0 bits.
+- **The random-state check found COUNT at 1023 and ACK up after RST_N** (`python3 benches/logic.py --table
+  tests/cases/model_typical.tbl`, first run on the model: failures = 98, random state 2). The scramble had set the
+  gated count while its synchroniser held the reset, so no reset edge came; it now leaves such a domain at zero: 0.
+
+## The real-number model (`model/silringclockgen_model.sv`, `tests/test_model.py`)
+
+- **The ring switched with no delay and the run hung at EN** (first run, every delay 0.1 ns): an event control
+  on one bit of the ring vector woke on a change of any bit and took that for a cancelled edge. Each node now
+  waits on the level of its own target, so only a real change cancels a pending edge.
+- **A stop with EN falling late in Q's low phase ended one pulse early** (`tests/test_model.py`, code 63, EN
+  falling 11/16 of a CLK_OUT period after a rise). At the CK rise that sets Q the latch saw CK high and Q still
+  low, and passed EN. The latch is now open only while the divider's state is low too, as the transistors'
+  inverted CK and slow stack keep it closed there.
