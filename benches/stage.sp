@@ -1,0 +1,151 @@
+* stage: rise and fall delay of each ring position at every code, and the clock path's delays
+* ==========================================================================================
+* stage.sp    Stage delays against code, and the clock path's delays
+* ==========================================================================================
+.include ../analog/silringclockgen.spice
+.include ../analog/stage_chain.spice
+.param vdd=1.2
+
+* ---- supplies ----------------------------------------------------------------------------
+VDD   VDD   0  {vdd}
+* the pin drivers' own supply, as in the harness
+VDRV  VDRV  0  {vdd}
+
+* ---- stage chain -------------------------------------------------------------------------
+* EN held high, so that codein passes the code to the chain's networks
+VEN   EN_SRC  0  {vdd}
+XDRV_EN  EN  EN_SRC  VDRV 0  sg13g2_buf_1
+XCH   EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++     SN AN YN ZN S1 A1 Y1 Z1 S2 A2 Y2 Z2 S3 A3 Y3 Z3 S4 A4 Y4 Z4 VDD 0  stage_chain
+
+* ---- drivers closed into a loop ----------------------------------------------------------
+* Each position's driver is the ring's preceding stage, so its output A is shaped as in the ring.
+* A starved stage does not reach the rail within half a period at low codes, so its delay
+* depends on the spacing of its input edges: the drivers are timed as in the ring, each one's
+* input S taken from the driver before it through ideal bridges (A4 -> SN -> AN -> S1 -> A1 ...,
+* five inversions), and each A sees an edge every half period of that loop at every code and
+* corner. The bridges add about 10 ps a position, under 2 % of the half period at code 63.
+* The loop starts when START rises, from the state it holds with SN forced low.
+ALOOPIN  [AN A1 A2 A3 A4]  [an_d a1_d a2_d a3_d a4_d]  tobits
+VSTART   START  0  PWL(0 0 0.5n 0 0.51n {vdd})
+ASTART   [START]  [start_d]  tobits
+AGO      [a4_d start_d]  sn_d  and2
+ALOOPOUT [sn_d an_d a1_d a2_d a3_d]  [SN S1 S2 S3 S4]  toloop
+.model toloop   dac_bridge  out_low=0 out_high={vdd} t_rise=10p t_fall=10p
+
+* ---- code counter ------------------------------------------------------------------------
+* The loop clocks the code: a 6-bit count advances every three half periods of the loop, from 0
+* to 63, and the run stops when it reaches 64. The first half period after a change carries the
+* code lines' and the rails' settling; the two after it give each position one rise and one fall
+* at the new code (stage_tables.py).
+AENN   start_d  start_n  inv
+* a 2 ps pulse at each edge of AN, and a ring of three flops that passes one pulse in three
+AHD    an_d  an_dd  dly2p
+AHP    [an_d an_dd]  half  xor2
+AM0    m2  half  start_n  null     m0  m0n  dff
+AM1    m0  half  null     start_n  m1  m1n  dff
+AM2    m1  half  null     start_n  m2  m2n  dff
+* the count waits for the ring counter's first turn, so that code 0 too follows three half periods
+AW     start_d  m0  null  start_n  warm  warm_n  dff
+AC0    c0n  m0    null warm_n  c0  c0n  dff
+AC1    c1n  c0n   null warm_n  c1  c1n  dff
+AC2    c2n  c1n   null warm_n  c2  c2n  dff
+AC3    c3n  c2n   null warm_n  c3  c3n  dff
+AC4    c4n  c3n   null warm_n  c4  c4n  dff
+AC5    c5n  c4n   null warm_n  c5  c5n  dff
+AC6    c6n  c5n   null warm_n  c6  c6n  dff
+ACODE  [c0 c1 c2 c3 c4 c5]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SRC CODE5_SRC]  tovolts
+XDRV_C0  CODE0  CODE0_SRC  VDRV 0  sg13g2_buf_1
+XDRV_C1  CODE1  CODE1_SRC  VDRV 0  sg13g2_buf_1
+XDRV_C2  CODE2  CODE2_SRC  VDRV 0  sg13g2_buf_1
+XDRV_C3  CODE3  CODE3_SRC  VDRV 0  sg13g2_buf_1
+XDRV_C4  CODE4  CODE4_SRC  VDRV 0  sg13g2_buf_1
+XDRV_C5  CODE5  CODE5_SRC  VDRV 0  sg13g2_buf_1
+* the code read back from the pins, -1 before the start
+BMON CODEMON 0 V = v(START) > vdd/2 ? (v(CODE0) > vdd/2) + 2*(v(CODE1) > vdd/2) + 4*(v(CODE2) > vdd/2)
++ + 8*(v(CODE3) > vdd/2) + 16*(v(CODE4) > vdd/2) + 32*(v(CODE5) > vdd/2) : -1
+
+* ---- clock path on the tap ----------------------------------------------------------------
+* Y4 is the tap: clkbuf, the divider, the enable latch and the output driver hang on it as in
+* silringclockgen.spice, with its estimated wire loads, the pad and the counter's pin.
+XBUF  Y4 CK VDD 0                 clkbuf
+XENL  EN Q CK ENL VDD 0           enlatch
+XDIV  CK ENL Q VDD 0              tspc_div2
+XOUT  Q ENL CLK_OUT CKDIV VDD 0   outdrv
+CWTAP  Y4   0  2f
+CWCK   CK   0  3f
+CWQ    Q    0  3f
+CWENL  ENL  0  10f
+CPAD   CLK_OUT  0  60f
+CCKDIV CKDIV    0  15f
+.ic v(enl)={vdd}
+
+* ---- enable replica ----------------------------------------------------------------------
+* An enable latch driven by clean edges on EN, Q and CK, loaded as ENL is in the macro: the
+* NAND's EN input (its A held high, its output on a dcell as R0 is), the code gates, the
+* divider's reset, the output gate and the wire. It has its own code, stepped 0 to 63 in windows
+* of tcode, because ENL switches the code gates as it starts the NAND. In each window EN rises
+* while Q is low and CK high, as at a start; then Q rises, EN falls, and the fall of Q lets the
+* latch take EN, as at a stop. The NAND's A is low from after the stop until before the next
+* window, to bring its output high again. The edges keep 0.2 ns between each arc's end at
+* ss_hot and the next edge, and stage_tables.py reads the window from tcode.
+.param tcode=2.4n tedge=20p
+VCLKR  CLKR_SRC  0  PULSE(0 {vdd} {tcode} {tedge} {tedge} {tcode/2-tedge} {tcode})
+ACLKR  [CLKR_SRC]  [clkr_d]  tobits
+AR0   r0n  clkr_d  null null  r0  r0n  dff
+AR1   r1n  r0n     null null  r1  r1n  dff
+AR2   r2n  r1n     null null  r2  r2n  dff
+AR3   r3n  r2n     null null  r3  r3n  dff
+AR4   r4n  r3n     null null  r4  r4n  dff
+AR5   r5n  r4n     null null  r5  r5n  dff
+AR6   r6n  r5n     null null  r6  r6n  dff
+ACODER [r0 r1 r2 r3 r4 r5]  [CODER0_SRC CODER1_SRC CODER2_SRC CODER3_SRC CODER4_SRC CODER5_SRC]  tovolts
+XDRV_R0  CODER0  CODER0_SRC  VDRV 0  sg13g2_buf_1
+XDRV_R1  CODER1  CODER1_SRC  VDRV 0  sg13g2_buf_1
+XDRV_R2  CODER2  CODER2_SRC  VDRV 0  sg13g2_buf_1
+XDRV_R3  CODER3  CODER3_SRC  VDRV 0  sg13g2_buf_1
+XDRV_R4  CODER4  CODER4_SRC  VDRV 0  sg13g2_buf_1
+XDRV_R5  CODER5  CODER5_SRC  VDRV 0  sg13g2_buf_1
+VENR  ENR_SRC 0  PULSE(0 {vdd} 0.1n {tedge} {tedge} {0.9n-tedge} {tcode})
+XDRV_ENR  ENR  ENR_SRC  VDRV 0  sg13g2_buf_1
+VQR   QR   0  PULSE(0 {vdd} 0.8n {tedge} {tedge} {0.4n-tedge} {tcode})
+VAR   AR   0  PULSE({vdd} 0 1.3n {tedge} {tedge} {0.9n-tedge} {tcode})
+VCKR  CKR  0  {vdd}
+XENLR ENR QR CKR ENLR VDD 0       enlatch
+XCIR  CODER0 CODER1 CODER2 CODER3 CODER4 CODER5 ENLR DR0 DR1 DR2 DR3 DR4 DR5 VDD 0  codein
+XCVR  DR0 DR1 DR2 DR3 DR4 DR5 DBR0 DBR1 DBR2 DBR3 DBR4 DBR5 VDD 0  codeinv
+XNR   AR ENLR DR0 DR1 DR2 DR3 DR4 DR5 DBR0 DBR1 DBR2 DBR3 DBR4 DBR5 R0R VDD 0  nand_en
+XLR   R0R R1R DR0 DR1 DR2 DR3 DR4 DR5 DBR0 DBR1 DBR2 DBR3 DBR4 DBR5 VDD 0  dcell
+XDIVR CKR ENLR QDR VDD 0          tspc_div2
+XOUTR QR ENLR OUTR DIVR VDD 0     outdrv
+CWENLR ENLR 0  10f
+.ic v(enlr)=0
+
+* ---- digital models and the stop ------------------------------------------------------------
+* XSPICE's default delays of 1 ns would destroy the loop's timing: 1 ps
+.model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model tovolts  dac_bridge  out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model inv      d_inverter  rise_delay=1p fall_delay=1p
+.model and2     d_and       rise_delay=1p fall_delay=1p
+.model xor2     d_xor       rise_delay=1p fall_delay=1p
+.model dly2p    d_buffer    rise_delay=2p fall_delay=2p
+.model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+* the run stops once both the chain's count and the replica's have reached 64
+ADONE  [c6 r6]  done_d  and2
+ASTOP  [done_d]  [STOPV]  tovolts
+
+* ---- run ---------------------------------------------------------------------------------
+* Trapezoidal steps of at most 10 ps at reltol 1e-3, and the default trtol of 7 that XSPICE would
+* lower to 1: within 0.1 % of the ring period of a run at 2 ps and reltol 1e-4 (tt, every code),
+* at a third of its CPU time.
+.options method=trap reltol=1e-3
+.save v(codemon) v(an) v(yn) v(a1) v(y1) v(a2) v(y2) v(a3) v(y3) v(a4) v(y4)
++ v(ck) v(q) v(clk_out) v(ckdiv) v(enr) v(qr) v(enlr) v(r0r) v(stopv)
+.tran 10p 1u
+.control
+set xtrtol=7
+stop when v(stopv) > 0.6
+run
+wrdata stage.txt v(codemon) v(an) v(yn) v(a1) v(y1) v(a2) v(y2) v(a3) v(y3) v(a4) v(y4)
+wrdata clock.txt v(ck) v(q) v(clk_out) v(ckdiv) v(enr) v(qr) v(enlr) v(r0r)
+.endc

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# make_stage_cases.py    A stage run of known delays for stage_tables.py
+# ==========================================================================================
+"""Writes tests/cases/stage_known/stage.txt.gz and clock.txt.gz: the stage bench's two wave files as the chain's
+loop and the enable replica would give them, with linear 20 ps edges and delays set here, so that
+tests/test_stage_tables.py can check model/stage_tables.py against them:
+    python3 tests/make_stage_cases.py
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent / "cases" / "stage_known"
+VDD = 1.2
+EDGE = 20e-12
+TCODE = 2.4e-9      # the replica's window, as benches/stage.sp
+CODES = 64
+
+
+def rise_delay(k, n):
+    """Known rise delay of position k (0 = the NAND) at code n, s."""
+    return (300 - 3 * n + 10 * k) * 1e-12
+
+
+def fall_delay(k, n):
+    return (200 - 2 * n + 7 * k) * 1e-12
+
+
+ENL_NAND = [(150 + n) * 1e-12 for n in range(CODES)]
+FIXED = {"en_enl_rise": 260e-12, "q_enl_fall": 400e-12, "tap_ck_rise": 210e-12, "tap_ck_fall": 170e-12,
+         "ck_q_rise": 120e-12, "ck_q_fall": 170e-12, "q_out_rise": 230e-12, "q_out_fall": 240e-12,
+         "q_div_rise": 210e-12, "q_div_fall": 220e-12}
+
+
+def toggles(start_level, times):
+    """(start level, sorted toggle times) of one digital-looking wave."""
+    return start_level, sorted(times)
+
+
+def sample(t, wave):
+    level, times = wave
+    points_t, points_v = [0.0], [level]
+    for when in times:
+        points_t += [when - EDGE / 2, when + EDGE / 2]
+        points_v += [level, VDD - level]
+        level = VDD - level
+    return np.interp(t, points_t, points_v)
+
+
+def main():
+    HERE.mkdir(parents=True, exist_ok=True)
+    # the chain: A of position k toggles every half period H, k H / 5 after the loop's start of each half period;
+    # the code steps every three half periods, 0.1 ns after the start of the first
+    a_times, y_times, codemon_steps, t = [[] for _ in range(5)], [[] for _ in range(5)], [], 0.5e-9
+    first = [1, 0, 1, 0, 1]  # A's level before each position's first toggle
+    level = list(first)
+    for n in range(CODES):
+        half = 5 * (rise_delay(2, n) + fall_delay(2, n)) / 2
+        codemon_steps.append((t + 0.1e-9, n))
+        for j in range(3):
+            for k in range(5):
+                when = t + j * half + k * half / 5
+                a_times[k].append(when)
+                falling = level[k] == 1
+                # an edge before the pins change is still the last code's
+                code = n if when >= t + 0.1e-9 or n == 0 else n - 1
+                y_times[k].append(when + (rise_delay(k, code) if falling else fall_delay(k, code)))
+                level[k] = 1 - level[k]
+        t += 3 * half
+    # the count reaches 64: the pins read 0 again until the run stops
+    codemon_steps.append((t + 0.1e-9, 0))
+    t_chain = t + 1e-9
+    # the replica: EN rises at 0.1 ns, Q rises at 0.8 ns and falls at 1.2 ns, EN falls at 1.0 ns in each window
+    enr, qr, enlr, r0r = [], [], [], []
+    for n in range(CODES):
+        base = n * TCODE
+        enr += [base + 0.1e-9, base + 1.0e-9]
+        qr += [base + 0.8e-9, base + 1.2e-9]
+        enlr += [base + 0.1e-9 + FIXED["en_enl_rise"], base + 1.2e-9 + FIXED["q_enl_fall"]]
+        r0r += [base + 0.1e-9 + FIXED["en_enl_rise"] + ENL_NAND[n], base + 1.4e-9]
+    # the clock path on Y4: CK follows, Q toggles on CK's rise, CLK_OUT and CKDIV follow Q
+    y4_level, ck, q, out, div, q_level = 0, [], [], [], [], 0
+    for when in y_times[4]:
+        y4_level = 1 - y4_level
+        ck.append(when + (FIXED["tap_ck_rise"] if y4_level else FIXED["tap_ck_fall"]))
+        if y4_level:
+            q_level = 1 - q_level
+            q_when = ck[-1] + (FIXED["ck_q_rise"] if q_level else FIXED["ck_q_fall"])
+            q.append(q_when)
+            out.append(q_when + (FIXED["q_out_rise"] if q_level else FIXED["q_out_fall"]))
+            div.append(q_when + (FIXED["q_div_rise"] if q_level else FIXED["q_div_fall"]))
+    t_end = max(t_chain, CODES * TCODE)
+    # every ramp's ends and the code steps: the waves are exact between them
+    corners = [when + side * EDGE / 2 for wave in (*a_times, *y_times, ck, q, out, div, enr, qr, enlr, r0r)
+               for when in wave for side in (-1, 1)]
+    grid = np.unique(np.r_[0.0, corners, [start for start, _ in codemon_steps], t_end])
+    codemon = np.full(len(grid), -1.0)
+    for start, value in codemon_steps:
+        codemon[grid >= start] = value
+    stage = [(grid, codemon)]
+    for k in range(5):
+        stage += [(grid, sample(grid, toggles(first[k], a_times[k]))),
+                  (grid, sample(grid, toggles(1 - first[k], y_times[k])))]
+    clock = [(grid, sample(grid, toggles(0, w))) for w in (ck, q, out, div, enr, qr, enlr)]
+    clock.append((grid, sample(grid, toggles(1, r0r))))
+    note = "generated by: python3 tests/make_stage_cases.py (known delays, linear 20 ps edges)"
+    for name, columns in (("stage.txt.gz", stage), ("clock.txt.gz", clock)):
+        table = np.column_stack([part for pair in columns for part in pair])
+        np.savetxt(HERE / name, table, fmt="%.7e", header=note)
+
+
+if __name__ == "__main__":
+    main()
