@@ -84,6 +84,20 @@ layout: build/ring_core.gds build/ring_core.cdl
 	signoff extract signoff/ring_core.toml ring_core
 	$(SIM) sweep --samples 0 --out build/sweep_extracted
 
+# The stage chain and the enable replica at every corner, and the model's table of each from them
+# (model/tables/CORNER.tbl, committed with this target).
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+model:
+	rm -rf build/model build/model_enable
+	$(SIM) stage --samples 0 -j 2 --out build/model
+	$(SIM) stage_enable --samples 0 -j 2 --out build/model_enable
+	@mkdir -p model/tables
+	for corner in $(CORNERS); do \
+	  $(PYTHON) model/stage_tables.py build/model/spec/stage/$$corner build/model_enable/spec/stage_enable/$$corner \
+	    --corner $$corner --out model/tables/$$corner.tbl \
+	    --command "make model (signoff sim $(CONFIG) stage and stage_enable, then model/stage_tables.py)" || exit 1; \
+	done
+
 datasheet:
 	@echo "make datasheet: the datasheet comes in a later step (signoff/pending lists it)"; exit 1
 

@@ -80,47 +80,6 @@ CPAD   CLK_OUT  0  60f
 CCKDIV CKDIV    0  15f
 .ic v(enl)={vdd}
 
-* ---- enable replica ----------------------------------------------------------------------
-* An enable latch driven by clean edges on EN, Q and CK, loaded as ENL is in the macro: the
-* NAND's EN input (its A held high, its output on a dcell as R0 is), the code gates, the
-* divider's reset, the output gate and the wire. It has its own code, stepped 0 to 63 in windows
-* of tcode, because ENL switches the code gates as it starts the NAND. In each window EN rises
-* while Q is low and CK high, as at a start; then Q rises, EN falls, and the fall of Q lets the
-* latch take EN, as at a stop. The NAND's A is low from after the stop until before the next
-* window, to bring its output high again. The edges keep 0.2 ns between each arc's end at
-* ss_hot and the next edge, and stage_tables.py reads the window from tcode.
-.param tcode=2.4n tedge=20p
-VCLKR  CLKR_SRC  0  PULSE(0 {vdd} {tcode} {tedge} {tedge} {tcode/2-tedge} {tcode})
-ACLKR  [CLKR_SRC]  [clkr_d]  tobits
-AR0   r0n  clkr_d  null null  r0  r0n  dff
-AR1   r1n  r0n     null null  r1  r1n  dff
-AR2   r2n  r1n     null null  r2  r2n  dff
-AR3   r3n  r2n     null null  r3  r3n  dff
-AR4   r4n  r3n     null null  r4  r4n  dff
-AR5   r5n  r4n     null null  r5  r5n  dff
-AR6   r6n  r5n     null null  r6  r6n  dff
-ACODER [r0 r1 r2 r3 r4 r5]  [CODER0_SRC CODER1_SRC CODER2_SRC CODER3_SRC CODER4_SRC CODER5_SRC]  tovolts
-XDRV_R0  CODER0  CODER0_SRC  VDRV 0  sg13g2_buf_1
-XDRV_R1  CODER1  CODER1_SRC  VDRV 0  sg13g2_buf_1
-XDRV_R2  CODER2  CODER2_SRC  VDRV 0  sg13g2_buf_1
-XDRV_R3  CODER3  CODER3_SRC  VDRV 0  sg13g2_buf_1
-XDRV_R4  CODER4  CODER4_SRC  VDRV 0  sg13g2_buf_1
-XDRV_R5  CODER5  CODER5_SRC  VDRV 0  sg13g2_buf_1
-VENR  ENR_SRC 0  PULSE(0 {vdd} 0.1n {tedge} {tedge} {0.9n-tedge} {tcode})
-XDRV_ENR  ENR  ENR_SRC  VDRV 0  sg13g2_buf_1
-VQR   QR   0  PULSE(0 {vdd} 0.8n {tedge} {tedge} {0.4n-tedge} {tcode})
-VAR   AR   0  PULSE({vdd} 0 1.3n {tedge} {tedge} {0.9n-tedge} {tcode})
-VCKR  CKR  0  {vdd}
-XENLR ENR QR CKR ENLR VDD 0       enlatch
-XCIR  CODER0 CODER1 CODER2 CODER3 CODER4 CODER5 ENLR DR0 DR1 DR2 DR3 DR4 DR5 VDD 0  codein
-XCVR  DR0 DR1 DR2 DR3 DR4 DR5 DBR0 DBR1 DBR2 DBR3 DBR4 DBR5 VDD 0  codeinv
-XNR   AR ENLR DR0 DR1 DR2 DR3 DR4 DR5 DBR0 DBR1 DBR2 DBR3 DBR4 DBR5 R0R VDD 0  nand_en
-XLR   R0R R1R DR0 DR1 DR2 DR3 DR4 DR5 DBR0 DBR1 DBR2 DBR3 DBR4 DBR5 VDD 0  dcell
-XDIVR CKR ENLR QDR VDD 0          tspc_div2
-XOUTR QR ENLR OUTR DIVR VDD 0     outdrv
-CWENLR ENLR 0  10f
-.ic v(enlr)=0
-
 * ---- digital models and the stop ------------------------------------------------------------
 * XSPICE's default delays of 1 ns would destroy the loop's timing: 1 ps
 .model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -130,9 +89,8 @@ CWENLR ENLR 0  10f
 .model xor2     d_xor       rise_delay=1p fall_delay=1p
 .model dly2p    d_buffer    rise_delay=2p fall_delay=2p
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
-* the run stops once both the chain's count and the replica's have reached 64
-ADONE  [c6 r6]  done_d  and2
-ASTOP  [done_d]  [STOPV]  tovolts
+* the run stops once the count has reached 64
+ASTOP  [c6]  [STOPV]  tovolts
 
 * ---- run ---------------------------------------------------------------------------------
 * Trapezoidal steps of at most 10 ps at reltol 1e-3, and the default trtol of 7 that XSPICE would
@@ -140,12 +98,12 @@ ASTOP  [done_d]  [STOPV]  tovolts
 * at a third of its CPU time.
 .options method=trap reltol=1e-3
 .save v(codemon) v(an) v(yn) v(a1) v(y1) v(a2) v(y2) v(a3) v(y3) v(a4) v(y4)
-+ v(ck) v(q) v(clk_out) v(ckdiv) v(enr) v(qr) v(enlr) v(r0r) v(stopv)
++ v(ck) v(q) v(clk_out) v(ckdiv) v(stopv)
 .tran 10p 1u
 .control
 set xtrtol=7
 stop when v(stopv) > 0.6
 run
 wrdata stage.txt v(codemon) v(an) v(yn) v(a1) v(y1) v(a2) v(y2) v(a3) v(y3) v(a4) v(y4)
-wrdata clock.txt v(ck) v(q) v(clk_out) v(ckdiv) v(enr) v(qr) v(enlr) v(r0r)
+wrdata clock.txt v(ck) v(q) v(clk_out) v(ckdiv)
 .endc

@@ -2,7 +2,8 @@
 # ==========================================================================================
 # stage_tables.py    Delay table of one stage bench run
 # ==========================================================================================
-"""Turns one run of the stage bench (stage.txt and clock.txt, ngspice wrdata) into the model's table file.
+"""Turns a run of the stage bench (stage.txt, clock.txt) and one of the enable bench (enable.txt), ngspice wrdata,
+into the model's table file.
 
 stage.txt holds the code read back from the pins (codemon) and each ring position k's input A and output Y. The
 chain's drivers run as a loop, so each A has an edge every half period, and the code steps every three half
@@ -10,8 +11,8 @@ periods. In each code's segment [s, e) the first sixth (half a half period) carr
 the A edges after it whose Y edge comes before e, each position's last falling one gives the rise delay, t(Y rises through VDD/2) - t(A falls through VDD/2),
 and its last rising one the fall delay; both at 50 %. The ring period at a code is the sum of the ten delays.
 
-clock.txt holds the clock path on the chain's tap (CK, Q, CLK_OUT, CKDIV) and the enable replica (EN, Q, ENL and
-the NAND's output R0), whose code is n in the window [n tcode, (n + 1) tcode). The clock path's delays are
+clock.txt holds the clock path on the chain's tap (CK, Q, CLK_OUT, CKDIV), enable.txt the enable replica (EN, Q, ENL
+and the NAND's output R0), whose code is n in the window [n tcode, (n + 1) tcode). The clock path's delays are
 averaged over the run and the replica's over its windows, except the NAND's EN-to-output fall, which goes through
 the footer as the code gates open and is kept for each code.
 """
@@ -105,13 +106,14 @@ def last_pair(edges_in, dir_in, edges_out, dir_out, start, stop):
     return None
 
 
-def build(folder, tcode, vdd):
-    """(per-code rows, fixed delays) in seconds from one run folder."""
+def build(folder, enable_folder, tcode, vdd):
+    """(per-code rows, fixed delays) in seconds from the stage bench's and the enable bench's run folders."""
     stage = read_waves(Path(folder) / "stage.txt",
                        ["codemon"] + [f"{s}{p}" for p in POSITIONS for s in ("a", "y")])
-    clock = read_waves(Path(folder) / "clock.txt", ["ck", "q", "clk_out", "ckdiv", "enr", "qr", "enlr", "r0r"])
+    clock = read_waves(Path(folder) / "clock.txt", ["ck", "q", "clk_out", "ckdiv"])
+    enable = read_waves(Path(enable_folder) / "enable.txt", ["enr", "qr", "enlr", "r0r"])
     mid = vdd / 2
-    waves = {name: wave for name, wave in {**stage, **clock}.items() if name != "codemon"}
+    waves = {name: wave for name, wave in {**stage, **clock, **enable}.items() if name != "codemon"}
     edges = {name: crossings(*wave, mid) for name, wave in waves.items()}
     found = segments(*stage["codemon"])
     missing = [n for n in range(CODES) if n not in found]
@@ -203,17 +205,31 @@ def period(rows):
     return np.asarray(rows)[:, :len(STAGE_COLUMNS)].sum(axis=1)
 
 
+def run_vdd(folder):
+    """The supply of a signoff run, from its deck's first line ("* run at tt, 1.2 V, 27 C")."""
+    try:
+        first = (Path(folder) / "run.sp").read_text().splitlines()[0]
+    except (OSError, IndexError) as error:
+        raise TableError(f"cannot read the run's deck in {folder}: {error}") from None
+    words = first.replace(",", " ").split()
+    if "V" not in words[1:]:
+        raise TableError(f"no supply in the first line of {folder}/run.sp: {first}")
+    return float(words[words.index("V") - 1])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", help="the stage bench's run folder (stage.txt, clock.txt)")
+    parser.add_argument("enable", help="the enable bench's run folder (enable.txt)")
     parser.add_argument("--out", required=True, help="table file to write")
     parser.add_argument("--tcode", type=float, default=2.4e-9, help="the enable replica's code window, s")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vdd", type=float, help="the run's supply; by default read from its deck's first line")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--command", help="the command that made the run, for the table's first line")
     args = parser.parse_args()
     try:
-        rows, fixed = build(args.folder, args.tcode, args.vdd)
+        vdd = args.vdd if args.vdd is not None else run_vdd(args.folder)
+        rows, fixed = build(args.folder, args.enable, args.tcode, vdd)
     except TableError as error:
         print(f"stage_tables: {error}", file=sys.stderr)
         return 1

@@ -24,8 +24,8 @@ VDD = 1.2
 
 @pytest.fixture
 def run(tmp_path):
-    """A run folder holding the known run's stage.txt and clock.txt."""
-    for name in ("stage.txt", "clock.txt"):
+    """A run folder holding the known runs' stage.txt, clock.txt and enable.txt."""
+    for name in ("stage.txt", "clock.txt", "enable.txt"):
         (tmp_path / name).write_bytes(gzip.decompress((CASE / f"{name}.gz").read_bytes()))
     return tmp_path
 
@@ -36,14 +36,14 @@ def expected():
 
 
 def test_known_delays(run):
-    rows, fixed = stage_tables.build(run, known.TCODE, VDD)
+    rows, fixed = stage_tables.build(run, run, known.TCODE, VDD)
     assert np.abs(rows - expected()).max() < 1e-15
     for name in stage_tables.FIXED:
         assert fixed[name] == pytest.approx(known.FIXED[name], abs=1e-15)
 
 
 def test_table_round_trip(run, tmp_path):
-    rows, fixed = stage_tables.build(run, known.TCODE, VDD)
+    rows, fixed = stage_tables.build(run, run, known.TCODE, VDD)
     path = tmp_path / "tt.tbl"
     stage_tables.write(path, rows, fixed, "python3 tests/test_stage_tables.py", "tt")
     assert path.read_text().startswith("# made by: python3 tests/test_stage_tables.py\n")
@@ -68,20 +68,20 @@ def flatten(path, column, t_from):
 def test_missing_file(run):
     (run / "clock.txt").unlink()
     with pytest.raises(stage_tables.TableError, match="cannot read"):
-        stage_tables.build(run, known.TCODE, VDD)
+        stage_tables.build(run, run, known.TCODE, VDD)
 
 
 def test_missing_column(run):
     drop_columns(run / "stage.txt", 19)
     with pytest.raises(stage_tables.TableError, match="columns"):
-        stage_tables.build(run, known.TCODE, VDD)
+        stage_tables.build(run, run, known.TCODE, VDD)
 
 
 def test_missing_edge(run):
     # Y of position 3 (columns 16, 17) stops switching half way through the run
     flatten(run / "stage.txt", 17, 60e-9)
     with pytest.raises(stage_tables.TableError, match="not found"):
-        stage_tables.build(run, known.TCODE, VDD)
+        stage_tables.build(run, run, known.TCODE, VDD)
 
 
 def test_missing_code(run):
@@ -89,19 +89,19 @@ def test_missing_code(run):
     data[data[:, 1] == 40, 1] = 39
     np.savetxt(run / "stage.txt", data)
     with pytest.raises(stage_tables.TableError, match="no segment at codes \\[40\\]"):
-        stage_tables.build(run, known.TCODE, VDD)
+        stage_tables.build(run, run, known.TCODE, VDD)
 
 
 def test_missing_replica_edge(run):
-    # the replica's ENL (column 13) stays high after 100 ns: the stop arc and later codes' starts are missing
-    flatten(run / "clock.txt", 13, 100e-9)
+    # the replica's ENL (column 5) stays high after 100 ns: the stop arc and later codes' starts are missing
+    flatten(run / "enable.txt", 5, 100e-9)
     with pytest.raises(stage_tables.TableError, match="not found"):
-        stage_tables.build(run, known.TCODE, VDD)
+        stage_tables.build(run, run, known.TCODE, VDD)
 
 
 def test_command_fails_on_a_broken_run(run, tmp_path):
     (run / "stage.txt").write_text("")
-    done = subprocess.run([sys.executable, str(ROOT / "model/stage_tables.py"), str(run), "--out",
+    done = subprocess.run([sys.executable, str(ROOT / "model/stage_tables.py"), str(run), str(run), "--out",
                            str(tmp_path / "x.tbl"), "--vdd", "1.2", "--corner", "tt"], capture_output=True, text=True)
     assert done.returncode == 1
     assert "stage_tables:" in done.stderr
@@ -109,7 +109,7 @@ def test_command_fails_on_a_broken_run(run, tmp_path):
 
 
 def test_read_refuses_a_short_table(run, tmp_path):
-    rows, fixed = stage_tables.build(run, known.TCODE, VDD)
+    rows, fixed = stage_tables.build(run, run, known.TCODE, VDD)
     path = tmp_path / "tt.tbl"
     stage_tables.write(path, rows, fixed, "python3 tests/test_stage_tables.py", "tt")
     path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
