@@ -34,20 +34,20 @@ ALOOPOUT [sn_d an_d a1_d a2_d a3_d]  [SN S1 S2 S3 S4]  toloop
 .model toloop   dac_bridge  out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
 * ---- code counter ------------------------------------------------------------------------
-* The loop clocks the code: a 6-bit count advances every three half periods of the loop, from 0
-* to 63, and the run stops when it reaches 64. The first half period after a change carries the
-* code lines' and the rails' settling; the two after it give each position one rise and one fall
-* at the new code (stage_tables.py).
+* The loop clocks the code: a 6-bit count advances every four half periods of the loop, from 0 to
+* 63, and the run stops when it reaches 64. The first half period after a change carries the code
+* lines' settling, which after a carry lasts longer than half of it at code 63 (the chain's lines
+* drive three times the ring's load); the last two give each position one rise and one fall at
+* the new code (stage_tables.py).
 AENN   start_d  start_n  inv
-* a 2 ps pulse at each edge of AN, and a ring of three flops that passes one pulse in three
+* a 2 ps pulse at each edge of AN, divided by four
 AHD    an_d  an_dd  dly2p
 AHP    [an_d an_dd]  half  xor2
-AM0    m2  half  start_n  null     m0  m0n  dff
-AM1    m0  half  null     start_n  m1  m1n  dff
-AM2    m1  half  null     start_n  m2  m2n  dff
-* the count waits for the ring counter's first turn, so that code 0 too follows three half periods
-AW     start_d  m0  null  start_n  warm  warm_n  dff
-AC0    c0n  m0    null warm_n  c0  c0n  dff
+AM0    m0n  half  null  start_n  m0  m0n  dff
+AM1    m1n  m0n   null  start_n  m1  m1n  dff
+* the count waits for the divider's first turn, so that code 0 too follows four half periods
+AW     start_d  m1  null  start_n  warm  warm_n  dff
+AC0    c0n  m1    null warm_n  c0  c0n  dff
 AC1    c1n  c0n   null warm_n  c1  c1n  dff
 AC2    c2n  c1n   null warm_n  c2  c2n  dff
 AC3    c3n  c2n   null warm_n  c3  c3n  dff

@@ -122,8 +122,8 @@ def build(folder, enable_folder, tcode, vdd):
     rows = np.full((CODES, len(CODE_COLUMNS)), np.nan)
     for n in range(CODES):
         start, stop = found[n]
-        # half of the first half period: the code lines and the rails VP and A settle within it
-        settled = start + (stop - start) / 6
+        # the first of the four half periods: the code lines and the rails VP and A settle within it
+        settled = start + (stop - start) / 4
         for k, p in enumerate(POSITIONS):
             rows[n, 2 * k] = last_pair(edges[f"a{p}"], -1, edges[f"y{p}"], +1, settled, stop) or np.nan
             rows[n, 2 * k + 1] = last_pair(edges[f"a{p}"], +1, edges[f"y{p}"], -1, settled, stop) or np.nan

@@ -52,14 +52,14 @@ def sample(t, wave):
 def main():
     HERE.mkdir(parents=True, exist_ok=True)
     # the chain: A of position k toggles every half period H, k H / 5 after the loop's start of each half period;
-    # the code steps every three half periods, 0.1 ns after the start of the first
+    # the code steps every four half periods, 0.1 ns after the start of the first
     a_times, y_times, codemon_steps, t = [[] for _ in range(5)], [[] for _ in range(5)], [], 0.5e-9
     first = [1, 0, 1, 0, 1]  # A's level before each position's first toggle
     level = list(first)
     for n in range(CODES):
         half = 5 * (rise_delay(2, n) + fall_delay(2, n)) / 2
         codemon_steps.append((t + 0.1e-9, n))
-        for j in range(3):
+        for j in range(4):
             for k in range(5):
                 when = t + j * half + k * half / 5
                 a_times[k].append(when)
@@ -68,7 +68,7 @@ def main():
                 code = n if when >= t + 0.1e-9 or n == 0 else n - 1
                 y_times[k].append(when + (rise_delay(k, code) if falling else fall_delay(k, code)))
                 level[k] = 1 - level[k]
-        t += 3 * half
+        t += 4 * half
     # the count reaches 64: the pins read 0 again until the run stops
     codemon_steps.append((t + 0.1e-9, 0))
     t_chain = t + 1e-9

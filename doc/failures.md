@@ -229,3 +229,22 @@ named with it.
   falling 11/16 of a CLK_OUT period after a rise). At the CK rise that sets Q the latch saw CK high and Q still
   low, and passed EN. The latch is now open only while the divider's state is low too, as the transistors'
   inverted CK and slow stack keep it closed there.
+
+## The model's stage tables and the model bench (`benches/stage.sp`, `benches/model.py`)
+
+- **The chain's sum of delays came to 3.84 ns at code 0, tt, against the ring's 3.34 ns, and code 63's fall delays
+  to 0.31 ns against 0.12 ns** (first stage deck, schematic chain, `signoff sim ... stage --corner tt`). The chain's
+  inputs rose and fell 1.4 ns apart in fixed windows, so a starved stage that had not reached its rail switched
+  early, and the code counter's clock rose in mid-window, so each fall delay was taken at the next code. The
+  drivers are now closed into a loop through ideal bridges, so each stage sees its input edges a half period
+  apart as in the ring, and the loop steps the code.
+- **Carries showed other codes on the pins for about 10 ps** (the same run, 11->10->12 and 13->15->14), and a
+  table builder that took the first stretch of each code took that glitch for code 15. It now takes the longest
+  stretch of each code.
+- **The enable replica in the chain's transient doubled the chain's CPU time** (21.8 ns of the loop: 29.7 s with
+  it, 14.7 s without), since each circuit took the other's time steps. It runs as a deck of its own,
+  `benches/stage_enable.sp`.
+- **Icarus would not pass a module's own parameter on to the model's string parameter TABLE** ("Unable to bind
+  variable"): the testbench takes the table's path as a macro, `-DTABLE_PATH`.
+- **The macro's code bits read 0 in the EN cycles** (first model bench run at tt): the bridges' digital nodes
+  eb0..eb5 were the analog sources' EB0..EB5, which ngspice takes as one node. They are ebd0..ebd5.
