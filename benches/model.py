@@ -8,15 +8,15 @@
      and this corner's table from them (model/stage_tables.py), written in $SIGNOFF_DIR: the committed tables are
      never read.
   2. The model in Icarus (benches/model_tb.sv): each code held for eight ring periods, for its frequency; and EN
-     started and stopped at codes 0, 63 and 31. Each stop's EN fall is placed from this run, in the middle of the
-     first CLK_OUT pulse, a quarter and three quarters into the low phase after it, so that it lies a quarter ring
-     period or more from the edges where the enable latch decides.
+     started and stopped at codes 0, 63 and 31. Each stop's EN fall is placed from this run in the middle of one of
+     the enable latch's windows, clear of the edges where it decides (plan_edges).
   3. The macro (benches/model_macro.sp) with the same EN edges, then all 64 codes clocked by its own tap.
   4. The model again on the EN edges as the macro's EN pin saw them.
 
 err_pct is the worst over the 64 codes of |f_model - f_transistors| / f_transistors in %, both ring frequencies
 (the model's from CLK_OUT times two, the macro's from TAP). edge_err_ns is the worst |model - transistors| of the
-first CLK_OUT rise after each EN rise and of the last CLK_OUT fall after each EN fall. Any failed step exits 1.
+first CLK_OUT rise after each EN rise and of the last CLK_OUT fall of each EN cycle, the end of its stop. Any failed
+step exits 1.
 """
 
 import os
@@ -87,7 +87,7 @@ def ngspice(jobs):
 
 def icarus(folder, table, name, stimulus):
     """Run the model on a stimulus [(t_ns, en, code)]; returns CLK_OUT's edges as (times ns, levels)."""
-    image = folder / "model.vvp"
+    image = (folder / "model.vvp").resolve()
     if not image.exists():
         done = subprocess.run(["iverilog", "-g2012", "-o", str(image), f"-DTABLE_PATH=\"{table}\"",
                                str(ROOT / "benches/model_tb.sv"), str(ROOT / "model/silringclockgen_model.sv")],
@@ -148,12 +148,14 @@ def model_frequencies(folder, table, periods):
     return np.array(found)
 
 
-def plan_edges(folder, table, periods):
+def plan_edges(folder, table, periods, fixed):
     """EN's cycles [(code, t_rise_ns, t_fall_ns)] and the sweep's start, each fall placed from a model run.
 
-    The model runs each cycle from rest with EN held high; EN then falls in the middle of the first CLK_OUT pulse,
-    or a quarter or three quarters into the low phase after it. The next cycle starts two ring periods and 3 ns
-    after the fall, when the stop is over and the ring is at rest."""
+    The model runs each cycle from rest with EN held high. Its first CLK_OUT pulse gives Q's edges and the CK
+    rise before each (the table's output and divider delays); EN then falls in the middle of one of the latch's
+    windows: Q high (the stop ends this pulse); Q low and CK high, less the latch's own delay (the stop comes at
+    once); Q low and CK low (one more pulse). The next cycle starts two ring periods and 3 ns after the fall,
+    when the stop is over and the ring is at rest."""
     offsets = []
     for code, where in CYCLES:
         length = 2.0 + 8 * periods[code]
@@ -161,12 +163,16 @@ def plan_edges(folder, table, periods):
         times, levels = icarus(folder, table, f"model_plan{code}", stimulus)
         high = first_after((times, levels), 1, FIRST_START_NS)
         low = first_after((times, levels), 0, high) if high is not None else None
-        next_high = first_after((times, levels), 1, low) if low is not None else None
-        if next_high is None:
-            raise BenchError(f"the model gave less than two CLK_OUT pulses after EN rose at code {code}")
-        fall = {"high": (high + low) / 2, "low_early": low + (next_high - low) / 4,
-                "low_late": low + 3 * (next_high - low) / 4}[where]
-        offsets.append(fall - FIRST_START_NS)
+        if low is None:
+            raise BenchError(f"the model gave no whole CLK_OUT pulse after EN rose at code {code}")
+        q_rise, q_fall = high - fixed["q_out_rise"], low - fixed["q_out_fall"]
+        ck_rise = q_fall - fixed["ck_q_fall"]
+        ck_fall = ck_rise + periods[code] / 2
+        window = {"high": (q_rise, q_fall), "low_early": (q_fall, ck_fall - fixed["q_enl_fall"]),
+                  "low_late": (ck_fall, ck_rise + periods[code])}[where]
+        if window[1] - window[0] < 0.2:
+            raise BenchError(f"the latch's window for a stop at code {code} is {window[1] - window[0]:.3f} ns")
+        offsets.append((window[0] + window[1]) / 2 - FIRST_START_NS)
     planned, rise = [], FIRST_START_NS
     for (code, _), offset in zip(CYCLES, offsets):
         planned.append((code, rise, rise + offset))
@@ -227,12 +233,13 @@ def macro_frequencies(waves, vdd, t_sweep_ns):
 
 
 def edge_errors(model_edges, macro_edges, planned, t_end):
-    """Worst |model - transistors| of the first rise after each EN rise and the last fall after each EN fall."""
+    """Worst |model - transistors| of the first rise after each EN rise and of the cycle's last fall, which ends
+    the pulse that the stop lets finish (or, for a stop at once, the pulse before EN fell)."""
     worst, report = 0.0, []
     bounds = [rise for _, rise, _ in planned[1:]] + [t_end]
     for (code, rise, fall), until in zip(planned, bounds):
         pairs = {"first rise": (first_after(model_edges, 1, rise, until), first_after(macro_edges, 1, rise, until)),
-                 "last fall": (last_before(model_edges, 0, fall, until), last_before(macro_edges, 0, fall, until))}
+                 "last fall": (last_before(model_edges, 0, rise, until), last_before(macro_edges, 0, rise, until))}
         for name, (model, macro) in pairs.items():
             if model is None or macro is None:
                 raise BenchError(f"no {name} of CLK_OUT at code {code} in the {'model' if model is None else 'macro'}")
@@ -261,7 +268,7 @@ def main():
 
     # 2. the model: frequency at each code, and the EN cycles' plan
     f_model = model_frequencies(folder, table, periods)
-    planned, t_sweep = plan_edges(folder, table, periods)
+    planned, t_sweep = plan_edges(folder, table, periods, {name: value * 1e9 for name, value in fixed.items()})
 
     # 3. the macro on the same EN edges, then the sweep
     (folder / "macro").mkdir(exist_ok=True)
