@@ -113,7 +113,8 @@ Other commands: `make sweep` (all 64 codes at every corner, `doc/plots/sweep.png
 `make layout` (draws the ring core, runs the kit's KLayout DRC and LVS and the project's latch-up and wide-metal
 measure, extracts the core's capacitance and runs the sweep on it), `make testmode TM=1 CODE=40` (the counter in
 ngspice with d_cosim against the transistors), `make tmseq` (the counter entered at four CKDIV phases and
-aborted). `make datasheet` and `make model` are not built yet and say so.
+aborted), `make model` (the stage chain and the enable replica at every corner, and the model's table of each,
+`model/tables/CORNER.tbl`). `make datasheet` is not built yet and says so.
 
 ## Tools the project needs
 
@@ -134,6 +135,7 @@ aborted). `make datasheet` and `make model` are not built yet and say so.
 | `layout/` | `ring_core.py` (gdstk) draws the core; `rules.py` measures latch-up and wide-metal spacing |
 | `scripts/` | `freq.py` (frequency, steps, start-up, power, pulses from waveforms), `gmid.py` (sizing tables), `pnoise.py`, `plot_sweep.py`, `plot_layout.py` |
 | `sizing/` | the tables that `scripts/gmid.py` writes |
+| `model/` | the real-number model, `stage_tables.py` that makes its tables, and the tables of each corner |
 | `signoff/` | the configurations, the locked limits copy, `pending` |
 | `tests/` | pytest; `cases/` written here, `faults/` the planted faults |
 | `doc/` | sizing, design review table, failures, plots |
