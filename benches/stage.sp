@@ -18,20 +18,21 @@ XDRV_EN  EN  EN_SRC  VDRV 0  sg13g2_buf_1
 XCH   EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 +     SN AN YN ZN S1 A1 Y1 Z1 S2 A2 Y2 Z2 S3 A3 Y3 Z3 S4 A4 Y4 Z4 VDD 0  stage_chain
 
-* ---- drivers closed into a loop ----------------------------------------------------------
-* Each position's driver is the ring's preceding stage, so its output A is shaped as in the ring.
-* A starved stage does not reach the rail within half a period at low codes, so its delay
-* depends on the spacing of its input edges: the drivers are timed as in the ring, each one's
-* input S taken from the driver before it through ideal bridges (A4 -> SN -> AN -> S1 -> A1 ...,
-* five inversions), and each A sees an edge every half period of that loop at every code and
-* corner. The bridges add about 10 ps a position, under 2 % of the half period at code 63.
-* The loop starts when START rises, from the state it holds with SN forced low.
-ALOOPIN  [AN A1 A2 A3 A4]  [an_d a1_d a2_d a3_d a4_d]  tobits
+* ---- drivers closed into a ring -----------------------------------------------------------
+* Each position's driver is the ring's preceding stage. Its input S is a copy of the driver
+* before it's output A, through an ideal voltage source that does not load A: the drivers run
+* as the ring does (A4 -> SN -> AN -> S1 -> A1 ...), each driving only its own stage under test,
+* so that each A has the ring node's shape and its edges come a half period apart at every code
+* and corner. Ideal bridges in their place gave the drivers sharp inputs, and the chain ran
+* 1.5-2.5 % faster than the ring. The drivers start when START rises, from the state they hold
+* with SN low.
 VSTART   START  0  PWL(0 0 0.5n 0 0.51n {vdd})
-ASTART   [START]  [start_d]  tobits
-AGO      [a4_d start_d]  sn_d  and2
-ALOOPOUT [sn_d an_d a1_d a2_d a3_d]  [SN S1 S2 S3 S4]  toloop
-.model toloop   dac_bridge  out_low=0 out_high={vdd} t_rise=10p t_fall=10p
+BSN  SN  0  V = v(A4) * v(START) / {vdd}
+ES1  S1  0  AN  0  1
+ES2  S2  0  A1  0  1
+ES3  S3  0  A2  0  1
+ES4  S4  0  A3  0  1
+ALOOPIN  [AN START]  [an_d start_d]  tobits
 
 * ---- code counter ------------------------------------------------------------------------
 * The loop clocks the code: a 6-bit count advances every four half periods of the loop, from 0 to
@@ -81,7 +82,7 @@ CCKDIV CKDIV    0  15f
 .ic v(enl)={vdd}
 
 * ---- digital models and the stop ------------------------------------------------------------
-* XSPICE's default delays of 1 ns would destroy the loop's timing: 1 ps
+* XSPICE's default delays of 1 ns would shift the count: 1 ps
 .model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model tovolts  dac_bridge  out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model inv      d_inverter  rise_delay=1p fall_delay=1p
