@@ -23,9 +23,9 @@ XCH   EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 * before it's output A, through an ideal voltage source that does not load A: the drivers run
 * as the ring does (A4 -> SN -> AN -> S1 -> A1 ...), each driving only its own stage under test,
 * so that each A has the ring node's shape and its edges come a half period apart at every code
-* and corner. Ideal bridges in their place gave the drivers sharp inputs, and the chain ran
-* 1.5-2.5 % faster than the ring. The drivers start when START rises, from the state they hold
-* with SN low.
+* and corner. With ideal bridges in their place the drivers had sharp inputs, and the model
+* was off the ring by up to 2.9 % at tt and 3.6 % at ss_hot, against 1.3 % at tt this way. The
+* drivers start when START rises, from the state they hold with SN low.
 VSTART   START  0  PWL(0 0 0.5n 0 0.51n {vdd})
 BSN  SN  0  V = v(A4) * v(START) / {vdd}
 ES1  S1  0  AN  0  1
@@ -95,8 +95,9 @@ ASTOP  [c6]  [STOPV]  tovolts
 
 * ---- run ---------------------------------------------------------------------------------
 * Trapezoidal steps of at most 10 ps at reltol 1e-3, and the default trtol of 7 that XSPICE would
-* lower to 1: within 0.1 % of the ring period of a run at 2 ps and reltol 1e-4 (tt, every code),
-* at a third of its CPU time.
+* lower to 1 (the same as model_macro.sp). On the macro these give 299.12 and 858.04 MHz at codes
+* 0 and 63, tt, against 299.1 and 858.8 MHz from the sweep bench at reltol 1e-4 and trtol 1: 0.1 %,
+* against the 3 % of the model's row.
 .options method=trap reltol=1e-3
 .save v(codemon) v(an) v(yn) v(a1) v(y1) v(a2) v(y2) v(a3) v(y3) v(a4) v(y4)
 + v(ck) v(q) v(clk_out) v(ckdiv) v(stopv)

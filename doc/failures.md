@@ -248,3 +248,12 @@ named with it.
   variable"): the testbench takes the table's path as a macro, `-DTABLE_PATH`.
 - **The macro's code bits read 0 in the EN cycles** (first model bench run at tt): the bridges' digital nodes
   eb0..eb5 were the analog sources' EB0..EB5, which ngspice takes as one node. They are ebd0..ebd5.
+- **S7 missed at ss_hot, 3.63 % at code 56, and held by 0.07 % at tt (2.93 %)** (`signoff sim ... model --corner
+  ss_hot` and `--corner tt`, extracted chain and core). The chain's drivers took their inputs from ideal bridges
+  with 10 ps edges, so each position's input A had a sharper start than the ring node it stands for, and the
+  table ran 1.5-2.5 % fast at the upper codes. Each driver's input is now a copy of the preceding driver's output
+  through an ideal voltage source, so the drivers run as the ring does: 1.28 % at tt.
+- **Even codes came out up to 3 % fast and odd ones right** (the same tt run, codes 52-63): every carry changes
+  several code lines, which on the chain drive three times the ring's load, and the delays taken in the second
+  half period after the change still saw them settling. The code now steps every four half periods and the
+  delays come from the last two.
