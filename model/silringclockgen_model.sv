@@ -132,19 +132,28 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
 
     // ---- enable latch: ENL = EN while Q is low and CK is high ---------------------------
     // EN falling while the latch is open passes through the same stack and output stage as
-    // the stop's Q-to-ENL arc, so that arc's delay is used for it.
+    // the stop's Q-to-ENL arc, so that arc's delay is used for it. The latch takes the new
+    // level once it is open with EN there, and ENL follows after the arc's delay even if the
+    // latch closes meanwhile; only EN returning while the latch is still open cancels it. At
+    // code 63 the open window, half a ring period less the divider's delay, is no longer than
+    // the stop's arc, and the transistors still stop at the end of the present pulse there.
+    // The divider takes a CK edge before the latch looks (#0): at the CK rise that sets Q the
+    // latch is not open.
     always begin : enable_latch
         logic level;
         wait (loaded && ENL !== enl_target);
-        level = enl_target;
-        fork
-            #(level ? en_enl_rise : q_enl_fall);
-            wait (enl_target !== level);
-        join_any
-        disable fork;
-        if (enl_target === level) begin
-            ENL = level;
-            if (level) t_enl_rise = $realtime;
+        #0;
+        if (ENL !== enl_target) begin
+            level = enl_target;
+            fork
+                #(level ? en_enl_rise : q_enl_fall);
+                wait (latch_open && (EN === 1'b1) !== level);
+            join_any
+            disable fork;
+            if (!(latch_open && (EN === 1'b1) !== level)) begin
+                ENL = level;
+                if (level) t_enl_rise = $realtime;
+            end
         end
     end
 

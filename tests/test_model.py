@@ -198,9 +198,10 @@ def test_stop_ends_on_a_whole_pulse(build, code, phase):
 
 
 @pytest.mark.parametrize("code", [0, 63])
-def test_stop_too_late_in_the_open_latch_waits_a_pulse(build, code):
-    """EN falls while the latch is open but closer to CK's fall than the latch's delay: the latch closes first and
-    the stop waits for one more whole pulse."""
+def test_stop_late_in_the_open_latch_comes_at_once(build, code):
+    """EN falls while the latch is open but closer to CK's fall than the latch's delay: the latch has taken EN
+    before it closes, and the stop comes at once. The transistors stop so at code 63, where the open window is
+    no longer than the latch's delay (model bench, tt)."""
     table = read_table(SKEWED)
     _, fixed = table
     out, ck, q = predict(table, 10.0, lambda t: code, 200.0)
@@ -209,10 +210,10 @@ def test_stop_too_late_in_the_open_latch_waits_a_pulse(build, code):
     t_fall = ck_fall - fixed["q_enl_fall"] / 2
     rc, text = build(SKEWED, code=code, en_rise=10.0, en_fall=t_fall, stop=t_fall + 60.0)
     assert rc == 0, text
-    q_last = min(t for t, level in q if level == 0 and t > t_fall)
+    q_last = max(t for t, level in q if level == 0 and t < t_fall)
     want = [e for e in out["CLK_OUT"] if e[0] <= q_last + fixed["q_out_fall"] + EXACT]
     assert_edges(edges(text, "CLK_OUT"), want)
-    assert want[-1][0] > t_fall + 1.0
+    assert want[-1][1] == 0
 
 
 def test_restart_after_a_stop(build):

@@ -257,3 +257,9 @@ named with it.
   several code lines, which on the chain drive three times the ring's load, and the delays taken in the second
   half period after the change still saw them settling. The code now steps every four half periods and the
   delays come from the last two.
+- **At code 63 the model kept running after EN fell in the middle of a pulse, and the transistors stopped at its
+  end** (`signoff sim ... model --corner tt`: the model's last fall 2.1 ns after the transistors'). The model's
+  latch needed its whole output delay, 0.40 ns at tt, inside the open window, half a ring period less the
+  divider's delay, about 0.41 ns there, and a window that closed first cancelled the stop. The latch now takes
+  EN once it is open with EN at the new level, and ENL follows after the delay; at the CK rise that sets Q it
+  looks only after the divider has taken the edge. tests/test_model.py follows.
