@@ -63,7 +63,7 @@ schematic". Every corner unless the row names fewer.
 | S4 | power at the code nearest 480 MHz (code 18) | ≤ 200 µW | 199.55 µW | tt | met, 0.2 % to spare |
 | S5 | disabled supply current | ≤ 200 nA | 182.6 nA | ff_hot | met |
 | S6 | test-mode count error, codes 0 and 63 | ≤ 1 count | 0.822 count | ss_hot, code 63 | met |
-| S7 | model against extracted transistors | ≤ 3 % | — | — | not built |
+| S7 | model against extracted transistors, all 64 codes | ≤ 3 % | 2.38 % | ff_cold, code 0 | met at tt (1.28 %), ss_hot (1.30 %) and ff_cold; model bench by hand, ss_cold and ff_hot not run |
 | S8 | counter bench failures, reset test | 0, 0 bits | — | — | not built (a directed RTL bench runs in pytest) |
 | S9 | counter at 700 MHz, routed | slack ≥ 0, 0 violations | — | — | not built |
 | stretch | phase noise at 1 MHz, estimate | ≤ −88 dBc/Hz | −101.7 dBc/Hz | tt, code 31 | met (estimate) |
@@ -73,7 +73,12 @@ schematic". Every corner unless the row names fewer.
 | project | period outside the two codes' interval after a code change | ≤ 5 % | 2.30 % | ss_hot | met |
 | project | settling to 0.1 % after a code change | ≤ 10 ns | 4.47 ns | ss_hot | met |
 | project | counter entered at four CKDIV phases, an abort, RST_N (tt) | 0 failures, ≤ 1 count | 0, 0.076 count | tt | met |
+| project | model's first CLK_OUT edge after EN and last edge of a stop, codes 0, 63, 31 | ≤ 0.1 ns | 0.161 ns | tt, code 63 | missed (model bench by hand at tt; the model's first ring period runs at settled delays) |
 | ring_core | core alone at code 63, extracted (its own configuration); DRC, LVS, extraction | ≥ 520 MHz | 545.0 MHz | ss_hot | SIGNOFF PASS |
+
+The S7 and model-edge figures come from `signoff sim signoff/silringclockgen.toml model --corner CORNER -j 1`
+on the drawn and extracted stage chain and core (after the CI run above); the model's planted fault, the chain's
+dcell1 drawn with its N2 at an eighth of its width, gives 7.32 % at tt.
 
 The thinnest figure is S4: 199.55 µW at tt, of which the ring core takes 148 µW and the output driver 34 µW. The
 3 % margins that the frequency plan keeps at both ends of S1 under mismatch hold at every corner. Outside CI, at
