@@ -73,7 +73,7 @@ schematic". Every corner unless the row names fewer.
 | project | period outside the two codes' interval after a code change | ≤ 5 % | 2.30 % | ss_hot | met |
 | project | settling to 0.1 % after a code change | ≤ 10 ns | 4.47 ns | ss_hot | met |
 | project | counter entered at four CKDIV phases, an abort, RST_N (tt) | 0 failures, ≤ 1 count | 0, 0.076 count | tt | met |
-| project | model's first CLK_OUT edge after EN and last edge of a stop, codes 0, 63, 31 | ≤ 0.1 ns | 0.161 ns | tt, code 63 | missed (model bench by hand at tt; the model's first ring period runs at settled delays) |
+| project | model's first CLK_OUT edge after EN and last edge of a stop, codes 0, 63, 31 | ≤ 0.1 ns | 0.302 ns | ss_hot, code 31 | missed (0.161 ns at tt; the model's first ring period runs at settled delays) |
 | ring_core | core alone at code 63, extracted (its own configuration); DRC, LVS, extraction | ≥ 520 MHz | 545.0 MHz | ss_hot | SIGNOFF PASS |
 
 The S7 and model-edge figures come from `signoff sim signoff/silringclockgen.toml model --corner CORNER -j 1`
