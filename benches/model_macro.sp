@@ -54,8 +54,9 @@ ACODE  [b0 b1 b2 b3 b4 b5 c6]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SR
 * ---- run ---------------------------------------------------------------------------------
 * As the stage bench: trapezoidal steps of at most 10 ps at reltol 1e-3, trtol 7. The sweep's
 * period ends at each code's last TAP edge and begins a half period after the change, when the
-* code lines have settled; codes 0 and 63 at tt come within 0.1 % of the sweep bench's 4-period
-* windows at reltol 1e-4.
+* code lines have settled. Checked at tt against one run at 5 ps, reltol 1e-4, trtol 1 and four
+* half periods a code (the model bench's macro deck so changed, 138 CPU-s against 56): every
+* code's frequency within 0.24 % (code 62), mean -0.04 %, and err_pct 1.277 against 1.279 %.
 .options method=trap reltol=1e-3
 .save v(xdut.tap) v(clk_out) v(en) v(codemon) v(stopv)
 .tran 10p 2u
