@@ -63,7 +63,7 @@ schematic". Every corner unless the row names fewer.
 | S4 | power at the code nearest 480 MHz (code 18) | ≤ 200 µW | 199.55 µW | tt | met, 0.2 % to spare |
 | S5 | disabled supply current | ≤ 200 nA | 182.6 nA | ff_hot | met |
 | S6 | test-mode count error, codes 0 and 63 | ≤ 1 count | 0.822 count | ss_hot, code 63 | met |
-| S7 | model against extracted transistors | ≤ 3 % | — | — | not built |
+| S7 | model against extracted transistors, all 64 codes | ≤ 3 % | 2.38 % | ff_cold, code 0 | met at tt (1.28 %), ss_hot (1.30 %) and ff_cold; model bench by hand, ss_cold and ff_hot not run |
 | S8 | counter bench failures, reset test | 0, 0 bits | — | — | not built (a directed RTL bench runs in pytest) |
 | S9 | counter at 700 MHz, routed | slack ≥ 0, 0 violations | — | — | not built |
 | stretch | phase noise at 1 MHz, estimate | ≤ −88 dBc/Hz | −101.7 dBc/Hz | tt, code 31 | met (estimate) |
@@ -73,11 +73,16 @@ schematic". Every corner unless the row names fewer.
 | project | period outside the two codes' interval after a code change | ≤ 5 % | 2.30 % | ss_hot | met |
 | project | settling to 0.1 % after a code change | ≤ 10 ns | 4.47 ns | ss_hot | met |
 | project | counter entered at four CKDIV phases, an abort, RST_N (tt) | 0 failures, ≤ 1 count | 0, 0.076 count | tt | met |
+| project | model's first CLK_OUT edge after EN and last edge of a stop, codes 0, 63, 31 | ≤ 0.1 ns | 0.302 ns | ss_hot, code 31 | missed (0.161 ns at tt; the model's first ring period runs at settled delays) |
 | ring_core | core alone at code 63, extracted (its own configuration); DRC, LVS, extraction | ≥ 520 MHz | 545.0 MHz | ss_hot | SIGNOFF PASS |
 | ring_core | open stage chain, the five positions' rise and fall delays summed at code 63, extracted; DRC, LVS, extraction | ≤ 1923 ps | 1837.4 ps | ss_hot | SIGNOFF PASS |
 
 The stage chain's row is from `signoff run signoff/ring_core.toml -j 2` on the commit that drew the chain (the
 whole sign-off of the core and the chain: SIGNOFF PASS, 117 CPU-seconds against 43 for the core alone).
+
+The S7 and model-edge figures come from `signoff sim signoff/silringclockgen.toml model --corner CORNER -j 1`
+on the drawn and extracted stage chain and core (after the CI run above); the model's planted fault, the chain's
+dcell1 drawn with its N2 at an eighth of its width, gives 7.32 % at tt.
 
 The thinnest figure is S4: 199.55 µW at tt, of which the ring core takes 148 µW and the output driver 34 µW. The
 3 % margins that the frequency plan keeps at both ends of S1 under mismatch hold at every corner. Outside CI, at
@@ -119,7 +124,8 @@ Other commands: `make sweep` (all 64 codes at every corner, `doc/plots/sweep.png
 project's latch-up and wide-metal measure on each, extracts their capacitance and runs the sweep on the core),
 `make layout_plot` (`doc/plots/layout.png`, both drawn cells from their GDS), `make testmode TM=1 CODE=40` (the counter in
 ngspice with d_cosim against the transistors), `make tmseq` (the counter entered at four CKDIV phases and
-aborted). `make datasheet` and `make model` are not built yet and say so.
+aborted), `make model` (the stage chain and the enable replica at every corner, and the model's table of each,
+`model/tables/CORNER.tbl`). `make datasheet` is not built yet and says so.
 
 ## Tools the project needs
 
@@ -140,6 +146,7 @@ aborted). `make datasheet` and `make model` are not built yet and say so.
 | `layout/` | `ring_core.py` (gdstk) draws the core and the open stage chain; `rules.py` measures latch-up and wide-metal spacing |
 | `scripts/` | `freq.py` (frequency, steps, start-up, power, pulses from waveforms), `gmid.py` (sizing tables), `pnoise.py`, `plot_sweep.py`, `plot_layout.py` |
 | `sizing/` | the tables that `scripts/gmid.py` writes |
+| `model/` | the real-number model, `stage_tables.py` that makes its tables, and the tables of each corner |
 | `signoff/` | the configurations, the locked limits copy, `pending` |
 | `tests/` | pytest; `cases/` written here, `faults/` the planted faults |
 | `doc/` | sizing, design review table, failures, plots |

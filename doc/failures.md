@@ -241,3 +241,37 @@ named with it.
   falling 11/16 of a CLK_OUT period after a rise). At the CK rise that sets Q the latch saw CK high and Q still
   low, and passed EN. The latch is now open only while the divider's state is low too, as the transistors'
   inverted CK and slow stack keep it closed there.
+
+## The model's stage tables and the model bench (`benches/stage.sp`, `benches/model.py`)
+
+- **The chain's sum of delays came to 3.84 ns at code 0, tt, against the ring's 3.34 ns, and code 63's fall delays
+  to 0.31 ns against 0.12 ns** (first stage deck, schematic chain, `signoff sim ... stage --corner tt`). The chain's
+  inputs rose and fell 1.4 ns apart in fixed windows, so a starved stage that had not reached its rail switched
+  early, and the code counter's clock rose in mid-window, so each fall delay was taken at the next code. The
+  drivers are now closed into a loop through ideal bridges, so each stage sees its input edges a half period
+  apart as in the ring, and the loop steps the code.
+- **Carries showed other codes on the pins for about 10 ps** (the same run, 11->10->12 and 13->15->14), and a
+  table builder that took the first stretch of each code took that glitch for code 15. It now takes the longest
+  stretch of each code.
+- **The enable replica in the chain's transient doubled the chain's CPU time** (21.8 ns of the loop: 29.7 s with
+  it, 14.7 s without), since each circuit took the other's time steps. It runs as a deck of its own,
+  `benches/stage_enable.sp`.
+- **Icarus would not pass a module's own parameter on to the model's string parameter TABLE** ("Unable to bind
+  variable"): the testbench takes the table's path as a macro, `-DTABLE_PATH`.
+- **The macro's code bits read 0 in the EN cycles** (first model bench run at tt): the bridges' digital nodes
+  eb0..eb5 were the analog sources' EB0..EB5, which ngspice takes as one node. They are ebd0..ebd5.
+- **S7 missed at ss_hot, 3.63 % at code 56, and held by 0.07 % at tt (2.93 %)** (`signoff sim ... model --corner
+  ss_hot` and `--corner tt`, extracted chain and core). The chain's drivers took their inputs from ideal bridges
+  with 10 ps edges, so each position's input A had a sharper start than the ring node it stands for, and the
+  table ran 1.5-2.5 % fast at the upper codes. Each driver's input is now a copy of the preceding driver's output
+  through an ideal voltage source, so the drivers run as the ring does: 1.28 % at tt.
+- **Even codes came out up to 3 % fast and odd ones right** (the same tt run, codes 52-63): every carry changes
+  several code lines, which on the chain drive three times the ring's load, and the delays taken in the second
+  half period after the change still saw them settling. The code now steps every four half periods and the
+  delays come from the last two.
+- **At code 63 the model kept running after EN fell in the middle of a pulse, and the transistors stopped at its
+  end** (`signoff sim ... model --corner tt`: the model's last fall 2.1 ns after the transistors'). The model's
+  latch needed its whole output delay, 0.40 ns at tt, inside the open window, half a ring period less the
+  divider's delay, about 0.41 ns there, and a window that closed first cancelled the stop. The latch now takes
+  EN once it is open with EN at the new level, and ENL follows after the delay; at the CK rise that sets Q it
+  looks only after the divider has taken the edge. tests/test_model.py follows.
