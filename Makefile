@@ -112,8 +112,11 @@ model:
 layout_plot: $(DRAWN:%=build/%.gds)
 	$(PYTHON) scripts/plot_layout.py doc/plots/layout.png $(foreach cell,$(DRAWN),build/$(cell).gds:$(cell))
 
+# The datasheet (doc/datasheet.md), its curves and the README's table of results, from the recorded run in
+# doc/runs/, the sweep's table and the model's tables. After a whole sign-off run, record it first:
+#   python3 scripts/datasheet.py --record . --run "the CI run of commit ..."
 datasheet:
-	@echo "make datasheet: the datasheet comes in a later step (signoff/pending lists it)"; exit 1
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build
