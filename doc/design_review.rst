@@ -59,7 +59,7 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - The model's stage tables could not come from the extracted transistors.
      - medium
      - An open stage chain drawn by the layout script from the ring's cells: each position in the ring's own slabs, the four nodes around it drawn as the ring's wires, each within -4.3 to +2.8 % of its ring node's wiring; DRC, LVS and extraction beside the core.
-     - ``chain_period`` against ``core_ring`` in ``signoff run signoff/ring_core.toml`` (the sum of the five positions' delays within +0.14 to +1.26 % of the core's period at code 63; sizing notes, section 4). The ``model`` bench: on ``signoff/pending``.
+     - ``chain_period`` against ``core_ring`` in ``signoff run signoff/ring_core.toml`` (the sum of the five positions' delays within +0.14 to +1.26 % of the core's period at code 63; sizing notes, section 4). The ``model`` bench builds each corner's tables from the extracted chain, its drivers run as the ring, and holds the model to the extracted ring over all 64 codes (S7); planted fault ``tests/faults/chain_p1_width.patch``.
    * - R9
      - A divider that drops or adds edges, or a ring too fast for the counter, passed every row.
      - medium
@@ -114,7 +114,7 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - COUNT was unknown after power-up and the wrapper turned x into 0.
      - medium
      - RST_N clears the whole counter; the d_cosim wrapper flags any unknown output bit and the decks void the run.
-     - ``tests/test_counter_rtl.py`` (reset test, planted patch), ``testmode``, ``tmseq``; the locked counter_reset row waits for the ``logic`` bench (``signoff/pending``).
+     - The ``logic`` bench's reset test in Icarus (row counter_reset, any unknown output bit after RST_N before a clock) and its own bench (S8); ``tests/test_counter_rtl.py`` (reset test, planted patch), ``testmode``, ``tmseq``.
    * - L6
      - The process and supply crossings were never run.
      - medium
@@ -134,7 +134,7 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - The locked file lacked rows at typical and the reset test.
      - low
      - The locked file copied unchanged.
-     - coverage_typ_code0 and coverage_typ_code63 run in ``ends``; counter_reset pending.
+     - coverage_typ_code0 and coverage_typ_code63 run in ``ends``; counter_reset in the ``logic`` bench.
    * - L10
      - The bench drivers' leakage counted as the macro's disabled current.
      - medium
