@@ -18,6 +18,19 @@ XDRV_EN  EN  EN_SRC  VDRV 0  sg13g2_buf_1
 XCH   EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 +     SN AN YN ZN S1 A1 Y1 Z1 S2 A2 Y2 Z2 S3 A3 Y3 Z3 S4 A4 Y4 Z4 VDD 0  stage_chain
 
+* ---- the next stage's input on each load's output ----------------------------------------
+* In the ring each load's output drives the next stage's input; in the chain it ends in its drawn
+* wire. Left so, each load switched with its full Miller charge while Y was still moving, and the
+* model ran slow of the ring by 2.3 % at tt and 3.9 % at ff_hot (code 0). A dcell's input takes
+* 9.1-9.6 fC falling and 11.5-12.1 fC rising up to its own half swing at tt, codes 0 and 63: the
+* charge of 17.5-17.7 fF, and 16.8-19.0 fF over the five corners (benches/dcell_input.sp, signoff
+* sim ... dcell_input). Each Z carries tt's 17.5 fF.
+CZN ZN 0 17.5f
+CZ1 Z1 0 17.5f
+CZ2 Z2 0 17.5f
+CZ3 Z3 0 17.5f
+CZ4 Z4 0 17.5f
+
 * ---- drivers closed into a ring -----------------------------------------------------------
 * Each position's driver is the ring's preceding stage. Its input S is a copy of the driver
 * before it's output A, through an ideal voltage source that does not load A: the drivers run
