@@ -275,3 +275,11 @@ named with it.
   divider's delay, about 0.41 ns there, and a window that closed first cancelled the stop. The latch now takes
   EN once it is open with EN at the new level, and ENL follows after the delay; at the CK rise that sets Q it
   looks only after the divider has taken the edge. tests/test_model.py follows.
+- **S7 missed at ff_cold and ff_hot, 3.38 % and 3.95 % at code 1 and 0, and the model ran slow at every corner**
+  (the CI run of commit "make datasheet: the datasheet, its curves and the README's table of results"; tt 2.33 %).
+  The chain's load stages drove only their drawn wire, where in the ring each drives the next stage's input: an
+  unloaded load stage switched while its input Y still moved, and its full Miller charge slowed Y. Each Z now
+  carries 17.5 fF, a dcell's input charge up to its half swing at tt (`benches/dcell_input.sp`; 16.8-19.0 fF over
+  the corners): 0.37-0.53 % over the five corners (`signoff sim ... model --corner CORNER -j 1 --samples 0`). A
+  schematic inverter of the dcell's sizes on each Z, whose own output was unloaded and unstarved, overshot:
+  1.93 % fast at ff_hot.
