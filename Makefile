@@ -94,18 +94,19 @@ layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%.cdl)
 	signoff extract signoff/ring_core.toml $(DRAWN)
 	$(SIM) sweep --samples 0 --out build/sweep_extracted
 
-# The stage chain and the enable replica at every corner, and the model's table of each from them
+# The stage chain, the enable replica and the start replica at every corner, and the model's table of each from them
 # (model/tables/CORNER.tbl, committed with this target).
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 model:
-	rm -rf build/model build/model_enable
+	rm -rf build/model build/model_enable build/model_start
 	$(SIM) stage --samples 0 -j 2 --out build/model
 	$(SIM) stage_enable --samples 0 -j 2 --out build/model_enable
+	$(SIM) stage_start --samples 0 -j 2 --out build/model_start
 	@mkdir -p model/tables
 	for corner in $(CORNERS); do \
 	  $(PYTHON) model/stage_tables.py build/model/spec/stage/$$corner build/model_enable/spec/stage_enable/$$corner \
-	    --corner $$corner --out model/tables/$$corner.tbl \
-	    --command "make model (signoff sim $(CONFIG) stage and stage_enable, then model/stage_tables.py)" || exit 1; \
+	    build/model_start/spec/stage_start/$$corner --corner $$corner --out model/tables/$$corner.tbl \
+	    --command "make model (signoff sim $(CONFIG) stage, stage_enable and stage_start, then model/stage_tables.py)" || exit 1; \
 	done
 
 # The datasheet's layout figure: both drawn cells side by side, at one scale.

@@ -16,11 +16,14 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
     localparam int POSITIONS = 5;           // n (the NAND), 1, 2, 3, 4 (the tap)
 
     // ---- table ----------------------------------------------------------------------------
-    // Per code: each position's rise and fall delay, and the NAND's release by ENL. Fixed: the
-    // enable latch, the clock buffer, the divider and the two output drivers. All in ns.
+    // Per code: each position's rise and fall delay, the NAND's release by ENL, and the start
+    // excess of the ring's first cycle. Fixed: the enable latch, the clock buffer, the divider and
+    // the two output drivers. All in ns.
     real rise_ns [CODES * POSITIONS];       // index code * POSITIONS + position
     real fall_ns [CODES * POSITIONS];
     real enl_nand_fall [CODES];
+    real start_excess [CODES];
+    real first_cycle [CODES];              // the nine settled arcs from R0's fall to the tap's rise
     real en_enl_rise, q_enl_fall;
     real tap_ck_rise, tap_ck_fall;
     real ck_q_rise, ck_q_fall;
@@ -41,7 +44,7 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
         bit    fixed_seen;
         bit    code_seen [CODES];
         string line, word, extra;
-        real   v [11];
+        real   v [12];
 
         fd = $fopen(TABLE, "r");
         if (fd == 0) $fatal(1, "silringclockgen_model: cannot open the table %s", TABLE);
@@ -73,18 +76,24 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
             end
 
             // code n_rise n_fall 1_rise 1_fall 2_rise 2_fall 3_rise 3_fall 4_rise 4_fall enl_nand_fall
-            n = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %s", code,
-                        v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8], v[9], v[10], extra);
-            if (n != 12) bad_table(line_number, "a code line needs the code and 11 delays");
+            //      start_excess
+            n = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %f %s", code,
+                        v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8], v[9], v[10], v[11], extra);
+            if (n != 13) bad_table(line_number, "a code line needs the code, 11 delays and the start excess");
             if (code < 0 || code >= CODES) bad_table(line_number, "code out of range");
             if (code_seen[code]) bad_table(line_number, "a code given twice");
             for (int i = 0; i < 11; i++)
                 if (!positive(v[i])) bad_table(line_number, "a delay is not positive");
+            // R1 rises, R2 falls, R3 rises, the tap falls, R0 rises, R1 falls, R2 rises, R3 falls, the tap rises
+            first_cycle[code] = v[2] + v[5] + v[6] + v[9] + v[0] + v[3] + v[4] + v[7] + v[8];
+            if (!positive(first_cycle[code] + v[11]))
+                bad_table(line_number, "the start excess leaves the first cycle no time");
             for (int p = 0; p < POSITIONS; p++) begin
                 rise_ns[code * POSITIONS + p] = v[2 * p];
                 fall_ns[code * POSITIONS + p] = v[2 * p + 1];
             end
             enl_nand_fall[code] = v[10];
+            start_excess[code]  = v[11];
             code_seen[code]     = 1'b1;
         end
         $fclose(fd);
@@ -111,6 +120,11 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
     logic       flop     = 1'b0;            // the divider's state, Q before its output delay
     logic       div_reset = 1'b1;
     real        t_enl_rise = -1.0, t_tap_rise = -1.0;
+    // The first cycle after ENL rises from rest: the code lines D and DB come up with ENL, so each
+    // network opens some time after it, and until then the ring runs slower than its settled delays.
+    // Each arc of that cycle, up to the tap's first rise, is stretched so that the cycle takes the
+    // table's start excess more than the settled arcs.
+    bit         starting = 1'b0;
 
     initial begin
         CLK_OUT = 1'b0;
@@ -174,6 +188,10 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
             if (level)                                   delay = rise_ns[code * POSITIONS + p];
             else if (p == 0 && t_enl_rise >= t_tap_rise) delay = enl_nand_fall[code];
             else                                         delay = fall_ns[code * POSITIONS + p];
+            // R0's release by ENL from rest opens the first cycle; the tap's first rise ends it
+            if (p == 0 && !level && t_enl_rise >= t_tap_rise) starting = 1'b1;
+            else if (starting)
+                delay = delay * (first_cycle[code] + start_excess[code]) / first_cycle[code];
             fork
                 #(delay);
                 wait (target[p] !== level);
@@ -181,7 +199,10 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
             disable fork;
             if (target[p] === level) begin
                 ring[p] = level;
-                if (p == POSITIONS - 1 && level) t_tap_rise = $realtime;
+                if (p == POSITIONS - 1 && level) begin
+                    t_tap_rise = $realtime;
+                    starting   = 1'b0;
+                end
             end
         end
     end

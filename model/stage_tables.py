@@ -2,8 +2,8 @@
 # ==========================================================================================
 # stage_tables.py    Delay table of one stage bench run
 # ==========================================================================================
-"""Turns a run of the stage bench (stage.txt, clock.txt) and one of the enable bench (enable.txt), ngspice wrdata,
-into the model's table file.
+"""Turns a run of the stage bench (stage.txt, clock.txt), one of the enable bench (enable.txt) and one of the start
+bench (start.txt), ngspice wrdata, into the model's table file.
 
 stage.txt holds the code read back from the pins (codemon) and each ring position k's input A and output Y. The
 chain's drivers run as a loop, so each A has an edge every half period, and the code steps every three half
@@ -15,6 +15,14 @@ clock.txt holds the clock path on the chain's tap (CK, Q, CLK_OUT, CKDIV), enabl
 and the NAND's output R0), whose code is n in the window [n tcode, (n + 1) tcode). The clock path's delays are
 averaged over the run and the replica's over its windows, except the NAND's EN-to-output fall, which goes through
 the footer as the code gates open and is kept for each code.
+
+start.txt holds the start replica (EN, ENL and the tap of a ring core of its own), at code 0 and then at each bit
+alone, 2^k in window k + 1 of START_TCODE. The code lines come up with ENL, so the ring's first cycle, from ENL's
+rise to the tap's first rise, is slower than the settled delays say: each bit's network opens some time tau_k after
+ENL, and until then the ring runs at the speed of the code without that bit. The start excess at a code is the
+replica's EN-to-tap time less the table's (en_enl_rise, enl_nand_fall and the nine arcs to the tap's rise); at code
+0 it is e0, and each bit k set in the code adds tau_k (1 - T(code) / T(code - 2^k)), T the table's ring period, with
+tau_k from the window of bit k alone. The model spreads the excess over the first cycle's arcs (start_excess).
 """
 
 import argparse
@@ -26,7 +34,12 @@ import numpy as np
 
 POSITIONS = ("n", "1", "2", "3", "4")
 STAGE_COLUMNS = [f"{p}_{d}" for p in POSITIONS for d in ("rise", "fall")]
-CODE_COLUMNS = STAGE_COLUMNS + ["enl_nand_fall"]
+CODE_COLUMNS = STAGE_COLUMNS + ["enl_nand_fall", "start_excess"]
+# the first cycle's arcs after the NAND's release, in order: R1 rises, R2 falls, ... the tap rises
+FIRST_CYCLE = ("1_rise", "2_fall", "3_rise", "4_fall", "n_rise", "1_fall", "2_rise", "3_fall", "4_rise")
+# the start replica's windows (benches/stage_start.sp): code 0, then 2^k in window k + 1
+START_CODES = (0, 1, 2, 4, 8, 16, 32)
+START_TCODE = 10e-9
 FIXED = ("en_enl_rise", "q_enl_fall", "tap_ck_rise", "tap_ck_fall", "ck_q_rise", "ck_q_fall",
          "q_out_rise", "q_out_fall", "q_div_rise", "q_div_fall")
 CODES = 64
@@ -106,14 +119,40 @@ def last_pair(edges_in, dir_in, edges_out, dir_out, start, stop):
     return None
 
 
-def build(folder, enable_folder, tcode, vdd):
-    """(per-code rows, fixed delays) in seconds from the stage bench's and the enable bench's run folders."""
+def first_cycle(rows):
+    """Sum of the first cycle's nine arcs after the NAND's release, at each code, in the rows' unit."""
+    return np.asarray(rows)[:, [STAGE_COLUMNS.index(name) for name in FIRST_CYCLE]].sum(axis=1)
+
+
+def start_excess(rows, en_enl_rise, en_tap):
+    """The start excess at each code, from the replica's EN-to-tap time at START_CODES ({code: s}).
+
+    e0 at code 0; each bit k of a code adds tau_k (1 - T(code) / T(code - 2^k)): while bit k's network is still
+    opening, for tau_k after ENL, the ring runs at the speed of the code without it."""
+    ring = period(rows)
+    settled = en_enl_rise + rows[:, CODE_COLUMNS.index("enl_nand_fall")] + first_cycle(rows)
+    excess = {code: en_tap[code] - settled[code] for code in START_CODES}
+    tau = {}
+    for k in range(6):
+        bit = 1 << k
+        share = 1 - ring[bit] / ring[0]
+        if share <= 0:
+            raise TableError(f"the ring is not faster at code {bit} than at code 0: no opening time for bit {k}")
+        tau[k] = (excess[bit] - excess[0]) / share
+    return np.array([excess[0] + sum(tau[k] * (1 - ring[n] / ring[n - (1 << k)]) for k in range(6) if n >> k & 1)
+                     for n in range(CODES)])
+
+
+def build(folder, enable_folder, start_folder, tcode, vdd):
+    """(per-code rows, fixed delays) in seconds from the stage bench's, the enable bench's and the start bench's run
+    folders."""
     stage = read_waves(Path(folder) / "stage.txt",
                        ["codemon"] + [f"{s}{p}" for p in POSITIONS for s in ("a", "y")])
     clock = read_waves(Path(folder) / "clock.txt", ["ck", "q", "clk_out", "ckdiv"])
     enable = read_waves(Path(enable_folder) / "enable.txt", ["enr", "qr", "enlr", "r0r"])
+    start = read_waves(Path(start_folder) / "start.txt", ["ens", "enls", "taps"])
     mid = vdd / 2
-    waves = {name: wave for name, wave in {**stage, **clock, **enable}.items() if name != "codemon"}
+    waves = {name: wave for name, wave in {**stage, **clock, **enable, **start}.items() if name != "codemon"}
     edges = {name: crossings(*wave, mid) for name, wave in waves.items()}
     found = segments(*stage["codemon"])
     missing = [n for n in range(CODES) if n not in found]
@@ -149,10 +188,11 @@ def build(folder, enable_folder, tcode, vdd):
         output = times_b[np.minimum(index, len(times_b) - 1)]
         keep &= output < follow
         fixed[name] = list(output[keep] - times_a[keep])
-    bad = [(n, CODE_COLUMNS[c]) for n, c in zip(*np.nonzero(np.isnan(rows)))]
+    delays = rows[:, :-1]
+    bad = [(n, CODE_COLUMNS[c]) for n, c in zip(*np.nonzero(np.isnan(delays)))]
     if bad:
         raise TableError(f"{len(bad)} stage delays not found, the first at code {bad[0][0]} ({bad[0][1]})")
-    if (rows <= 0).any():
+    if (delays <= 0).any():
         raise TableError("a stage delay is not positive")
     means = {}
     for name in FIXED:
@@ -161,6 +201,19 @@ def build(folder, enable_folder, tcode, vdd):
         if len(values) < CODES // 2:
             raise TableError(f"{name} found {len(values)} times, at least {CODES // 2} expected")
         means[name] = float(np.mean(values))
+    # the start replica: in each window, EN's rise and the tap's first rise after it
+    en_tap = {}
+    for window, code in enumerate(START_CODES):
+        begin, end = window * START_TCODE, (window + 1) * START_TCODE
+        en_rise = edge_in(edges["ens"], +1, begin, end)
+        times, dirs = edges["taps"]
+        tap = times[(dirs == 1) & (times > (en_rise if en_rise is not None else end)) & (times < end)]
+        if en_rise is None or not len(tap):
+            raise TableError(f"the start replica's EN-to-tap time not found at code {code} (window {window})")
+        en_tap[code] = tap[0] - en_rise
+    rows[:, -1] = start_excess(rows, means["en_enl_rise"], en_tap)
+    if (first_cycle(rows[:, :-1]) + rows[:, -1] <= 0).any():
+        raise TableError("a start excess leaves the first cycle no time")
     return rows, means
 
 
@@ -176,7 +229,7 @@ def write(path, rows, fixed, command, corner):
 
 
 def read(path):
-    """(rows in ns as a 64 x 11 array, {fixed name: ns}) from a table file; any malformed line is a TableError."""
+    """(rows in ns as a 64 x 12 array, {fixed name: ns}) from a table file; any malformed line is a TableError."""
     rows, fixed = {}, None
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
@@ -221,6 +274,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", help="the stage bench's run folder (stage.txt, clock.txt)")
     parser.add_argument("enable", help="the enable bench's run folder (enable.txt)")
+    parser.add_argument("start", help="the start bench's run folder (start.txt)")
     parser.add_argument("--out", required=True, help="table file to write")
     parser.add_argument("--tcode", type=float, default=2.4e-9, help="the enable replica's code window, s")
     parser.add_argument("--vdd", type=float, help="the run's supply; by default read from its deck's first line")
@@ -229,7 +283,7 @@ def main():
     args = parser.parse_args()
     try:
         vdd = args.vdd if args.vdd is not None else run_vdd(args.folder)
-        rows, fixed = build(args.folder, args.enable, args.tcode, vdd)
+        rows, fixed = build(args.folder, args.enable, args.start, args.tcode, vdd)
     except TableError as error:
         print(f"stage_tables: {error}", file=sys.stderr)
         return 1
@@ -238,6 +292,7 @@ def main():
     ring = period(rows)
     print(f"period_code0_ns = {ring[0] * 1e9:.4f}")
     print(f"period_code63_ns = {ring[-1] * 1e9:.4f}")
+    print(f"start_excess_code63_ns = {rows[-1, -1] * 1e9:.4f}")
     return 0
 
 

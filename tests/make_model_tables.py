@@ -13,7 +13,7 @@ HERE = Path(__file__).parent / "cases"
 FIXED = ("en_enl_rise", "q_enl_fall", "tap_ck_rise", "tap_ck_fall", "ck_q_rise", "ck_q_fall",
          "q_out_rise", "q_out_fall", "q_div_rise", "q_div_fall")
 POSITIONS = ("n", "1", "2", "3", "4")
-CODE_COLUMNS = [f"{p}_{d}" for p in POSITIONS for d in ("rise", "fall")] + ["enl_nand_fall"]
+CODE_COLUMNS = [f"{p}_{d}" for p in POSITIONS for d in ("rise", "fall")] + ["enl_nand_fall", "start_excess"]
 CODES = 64
 
 
@@ -30,17 +30,19 @@ def write(name, note, fixed, rows):
 def main():
     HERE.mkdir(exist_ok=True)
 
-    # every delay 0.1 ns: ring period 1 ns at every code, CLK_OUT 500 MHz
-    write("model_uniform.tbl", "every delay 0.1 ns: ring period 1 ns at every code",
-          {k: 0.1 for k in FIXED}, lambda n: [0.1] * 11)
+    # every delay 0.1 ns: ring period 1 ns at every code, CLK_OUT 500 MHz; no start excess
+    write("model_uniform.tbl", "every delay 0.1 ns: ring period 1 ns at every code, no start excess",
+          {k: 0.1 for k in FIXED}, lambda n: [0.1] * 11 + [0.0])
 
     # every arc its own delay, the ring period falling with the code: a swapped column shows
     def skewed(n):
         base = 0.3 - 0.002 * n
         stage = [base * (1.0 + 0.07 * k) * (1.15 if d == "rise" else 0.85)
                  for k in range(5) for d in ("rise", "fall")]
-        return stage + [0.21 + 0.001 * n]
-    write("model_skewed.tbl", "every arc its own delay; ring period 3.42 ns at code 0, 1.9836 ns at code 63",
+        # a start excess that changes sign with the code, so that a dropped or inverted stretch shows
+        return stage + [0.21 + 0.001 * n, -0.04 + 0.003 * n]
+    write("model_skewed.tbl", "every arc its own delay; ring period 3.42 ns at code 0, 1.9836 ns at code 63; "
+          "start excess -0.04 ns at code 0, 0.149 ns at code 63",
           dict(zip(FIXED, (0.041, 0.067, 0.053, 0.029, 0.087, 0.071, 0.113, 0.097, 0.061, 0.047))), skewed)
 
     # Near the macro at tt: ring 299 MHz at code 0 and 859 MHz at code 63, the period
@@ -51,7 +53,9 @@ def main():
         period = a + b / (k_offset + n)
         unit = period / (2 * sum(weights))
         stage = [w * unit * s for w in weights for s in (1.08, 0.92)]
-        return stage + [1.2 * stage[1]]
+        # the first cycle's excess as at tt: about 0 at code 0, 0.17-0.2 ns from code 32 up
+        return stage + [1.2 * stage[1], 0.18 * (1 - (period / (a + b / k_offset)))
+                        / (1 - (a + b / (k_offset + 63)) / (a + b / k_offset))]
     write("model_typical.tbl", "near the macro at tt: ring 299 MHz at code 0, 859 MHz at code 63",
           dict(zip(FIXED, (0.08, 0.07, 0.06, 0.05, 0.09, 0.08, 0.19, 0.12, 0.15, 0.10))), typical)
 

@@ -21,7 +21,7 @@ pytestmark = pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icar
 
 # ---- table and equations -----------------------------------------------------------------
 def read_table(path):
-    """({code: (rise[5], fall[5], enl_nand_fall)}, {fixed name: ns}), positions n, 1, 2, 3, 4."""
+    """({code: (rise[5], fall[5], enl_nand_fall, start_excess)}, {fixed name: ns}), positions n, 1, 2, 3, 4."""
     rows, fixed = {}, {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -31,30 +31,43 @@ def read_table(path):
             fixed = dict(zip(FIXED, map(float, words[1:])))
         else:
             v = list(map(float, words[1:]))
-            rows[int(words[0])] = (v[0:10:2], v[1:10:2], v[10])
+            rows[int(words[0])] = (v[0:10:2], v[1:10:2], v[10], v[11])
     return rows, fixed
 
 
 def ring_period(rows, code):
-    rise, fall, _ = rows[code]
+    rise, fall, _, _ = rows[code]
     return sum(rise) + sum(fall)
+
+
+def first_cycle(rows, code):
+    """The nine settled arcs from R0's fall to the tap's first rise."""
+    rise, fall, _, _ = rows[code]
+    return rise[1] + fall[2] + rise[3] + fall[4] + rise[0] + fall[1] + rise[2] + fall[3] + rise[4]
 
 
 def predict(table, t_en, code_at, t_end):
     """Edges of CLK_OUT and CKDIV after EN rises at t_en on a stopped ring, and the ring's CK edges.
 
     ENL rises after its latch delay and releases the NAND; each ring node then switches after the delay of its
-    position and direction at the code present when its input switched. CK follows the tap, Q toggles on each CK
-    rise, the outputs follow Q."""
+    position and direction at the code present when its input switched, and up to the tap's first rise that delay
+    is stretched by (first cycle + start excess) / first cycle. CK follows the tap, Q toggles on each CK rise, the
+    outputs follow Q."""
     rows, fixed = table
     t = t_en + fixed["en_enl_rise"]
     t += rows[code_at(t)][2]                      # R0 falls: the NAND's release
-    position, level = 0, 0
+    position, level, starting = 0, 0, True
     ck = []
     while t < t_end:
         position, level = (position + 1) % 5, 1 - level
-        rise, fall, _ = rows[code_at(t)]
-        t += rise[position] if level else fall[position]
+        code = code_at(t)
+        rise, fall, _, excess = rows[code]
+        delay = rise[position] if level else fall[position]
+        if starting:
+            delay *= (first_cycle(rows, code) + excess) / first_cycle(rows, code)
+        t += delay
+        if position == 4 and level:
+            starting = False
         if position == 4:
             ck.append((t + (fixed["tap_ck_rise"] if level else fixed["tap_ck_fall"]), level))
     q = []
@@ -138,9 +151,9 @@ def test_first_edge_after_en(build, table_path, code):
     rows, fixed = table
     rc, text = build(table_path, code=code, en_rise=10.0, stop=100)
     assert rc == 0, text
-    rise, fall, release = rows[code]
+    rise, fall, release, excess = rows[code]
     first_q = (10.0 + fixed["en_enl_rise"] + release + rise[1] + fall[2] + rise[3] + fall[4]
-               + rise[0] + fall[1] + rise[2] + fall[3] + rise[4] + fixed["tap_ck_rise"] + fixed["ck_q_rise"])
+               + rise[0] + fall[1] + rise[2] + fall[3] + rise[4] + excess + fixed["tap_ck_rise"] + fixed["ck_q_rise"])
     got = edges(text, "CLK_OUT")
     assert abs(got[0][0] - (first_q + fixed["q_out_rise"])) < EXACT and got[0][1] == 1
     got_div = edges(text, "CKDIV")
@@ -268,6 +281,9 @@ def damaged(tmp_path, how):
         del lines[fixed_line]
     elif how == "two fixed lines":
         lines.insert(fixed_line, lines[fixed_line])
+    elif how == "start excess eats the first cycle":
+        words = lines[code_line[9]].split()
+        lines[code_line[9]] = " ".join(words[:-1] + ["-0.900000"])
     elif how == "not a number":
         lines[code_line[40]] = lines[code_line[40]].replace("0.100000", "0.1x0000", 1)
     path = tmp_path / "damaged.tbl"
@@ -277,7 +293,7 @@ def damaged(tmp_path, how):
 
 @pytest.mark.parametrize("how", ["short line", "long line", "missing code", "code twice", "code out of range",
                                  "zero delay", "negative fixed delay", "no fixed line", "two fixed lines",
-                                 "not a number", "missing file"])
+                                 "start excess eats the first cycle", "not a number", "missing file"])
 def test_bad_table_is_fatal(build, tmp_path, how):
     """A table the model cannot take whole stops the simulation with an error before any edge."""
     path = tmp_path / "nokit.tbl" if how == "missing file" else damaged(tmp_path, how)
