@@ -16,16 +16,16 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
     localparam int POSITIONS = 5;           // n (the NAND), 1, 2, 3, 4 (the tap)
 
     // ---- table ----------------------------------------------------------------------------
-    // Per code: each position's rise and fall delay, the NAND's release by ENL, and the start
-    // excess of the ring's first cycle. Fixed: the enable latch, the clock buffer, the divider and
-    // the two output drivers. All in ns.
+    // Per code: each position's rise and fall delay, the NAND's release by ENL, the clock buffer's
+    // rise and fall (the tap's edge is slower at the low codes), and the start excess of the ring's
+    // first cycle. Fixed: the enable latch, the divider and the two output drivers. All in ns.
     real rise_ns [CODES * POSITIONS];       // index code * POSITIONS + position
     real fall_ns [CODES * POSITIONS];
     real enl_nand_fall [CODES];
     real start_excess [CODES];
     real first_cycle [CODES];              // the nine settled arcs from R0's fall to the tap's rise
     real en_enl_rise, q_enl_fall;
-    real tap_ck_rise, tap_ck_fall;
+    real tap_ck_rise [CODES], tap_ck_fall [CODES];
     real ck_q_rise, ck_q_fall;
     real q_out_rise, q_out_fall;
     real q_div_rise, q_div_fall;
@@ -44,7 +44,7 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
         bit    fixed_seen;
         bit    code_seen [CODES];
         string line, word, extra;
-        real   v [12];
+        real   v [14];
 
         fd = $fopen(TABLE, "r");
         if (fd == 0) $fatal(1, "silringclockgen_model: cannot open the table %s", TABLE);
@@ -57,43 +57,43 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
             n = $sscanf(line, "%s", word);
             if (n < 1 || word.len() == 0 || word[0] == "#") continue;
 
-            // fixed: en_enl_rise q_enl_fall tap_ck_rise tap_ck_fall ck_q_rise ck_q_fall
-            //        q_out_rise q_out_fall q_div_rise q_div_fall
+            // fixed: en_enl_rise q_enl_fall ck_q_rise ck_q_fall q_out_rise q_out_fall q_div_rise q_div_fall
             if (word == "fixed") begin
-                n = $sscanf(line, "fixed %f %f %f %f %f %f %f %f %f %f %s",
-                            v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8], v[9], extra);
-                if (n != 10) bad_table(line_number, "the fixed line needs 10 delays");
+                n = $sscanf(line, "fixed %f %f %f %f %f %f %f %f %s",
+                            v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], extra);
+                if (n != 8) bad_table(line_number, "the fixed line needs 8 delays");
                 if (fixed_seen) bad_table(line_number, "a second fixed line");
-                for (int i = 0; i < 10; i++)
+                for (int i = 0; i < 8; i++)
                     if (!positive(v[i])) bad_table(line_number, "a fixed delay is not positive");
                 en_enl_rise = v[0];  q_enl_fall = v[1];
-                tap_ck_rise = v[2];  tap_ck_fall = v[3];
-                ck_q_rise   = v[4];  ck_q_fall   = v[5];
-                q_out_rise  = v[6];  q_out_fall  = v[7];
-                q_div_rise  = v[8];  q_div_fall  = v[9];
+                ck_q_rise   = v[2];  ck_q_fall   = v[3];
+                q_out_rise  = v[4];  q_out_fall  = v[5];
+                q_div_rise  = v[6];  q_div_fall  = v[7];
                 fixed_seen  = 1'b1;
                 continue;
             end
 
             // code n_rise n_fall 1_rise 1_fall 2_rise 2_fall 3_rise 3_fall 4_rise 4_fall enl_nand_fall
-            //      start_excess
-            n = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %f %s", code,
-                        v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8], v[9], v[10], v[11], extra);
-            if (n != 13) bad_table(line_number, "a code line needs the code, 11 delays and the start excess");
+            //      tap_ck_rise tap_ck_fall start_excess
+            n = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %s", code, v[0], v[1], v[2], v[3],
+                        v[4], v[5], v[6], v[7], v[8], v[9], v[10], v[11], v[12], v[13], extra);
+            if (n != 15) bad_table(line_number, "a code line needs the code, 13 delays and the start excess");
             if (code < 0 || code >= CODES) bad_table(line_number, "code out of range");
             if (code_seen[code]) bad_table(line_number, "a code given twice");
-            for (int i = 0; i < 11; i++)
+            for (int i = 0; i < 13; i++)
                 if (!positive(v[i])) bad_table(line_number, "a delay is not positive");
             // R1 rises, R2 falls, R3 rises, the tap falls, R0 rises, R1 falls, R2 rises, R3 falls, the tap rises
             first_cycle[code] = v[2] + v[5] + v[6] + v[9] + v[0] + v[3] + v[4] + v[7] + v[8];
-            if (!positive(first_cycle[code] + v[11]))
+            if (!positive(first_cycle[code] + v[13]))
                 bad_table(line_number, "the start excess leaves the first cycle no time");
             for (int p = 0; p < POSITIONS; p++) begin
                 rise_ns[code * POSITIONS + p] = v[2 * p];
                 fall_ns[code * POSITIONS + p] = v[2 * p + 1];
             end
             enl_nand_fall[code] = v[10];
-            start_excess[code]  = v[11];
+            tap_ck_rise[code]   = v[11];
+            tap_ck_fall[code]   = v[12];
+            start_excess[code]  = v[13];
             code_seen[code]     = 1'b1;
         end
         $fclose(fd);
@@ -207,13 +207,15 @@ module silringclockgen_model #(parameter string TABLE = "model/tables/tt.tbl") (
         end
     end
 
-    // ---- clock buffer: CK follows the tap -----------------------------------------------
+    // ---- clock buffer: CK follows the tap, at the code's edge rate ---------------------
     always begin : clock_buffer
         logic level;
+        int   code;
         wait (loaded && CK !== ring[4]);
         level = ring[4];
+        code  = code_now();
         fork
-            #(level ? tap_ck_rise : tap_ck_fall);
+            #(level ? tap_ck_rise[code] : tap_ck_fall[code]);
             wait (ring[4] !== level);
         join_any
         disable fork;

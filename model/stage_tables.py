@@ -12,9 +12,11 @@ the A edges after it whose Y edge comes before e, each position's last falling o
 and its last rising one the fall delay; both at 50 %. The ring period at a code is the sum of the ten delays.
 
 clock.txt holds the clock path on the chain's tap (CK, Q, CLK_OUT, CKDIV), enable.txt the enable replica (EN, Q, ENL
-and the NAND's output R0), whose code is n in the window [n tcode, (n + 1) tcode). The clock path's delays are
-averaged over the run and the replica's over its windows, except the NAND's EN-to-output fall, which goes through
-the footer as the code gates open and is kept for each code.
+and the NAND's output R0), whose code is n in the window [n tcode, (n + 1) tcode). The clock buffer's delays are kept
+for each code, taken as the stage delays are: the tap's edge is slower at the low codes, and the buffer's delay from
+it runs from 0.26 ns at code 0 to 0.16 ns at code 63 at tt. The rest of the clock path's delays are averaged over the
+run and the replica's over its windows, except the NAND's EN-to-output fall, which goes through the footer as the
+code gates open and is kept for each code.
 
 start.txt holds the start replica (EN, ENL and the tap of a ring core of its own), at code 0 and then at each bit
 alone, 2^k in window k + 1 of START_TCODE. The code lines come up with ENL, so the ring's first cycle, from ENL's
@@ -34,13 +36,13 @@ import numpy as np
 
 POSITIONS = ("n", "1", "2", "3", "4")
 STAGE_COLUMNS = [f"{p}_{d}" for p in POSITIONS for d in ("rise", "fall")]
-CODE_COLUMNS = STAGE_COLUMNS + ["enl_nand_fall", "start_excess"]
+CODE_COLUMNS = STAGE_COLUMNS + ["enl_nand_fall", "tap_ck_rise", "tap_ck_fall", "start_excess"]
 # the first cycle's arcs after the NAND's release, in order: R1 rises, R2 falls, ... the tap rises
 FIRST_CYCLE = ("1_rise", "2_fall", "3_rise", "4_fall", "n_rise", "1_fall", "2_rise", "3_fall", "4_rise")
 # the start replica's windows (benches/stage_start.sp): code 0, then 2^k in window k + 1
 START_CODES = (0, 1, 2, 4, 8, 16, 32)
 START_TCODE = 10e-9
-FIXED = ("en_enl_rise", "q_enl_fall", "tap_ck_rise", "tap_ck_fall", "ck_q_rise", "ck_q_fall",
+FIXED = ("en_enl_rise", "q_enl_fall", "ck_q_rise", "ck_q_fall",
          "q_out_rise", "q_out_fall", "q_div_rise", "q_div_fall")
 CODES = 64
 
@@ -166,16 +168,18 @@ def build(folder, enable_folder, start_folder, tcode, vdd):
         for k, p in enumerate(POSITIONS):
             rows[n, 2 * k] = last_pair(edges[f"a{p}"], -1, edges[f"y{p}"], +1, settled, stop) or np.nan
             rows[n, 2 * k + 1] = last_pair(edges[f"a{p}"], +1, edges[f"y{p}"], -1, settled, stop) or np.nan
+        # the clock buffer on the tap, at this code's edge rate
+        rows[n, CODE_COLUMNS.index("tap_ck_rise")] = last_pair(edges["y4"], +1, edges["ck"], +1, settled, stop) or np.nan
+        rows[n, CODE_COLUMNS.index("tap_ck_fall")] = last_pair(edges["y4"], -1, edges["ck"], -1, settled, stop) or np.nan
     fixed = {name: [] for name in FIXED}
     for n in range(CODES):
         start, stop = n * tcode, (n + 1) * tcode
-        rows[n, 10] = delay(edges["enlr"], +1, edges["r0r"], -1, start, stop) or np.nan
+        rows[n, CODE_COLUMNS.index("enl_nand_fall")] = delay(edges["enlr"], +1, edges["r0r"], -1, start, stop) or np.nan
         # the start's and the stop's latch arcs of the enable replica
         fixed["en_enl_rise"].append(delay(edges["enr"], +1, edges["enlr"], +1, start, stop))
         fixed["q_enl_fall"].append(delay(edges["qr"], -1, edges["enlr"], -1, start, stop))
-    # the clock path on the tap, from each tap edge to the next CK edge and so on down the path
-    arcs = {"tap_ck_rise": ("y4", +1, "ck", +1), "tap_ck_fall": ("y4", -1, "ck", -1),
-            "ck_q_rise": ("ck", +1, "q", +1), "ck_q_fall": ("ck", +1, "q", -1),
+    # the clock path after the buffer, from each CK edge to the next Q edge and so on down the path
+    arcs = {"ck_q_rise": ("ck", +1, "q", +1), "ck_q_fall": ("ck", +1, "q", -1),
             "q_out_rise": ("q", +1, "clk_out", +1), "q_out_fall": ("q", -1, "clk_out", -1),
             "q_div_rise": ("q", +1, "ckdiv", +1), "q_div_fall": ("q", -1, "ckdiv", -1)}
     for name, (a, dir_a, b, dir_b) in arcs.items():
@@ -229,7 +233,7 @@ def write(path, rows, fixed, command, corner):
 
 
 def read(path):
-    """(rows in ns as a 64 x 12 array, {fixed name: ns}) from a table file; any malformed line is a TableError."""
+    """(rows in ns as a 64 x 14 array, {fixed name: ns}) from a table file; any malformed line is a TableError."""
     rows, fixed = {}, None
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()

@@ -10,10 +10,11 @@ model/stage_tables.py (a fixed line, then one line a code; delays in ns):
 from pathlib import Path
 
 HERE = Path(__file__).parent / "cases"
-FIXED = ("en_enl_rise", "q_enl_fall", "tap_ck_rise", "tap_ck_fall", "ck_q_rise", "ck_q_fall",
+FIXED = ("en_enl_rise", "q_enl_fall", "ck_q_rise", "ck_q_fall",
          "q_out_rise", "q_out_fall", "q_div_rise", "q_div_fall")
 POSITIONS = ("n", "1", "2", "3", "4")
-CODE_COLUMNS = [f"{p}_{d}" for p in POSITIONS for d in ("rise", "fall")] + ["enl_nand_fall", "start_excess"]
+CODE_COLUMNS = ([f"{p}_{d}" for p in POSITIONS for d in ("rise", "fall")]
+                + ["enl_nand_fall", "tap_ck_rise", "tap_ck_fall", "start_excess"])
 CODES = 64
 
 
@@ -32,7 +33,7 @@ def main():
 
     # every delay 0.1 ns: ring period 1 ns at every code, CLK_OUT 500 MHz; no start excess
     write("model_uniform.tbl", "every delay 0.1 ns: ring period 1 ns at every code, no start excess",
-          {k: 0.1 for k in FIXED}, lambda n: [0.1] * 11 + [0.0])
+          {k: 0.1 for k in FIXED}, lambda n: [0.1] * 13 + [0.0])
 
     # every arc its own delay, the ring period falling with the code: a swapped column shows
     def skewed(n):
@@ -40,10 +41,12 @@ def main():
         stage = [base * (1.0 + 0.07 * k) * (1.15 if d == "rise" else 0.85)
                  for k in range(5) for d in ("rise", "fall")]
         # a start excess that changes sign with the code, so that a dropped or inverted stretch shows
-        return stage + [0.21 + 0.001 * n, -0.04 + 0.003 * n]
+        # the clock buffer's delays change with the code in mid-range only
+        bow = n * (63 - n) / 63
+        return stage + [0.21 + 0.001 * n, 0.053 + 0.001 * bow, 0.029 + 0.0005 * bow, -0.04 + 0.003 * n]
     write("model_skewed.tbl", "every arc its own delay; ring period 3.42 ns at code 0, 1.9836 ns at code 63; "
           "start excess -0.04 ns at code 0, 0.149 ns at code 63",
-          dict(zip(FIXED, (0.041, 0.067, 0.053, 0.029, 0.087, 0.071, 0.113, 0.097, 0.061, 0.047))), skewed)
+          dict(zip(FIXED, (0.041, 0.067, 0.087, 0.071, 0.113, 0.097, 0.061, 0.047))), skewed)
 
     # Near the macro at tt: ring 299 MHz at code 0 and 859 MHz at code 63, the period
     # T = a + b / (K + code) with K = 26, the NAND and the tap 10 % slower than the middle stages
@@ -54,10 +57,11 @@ def main():
         unit = period / (2 * sum(weights))
         stage = [w * unit * s for w in weights for s in (1.08, 0.92)]
         # the first cycle's excess as at tt: about 0 at code 0, 0.17-0.2 ns from code 32 up
-        return stage + [1.2 * stage[1], 0.18 * (1 - (period / (a + b / k_offset)))
-                        / (1 - (a + b / (k_offset + 63)) / (a + b / k_offset))]
+        # the clock buffer slower on the low codes' slow tap edges
+        return stage + [1.2 * stage[1], 0.06 + 0.06 * unit / 0.15, 0.05 + 0.04 * unit / 0.15,
+                        0.18 * (1 - (period / (a + b / k_offset))) / (1 - (a + b / (k_offset + 63)) / (a + b / k_offset))]
     write("model_typical.tbl", "near the macro at tt: ring 299 MHz at code 0, 859 MHz at code 63",
-          dict(zip(FIXED, (0.08, 0.07, 0.06, 0.05, 0.09, 0.08, 0.19, 0.12, 0.15, 0.10))), typical)
+          dict(zip(FIXED, (0.08, 0.07, 0.09, 0.08, 0.19, 0.12, 0.15, 0.10))), typical)
 
 
 if __name__ == "__main__":

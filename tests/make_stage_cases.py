@@ -34,9 +34,18 @@ START_E0 = -20e-12
 START_TAU = (0.9e-9, 0.5e-9, 0.45e-9, 0.35e-9, 0.38e-9, 0.4e-9)
 START_CODES = (0, 1, 2, 4, 8, 16, 32)
 START_TCODE = 10e-9  # as benches/stage_start.sp
-FIXED = {"en_enl_rise": 260e-12, "q_enl_fall": 400e-12, "tap_ck_rise": 210e-12, "tap_ck_fall": 170e-12,
+FIXED = {"en_enl_rise": 260e-12, "q_enl_fall": 400e-12,
          "ck_q_rise": 120e-12, "ck_q_fall": 170e-12, "q_out_rise": 230e-12, "q_out_fall": 240e-12,
          "q_div_rise": 210e-12, "q_div_fall": 220e-12}
+
+
+def tap_ck_rise(n):
+    """Known clock buffer delays at code n, s: slower on the low codes' slow tap edges."""
+    return (260 - n) * 1e-12
+
+
+def tap_ck_fall(n):
+    return (200 - n / 2) * 1e-12
 
 
 def period(n):
@@ -101,11 +110,12 @@ def main():
         qr += [base + 0.8e-9, base + 1.2e-9]
         enlr += [base + 0.1e-9 + FIXED["en_enl_rise"], base + 1.2e-9 + FIXED["q_enl_fall"]]
         r0r += [base + 0.1e-9 + FIXED["en_enl_rise"] + ENL_NAND[n], base + 1.4e-9]
-    # the clock path on Y4: CK follows, Q toggles on CK's rise, CLK_OUT and CKDIV follow Q
+    # the clock path on Y4: CK follows at the code on the pins, Q toggles on CK's rise, CLK_OUT and CKDIV follow Q
     y4_level, ck, q, out, div, q_level = 0, [], [], [], [], 0
     for when in y_times[4]:
         y4_level = 1 - y4_level
-        ck.append(when + (FIXED["tap_ck_rise"] if y4_level else FIXED["tap_ck_fall"]))
+        code = max([n for start, n in codemon_steps[:-1] if start <= when], default=0)
+        ck.append(when + (tap_ck_rise(code) if y4_level else tap_ck_fall(code)))
         if y4_level:
             q_level = 1 - q_level
             q_when = ck[-1] + (FIXED["ck_q_rise"] if q_level else FIXED["ck_q_fall"])

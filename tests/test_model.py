@@ -12,7 +12,7 @@ MODEL = ROOT / "model/silringclockgen_model.sv"
 BENCH = ROOT / "tests/cases/model_tb.sv"
 UNIFORM = ROOT / "tests/cases/model_uniform.tbl"
 SKEWED = ROOT / "tests/cases/model_skewed.tbl"
-FIXED = ("en_enl_rise", "q_enl_fall", "tap_ck_rise", "tap_ck_fall", "ck_q_rise", "ck_q_fall",
+FIXED = ("en_enl_rise", "q_enl_fall", "ck_q_rise", "ck_q_fall",
          "q_out_rise", "q_out_fall", "q_div_rise", "q_div_fall")
 EXACT = 1e-5  # ns: the model's edges are sums of the table's delays, printed to 1 fs
 
@@ -21,7 +21,8 @@ pytestmark = pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icar
 
 # ---- table and equations -----------------------------------------------------------------
 def read_table(path):
-    """({code: (rise[5], fall[5], enl_nand_fall, start_excess)}, {fixed name: ns}), positions n, 1, 2, 3, 4."""
+    """({code: (rise[5], fall[5], enl_nand_fall, start_excess, (tap_ck_rise, tap_ck_fall))}, {fixed name: ns}),
+    positions n, 1, 2, 3, 4."""
     rows, fixed = {}, {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -31,18 +32,18 @@ def read_table(path):
             fixed = dict(zip(FIXED, map(float, words[1:])))
         else:
             v = list(map(float, words[1:]))
-            rows[int(words[0])] = (v[0:10:2], v[1:10:2], v[10], v[11])
+            rows[int(words[0])] = (v[0:10:2], v[1:10:2], v[10], v[13], (v[11], v[12]))
     return rows, fixed
 
 
 def ring_period(rows, code):
-    rise, fall, _, _ = rows[code]
+    rise, fall, _, _, _ = rows[code]
     return sum(rise) + sum(fall)
 
 
 def first_cycle(rows, code):
     """The nine settled arcs from R0's fall to the tap's first rise."""
-    rise, fall, _, _ = rows[code]
+    rise, fall, _, _, _ = rows[code]
     return rise[1] + fall[2] + rise[3] + fall[4] + rise[0] + fall[1] + rise[2] + fall[3] + rise[4]
 
 
@@ -61,7 +62,7 @@ def predict(table, t_en, code_at, t_end):
     while t < t_end:
         position, level = (position + 1) % 5, 1 - level
         code = code_at(t)
-        rise, fall, _, excess = rows[code]
+        rise, fall, _, excess, _ = rows[code]
         delay = rise[position] if level else fall[position]
         if starting:
             delay *= (first_cycle(rows, code) + excess) / first_cycle(rows, code)
@@ -69,7 +70,8 @@ def predict(table, t_en, code_at, t_end):
         if position == 4 and level:
             starting = False
         if position == 4:
-            ck.append((t + (fixed["tap_ck_rise"] if level else fixed["tap_ck_fall"]), level))
+            buffer = rows[code_at(t)][4]          # the clock buffer takes the code at the tap's edge
+            ck.append((t + (buffer[0] if level else buffer[1]), level))
     q = []
     for n, t_ck in enumerate(t for t, level in ck if level):
         q.append((t_ck + (fixed["ck_q_fall"] if n % 2 else fixed["ck_q_rise"]), 0 if n % 2 else 1))
@@ -151,9 +153,9 @@ def test_first_edge_after_en(build, table_path, code):
     rows, fixed = table
     rc, text = build(table_path, code=code, en_rise=10.0, stop=100)
     assert rc == 0, text
-    rise, fall, release, excess = rows[code]
+    rise, fall, release, excess, buffer = rows[code]
     first_q = (10.0 + fixed["en_enl_rise"] + release + rise[1] + fall[2] + rise[3] + fall[4]
-               + rise[0] + fall[1] + rise[2] + fall[3] + rise[4] + excess + fixed["tap_ck_rise"] + fixed["ck_q_rise"])
+               + rise[0] + fall[1] + rise[2] + fall[3] + rise[4] + excess + buffer[0] + fixed["ck_q_rise"])
     got = edges(text, "CLK_OUT")
     assert abs(got[0][0] - (first_q + fixed["q_out_rise"])) < EXACT and got[0][1] == 1
     got_div = edges(text, "CKDIV")

@@ -32,7 +32,8 @@ def run(tmp_path):
 
 def expected():
     return np.array([[f(k, n) for k in range(5) for f in (known.rise_delay, known.fall_delay)]
-                     + [known.ENL_NAND[n], known.start_excess(n)] for n in range(stage_tables.CODES)])
+                     + [known.ENL_NAND[n], known.tap_ck_rise(n), known.tap_ck_fall(n), known.start_excess(n)]
+                     for n in range(stage_tables.CODES)])
 
 
 def test_known_delays(run):
