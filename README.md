@@ -100,7 +100,7 @@ Other commands: `make sweep` (all 64 codes at every corner, `doc/plots/sweep.png
 project's latch-up and wide-metal measure on each, extracts their capacitance and runs the sweep on the core),
 `make layout_plot` (`doc/plots/layout.png`, both drawn cells from their GDS), `make testmode TM=1 CODE=40` (the counter in
 ngspice with d_cosim against the transistors), `make tmseq` (the counter entered at four CKDIV phases and
-aborted), `make model` (the stage chain and the enable replica at every corner, and the model's table of each,
+aborted), `make model` (the stage chain, the enable replica and the start replica at every corner, and the model's table of each,
 `model/tables/CORNER.tbl`). `make datasheet` is not built yet and says so.
 
 ## Tools the project needs

@@ -275,3 +275,30 @@ named with it.
   divider's delay, about 0.41 ns there, and a window that closed first cancelled the stop. The latch now takes
   EN once it is open with EN at the new level, and ENL follows after the delay; at the CK rise that sets Q it
   looks only after the divider has taken the edge. tests/test_model.py follows.
+
+## The model's first edge after EN (`benches/stage_start.sp`, the model bench)
+
+- **The model's first CLK_OUT edge after EN came 0.14 ns early at codes 31 and 63 at tt** (`signoff sim ...
+  model --corner tt -j 1 --samples 0`, before the start replica: edge_err_ns 0.1397 at tt, err_pct 2.33 %; first
+  rise at code 63 0.140 ns and at code 31 0.126 ns early, at code 0 0.022 ns early). The model ran its first ring
+  period at the chain's settled delays, while in the transistors the code lines D = CODE.ENL and DB come up with
+  ENL, so each network is still opening during the first cycle. The start replica (a ring core of its own on the
+  enable latch, EN to the tap's first rise) shows it: at tt the first cycle is 0.126 ns longer than the settled
+  arcs at code 31 and 0.168 ns at code 63, and 0.046 ns shorter at code 0.
+- **A start replica with a window for each of the 64 codes took 166 CPU-s at tt** (10 ns windows, 10 ps steps),
+  against 264 CPU-s for the whole model bench; at 50 ps steps it took 56 CPU-s and moved the tap's first rise by up
+  to 0.020 ns. Each bit's network opens some time tau_k after ENL, and until then the ring runs at the speed of the
+  code without that bit: the excess at a code is e0 + sum over its bits of tau_k (1 - T(code) / T(code - 2^k)).
+  With tau_k from the windows of each bit alone, that sum gave every code's excess within 0.023 ns of the 64
+  windows at tt, and the replica runs seven windows: 22 CPU-s.
+- **Attempt 1, the start excess alone (stage_start.sp and the column start_excess, the first cycle's nine arcs
+  stretched by it): edge_err_ns 0.0927 at tt, 0.1343 at ss_hot** (err_pct 2.33 and 1.37 %; the bench 280 and 371
+  CPU-s). At ss_hot the model's first rise came 0.108 ns early at code 0 and 0.134 ns and 0.105 ns late at codes
+  63 and 31: the clock buffer's delay was one mean over the chain's run, 0.19 ns at tt, while the tap's edge, and
+  the buffer's delay from it, runs from 0.26 ns at code 0 to 0.16 ns at code 63 at tt.
+- **Attempt 2, the clock buffer's rise and fall at each code as well: edge_err_ns 0.1204 at ss_hot** (err_pct
+  1.37 %, 361 CPU-s). The model is now late at every code: at ss_hot EN to the tap's first rise is right at code 0
+  (0.001 ns) and 0.036 and 0.065 ns late at codes 63 and 31 (the bits' sum, or the replica against the macro), the
+  tap to CLK_OUT's first rise 0.020-0.044 ns late (the divider's first edge after its reset against its settled
+  delay), and a stop's last fall inherits that and the chain's slower period (the model 1.3 % slow at code 0):
+  0.109 ns late at code 0, 0.120 ns at code 31.
