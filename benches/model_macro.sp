@@ -7,8 +7,9 @@
 
 * ---- EN edges ----------------------------------------------------------------------------
 * benches/model.py writes model_edges.spice: EN_SRC as a PWL, each code bit as a PWL source
-* EB0..EB5, and tsweep. EN starts and stops the ring at fixed codes first; EN then rises again
-* at tsweep for the sweep below.
+* EB0..EB5, tsweep and tstop, and runs the deck twice. In the first run EN rises at tsweep, 1 ns,
+* for the sweep below, which stops the run; in the second EN starts and stops the ring at fixed
+* codes, and the run ends at tstop, before tsweep.
 .include model_edges.spice
 * digital names of their own: ngspice takes EB0 and eb0 as one node
 AEB  [EB0 EB1 EB2 EB3 EB4 EB5 SWEEP]  [ebd0 ebd1 ebd2 ebd3 ebd4 ebd5 sweep_d]  tobits
@@ -52,14 +53,14 @@ ACODE  [b0 b1 b2 b3 b4 b5 c6]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SR
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 
 * ---- run ---------------------------------------------------------------------------------
-* As the stage bench: trapezoidal steps of at most 10 ps at reltol 1e-3, trtol 7. The sweep's
+* Trapezoidal steps of at most 10 ps at reltol 1e-3, trtol 7 (the stage bench's 20). The sweep's
 * period ends at each code's last TAP edge and begins a half period after the change, when the
 * code lines have settled. Checked at tt against one run at 5 ps, reltol 1e-4, trtol 1 and four
 * half periods a code (the model bench's macro deck so changed, 138 CPU-s against 56): every
 * code's frequency within 0.24 % (code 62), mean -0.04 %, and err_pct 1.277 against 1.279 %.
 .options method=trap reltol=1e-3
 .save v(xdut.tap) v(clk_out) v(en) v(codemon) v(stopv)
-.tran 10p 2u
+.tran 10p {tstop}
 .control
 set xtrtol=7
 stop when v(stopv) > 0.6

@@ -107,14 +107,16 @@ CCKDIV CKDIV    0  15f
 ASTOP  [c6]  [STOPV]  tovolts
 
 * ---- run ---------------------------------------------------------------------------------
-* Trapezoidal steps of at most 10 ps at reltol 1e-3, and the default trtol of 7 that XSPICE would
-* lower to 1 (the same as model_macro.sp). On the macro these give 299.12 and 858.04 MHz at codes
-* 0 and 63, tt, against 299.1 and 858.8 MHz from the sweep bench at reltol 1e-4 and trtol 1: 0.1 %,
-* against the 3 % of the model's row.
+* Trapezoidal steps of at most 20 ps at reltol 1e-3, and the default trtol of 7 that XSPICE would
+* lower to 1. The macro deck's 10 ps steps give 299.12 and 858.04 MHz at codes 0 and 63, tt, against
+* 299.1 and 858.8 MHz from the sweep bench at reltol 1e-4 and trtol 1: 0.1 %. Here 20 ps steps give
+* each code's sum of delays within 0.21 % of 10 ps steps (mean 0.09 %) and the start excess within
+* 3.2 ps, at tt (model/stage_tables.py on both runs), for 99 CPU-s against 173: the model bench runs
+* this deck at every corner, and again under its planted fault.
 .options method=trap reltol=1e-3
 .save v(codemon) v(an) v(yn) v(a1) v(y1) v(a2) v(y2) v(a3) v(y3) v(a4) v(y4)
 + v(ck) v(q) v(clk_out) v(ckdiv) v(stopv)
-.tran 10p 1u
+.tran 20p 1u
 .control
 set xtrtol=7
 stop when v(stopv) > 0.6

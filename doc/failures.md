@@ -315,3 +315,14 @@ named with it.
   0.0135 at ff_hot** (`signoff sim ... model --corner CORNER -j 1 --samples 0`; err_pct 0.37-0.53 %, 269-435
   CPU-s a corner). The stop's last fall had inherited the chain's slow period; with the period right, the start
   replica and the clock buffer's delay at each code bring the first and last edges within 0.06 ns.
+
+## CI's time with the model bench (`.ci/run`)
+
+- **CI took 2287 s and 11,326 CPU-seconds against 30 minutes and 10,800** (the CI run of commit "Model tables of the
+  five corners from make model: the chain's Z loaded as in the ring, and the start replica"; both sign-offs
+  PASS). The model bench runs at five corners and again under its planted fault, where signoff gave it two
+  corners at a time: 788 s of faults after 1391 s of rows. Each corner ran the chain (173 CPU-s at tt, 10 ps
+  steps) and only then the macro, and tmseq's one 310 s run started last. The stage bench now takes 20 ps steps
+  (99 CPU-s; err_pct 0.43 -> 0.59 % at tt, 0.37 -> 0.69 % at ff_cold), the macro's sweep runs beside the chain
+  and only its short EN cycles after the model's plan (a corner in 112 s against about 250 s at tt), and
+  tmseq's rows come first among the project's rows.
