@@ -34,12 +34,12 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - The counter had no reset; DONE could stay high with an old COUNT, and a late acknowledge could close the next window.
      - high
      - TM = 0 resets both domains, each release synchronised; DONE falls with TM; the window opens only after the CKDIV side left reset; a time-out gives COUNT = 0.
-     - ``tests/test_counter_rtl.py`` (directed RTL bench) and ``tmseq``. The full ``logic`` bench with random start, REF stopped and CKDIV revived is not built yet (``signoff/pending``).
+     - ``tests/test_counter_rtl.py`` (directed RTL bench), ``tmseq``, and the ``logic`` bench (random start, RST_N, abort, re-entry, REF stopped, CKDIV dead and revived, saturation; the reset test): rows counter_function and counter_reset.
    * - R4
      - The model's start-up latency and its stop were never checked.
      - medium
-     - The ``startup`` bench prints first_edge_ns; the model and its ``model`` bench are not built yet.
-     - ``startup`` (first_edge_ns); ``model`` bench and its edge_err_ns row are on ``signoff/pending``.
+     - The ``startup`` bench prints first_edge_ns. The model's first cycle after EN is stretched by the start excess of a start replica (``benches/stage_start.sp``), and its enable latch stops the output at the end of a whole pulse as the macro's does.
+     - ``startup`` (first_edge_ns); the ``model`` bench's edge_err_ns, project row model_edges (at most 0.1 ns, every corner).
    * - R5
      - Identical parallel unit switches would turn VP and A into slow rails and fail S3.
      - high

@@ -381,7 +381,11 @@ its worst hold slack {fig("counter_hold")[0]}, with {fig("counter_violations")[0
 
 model/silringclockgen_model.sv is a real-number SystemVerilog model of the macro for the PLL's simulations. Its
 ring period is the sum of the five positions' rise and fall delays at the present code, from the table of the
-chosen corner (model/tables/CORNER.tbl, from the extracted open stage chain). Against the extracted ring over
+chosen corner (model/tables/CORNER.tbl, from the extracted open stage chain, each load stage's output carrying
+the next stage's input); the clock buffer's rise and fall delays are taken at each code as well. The first ring
+cycle after EN is longer than the settled ones, since the code lines come up with the enable: the tables carry
+that excess at each code, from a start replica on a ring core of its own (benches/stage_start.sp). EN is taken
+by the model's latch as by the macro's. Against the extracted ring over
 all 64 codes its frequency is within {fig("model")[0]} at every corner (S7), and its first edge and stop after EN
 within {fig("model_edges")[0]}.
 

@@ -5,9 +5,11 @@ all-digital PLL of a duty-cycled wearable biosignal chip. A 6-bit code spans 480
 (ring frequency; the pad sees ring ÷ 2), the ring starts within nanoseconds of EN, and a test-mode counter lets the
 production tester read the frequency. Supply 1.08–1.32 V, 0–85 °C.
 
-**State: the ring core and the open stage chain (the model's characterisation cell) are drawn, checked and
-extracted; the rest of the analog macro is schematic with estimated wire loads. Not signed off.** The sign-off ends SIGNOFF OPEN: what is not met or not built yet is in
-`signoff/pending`, each row with its reason.
+**State: every row of the specification is built. The ring core and the open stage chain (the model's
+characterisation cell) are drawn, checked and extracted; the rest of the analog macro is schematic with estimated
+wire loads, the test-mode counter is RTL, placed and routed by the kit's OpenROAD flow, and a real-number
+SystemVerilog model stands for the macro in the PLL's simulations.** The sign-off's last line is its verdict:
+what is not met or not built yet is in `signoff/pending`, each row with its reason.
 
 ## Block diagram
 
@@ -100,8 +102,11 @@ Other commands: `make sweep` (all 64 codes at every corner, `doc/plots/sweep.png
 project's latch-up and wide-metal measure on each, extracts their capacitance and runs the sweep on the core),
 `make layout_plot` (`doc/plots/layout.png`, both drawn cells from their GDS), `make testmode TM=1 CODE=40` (the counter in
 ngspice with d_cosim against the transistors), `make tmseq` (the counter entered at four CKDIV phases and
-aborted), `make model` (the stage chain, the enable replica and the start replica at every corner, and the model's table of each,
-`model/tables/CORNER.tbl`). `make datasheet` is not built yet and says so.
+aborted), `make model` (the stage chain, the enable replica and the start replica at every corner, and the model's
+table of each, `model/tables/CORNER.tbl`), `make flow` (the counter through the kit's OpenROAD flow and its timing at
+the slow and fast corners, `flow/run.sh`), `make datasheet` (`doc/datasheet.md` and its curves from the recorded
+sign-off run in `doc/runs/`; after a new whole sign-off, `python3 scripts/datasheet.py --record . --run "..."`
+records it first).
 
 ## Tools the project needs
 
@@ -110,6 +115,7 @@ aborted), `make model` (the stage chain, the enable replica and the start replic
   is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim), Yosys, KLayout with its Python module, Magic
   and netgen (signoff's extraction), Python 3 with numpy, pytest, matplotlib and gdstk.
+- OpenROAD with the kit's stock flow at `$FLOW_HOME` (default `/opt/orfs/flow`), for the counter (`make flow`).
 - The kit at `$PDK_ROOT/ihp-sg13g2`.
 
 ## Tree
@@ -118,11 +124,12 @@ aborted), `make model` (the stage chain, the enable replica and the start replic
 |---|---|
 | `analog/` | one block a file; `silringclockgen.spice` is the analog top |
 | `rtl/` | the test-mode counter and its d_cosim wrapper |
-| `benches/` | one ngspice deck a bench; `harness.spice` is the macro with its pin drivers and loads |
+| `flow/` | the counter's OpenROAD configuration, constraints and `run.sh`, which prints its timing and violations |
+| `benches/` | one ngspice deck a bench; `harness.spice` is the macro with its pin drivers and loads; `model.py` and `logic.py` run the model and the counter's own bench in Icarus |
 | `layout/` | `ring_core.py` (gdstk) draws the core and the open stage chain; `rules.py` measures latch-up and wide-metal spacing |
 | `scripts/` | `freq.py` (frequency, steps, start-up, power, pulses from waveforms), `gmid.py` (sizing tables), `pnoise.py`, `plot_sweep.py`, `plot_layout.py` |
 | `sizing/` | the tables that `scripts/gmid.py` writes |
-| `model/` | the real-number model, `stage_tables.py` that makes its tables, and the tables of each corner |
+| `model/` | the real-number model, `stage_tables.py` that makes its tables, and the tables of each corner (`make model`) |
 | `signoff/` | the configurations, the locked limits copy, `pending` |
 | `tests/` | pytest; `cases/` written here, `faults/` the planted faults |
-| `doc/` | sizing, design review table, failures, plots |
+| `doc/` | the datasheet, sizing, design review table, failures, plots; `runs/` the recorded sign-off run's tables |

@@ -104,6 +104,13 @@ on each Z and the third edges measured brings it to 3327.2 ps, +0.55 % from the 
 chain_period by hand). The model's stage tables stand for the ring when they are taken in that state: a
 stage in its ring rhythm, its driver's input and its load's output loaded as in the ring.
 
+The stage bench (`benches/stage.sp`, `make model`) takes them in that state: each driver's input is a copy of the
+driver before it, so the drivers run as the ring does, and each Z carries 17.5 fF, a dcell's input charge up to its
+half swing at tt (`benches/dcell_input.sp`: 17.5-17.7 fF at tt, 16.8-19.0 fF over the corners). The sum of the
+delays in model/tables/ then gives each code's ring frequency within 0.55-0.89 % of the sweep on the extracted
+core at every corner (codes 0 and 63 within 0.71 %; doc/plots/sweep.csv against the tables of `make model`, whose
+stage bench takes 20 ps steps: at 10 ps it was 0.49-0.59 % and 0.30 %).
+
 ## 5. Crossings of process and supply
 
 The locked corners are slow or fast in both devices, with the matching supply and temperature. The crossings
