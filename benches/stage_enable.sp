@@ -61,10 +61,12 @@ CWENLR ENLR 0  10f
 ASTOP  [r6]  [STOPV]  tovolts
 
 * ---- run ---------------------------------------------------------------------------------
-* As the stage bench: trapezoidal steps of at most 10 ps at reltol 1e-3, trtol 7
+* As the stage bench: trapezoidal steps of at most 20 ps at reltol 1e-3, trtol 7. Against 10 ps
+* steps at tt the latch's arcs move by 1.4 ps at most and the NAND's release by 1.1 ps, for 27
+* CPU-s against 45 (model/stage_tables.py on both runs).
 .options method=trap reltol=1e-3
 .save v(enr) v(qr) v(enlr) v(r0r) v(stopv)
-.tran 10p 1u
+.tran 20p 1u
 .control
 set xtrtol=7
 stop when v(stopv) > 0.6

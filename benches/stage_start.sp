@@ -64,10 +64,12 @@ CWENLR ENLR 0  10f
 .model low      d_pulldown
 .model toq      dac_bridge  out_low=0 out_high={vdd} t_rise={tedge} t_fall={tedge}
 * ---- run ---------------------------------------------------------------------------------
-* As the stage bench: trapezoidal steps of at most 10 ps at reltol 1e-3, trtol 7; seven windows of tcode
+* As the stage bench: trapezoidal steps of at most 20 ps at reltol 1e-3, trtol 7; seven windows of
+* tcode. Against 10 ps steps at tt every code's start excess moves by 2.1 ps at most, for 12 CPU-s
+* against 24 (model/stage_tables.py on both runs).
 .options method=trap reltol=1e-3
 .save v(enr) v(enlr) v(tapr)
-.tran 10p 70n
+.tran 20p 70n
 .control
 set xtrtol=7
 run
