@@ -6,8 +6,9 @@
 
   1. The stage chain (benches/stage.sp), the macro's sweep over all 64 codes clocked by its own tap
      (benches/model_macro.sp with EN high from the start), the enable replica (benches/stage_enable.sp) and the
-     start replica (benches/stage_start.sp) in ngspice, three at a time, and this corner's table from the chain
-     and the replicas (model/stage_tables.py), written in $SIGNOFF_DIR: the committed tables are never read.
+     start replica (benches/stage_start.sp) in ngspice, two at a time (the chain, the longest, beside the others in
+     turn), and this corner's table from the chain and the replicas (model/stage_tables.py), written in
+     $SIGNOFF_DIR: the committed tables are never read.
   2. The model in Icarus (benches/model_tb.sv): each code held for eight ring periods, for its frequency; and EN
      started and stopped at codes 0, 63 and 31. Each stop's EN fall is placed from this run in the middle of one of
      the enable latch's windows, clear of the edges where it decides (plan_edges).
@@ -281,8 +282,7 @@ def main():
     ngspice([(folder / "chain", "stage", deck_text(ROOT / "benches/stage.sp", f"stage chain at {corner}")),
              (folder / "sweep", "macro", deck_text(ROOT / "benches/model_macro.sp", f"macro's sweep at {corner}")),
              (folder / "enable", "enable", deck_text(ROOT / "benches/stage_enable.sp", f"enable replica at {corner}")),
-             (folder / "start", "start", deck_text(ROOT / "benches/stage_start.sp", f"start replica at {corner}"))],
-            at_once=3)
+             (folder / "start", "start", deck_text(ROOT / "benches/stage_start.sp", f"start replica at {corner}"))])
     cpu_chain = cpu_seconds()
     sweep = read_wrdata(folder / "sweep" / "macro.txt", ["tap", "clk_out", "en", "codemon"])
     f_trans = macro_frequencies(sweep, vdd, FIRST_START_NS)

@@ -28,8 +28,9 @@ export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
 # ---- routing -----------------------------------------------------------------------------
-# Tracks on the cells' own grid, and a light layer adjustment
-export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl
+# The kit's own routing tracks, and a light layer adjustment. Tracks of 0.48 x 0.42 um on every
+# layer left one Metal3 spacing error that the detailed router fought for 19 iterations (276 CPU-s
+# of flow, 217 of them in the router); on the kit's tracks it converges in three (183 CPU-s).
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # ---- fill --------------------------------------------------------------------------------

@@ -319,10 +319,14 @@ named with it.
 ## CI's time with the model bench (`.ci/run`)
 
 - **CI took 2287 s and 11,326 CPU-seconds against 30 minutes and 10,800** (the CI run of commit "Model tables of the
-  five corners from make model: the chain's Z loaded as in the ring, and the start replica"; both sign-offs
-  PASS). The model bench runs at five corners and again under its planted fault, where signoff gave it two
-  corners at a time: 788 s of faults after 1391 s of rows. Each corner ran the chain (173 CPU-s at tt, 10 ps
-  steps) and only then the macro, and tmseq's one 310 s run started last. The stage bench now takes 20 ps steps
-  (99 CPU-s; err_pct 0.43 -> 0.59 % at tt, 0.37 -> 0.69 % at ff_cold), the macro's sweep runs beside the chain
-  and only its short EN cycles after the model's plan (a corner in 112 s against about 250 s at tt), and
+  five corners from make model: the chain's Z loaded as in the ring, and the start replica"; both sign-offs PASS). The
+  model bench runs at five corners and again under its planted fault, where signoff gave it two corners at a time: 788
+  s of faults after 1391 s of rows. Each corner ran the chain (173 CPU-s at tt, 10 ps steps) and only then the macro,
+  and tmseq's one 310 s run started last. The stage bench now takes 20 ps steps (99 CPU-s; err_pct 0.43 -> 0.59 % at
+  tt, 0.37 -> 0.69 % at ff_cold), the macro's sweep runs beside the chain and only its short EN cycles after the
+  model's plan (a corner in 112 s against about 250 s at tt), the enable and start replicas take 20 ps steps too, and
   tmseq's rows come first among the project's rows.
+- **The counter's flow took 272-309 CPU-s in CI** (the same CI runs; `bash flow/run.sh` alone: 276 CPU-s). Its own
+  routing tracks, 0.48 x 0.42 um on every layer, left one Metal3 spacing error that the detailed router took
+  through 19 iterations, 217 CPU-s. On the kit's own tracks it converges in three: 183 CPU-s, setup slack
+  +0.0927 ns at the slow corner and hold +0.0644 ns at the fast, no violation (`bash flow/run.sh` alone).
