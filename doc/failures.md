@@ -325,7 +325,10 @@ named with it.
   and tmseq's one 310 s run started last. The stage bench now takes 20 ps steps (99 CPU-s; err_pct 0.43 -> 0.59 % at
   tt, 0.37 -> 0.69 % at ff_cold), the macro's sweep runs beside the chain and only its short EN cycles after the
   model's plan (a corner in 112 s against about 250 s at tt), the enable and start replicas take 20 ps steps too, and
-  tmseq's rows come first among the project's rows.
+  tmseq's rows come first among the project's rows. The next CI run took 1716 s and 10,755 CPU-seconds; the one
+  after it, with the enable and start replicas at 20 ps as well (about 40 CPU-s less a corner), 1826 s and 11,622:
+  this machine's speed under full load varies by 8 % or more from run to run. With the flow below as well, CI took
+  1664 s and 10,287 CPU-seconds (the CI run of commit "Flow on the kit's own routing tracks").
 - **The counter's flow took 272-309 CPU-s in CI** (the same CI runs; `bash flow/run.sh` alone: 276 CPU-s). Its own
   routing tracks, 0.48 x 0.42 um on every layer, left one Metal3 spacing error that the detailed router took
   through 19 iterations, 217 CPU-s. On the kit's own tracks it converges in three: 183 CPU-s, setup slack
