@@ -17,12 +17,13 @@ args:
 	@[[ "$(CODE)" =~ ^[0-9]+$$ ]] && (( 10#$(CODE) <= 63 )) || { echo "CODE must be a whole number from 0 to 63, not '$(CODE)'"; exit 2; }
 	@[[ "$(TM)" =~ ^[01]$$ ]] || { echo "TM must be 0 or 1, not '$(TM)'"; exit 2; }
 
-# The whole macro at 1.2 V and 27 C: frequency, supply current and start-up time (the startup bench).
-typ: args
+# The whole macro at 1.2 V and 27 C: frequency, supply current and start-up time (the startup bench). Every
+# bench simulates the drawn ring core from its extracted layout, so the GDS comes first.
+typ: args gds
 	$(SIM) startup --corner tt --samples 0 --at code=$(CODE) --out build/typ
 
 # All 64 codes at every corner; a CSV and a PNG of frequency against code.
-sweep:
+sweep: gds
 	$(SIM) sweep --samples 0 --out build/sweep
 	set -o pipefail; $(PYTHON) scripts/plot_sweep.py build/sweep doc/plots/sweep.png doc/plots/sweep.csv | tee build/sweep_plan.md
 
@@ -34,7 +35,7 @@ build/tm_counter.vvp: rtl/tm_counter.sv rtl/tm_counter_cosim.sv
 # The counter against the transistors at 1.2 V, 27 C, in ngspice with d_cosim. TM = 1: one measurement,
 # count, f_mhz and count_err. TM = 0: TM held low while the macro runs; there is no count to judge, so the
 # target passes only when the run printed DONE low throughout (done_max = 0) and no error.
-testmode: args build/tm_counter.vvp
+testmode: args build/tm_counter.vvp gds
 ifeq ($(TM),1)
 	$(SIM) testmode --corner tt --samples 0 --at code=$(CODE) --at tm=1 --out build/testmode
 else
@@ -45,7 +46,7 @@ else
 endif
 
 # The counter entered at four CKDIV phases and aborted in mid-window, at 1.2 V, 27 C.
-tmseq: build/tm_counter.vvp
+tmseq: build/tm_counter.vvp gds
 	$(SIM) tmseq --corner tt --samples 0 --out build/tmseq
 
 # The counter through the kit's stock OpenROAD flow at 700 MHz, timed at the slow and fast corners.
@@ -97,7 +98,7 @@ layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%.cdl)
 # The stage chain, the enable replica and the start replica at every corner, and the model's table of each from them
 # (model/tables/CORNER.tbl, committed with this target).
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-model:
+model: gds
 	rm -rf build/model build/model_enable build/model_start
 	$(SIM) stage --samples 0 -j 2 --out build/model
 	$(SIM) stage_enable --samples 0 -j 2 --out build/model_enable
