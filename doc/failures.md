@@ -333,3 +333,9 @@ named with it.
   routing tracks, 0.48 x 0.42 um on every layer, left one Metal3 spacing error that the detailed router took
   through 19 iterations, 217 CPU-s. On the kit's own tracks it converges in three: 183 CPU-s, setup slack
   +0.0927 ns at the slow corner and hold +0.0644 ns at the fast, no violation (`bash flow/run.sh` alone).
+
+## Commands on a fresh clone
+
+- **`make typ CODE=31` stopped on a fresh clone: "layout of ring_core: there is no file build/ring_core.gds"**. Since
+  the ring core is drawn, every bench simulates its extracted layout, and only `make test` and `make layout` drew
+  the GDS first. typ, sweep, testmode, tmseq and model now depend on it too.
