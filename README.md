@@ -108,7 +108,9 @@ CI must finish inside 30 minutes on 8 cores and 10,800 CPU-seconds, so that a 2-
 120 minutes; `.ci/run` prints both. The CI run above took 1664 s and 10,287 CPU-seconds, 5 % inside the budget.
 Two earlier CI runs of nearly the same work took 10,755 CPU-seconds (before the model's replicas took 20 ps steps
 and the flow the kit's tracks) and 11,622 (with the replicas' steps, before the flow's tracks): this machine's
-speed under full load varies by 8 % or more from run to run, so a slow run may still cross the budget. The runs of
+speed under full load varies by 8 % or more from run to run, so a slow run may still cross the budget. A CI run of
+commit "Failure note: make typ on a fresh clone before the GDS", with the same benches, took 1582 s and 9,609
+CPU-seconds, both sign-offs SIGNOFF PASS. The runs of
 each bench in the run above, from their run folders (one thread a run, all eight cores busy; the model bench and
 the flow as they print their own CPU time):
 
