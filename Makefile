@@ -18,9 +18,10 @@ args:
 	@[[ "$(TM)" =~ ^[01]$$ ]] || { echo "TM must be 0 or 1, not '$(TM)'"; exit 2; }
 
 # The whole macro at 1.2 V and 27 C: frequency, supply current and start-up time (the startup bench). Every
-# bench simulates the drawn ring core from its extracted layout, so the GDS comes first.
+# bench simulates the drawn ring core from its extracted layout, so the GDS comes first. Steps of 10 ps, for
+# a frequency within 0.1 % (the bench takes 20-40 ps, which S3 allows).
 typ: args gds
-	$(SIM) startup --corner tt --samples 0 --at code=$(CODE) --out build/typ
+	$(SIM) startup --corner tt --samples 0 --at code=$(CODE) --at tstep=10e-12 --out build/typ
 
 # All 64 codes at every corner; a CSV and a PNG of frequency against code.
 sweep: gds

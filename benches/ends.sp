@@ -38,10 +38,13 @@ ACODE  [clow clow clow clow c4 s2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SR
 .model or2      d_or        rise_delay=1p fall_delay=1p
 
 * ---- run ---------------------------------------------------------------------------------
-* Trapezoidal steps of 10 ps hold every figure up to 900 MHz within 0.05 % of a 2 ps run.
+* Trapezoidal steps of 20 ps. Against 10 ps, which holds every figure within 0.05 % of a 2 ps run,
+* f0 and f63 read 0.01 % and 0.053 % low at ss_hot and 0.04 % and 0.045 % low at ff_cold, and the
+* carries move by 0.016 % at most. Where the ring is slow the step is held by its largest value, and
+* 20 ps takes 41 % less CPU at ss_hot (17.0 against 28.8 s); at ff_cold the truncation error holds it.
 .options method=trap
 .save v(xdut.tap) v(clk_out) v(codemon) v(stopv)
-.tran 10p 400n
+.tran 20p 400n
 .control
 stop when v(stopv) > 0.6
 run
