@@ -82,27 +82,49 @@ def agree(f_tap, f_out, tolerance=1e-3):
 
 
 def divides_by_two(tap, out, t_from):
-    """Every whole CLK_OUT period from t_from on holds exactly two rising edges of TAP.
+    """Every CLK_OUT rising edge from t_from on comes two TAP rising edges after the one before it.
 
-    This checks the divider over the whole run, also where a code's window is too short for a frequency of
-    CLK_OUT of its own."""
-    out = out[out >= t_from]
+    Each CLK_OUT edge k is paired with TAP edge j0 + 2k, j0 the last TAP edge before the first CLK_OUT edge; its
+    delay after that TAP edge, d_k, must not move from one CLK_OUT edge to the next by half a TAP period or more.
+    A dropped divider edge moves it by a whole TAP period, an added one by minus one; a correct divider passes
+    whatever its delay, also a delay close to one TAP period, where jitter lets a TAP edge fall on either side of
+    a CLK_OUT edge. At the run's end, at most two CLK_OUT edges may lack their TAP edge (a delay of up to four
+    TAP periods), and at most three TAP edges may follow the last paired one: more mean that CLK_OUT ran on, or
+    stopped, without the ring. This checks the divider over the whole run, also where a code's window is too
+    short for a frequency of CLK_OUT of its own."""
+    tap, out = np.asarray(tap, float), np.asarray(out, float)
+    if len(tap) < 3:
+        raise FreqError(f"{len(tap)} rising edges of TAP in the run: too few to check the divider")
+    out = out[(out >= t_from) & (out >= tap[0])]
+    paired = np.searchsorted(tap, out[0], side="right") - 1 + 2 * np.arange(len(out)) if len(out) else out
+    unpaired = int(np.count_nonzero(paired >= len(tap)))
+    if unpaired > 2:
+        raise FreqError(f"{unpaired} CLK_OUT edges from {out[len(out) - unpaired] * 1e9:.3f} ns on have no TAP edge "
+                        f"left to pair with: the divider drops or adds edges")
+    out, paired = out[: len(out) - unpaired], paired[: len(out) - unpaired].astype(int)
     if len(out) < 2:
-        raise FreqError(f"{len(out)} rising edges of CLK_OUT after {t_from * 1e9:.3f} ns: too few to check the divider")
-    counts = np.histogram(tap, bins=out)[0]
-    if np.any(counts != 2):
-        k = int(np.flatnonzero(counts != 2)[0])
-        raise FreqError(f"the CLK_OUT period from {out[k] * 1e9:.3f} ns holds {counts[k]} TAP edges, not 2: "
-                        f"the divider drops or adds edges")
+        raise FreqError(f"{len(out)} paired rising edges of CLK_OUT after {t_from * 1e9:.3f} ns: too few to check "
+                        f"the divider")
+    delay = out - tap[paired]
+    period = np.diff(tap)[np.minimum(paired, len(tap) - 2)]
+    moved = np.abs(np.diff(delay)) >= 0.5 * np.minimum(period[:-1], period[1:])
+    if np.any(moved):
+        k = int(np.flatnonzero(moved)[0])
+        raise FreqError(f"the CLK_OUT edge at {out[k + 1] * 1e9:.3f} ns lies {delay[k + 1] * 1e12:.1f} ps after its "
+                        f"TAP edge, the one before it {delay[k] * 1e12:.1f} ps: the divider drops or adds edges")
+    if unpaired == 0 and len(tap) - 1 - paired[-1] > 3:
+        raise FreqError(f"{len(tap) - 1 - paired[-1]} TAP edges follow the last CLK_OUT edge at "
+                        f"{out[-1] * 1e9:.3f} ns: the divider drops or adds edges")
 
 
-def code_frequencies(waves, vdd, settle=0.0, skip=0.0, settle_periods=0):
+def code_frequencies(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, periods=None):
     """{code: (f_tap, f_out or None, (t_first, t_last))} for each enabled code segment.
 
     Each segment is measured from `settle` after its code changed, and never before `skip` (the start-up); then
     its first `settle_periods` TAP edges are left out too. f_out comes from CLK_OUT where the window holds a whole
     period of it, and must then agree with f_tap; the window (t_first, t_last) spans the largest even number of
-    measured TAP periods, so that it is one or more whole periods of the divided waveform."""
+    measured TAP periods, so that it is one or more whole periods of the divided waveform. A dict given as
+    `periods` receives each code's measured TAP periods."""
     tap = rising_edges(*waves["tap"], vdd)
     out = rising_edges(*waves["clk_out"], vdd)
     divides_by_two(tap, out, skip)
@@ -122,6 +144,8 @@ def code_frequencies(waves, vdd, settle=0.0, skip=0.0, settle_periods=0):
             f_out, _ = frequency(out, inside[0], end, least=2)
             agree(f_tap, f_out)
         found[value] = (f_tap, f_out, (whole[0], whole[-1]))
+        if periods is not None:
+            periods[value] = np.diff(inside)
     return found
 
 
@@ -187,11 +211,43 @@ def ends(waves, vdd, settle=0.0, skip=0.0, settle_periods=0):
     return figures
 
 
-def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
-    """Steps between adjacent codes, and supply power at the code nearest the target frequency.
+CARRIES = [(8 * k - 1, 8 * k) for k in range(1, 8)]  # the carries into bits 3-5: 7->8, 15->16, ... 55->56
 
-    Step k: (f(k+1) - f(k)) / f(k) * 100. Power: VDD times the mean supply current over whole CLK_OUT periods."""
-    found = code_frequencies(waves, vdd, settle, skip, settle_periods)
+
+def fit_periods(periods, k_from=2.0, k_to=200.0, k_step=0.05):
+    """(a, b, K, rms relative error) of the fit T(code) = a + b / (K + code) to the periods of codes 0, 1, ...
+
+    a is the fixed delay (self-loading, NAND, tap), b / (K + code) the switch-starved part and K the always-on
+    devices' conductance in LSB. For each K on the grid from k_from to k_to, a and b are the least-squares
+    line in 1 / (K + code); the K of the smallest rms error is kept. An optimum on the grid's edge is no fit."""
+    period = np.asarray(periods, float)
+    code = np.arange(len(period))
+    if len(period) < 4 or not np.all(np.isfinite(period)) or np.any(period <= 0):
+        raise FreqError(f"{len(period)} periods, or a period that is not positive: no fit of T = a + b / (K + code)")
+    grid = np.arange(k_from, k_to + k_step / 2, k_step)
+    best = None
+    for k in grid:
+        x = np.column_stack([np.ones(len(period)), 1 / (k + code)])
+        (a, b), *_ = np.linalg.lstsq(x, period, rcond=None)
+        err = np.sqrt(np.mean((x @ [a, b] - period) ** 2)) / period.mean()
+        if best is None or err < best[3]:
+            best = (a, b, k, err)
+    if best[2] in (grid[0], grid[-1]):
+        raise FreqError(f"the fit of T = a + b / (K + code) ends on its grid's edge (K = {best[2]:g}, grid "
+                        f"{k_from:g} to {k_to:g}): the periods do not have that form")
+    return best
+
+
+def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
+    """Steps between adjacent codes, the carries, the period fit, the windows' spread, and supply power.
+
+    Step k: (f(k+1) - f(k)) / f(k) * 100; the carries of bits 3-5 are printed as step_7_8_pct ... step_55_56_pct
+    and the smallest as min_carry_pct. fit_k and fit_f_pct: K and F = a / T(63) * 100 of the fit T(code) = a +
+    b / (K + code) to the 64 ring periods. settle_spread_pct: in each code's window, (max - min) / mean of its
+    measured TAP periods, the worst of the 64 codes (settle_spread_code). Power: VDD times the mean supply current
+    over whole CLK_OUT periods."""
+    periods = {}
+    found = code_frequencies(waves, vdd, settle, skip, settle_periods, periods)
     missing = [k for k in range(64) if k not in found]
     if missing:
         raise FreqError(f"no settled stretch at codes {missing[:8]}{' ...' if len(missing) > 8 else ''}")
@@ -200,6 +256,12 @@ def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
     code480 = int(np.argmin(np.abs(f - target)))
     figures = {"min_step_pct": steps.min(), "max_step_pct": steps.max(), "code480": code480,
                "worst_step_code": int(np.argmin(steps)), "largest_step_code": int(np.argmax(steps))}
+    carries = {f"step_{low}_{high}_pct": steps[low] for low, high in CARRIES}
+    figures |= carries | {"min_carry_pct": min(carries.values())}
+    a, b, k, err = fit_periods(1 / f)
+    figures |= {"fit_k": k, "fit_f_pct": a * f[63] * 100, "fit_rms_pct": err * 100}
+    spread = np.array([np.ptp(periods[k]) / periods[k].mean() * 100 for k in range(64)])
+    figures |= {"settle_spread_pct": spread.max(), "settle_spread_code": int(np.argmax(spread))}
     if "i_vdd" in waves:
         ti, i = waves["i_vdd"]
         a, b = found[code480][2]

@@ -23,17 +23,11 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 
 def fit(f_mhz):
-    """(a, b, K, rms relative error) of T = a + b / (K + code), with K scanned from 5 to 80 in steps of 0.05."""
+    """(a, b, K, rms relative error) of T = a + b / (K + code): the sweep bench's own fit (scripts/freq.py)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
     import numpy as np
-    code, period = np.arange(64), 1e3 / np.asarray(f_mhz)
-    best = None
-    for k in np.arange(5, 80, 0.05):
-        x = np.column_stack([np.ones(64), 1 / (k + code)])
-        (a, b), *_ = np.linalg.lstsq(x, period, rcond=None)
-        err = np.sqrt(np.mean(((x @ [a, b]) - period) ** 2)) / period.mean()
-        if best is None or err < best[3]:
-            best = (a, b, k, err)
-    return best
+    from freq import fit_periods
+    return fit_periods(1e3 / np.asarray(f_mhz))
 
 
 def plan(found):

@@ -167,3 +167,180 @@ def test_enstop_wrong_en_edges_is_an_error():
     waves = enstop_waves(clock_with_stops(2e-9, 80e-9, STOPS), EN_STEPS, 80e-9)
     with pytest.raises(freq.FreqError, match="EN fell"):
         freq.enstop(waves, VDD, en_falls=8, stops=2)
+
+
+# ---- sweep: carries, the period fit and the spread of each code's window -------------------------------------
+# The waves are built here from known ring periods. As in the sweep bench, each code holds four TAP periods and the
+# code changes 150 ps after the TAP edge that starts them; CLK_OUT toggles 200 ps after every TAP rise. With
+# settle 0 and one settling period (the bench's post line) each code's window measures its last two periods.
+
+STEP = 5e-12
+
+
+def ramps(t, toggles, edge=20e-12):
+    """A wave that starts low and toggles at each time given, with linear edges of `edge` seconds."""
+    points_t, points_v, level = [0.0], [0.0], 0.0
+    for when in sorted(toggles):
+        points_t += [when - edge / 2, when + edge / 2]
+        points_v += [level, VDD - level]
+        level = VDD - level
+    return np.interp(t, points_t, points_v)
+
+
+def model_periods(a=0.3e-9, b=40e-9, k=25.3):
+    """Ring periods of codes 0..63 from T = a + b / (K + code)."""
+    return a + b / (k + np.arange(64))
+
+
+def sweep_waves(periods, stretch=None, out_delay=200e-12):
+    """Sweep-bench waves: code c runs four TAP periods of periods[c]; stretch = {code: x} makes the last period
+    of code c longer by the share x than the one before it (their mean stays periods[c])."""
+    stretch = stretch or {}
+    rises, changes, now = [], [], 1e-9
+    for code, period in enumerate(periods):
+        changes.append((now + 150e-12 if rises else 0.0, code))
+        x = stretch.get(code, 0.0)
+        for length in (period, period, period * (1 - x / 2), period * (1 + x / 2)):
+            rises.append(now)
+            now += length
+    rises += [now, now + periods[-1]]  # the run stops one period into the next count, as the bench's does
+    now += periods[-1]
+    falls = [r + (s - r) / 2 for r, s in zip(rises, rises[1:])]
+    t = np.arange(0, now + 2e-9, STEP)
+    tap = ramps(t, rises[:-1] + falls)
+    out = ramps(t, [r + out_delay for r in rises[:-1]])
+    code = np.zeros(len(t))
+    for start, value in changes:
+        code[t >= start] = value
+    return {"tap": (t, tap), "clk_out": (t, out), "codemon": (t, code)}
+
+
+def run_sweep(periods, stretch=None):
+    return freq.sweep(sweep_waves(periods, stretch), VDD, settle=0.0, settle_periods=1)
+
+
+def test_fit_gives_back_k_and_f_of_known_periods():
+    periods = model_periods()
+    a, b, k, err = freq.fit_periods(periods)
+    assert k == pytest.approx(25.3, abs=0.026)
+    assert a == pytest.approx(0.3e-9, rel=1e-3)
+    assert b == pytest.approx(40e-9, rel=1e-3)
+    assert err < 1e-5
+
+
+def test_fit_of_periods_of_another_form_is_an_error():
+    with pytest.raises(freq.FreqError, match="grid's edge"):
+        freq.fit_periods(1e-9 * (1 + 0.01 * np.arange(64)))
+    with pytest.raises(freq.FreqError, match="not positive"):
+        freq.fit_periods(np.r_[model_periods()[:63], -1e-9])
+
+
+def test_sweep_prints_fit_carries_and_spread_of_known_waves():
+    periods = model_periods()
+    f = 1 / periods
+    figures = run_sweep(periods)
+    assert figures["fit_k"] == pytest.approx(25.3, abs=0.026)
+    assert figures["fit_f_pct"] == pytest.approx(0.3e-9 / periods[63] * 100, rel=1e-3)
+    for low, high in freq.CARRIES:
+        assert figures[f"step_{low}_{high}_pct"] == pytest.approx((f[high] - f[low]) / f[low] * 100, rel=1e-4)
+    assert figures["min_carry_pct"] == pytest.approx((f[56] - f[55]) / f[55] * 100, rel=1e-4)
+    assert figures["settle_spread_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("first, second", [(7, 39), (39, 7)])
+def test_min_carry_is_the_smaller_carry_in_either_order(first, second):
+    """Two carries made negative, by unequal amounts, each in turn the worse."""
+    periods = model_periods()
+    periods[first + 1] = periods[first] * 1.010   # the carry first -> first + 1 about -1.0 %
+    periods[second + 1] = periods[second] * 1.003  # and second -> second + 1 about -0.3 %
+    figures = run_sweep(periods)
+    worse = (1 / 1.010 - 1) * 100
+    assert figures[f"step_{first}_{first + 1}_pct"] == pytest.approx(worse, rel=1e-3)
+    assert figures[f"step_{second}_{second + 1}_pct"] == pytest.approx((1 / 1.003 - 1) * 100, rel=1e-3)
+    assert figures["min_carry_pct"] == pytest.approx(worse, rel=1e-3)
+    assert figures["min_step_pct"] == figures["min_carry_pct"]
+
+
+@pytest.mark.parametrize("first, second", [(5, 50), (50, 5)])
+def test_settle_spread_is_the_wider_window_in_either_order(first, second):
+    """Two codes whose measured periods spread by 0.40 % and 0.15 %, each in turn the wider."""
+    figures = run_sweep(model_periods(), stretch={first: 0.004, second: 0.0015})
+    assert figures["settle_spread_pct"] == pytest.approx(0.40, rel=1e-3)
+    assert figures["settle_spread_code"] == first
+
+
+def test_sweep_with_a_code_missing_is_an_error():
+    waves = sweep_waves(model_periods())
+    t, code = waves["codemon"]
+    waves["codemon"] = (t, np.where(code == 40, -1, code))
+    with pytest.raises(freq.FreqError, match="no settled stretch at codes \\[40\\]"):
+        freq.sweep(waves, VDD, settle=0.0, settle_periods=1)
+
+
+def test_garbled_wave_file_is_an_error():
+    with pytest.raises(freq.FreqError, match="cannot read wave file"):
+        freq.read_wrdata(CASES / "garbled_sweep.txt", NAMES)
+    done = subprocess.run([sys.executable, ROOT / "scripts" / "freq.py", "sweep", str(CASES / "garbled_sweep.txt"),
+                           "--names", ",".join(NAMES), "--vdd", "1.2"], capture_output=True, text=True)
+    assert done.returncode == 1 and " = " not in done.stdout
+
+
+# ---- the divider check --------------------------------------------------------------------------------------
+# Edge times built here: TAP rises every `period` with `jitter` rms on each edge; CLK_OUT rises `delay` after
+# every other TAP rise, with jitter of its own.
+
+def divided(delay, period=2e-9, count=200, jitter=5e-12, seed=1, drop=None, add=None):
+    rng = np.random.default_rng(seed)
+    tap = 1e-9 + period * np.arange(count) + rng.normal(0, jitter, count)
+    out = tap[: count - 2: 2] + delay + rng.normal(0, jitter, len(tap[: count - 2: 2]))
+    if drop is not None:   # the divider skips one TAP edge: every CLK_OUT edge from `drop` on comes one later
+        out = np.r_[out[:drop], tap[2 * drop + 1: count - 2: 2] + delay]
+    if add is not None:    # the divider toggles once more: CLK_OUT edges from `add` on come one TAP edge early
+        out = np.r_[out[:add], tap[2 * add - 1: count - 2: 2] + delay]
+    return tap, out
+
+
+def bins_not_two(tap, out):
+    """Whether some CLK_OUT period holds other than two TAP edges: what binning TAP edges between CLK_OUT edges sees."""
+    return bool(np.any(np.histogram(tap, bins=out)[0] != 2))
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, 2.0 - 1e-3])
+def test_divider_with_clk_out_on_a_tap_edge_passes(share):
+    """A delay within jitter of a TAP edge, where binning TAP edges between CLK_OUT edges finds 1 or 3."""
+    tap, out = divided(delay=share * 2e-9)
+    assert bins_not_two(tap, out)
+    freq.divides_by_two(tap, out, 0.0)
+
+
+@pytest.mark.parametrize("share", [0.1, 0.5, 0.9, 1.5])
+def test_divider_passes_at_any_delay(share):
+    tap, out = divided(delay=share * 2e-9)
+    freq.divides_by_two(tap, out, 0.0)
+
+
+def test_divider_passes_across_a_code_change():
+    """TAP from 3.4 ns to 1.16 ns periods at one edge, CLK_OUT 0.9 ns after its TAP edge."""
+    tap = 1e-9 + np.r_[3.4e-9 * np.arange(40), 3.4e-9 * 40 + 1.16e-9 * np.arange(60)]
+    freq.divides_by_two(tap, tap[:98:2] + 0.9e-9, 0.0)
+
+
+@pytest.mark.parametrize("share", [0.0, 0.3, 1.0])
+@pytest.mark.parametrize("fault", ["drop", "add"])
+def test_divider_dropping_or_adding_an_edge_fails(share, fault):
+    tap, out = divided(delay=share * 2e-9, **{fault: 40})
+    with pytest.raises(freq.FreqError, match="drops or adds edges"):
+        freq.divides_by_two(tap, out, 0.0)
+
+
+def test_divider_that_stops_fails():
+    tap, out = divided(delay=0.5e-9)
+    with pytest.raises(freq.FreqError, match="drops or adds edges"):
+        freq.divides_by_two(tap, out[:60], 0.0)
+
+
+def test_divider_wave_with_clk_out_late_passes():
+    """Whole waves: CLK_OUT toggles one code-0 TAP period after each TAP rise, 2.5 TAP periods at code 63."""
+    periods = model_periods()
+    figures = freq.sweep(sweep_waves(periods, out_delay=periods[0]), VDD, settle=0.0, settle_periods=1)
+    assert figures["fit_k"] == pytest.approx(25.3, abs=0.026)
