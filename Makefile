@@ -6,11 +6,14 @@
 SHELL := /bin/bash
 CONFIG := signoff/silringclockgen.toml
 SIM := signoff sim $(CONFIG)
+CROSSINGS := signoff/crossings.toml
+# cores for the hand runs of many samples (make carries_all); one ngspice run a core
+JOBS ?= 1
 CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean
+.PHONY: typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -53,15 +56,53 @@ tmseq: build/tm_counter.vvp gds
 flow:
 	$(SIM) flow --out build/flow_signoff
 
-# pytest, the drawn core and its own sign-off, then the macro's sign-off, then what is still open.
+# pytest, the drawn core and its own sign-off, the macro's sign-off, the sweep at the crossing fs, 1.32 V, 0 C
+# (signoff/crossings.toml), then what is still open.
 test: build/tm_counter.vvp gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/ring_core.gds --top ring_core
 	$(PYTHON) layout/rules.py build/stage_chain.gds --top stage_chain
 	signoff run signoff/ring_core.toml
 	signoff run $(CONFIG)
+	signoff run $(CROSSINGS)
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# The crossing table (doc/sizing.md, section 5): the short benches at the six crossings of signoff/crossings.toml
+# (ends, startup at code 63, idle, codestep, enstop) and the sweep at its four sf and fs points, one run after
+# another on the extracted core, no mismatch; about 240 CPU-s at each crossing and 210 more a sweep (2,300 CPU-s in
+# all, from the benches' times in CI at the locked corners). A failed run
+# does not stop the others: each run's output and exit status go to build/crossings/BENCH@CORNER.log and .rc, and
+# the table, failures listed under it, to build/crossings.md; the target fails if any run did.
+CROSS_CORNERS := sf_low_hot sf_high_cold fs_low_hot fs_high_cold ff_low_hot ss_high_cold
+CROSS_SWEEP := sf_low_hot sf_high_cold fs_low_hot fs_high_cold
+CROSS_BENCHES := ends startup idle codestep enstop
+crossings: gds
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES) sweep; do \
+	  [[ $$bench == sweep && " $(CROSS_SWEEP) " != *" $$corner "* ]] && continue; \
+	  at=""; [[ $$bench == startup ]] && at="--at code=63"; \
+	  echo "signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$at"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$at -j 1 --out build/crossings/$$bench@$$corner \
+	    > build/crossings/$$bench@$$corner.log 2>&1; echo $$? > build/crossings/$$bench@$$corner.rc; \
+	done; done
+	$(PYTHON) scripts/collect.py crossings build/crossings build/crossings.md --config $(CROSSINGS) \
+	  --command "make crossings: signoff sim $(CROSSINGS) BENCH --corner CORNER --samples 0, extracted ring core"
+
+# Every carry at every locked corner under mismatch: the carries bench with its 30 fixed-seed samples at each of the
+# five corners (150 runs), and the worst (smallest) sample of each figure to build/carries_all.md. Give the cores
+# the machine can spare: make carries_all JOBS=8.
+carries_all: gds
+	rm -rf build/carries_all
+	@mkdir -p build/carries_all
+	for corner in $(CORNERS); do \
+	  echo "$(SIM) carries --corner $$corner --samples 30 -j $(JOBS)"; \
+	  $(SIM) carries --corner $$corner --samples 30 -j $(JOBS) --out build/carries_all/carries@$$corner \
+	    > build/carries_all/carries@$$corner.log 2>&1; echo $$? > build/carries_all/carries@$$corner.rc; \
+	done
+	$(PYTHON) scripts/collect.py carries build/carries_all build/carries_all.md \
+	  --command "make carries_all: $(SIM) carries --corner CORNER --samples 30, extracted ring core"
 
 # The drawn ring core and the open stage chain: one run of the gdstk script writes both GDS files,
 # which are never committed.
