@@ -1,23 +1,15 @@
 #!/usr/bin/env python3
 # ==========================================================================================
-# collect.py    Tables of the crossing runs and the carries under mismatch
+# collect.py    Tables of the crossing runs and the mismatch carries
 # ==========================================================================================
-"""Reads the figures of hand runs of benches (`signoff sim ... --out FOLDER`) and writes them as a Markdown table.
+"""Figures of hand runs of benches (signoff sim --out RUNS/BENCH@CORNER), as a Markdown table.
 
-    python3 scripts/collect.py crossings RUNS OUT.md [--config signoff/crossings.toml]
-    python3 scripts/collect.py carries RUNS OUT.md
+    python3 scripts/collect.py crossings|carries RUNS OUT.md
 
-RUNS holds one --out folder a run, named BENCH@CORNER, beside BENCH@CORNER.log (what signoff sim printed) and
-BENCH@CORNER.rc (its exit status), as `make crossings` and `make carries_all` write them. A run's figures are the
-"name = number" lines of its run folders' post.log (the bench's script) and run.log (the deck's measures), each
-folder under FOLDER/spec/BENCH/. A run that gave none of the figures the table needs is a failure: its cell says
-so, and a list under the table gives its exit status and its first error line. The table is written whatever
-failed; the exit status is 1 when any run failed, 2 when RUNS holds no run at all.
-
-crossings: one row a crossing corner (process, VDD and temperature from the configuration), with the short
-benches' figures and the sweep's where it was run. carries: each corner's smallest value of every figure over
-its mismatch samples, and the sample that gave it: every figure of the carries bench is a step that must stay
-positive, so its worst is its smallest.
+A run's figures are the "name = number" lines of its post.log and run.log. A run that gave none of the figures
+its table needs is listed under the table as failed, with its exit status (BENCH@CORNER.rc) and first error line;
+the exit status is then 1, and 2 when RUNS cannot be read. The worst of the carries bench's figures is the
+smallest, as each is a step that must stay positive.
 """
 
 import argparse
