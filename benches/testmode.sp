@@ -18,8 +18,9 @@ VEN EN_SRC 0 PWL(0 0 100p {vdd})
 * risen at every corner (303-323 ns after TM), and COUNT is read a little after that.
 .param trst=1n ttm=2n ttf=350n te=100p
 .param tread={ttf+3n} tstop={ttf+5n}
-* largest time step
-.param tmax=20p
+* largest time step: 40 ps up to code 31, where the ring is slow and the step is held by its largest
+* value, 20 ps above (the comment at the run)
+.param tmax={code > 31 ? 20e-12 : 40e-12}
 .csparam ttm={ttm} ttf={ttf} tread={tread} tstop={tstop} tmax={tmax}
 VRST  RST_N_SRC  0  PWL(0 0 {trst} 0 {trst+te} {vdd})
 VTM   TM_SRC     0  PWL(0 0 {ttm} 0 {ttm+te} {vdd*tm} {ttf} {vdd*tm} {ttf+te} 0)
@@ -46,6 +47,8 @@ BCOUNT COUNT 0 V = v(Q0) + 2*v(Q1) + 4*v(Q2) + 8*v(Q3) + 16*v(Q4) + 32*v(Q5) + 6
 
 * Trapezoidal, reltol 1e-3, 20 ps: with XSPICE instances in the deck, Gear at reltol 1e-4 took
 * three times as long. Against Gear at 2 ps (tt, code 63), f is 0.24 % low, count_err 0.17 high.
+* At code 0, ss_hot, against 10 ps: count_err 0.3881 at 40 ps and 0.3939 at 20 ps (0.3938 at 10 ps),
+* for 39 CPU-s against 68.
 .options method=trap reltol=1e-3
 .control
 save v(xdut.tap) v(clk_out) v(tm) v(win) v(done) v(count) v(unk)

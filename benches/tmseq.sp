@@ -19,8 +19,8 @@ VEN EN_SRC 0 PWL(0 0 100p {vdd})
 .param tr0=5n tr1={tr0+tslot} tra={tr0+2*tslot}
 .param tr2={tra+tabort+tlow} tr3={tr2+tslot}
 .param tclr={tr3+thigh+25n} tstop={tclr+6n}
-* largest time step
-.param tmax=20p
+* largest time step, as the testmode bench at its code
+.param tmax={code > 31 ? 20e-12 : 40e-12}
 .csparam tstop={tstop} tra={tra} tabort={tabort} te={te} tclr={tclr} tmax={tmax}
 .csparam tr0={tr0} tr1={tr1} tr2={tr2} tr3={tr3}
 VRST  RST_N_SRC  0  PWL(0 0 {trst} 0 {trst+te} {vdd} {tclr} {vdd} {tclr+te} 0 {tclr+3n} 0
@@ -72,8 +72,10 @@ AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d unk_d] [Q0 
 BCOUNT COUNT 0 V = v(Q0) + 2*v(Q1) + 4*v(Q2) + 8*v(Q3) + 16*v(Q4) + 32*v(Q5) + 64*v(Q6)
 + + 128*v(Q7) + 256*v(Q8) + 512*v(Q9)
 
-* Trapezoidal, reltol 1e-3, 20 ps, as the testmode bench: with XSPICE instances in the deck,
-* Gear at reltol 1e-4 took three times as long.
+* Trapezoidal, reltol 1e-3, 40 ps at code 0, as the testmode bench: with XSPICE instances in the deck,
+* Gear at reltol 1e-4 took three times as long. At tt the run took 224 CPU-s at 40 ps. Its count error
+* read 0.90 where the 20 ps run read 0.08: the ring's phase against the window moved by a fraction of
+* a period over 300 ns, and a correct counter gives either count of a window holding 23.90 periods.
 .options method=trap reltol=1e-3
 .control
 save v(xdut.tap) v(clk_out) v(ckdiv) v(tm) v(win) v(done) v(count) v(unk)
