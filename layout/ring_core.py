@@ -327,52 +327,70 @@ class Mos:
 
 
 # ==========================================================================================
-# Networks: one diffusion strip a network, the inverter device at its end
+# Networks: one row of gates a network, a dummy gate at each end
 # ==========================================================================================
+# Every network gate keeps NET_GAP to the contacts on both sides, so that each device sees its
+# neighbours' poly at one distance; a region taller than a network gate steps NECK_CLEAR away from it.
+NET_GAP = 0.25
+NECK_CLEAR = on_grid(NET_GAP - CONT_IN_ACTIV)
+DUMMY_LENGTH = 0.13
+
+
+def strip_walk(x_left, gates):
+    """Contact columns, gate spans and right end of a row of (w, l, kind) gates from x_left.
+
+    Network and dummy gates keep NET_GAP to their contacts, the inverter's fingers contact_gap."""
+    x = on_grid(x_left)
+    left_gap = CONT_IN_ACTIV
+    sd, spans = [], []
+    for _, length, kind in gates:
+        gap = contact_gap(length) if kind == "inverter" else NET_GAP
+        sd.append(on_grid(x + left_gap + CONT_SIZE / 2))
+        x = on_grid(x + left_gap + CONT_SIZE + gap)
+        spans.append((x, on_grid(x + length)))
+        x = on_grid(x + length)
+        left_gap = gap
+    sd.append(on_grid(x + left_gap + CONT_SIZE / 2))
+    return sd, spans, on_grid(x + left_gap + CONT_SIZE + CONT_IN_ACTIV)
+
+
 class Strip:
     """Gates side by side on one diffusion strip, each S/D region shared by its two gates.
 
-    gates is a list of (w, l); the strip's lower edge (NMOS) or upper edge (PMOS) is y_edge.
-    Each region is as tall as its taller gate, and at least one contact tall; a gate narrower
-    than its region sits on a neck of active 0.08 um past its edges."""
+    gates is a list of (w, l, kind), kind "dummy", "network" or "inverter"; the strip's lower edge
+    (NMOS) or upper edge (PMOS) is y_edge. Each region is as tall as its taller gate and at least
+    one contact tall; where it is taller than a network or dummy gate, the step stands NECK_CLEAR
+    from that gate, so that no narrow gate sits on a neck."""
 
-    NECK = 0.08
     CONTACT_REACH = 0.66
 
     def __init__(self, cell, x_left, y_edge, gates, pmos, far=()):
         self.pmos = pmos
-        self.gates, self.sd, self.heights = [], [], []
-        sign = -1 if pmos else 1
         self.y_edge = y_edge
+        sign = -1 if pmos else 1
 
         def span(height):
             y1 = y_edge + sign * height
             return min(y_edge, y1), max(y_edge, y1)
 
-        x = on_grid(x_left)
-        left_gap = CONT_IN_ACTIV
-        edges = [x]
-        for index, (w, l) in enumerate(gates):
-            gap = contact_gap(l)
-            self.sd.append(on_grid(x + left_gap + CONT_SIZE / 2))
-            x = on_grid(x + left_gap + CONT_SIZE + gap)
-            self.gates.append((x, on_grid(x + l), w))
-            x = on_grid(x + l)
-            left_gap = gap
-        self.sd.append(on_grid(x + left_gap + CONT_SIZE / 2))
-        self.x_right = on_grid(x + left_gap + CONT_SIZE + CONT_IN_ACTIV)
-
-        # regions between the necks, then the channel and necks of each gate
+        self.x_left = on_grid(x_left)
+        self.sd, spans, self.x_right = strip_walk(x_left, gates)
+        self.gates = [(g0, g1, w) for (g0, g1), (w, _, _) in zip(spans, gates)]
+        self.heights = []
         for index in range(len(gates) + 1):
-            x0 = self.x_left_of_region(index, x_left)
-            x1 = self.gates[index][0] - self.NECK if index < len(gates) else self.x_right
-            widths = [g[2] for g in self.gates[max(0, index - 1):index + 1]]
-            height = max([WIDE_CONTACT] + widths)
+            neighbours = gates[max(0, index - 1):index + 1]
+            height = max([WIDE_CONTACT] + [w for w, _, _ in neighbours])
             self.heights.append(height)
-            rect(cell, ACTIV, x0, *span(height)[:1], x1, span(height)[1])
+            x0 = self.x_left if index == 0 else self.gates[index - 1][1]
+            x1 = self.x_right if index == len(gates) else self.gates[index][0]
+            if index > 0 and gates[index - 1][0] < height and gates[index - 1][2] != "inverter":
+                x0 += NECK_CLEAR
+            if index < len(gates) and gates[index][0] < height and gates[index][2] != "inverter":
+                x1 -= NECK_CLEAR
+            rect(cell, ACTIV, x0, span(height)[0], x1, span(height)[1])
         for g0, g1, w in self.gates:
-            rect(cell, ACTIV, g0 - self.NECK, span(w)[0], g1 + self.NECK, span(w)[1])
             y0, y1 = span(w)
+            rect(cell, ACTIV, g0 - NECK_CLEAR, y0, g1 + NECK_CLEAR, y1)
             rect(cell, GATPOLY, g0, y0 - POLY_ENDCAP, g1, y1 + POLY_ENDCAP)
 
         # contacts and Metal1 straps, one column a region
@@ -396,9 +414,6 @@ class Strip:
             vline(cell, METAL1, x_sd, ys[0] - CONT_SIZE / 2 - M1_ENDCAP,
                   ys[-1] + CONT_SIZE / 2 + M1_ENDCAP, CONT_SIZE)
 
-    def x_left_of_region(self, index, x_left):
-        return on_grid(x_left) if index == 0 else self.gates[index - 1][1] + self.NECK
-
     def strap(self, cell, index, y):
         ys = self.cont_y[index]
         vline(cell, METAL1, self.sd[index], min(ys[0] - CONT_SIZE / 2 - M1_ENDCAP, y),
@@ -414,15 +429,6 @@ class Strip:
     def gate_centre(self, index):
         g0, g1, _ = self.gates[index]
         return on_grid((g0 + g1) / 2)
-
-
-# The footer's order along its strip, from the rail end: the longest device outermost with its
-# source at the end, then pairs about a shared rail region, each pair between two node regions. The
-# device next to the inverter has the longest remaining gate, so that its gate head clears the
-# inverter's taller regions. The header's order is chosen by strip_places, so that its code lines
-# fall between the footer's.
-NETWORK_ORDER = ["ON", "0", "1", "2", "3", "4", "5"]
-FOOTER_ORDER = ["0", "ON", "2", "3", "4", "1", "5"]
 
 
 def node_via(cell, x, y):
@@ -448,46 +454,131 @@ def tall_via(cell, level, x, y, top=4):
         via(cell, step, x, y, lower_pad=False)
 
 
-def network_strip(devices, cell, kind, x_left, inverter, order=None):
-    """Draws a network's strip, the inverter's fingers (w, l, count) joined at its end.
-
-    Returns the strip, the node bar's y and {network name: x of its gate head}."""
-    nmos = kind == "footer"
-    prefix = "XNF" if nmos else "XPH"
-    order = order or FOOTER_ORDER
-    sizes = [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in order]
-    gates = list(sizes)
-    if inverter:
-        w, l, count = inverter
-        gates += [(w, l)] * count
-    edge = NMOS_BOTTOM if nmos else PMOS_TOP
-    rail = RAIL if nmos else HEIGHT - RAIL
-    head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
-    node_line = on_grid(edge + 0.15) if nmos else on_grid(edge - 0.15)
-
-    # dummy gate at the strip's rail end
-    widest = max(w for w, _ in sizes)
-    y_lo, y_hi = (edge, edge + widest) if nmos else (edge - widest, edge)
-    rect(cell, GATPOLY, x_left, y_lo - POLY_ENDCAP, x_left + 0.13, y_hi + POLY_ENDCAP)
-    drains = range(len(sizes) + 1, len(gates), 2)
-    strip = Strip(cell, x_left + 0.13 + ACTIV_SPACE, edge, gates, pmos=not nmos, far=drains)
-
-    # even regions go to the rail, odd regions are the node (A or VP), joined on Metal2 at the
-    # strip's aligned edge
-    for index in range(len(sizes) + 1):
-        if index % 2 == 0:
-            strip.strap(cell, index, rail)
+# ---- the networks as the schematics give them ---------------------------------------------
+def network(devices, kind):
+    """{group: [(w, l), ...]}: a network's devices grouped by their gate net, 'ON' for the
+    always-on copies and the bit's digit for the switches, whatever their number."""
+    groups = {}
+    for instance, (_, nets, _, _) in devices[kind].items():
+        gate = nets[1]
+        match = re.fullmatch(r"DB?(\d)", gate)
+        if gate in ("VDD", "VSS"):
+            key = "ON"
+        elif match:
+            key = match.group(1)
         else:
-            node_via(cell, strip.sd[index], node_line)
-    heads = {}
-    for index, name in enumerate(order):
-        g0, g1, _ = strip.gates[index]
-        centre = strip.gate_centre(index)
-        strip.gate_to(cell, index, head)
-        poly_contact(cell, centre, head, g0, g1)
-        head_to_line(cell, centre, head, 3 if name == "ON" else 4)
-        heads[name] = centre
-    return strip, node_line, heads
+            raise SystemExit(f"ring_core: {kind}.{instance} has its gate on {gate}, not a code line")
+        groups.setdefault(key, []).append(size(devices, kind, instance))
+    return {key: sorted(copies) for key, copies in groups.items()}
+
+
+def row_gates(groups, order):
+    """The row's dummy and network gates, group by group, and the gate indices of each group."""
+    gates = [(groups[order[0]][0][0], DUMMY_LENGTH, "dummy")]
+    members = {}
+    for key in order:
+        members[key] = list(range(len(gates), len(gates) + len(groups[key])))
+        gates += [(w, l, "network") for w, l in groups[key]]
+    return gates, members
+
+
+def group_centres(groups, order, x_left=0.0):
+    """x of each group's gate head: the middle of its copies."""
+    gates, members = row_gates(groups, order)
+    _, spans, _ = strip_walk(x_left, gates)
+    return {key: on_grid((spans[m[0]][0] + spans[m[-1]][1]) / 2) for key, m in members.items()}
+
+
+def tie_dummy(cell, strip, index, rail, head):
+    """A dummy gate and its two regions on the rail: its head contact and one Metal1 plate from the
+    rail up to it over both regions."""
+    strip.gate_to(cell, index, head)
+    poly_contact(cell, strip.gate_centre(index), head, *strip.gates[index][:2])
+    low, high = sorted((rail, head))
+    rect(cell, METAL1, strip.sd[index] - 0.08, low - 0.13, strip.sd[index + 1] + 0.08, high + 0.13)
+
+
+class Row:
+    """A network's row: a dummy, the devices group by group with their gate heads, and the end.
+
+    Regions alternate between the rail and the node (A or VP), the first beside the dummy on the
+    rail. Only a dummy with both regions on the rail is dropped by LVS as shorted, so the end
+    depends on the count: after an even count the last region is the rail and a second dummy
+    closes the row; after an odd count it is the node, and the stage's inverter continues the
+    row on it (the NAND, which has none there, gets its dummy on an island of its own). Where the
+    row closes with a dummy, the inverter is a strip of its own beside it."""
+
+    def __init__(self, devices, cell, kind, x_left, order, inverter=None):
+        nmos = kind == "footer"
+        groups = network(devices, kind)
+        gates, members = row_gates(groups, order)
+        count = len(gates) - 1
+        odd = count % 2 == 1
+        edge = NMOS_BOTTOM if nmos else PMOS_TOP
+        rail = RAIL / 2 if nmos else HEIGHT - RAIL / 2
+        head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
+        self.node_line = on_grid(edge + 0.15) if nmos else on_grid(edge - 0.15)
+        self.inverter_gate = None
+        inverter_gates = []
+        if inverter:
+            w, l, fingers = inverter
+            inverter_gates = [(w, l, "inverter")] * fingers
+        if odd and inverter:
+            self.inverter_gate = len(gates)
+            drains = range(len(gates) + 1, len(gates) + 1 + len(inverter_gates), 2)
+            gates += inverter_gates
+        elif not odd:
+            drains = ()
+            gates.append((gates[-1][0], DUMMY_LENGTH, "dummy"))
+        else:
+            drains = ()
+        self.strip = Strip(cell, x_left, edge, gates, pmos=not nmos, far=drains)
+        strip = self.strip
+        self.x_right = strip.x_right
+
+        # regions: the outer one and the odd ones to the rail, the even ones to the node
+        self.node_x = []
+        for index in range(count + 2 + (0 if odd else 1)):
+            if index % 2 == 0 and 0 < index <= count + 1:
+                node_via(cell, strip.sd[index], self.node_line)
+                self.node_x.append(strip.sd[index])
+            elif index <= count + 1 or not odd:
+                strip.strap(cell, index, rail)
+        tie_dummy(cell, strip, 0, rail, head)
+        if not odd:
+            tie_dummy(cell, strip, count + 1, rail, head)
+        elif not inverter:
+            island = Strip(cell, strip.x_right + ACTIV_SPACE, edge, [(gates[-1][0], DUMMY_LENGTH, "dummy")],
+                           pmos=not nmos)
+            for index in (0, 1):
+                island.strap(cell, index, rail)
+            tie_dummy(cell, island, 0, rail, head)
+            self.x_right = island.x_right
+
+        # the inverter: on this strip after an odd count, else a strip of its own
+        self.inverter, self.inverter_region = strip, self.inverter_gate
+        if inverter and not odd:
+            self.inverter = Strip(cell, strip.x_right + ACTIV_SPACE, edge, inverter_gates, pmos=not nmos,
+                                  far=range(1, len(inverter_gates) + 1, 2))
+            self.inverter_gate = self.inverter_region = 0
+            self.x_right = self.inverter.x_right
+            for index in range(0, len(inverter_gates) + 1, 2):
+                node_via(cell, self.inverter.sd[index], self.node_line)
+
+        # gate heads: one head a group, the copies joined on poly, its line over it
+        self.heads = {}
+        for key, indices in members.items():
+            for index in indices:
+                strip.gate_to(cell, index, head)
+            x0, x1 = strip.gates[indices[0]][0], strip.gates[indices[-1]][1]
+            centre = on_grid((x0 + x1) / 2)
+            poly_contact(cell, centre, head, x0, x1)
+            head_to_line(cell, centre, head, 3 if key == "ON" else 4)
+            self.heads[key] = centre
+
+    def inverter_sd(self, offset):
+        """x of the inverter's region offset from its first (0, 2, ... the node, 1, 3, ... its drains)."""
+        return self.inverter.sd[self.inverter_region + offset]
 
 
 # ==========================================================================================
@@ -497,52 +588,61 @@ def p_implant(cell, x0, x1, lowest_pmos, top=HEIGHT):
     rect(cell, PSD, x0, lowest_pmos - 0.30, x1, top - 0.45)
 
 
-def gate_centres(sizes):
-    """Gate centres of a strip of these (w, l) gates, from its left end, as Strip draws them."""
-    x, left_gap, centres = 0.0, CONT_IN_ACTIV, []
-    for _, length in sizes:
-        gap = contact_gap(length)
-        x = on_grid(x + left_gap + CONT_SIZE + gap)
-        centres.append(on_grid((x + on_grid(x + length)) / 2))
-        x = on_grid(x + length)
-        left_gap = gap
-    return centres
+def orders(devices):
+    """Both rows' group orders: the longest group first, beside the outer dummy, so that the node
+    bar does not run over it; the footer's others in FOOTER_ORDER, the header's chosen by
+    strip_places. The group at the inverter's end must be long enough for its head to clear the
+    inverter's taller regions."""
+    footer = network(devices, "footer")
+    first = max(footer, key=lambda k: max(l for _, l in footer[k]))
+    rest = [k for k in FOOTER_ORDER if k in footer and k != first]
+    rest += sorted(k for k in footer if k not in rest and k != first)
+    return [first] + rest
+
+
+FOOTER_ORDER = ["ON", "2", "3", "4", "1", "5"]
 
 
 def strip_places(devices):
-    """The header's order and the left ends of both strips, shared by every stage so that each
-    code line runs straight over its gate in all five.
+    """The header's order and the left ends of both rows, shared by every stage so that each
+    code line runs straight over its gates in all five.
 
-    Every code and tie line passes over both strips, so the header's gates must fall between the
-    footer's: of the header orders that end in a gate long enough for its head to clear P1, the one
-    whose lines stand furthest apart is drawn, at the least offset from the footer."""
-    def sizes(kind, order):
-        prefix = "XNF" if kind == "footer" else "XPH"
-        return [size(devices, kind, prefix + ("_ON" if n == "ON" else n)) for n in order]
-
-    foot_lines = gate_centres(sizes("footer", FOOTER_ORDER))
+    Every code and tie line passes over both rows, so the header's heads must fall between the
+    footer's: of the header orders that end in a group long enough for its head to clear P1, the
+    one whose lines stand furthest apart is drawn, at the least offset from the footer."""
+    import numpy
+    footer_order = orders(devices)
+    footer = network(devices, "footer")
+    header = network(devices, "header")
+    if min(l for _, l in footer[footer_order[-1]]) < 0.30:
+        raise SystemExit("ring_core: the footer's last group is too short for its head to clear N2")
+    foot_lines = numpy.array(sorted(group_centres(footer, footer_order).values()))
+    first = max(header, key=lambda k: max(l for _, l in header[k]))
+    shifts = numpy.round(numpy.arange(-600, 601) * GRID, 3)
+    shifts = shifts[numpy.argsort(numpy.abs(shifts), kind="stable")]
     best = None
-    for order in itertools.permutations(NETWORK_ORDER):
-        header = sizes("header", order)
-        if header[-1][1] < 0.30:
+    for rest in itertools.permutations([k for k in header if k != first]):
+        order = [first, *rest]
+        if min(l for _, l in header[order[-1]]) < 0.30:
             continue
-        head_lines = gate_centres(header)
-        for step in sorted(range(-600, 601), key=abs):
-            shift = on_grid(step * GRID)
-            lines = sorted(foot_lines + [x - shift for x in head_lines])
-            gap = round(min(b - a for a, b in zip(lines, lines[1:])), 3)
-            if best is None or gap > best[0] or (gap == best[0] and abs(shift) < abs(best[1])):
-                best = (gap, shift, list(order))
+        head_lines = numpy.array(list(group_centres(header, order).values()))
+        lines = numpy.concatenate([numpy.broadcast_to(foot_lines, (len(shifts), len(foot_lines))),
+                                   head_lines[None, :] - shifts[:, None]], axis=1)
+        lines.sort(axis=1)
+        gaps = numpy.round(numpy.diff(lines, axis=1).min(axis=1), 3)
+        pick = int(numpy.argmax(gaps))
+        if best is None or gaps[pick] > best[0]:
+            best = (float(gaps[pick]), float(shifts[pick]), order)
     gap, shift, order = best
     if gap < LINE_SEPARATION - 1e-9:
         raise SystemExit(f"ring_core: the code lines cannot be kept {LINE_SEPARATION} um apart")
     head_x = on_grid(0.25 + max(0.0, -shift))
     foot_x = on_grid(0.25 + max(0.0, shift))
-    return head_x, foot_x, order
+    return head_x, foot_x, order, footer_order
 
 
-def dcell(devices, lib, head_x, foot_x, header_order):
-    """Starved XNOR stage: P1 at the end of the header's strip, N2 at the end of the footer's,
+def dcell(devices, lib, head_x, foot_x, header_order, footer_order):
+    """Starved XNOR stage: P1 at the end of the header's row, N2 at the end of the footer's,
     so that VP and A are shared diffusions; the grounded-input N1 beside N2."""
     cell = lib.new_cell("dcell")
     w_p1, l_p1 = size(devices, "dcell", "XP1")
@@ -550,19 +650,17 @@ def dcell(devices, lib, head_x, foot_x, header_order):
     w_n1, l_n1 = size(devices, "dcell", "XN1")
     p1_fingers, n2_fingers = P1_FINGERS, N2_FINGERS
 
-    header, vp_line, head_heads = network_strip(devices, cell, "header", head_x,
-                                                (w_p1 / p1_fingers, l_p1, p1_fingers), header_order)
-    footer, a_line, foot_heads = network_strip(devices, cell, "footer", foot_x,
-                                               (w_n2 / n2_fingers, l_n2, n2_fingers))
-    p1_gates = range(7, 7 + p1_fingers)
-    n2_gates = range(7, 7 + n2_fingers)
+    header = Row(devices, cell, "header", head_x, header_order, (w_p1 / p1_fingers, l_p1, p1_fingers))
+    footer = Row(devices, cell, "footer", foot_x, footer_order, (w_n2 / n2_fingers, l_n2, n2_fingers))
+    vp_line, a_line = header.node_line, footer.node_line
 
-    # ---- VP and A: the inverter's sources, then one short Metal2 bar over each strip ----
-    for index in (9, 11):
-        node_via(cell, header.sd[index], vp_line)
-    node_via(cell, footer.sd[9], a_line)
-    hline(cell, METAL2, vp_line, header.sd[1] - 0.15, header.sd[11] + 0.15, TRACK)
-    hline(cell, METAL2, a_line, footer.sd[1] - 0.15, footer.sd[9] + 0.15, TRACK)
+    # ---- VP and A: the inverter's sources, then one short Metal2 bar over each row ----
+    for offset in range(2, p1_fingers + 1, 2):
+        node_via(cell, header.inverter_sd(offset), vp_line)
+    for offset in range(2, n2_fingers + 1, 2):
+        node_via(cell, footer.inverter_sd(offset), a_line)
+    hline(cell, METAL2, vp_line, header.node_x[0] - 0.15, header.inverter_sd(p1_fingers) + 0.15, TRACK)
+    hline(cell, METAL2, a_line, footer.node_x[0] - 0.15, footer.inverter_sd(n2_fingers) + 0.15, TRACK)
 
     # ---- N1: drain OUT, gate VSS, source IN, beside N2 ----
     n1 = Mos(cell, footer.x_right + ACTIV_SPACE, NMOS_BOTTOM + 0.20, w_n1, l_n1, "bottom")
@@ -572,12 +670,14 @@ def dcell(devices, lib, head_x, foot_x, header_order):
     vline(cell, METAL1, n1.gate_centre(), RAIL, n1_head, CONT_SIZE)
     x_in = n1.sd[1]
 
-    # ---- input: one poly bar joins the six gates between the strips, contact above N1's source ----
+    # ---- input: one poly bar joins the six gates between the rows, contact above N1's source ----
+    p1_gates = [header.inverter_gate + i for i in range(p1_fingers)]
+    n2_gates = [footer.inverter_gate + i for i in range(n2_fingers)]
     for index in p1_gates:
-        header.gate_to(cell, index, POLY_BAR)
+        header.inverter.gate_to(cell, index, POLY_BAR)
     for index in n2_gates:
-        footer.gate_to(cell, index, POLY_BAR)
-    bar_left = min(header.gates[7][0], footer.gates[7][0])
+        footer.inverter.gate_to(cell, index, POLY_BAR)
+    bar_left = min(header.inverter.gates[p1_gates[0]][0], footer.inverter.gates[n2_gates[0]][0])
     rect(cell, GATPOLY, bar_left, POLY_BAR - 0.15, x_in + 0.15, POLY_BAR + 0.15)
     contact(cell, x_in, POLY_BAR)
     pin_pad(cell, x_in, POLY_BAR)
@@ -585,27 +685,29 @@ def dcell(devices, lib, head_x, foot_x, header_order):
 
     # ---- output: one Metal1 bar joins the drains, just under P1 ----
     n1.strap(cell, 0, OUT_BAR)
-    footer.strap(cell, 8, OUT_BAR)
-    header.strap(cell, 8, OUT_BAR)
-    header.strap(cell, 10, OUT_BAR)
-    out_left = min(header.sd[8], footer.sd[8]) - 0.08
-    out_right = max(header.sd[10], n1.sd[0]) + 0.08
+    footer.inverter.strap(cell, footer.inverter_region + 1, OUT_BAR)
+    header.inverter.strap(cell, header.inverter_region + 1, OUT_BAR)
+    header.inverter.strap(cell, header.inverter_region + 3, OUT_BAR)
+    out_left = min(header.inverter_sd(1), footer.inverter_sd(1)) - 0.08
+    out_right = max(header.inverter_sd(3), n1.sd[0]) + 0.08
     hline(cell, METAL1, OUT_BAR, out_left, out_right, OUT_WIDTH)
-    x_out = header.sd[10]
+    x_out = header.inverter_sd(3)
 
     width = on_grid(max(header.x_right, footer.x_right, n1.x_right, x_in + 0.15))
-    # pSD down to the header strip's tallest region, be it P1's finger or a network device
-    p_implant(cell, 0, width + 0.30, PMOS_TOP - max(header.heights))
-    lines = {"D" + k: x for k, x in foot_heads.items()}
-    lines.update({"DB" + k: x for k, x in head_heads.items()})
+    # pSD down to the header's tallest region, be it P1's finger or a network device
+    tallest = max(header.strip.heights + header.inverter.heights)
+    p_implant(cell, 0, width + 0.30, PMOS_TOP - tallest)
+    lines = {"D" + k: x for k, x in footer.heads.items()}
+    lines.update({"DB" + k: x for k, x in header.heads.items()})
     return cell, width, x_in, x_out, lines
 
 
-def nand_en(devices, lib, head_x, foot_x, header_order):
+def nand_en(devices, lib, head_x, foot_x, header_order, footer_order):
     """NAND2 closing the ring: XPA/XPE to VP, XNA over XNE to the footer's A."""
     cell = lib.new_cell("nand_en")
-    header, vp_line, _ = network_strip(devices, cell, "header", head_x, None, header_order)
-    footer, a_line, _ = network_strip(devices, cell, "footer", foot_x, None)
+    header = Row(devices, cell, "header", head_x, header_order)
+    footer = Row(devices, cell, "footer", foot_x, footer_order)
+    vp_line, a_line = header.node_line, footer.node_line
     row_width = max(header.x_right, footer.x_right)
     w_pa, l_pa = size(devices, "nand_en", "XPA")
     w_pe, l_pe = size(devices, "nand_en", "XPE")
@@ -640,15 +742,15 @@ def nand_en(devices, lib, head_x, foot_x, header_order):
         ne.strap(cell, index, A_LINE)
         via(cell, 1, ne.sd[index], A_LINE, upper_pad=False)
     # the strip's bar at its edge, a jog up to the XNE sources' line
-    x_end = footer.sd[7]
-    hline(cell, METAL2, a_line, footer.sd[1] - 0.15, x_end + 0.15, TRACK)
+    x_end = footer.node_x[-1]
+    hline(cell, METAL2, a_line, footer.node_x[0] - 0.15, x_end + 0.15, TRACK)
     vline(cell, METAL2, x_end, a_line, A_LINE, 0.30)
     hline(cell, METAL2, A_LINE, x_end - 0.15, ne.sd[4] + 0.15, TRACK)
     # VP: XPA and XPE sources, on the strip's bar
     for mos, indices in ((pa, (0, 2, 4)), (pe, (0,))):
         for index in indices:
             node_via(cell, mos.sd[index], vp_line)
-    hline(cell, METAL2, vp_line, header.sd[1] - 0.15, pe.sd[0] + 0.15, TRACK)
+    hline(cell, METAL2, vp_line, header.node_x[0] - 0.15, pe.sd[0] + 0.15, TRACK)
 
     # ---- input A: poly bar over XNA and XPA gates, contact at its left end ----
     for index in range(NA_FINGERS):
@@ -790,9 +892,11 @@ def draw_cells(devices, lib):
 
     Each stage is given as its cell, its input pad and its output bar (x, y in the slab); the
     NAND's input runs down to NAND_IN_LINE on Metal2, and its EN stack stands at x "en"."""
-    head_x, foot_x, header_order = strip_places(devices)
-    stage, stage_width, stage_in, stage_out, lines = dcell(devices, lib, head_x, foot_x, header_order)
-    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, head_x, foot_x, header_order)
+    head_x, foot_x, header_order, footer_order = strip_places(devices)
+    stage, stage_width, stage_in, stage_out, lines = dcell(devices, lib, head_x, foot_x, header_order,
+                                                           footer_order)
+    nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, head_x, foot_x, header_order,
+                                                             footer_order)
     slices = [code_slice(devices, lib, bit) for bit in range(6)]
     stages = {"dcell": {"cell": stage, "input": (stage_in, POLY_BAR), "output": (stage_out, OUT_BAR)},
               "nand": {"cell": nand, "input": (nand_in, NAND_IN_LINE), "output": (nand_out, OUT_BAR),
