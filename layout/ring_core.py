@@ -1028,8 +1028,10 @@ def node_wire(top, x_track, ends, length=0.0, extend="down"):
 # ==========================================================================================
 # ring_core
 # ==========================================================================================
-# Stages from the bottom of the column. Every hop but two spans two slabs; D3 -> D2 is drawn as
-# long as the others, and TAP, the only node that leaves the core, is the short one.
+# Stages from the bottom of the column, between an empty slab at each end, so that the end stages
+# have the surroundings of the middle ones. Every hop but two spans two slabs; R2 (D2 -> D3) is
+# drawn as long as the others, its stub running up from D2's output into the empty top slab, away
+# from D2's input; TAP, the only node that leaves the core, is the short one.
 COLUMN = ["nand", "d4", "d1", "d3", "d2"]
 # ring node: (driving stage, driven stage, track)
 RING = {"R0": ("nand", "d1", 0), "R1": ("d1", "d2", 1), "R2": ("d2", "d3", 0),
@@ -1041,16 +1043,17 @@ def ring_core(lib, stages, width, lines, slices):
     """Returns the cell, its size, each ring hop's length and each ring track's drawn length."""
     top = lib.new_cell("ring_core")
     kinds = ["nand" if name == "nand" else "dcell" for name in COLUMN]
-    slabs, track_x, size = column(top, stages, kinds, lines, slices, width)
-    slab_y = dict(zip(COLUMN, slabs))
+    slabs, track_x, size = column(top, stages, [None] + kinds + [None], lines, slices, width)
+    slab_y = dict(zip(COLUMN, slabs[1:-1]))
+    kinds_of = dict(zip(COLUMN, kinds))
 
     # ---- ring nodes: Metal2 stubs to three Metal3 tracks beside the inverters ----
     hops, drawn = {}, {}
     for node, (source, sink, track) in RING.items():
-        ends = [end(stages[kinds[COLUMN.index(source)]], slab_y[source], "output"),
-                end(stages[kinds[COLUMN.index(sink)]], slab_y[sink], "input")]
+        ends = [end(stages[kinds_of[source]], slab_y[source], "output"),
+                end(stages[kinds_of[sink]], slab_y[sink], "input")]
         length = drawn["R0"] if node == EQUALISED else 0.0
-        ys, drawn[node] = node_wire(top, track_x[track], ends, length)
+        ys, drawn[node] = node_wire(top, track_x[track], ends, length, "up")
         hops[node] = abs(ys[1] - ys[0])
         label(top, METAL3_TEXT, node, track_x[track], (ys[0] + ys[1]) / 2)
     return top, size, hops, drawn
@@ -1059,8 +1062,9 @@ def ring_core(lib, stages, width, lines, slices):
 # ==========================================================================================
 # stage_chain
 # ==========================================================================================
-# Each ring position in a column of its own, five slabs drawn as the ring's: its driver, the stage
-# under test and its load stand in their ring slabs, the other two slabs are left empty, and the four
+# Each ring position in a column of its own, five slabs drawn as the ring's with an empty slab
+# between positions and at both ends: its driver, the stage under test and its load stand in their
+# ring slabs, the other two slabs are left empty, and the four
 # nodes around the stage under test are the ring's own wires on the ring's tracks: S (the driver's
 # input), A, Y and Z (the load's output). Each node's neighbours on the tracks and their couplings
 # are then the ring's, but for the fifth ring node, which is not drawn. (position, driver, stage
@@ -1078,13 +1082,14 @@ def stage_chain(lib, stages, width, lines, slices, drawn):
     into = {sink: node for node, (_, sink, _) in RING.items()}
     out_of = {source: node for node, (source, _, _) in RING.items()}
     kind_of = {name: "nand" if name == "nand" else "dcell" for name in COLUMN}
-    kinds = []
+    kinds = [None]
     for _, driver, dut, load in CHAIN:
-        kinds += [kind_of[name] if name in (driver, dut, load) else None for name in COLUMN]
+        kinds += [kind_of[name] if name in (driver, dut, load) else None for name in COLUMN] + [None]
     slabs, track_x, size = column(top, stages, kinds, lines, slices, width)
     lengths = {}
+    pitch = len(COLUMN) + 1
     for index, (position, driver, dut, load) in enumerate(CHAIN):
-        slab_y = dict(zip(COLUMN, slabs[len(COLUMN) * index:len(COLUMN) * (index + 1)]))
+        slab_y = dict(zip(COLUMN, slabs[1 + pitch * index:1 + pitch * index + len(COLUMN)]))
         placed = (driver, dut, load)
         nodes = {"S": into[driver], "A": into[dut], "Y": out_of[dut], "Z": out_of[load]}
         for port, node in nodes.items():
@@ -1092,7 +1097,7 @@ def stage_chain(lib, stages, width, lines, slices, drawn):
             ends = [end(stages[kind_of[source]], slab_y[source], "output", source in placed),
                     end(stages[kind_of[sink]], slab_y[sink], "input", sink in placed)]
             length = drawn["R0"] if node == EQUALISED else 0.0
-            ys, lengths[f"{port}{position}"] = node_wire(top, track_x[track], ends, length)
+            ys, lengths[f"{port}{position}"] = node_wire(top, track_x[track], ends, length, "up")
             label(top, METAL3_TEXT, f"{port}{position}", track_x[track], (ys[0] + ys[1]) / 2)
     return top, size, lengths
 
