@@ -934,7 +934,8 @@ def column(top, stages, kinds, lines, slices, width):
     exit_y = SLICE_HEIGHT + CHANNEL_EXIT
     column_y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * (len(risers) - 1) + 0.55)
     slab_y = [on_grid(column_y + SLAB_PITCH * i) for i in range(len(kinds))]
-    top_y = slab_y[-1]
+    # the lines and tie lines end at the highest stage, not over an empty slab above it
+    top_y = max(y for kind, y in zip(kinds, slab_y) if kind)
     for row, name in enumerate(sorted(risers, key=lambda n: risers[n])):
         y = on_grid(SLICE_HEIGHT + CHANNEL_FIRST + JOG_PITCH * row)
         x_riser, x_line = risers[name], lines[name]
@@ -982,7 +983,7 @@ def column(top, stages, kinds, lines, slices, width):
     # ---- rails at the outside: VSS spine on the left, VDD spine on the right ----
     left = min(row_x, 0) - 1.00
     right = max(row_right, column_width) + 1.00
-    column_top = top_y + HEIGHT
+    column_top = slab_y[-1] + HEIGHT
     rect(top, METAL1, left, 0, left + 0.60, column_top)
     rect(top, METAL1, right - 0.60, 0, right, column_top)
     rect(top, METAL1, left, 0, row_right, RAIL)
