@@ -608,8 +608,10 @@ def strip_places(devices):
     code line runs straight over its gates in all five.
 
     Every code and tie line passes over both rows, so the header's heads must fall between the
-    footer's: of the header orders that end in a group long enough for its head to clear P1, the
-    one whose lines stand furthest apart is drawn, at the least offset from the footer."""
+    footer's: of the header orders that end in a group long enough for its head to clear P1 and
+    keep every line LINE_SEPARATION from the next, the one whose most coupled line (the sum of the
+    inverse distances to its two neighbours) is least coupled is drawn, at the least offset from
+    the footer."""
     import numpy
     footer_order = orders(devices)
     footer = network(devices, "footer")
@@ -629,12 +631,18 @@ def strip_places(devices):
         lines = numpy.concatenate([numpy.broadcast_to(foot_lines, (len(shifts), len(foot_lines))),
                                    head_lines[None, :] - shifts[:, None]], axis=1)
         lines.sort(axis=1)
-        gaps = numpy.round(numpy.diff(lines, axis=1).min(axis=1), 3)
-        pick = int(numpy.argmax(gaps))
-        if best is None or gaps[pick] > best[0]:
-            best = (float(gaps[pick]), float(shifts[pick]), order)
-    gap, shift, order = best
-    if gap < LINE_SEPARATION - 1e-9:
+        gaps = numpy.diff(lines, axis=1)
+        # each line's coupling to its two neighbours goes as the inverse of their distance
+        inverse = 1.0 / numpy.maximum(gaps, 1e-3)
+        coupling = numpy.zeros_like(lines)
+        coupling[:, 1:] += inverse
+        coupling[:, :-1] += inverse
+        worst = numpy.where(gaps.min(axis=1) >= LINE_SEPARATION - 1e-9, coupling.max(axis=1), numpy.inf)
+        pick = int(numpy.argmin(worst))
+        if best is None or worst[pick] < best[0]:
+            best = (float(worst[pick]), float(shifts[pick]), order)
+    worst, shift, order = best
+    if not math.isfinite(worst):
         raise SystemExit(f"ring_core: the code lines cannot be kept {LINE_SEPARATION} um apart")
     head_x = on_grid(0.25 + max(0.0, -shift))
     foot_x = on_grid(0.25 + max(0.0, shift))

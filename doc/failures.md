@@ -339,3 +339,21 @@ named with it.
 - **`make typ CODE=31` stopped on a fresh clone: "layout of ring_core: there is no file build/ring_core.gds"**. Since
   the ring core is drawn, every bench simulates its extracted layout, and only `make test` and `make layout` drew
   the GDS first. typ, sweep, testmode, tmseq and model now depend on it too.
+
+## Redrawn core
+
+- **A dummy gate that is not on the rail on both sides fails LVS.** The kit's KLayout LVS and signoff's netgen
+  drop a dummy only when every terminal is on one net, and in a test cell a dummy whose gate missed its head stayed
+  as an extra device. Each row therefore starts with a dummy between two rail regions, and a row with an odd count
+  ends on the node, where the dcell's P1 or N2 continues it and the NAND's row ends in a dummy on an island.
+- **Equal gate spacing made A and the ring nodes heavier.** With 0.25 um from every network gate to its contacts
+  (the width step 0.18 um from the gate) and the dummies, each row grew by about 2 um: A rose from 1.51 to 1.62 fF
+  and the ring nodes by 0.3-0.6 fF. A spacing of 0.22 um gave back only 0.03 fF, so 0.25 um was kept.
+- **The code lines ran over the empty top slab.** The lines and tie lines went to the top of the column, 0.5 to
+  2.3 fF more on each line (D2 20.6 fF, DB5 20.3 fF). They now end at the highest stage's gate heads.
+- **R2's stub above D2's output left D2 with 1.96 fF of input-output coupling**, against 2.18 fF with the stub
+  beside R1 and 0.95-1.57 fF for the other stages: R1 and R2 still run side by side on neighbouring tracks
+  between D3's and D2's inputs. Not fixed.
+- **The D2 and DB2 lines lie 0.51 um apart and carry 18.3 and 15.0 fF.** Choosing the header's order for the
+  least coupled worst line, instead of the widest least gap, chose the same order, because the footer's order is
+  fixed. Not fixed.

@@ -57,44 +57,71 @@ ratio to 1.278, 1.291 and 1.305 at 1.25x, 1.32x and 1.40x, against power at tt o
 
 ## 4. Wiring of the drawn core
 
-Run: `signoff extract signoff/ring_core.toml ring_core` on the drawing of the commit above; the sum of the
-extracted capacitors on each net, against the estimates that the schematic carried.
+Run: `python3 layout/ring_core.py`, then `signoff extract signoff/ring_core.toml ring_core stage_chain`; the sum
+of the extracted capacitors on each net of `build/extracted/ring_core.spice`, against the estimates that the
+schematic carried. The previous drawing's figures, extracted by the same command, are given beside them.
 
-| nets | extracted (fF) | estimate or budget (fF) |
-|---|---|---|
-| ring nodes R0, R1, R2, R3, TAP | 6.09, 6.86, 6.44, 6.70, 5.72 | 2 (estimate) |
-| VP of the four dcells | 2.11, 1.98, 2.11, 2.11 | at most 1 (budget) |
-| A of the four dcells | 1.51, 1.51, 1.51, 1.52 | at most 1 (budget) |
-| the NAND's VP and AF | 2.87, 2.92 | at most 1 (budget) |
-| code lines D0-D5 | 16.2, 16.0, 12.8, 13.2, 13.2, 7.9 | 8 (estimate) |
-| code lines DB0-DB5 | 14.3, 18.9, 15.3, 9.3, 11.6, 14.1 | 8 (estimate) |
+| nets | extracted (fF) | previous drawing (fF) | estimate or budget (fF) |
+|---|---|---|---|
+| ring nodes R0, R1, R2, R3, TAP | 6.40, 7.24, 6.83, 7.34, 6.02 | 6.09, 6.86, 6.44, 6.70, 5.72 | 2 (estimate) |
+| VP of D1, D2, D3, D4 | 1.85, 1.74, 1.85, 1.85 | 2.11, 1.98, 2.11, 2.11 | at most 1 (budget) |
+| A of D1, D2, D3, D4 | 1.62, 1.62, 1.62, 1.62 | 1.51, 1.51, 1.51, 1.52 | at most 1 (budget) |
+| the NAND's VP and AF | 2.85, 3.22 | 2.87, 2.92 | at most 1 (budget) |
+| input to output of the NAND, D1, D2, D3, D4 | 0.95, 1.37, 1.96, 1.40, 1.57 | 0.94, 1.16, 2.18, 1.19, 1.36 | |
+| code lines D0-D5 | 13.6, 14.0, 18.3, 13.9, 15.4, 11.9 | 16.2, 16.0, 12.8, 13.2, 13.2, 7.9 | 8 (estimate) |
+| code lines DB0-DB5 | 12.3, 18.9, 15.0, 9.8, 13.0, 18.3 | 14.3, 18.9, 15.3, 9.3, 11.6, 14.1 | 8 (estimate) |
 
-The core is 34.1 x 49.8 um: the five stages stacked in one column in one orientation (NAND, D4, D1, D3, D2 from
-the bottom), the code lines vertical on Metal4 past each stage's gates, codein and codeinv below the column.
+The core is 34.1 x 64.6 um: the five stages stacked in one column in one orientation (NAND, D4, D1, D3, D2 from
+the bottom) between two empty slabs of rails, ties and well, the code lines vertical on Metal4 past each stage's
+gates, codein and codeinv below the column. Each network is one row of gates at one spacing (0.25 um from each
+gate to its contacts), read from `analog/header.spice` and `analog/footer.spice` and grouped by gate net, the
+copies of a bit side by side under one gate head. A dummy gate tied to the rail, with both its regions on the
+rail, stands at the row's outer end beside the longest device, so that the node bar starts after it; after an
+odd count of devices the last region is the node, and the stage's P1 or N2 continues the row on it. Where a
+region is wider than a network gate, its width changes 0.18 um from that gate.
+
+VP fell by 0.26 fF, because the node bar no longer runs over the longest device. A rose by 0.11 fF and the ring
+nodes by 0.3-0.6 fF, because the equal gate spacing and the dummy make each row about 2 um longer, and the ring's
+Metal2 stubs to their tracks with it. The NAND's AF rose by 0.30 fF: its footer now sits over an empty slab, like
+every other stage's footer over the next stage's header (0.39 fF to VDD against 0.08 fF before). D2's
+input-to-output coupling fell from 2.18 to 1.96 fF with R2's stub moved above D2's output, but R1 and R2 still
+run side by side between D3's and D2's inputs. The D2, D5 and DB5 lines carry 4-6 fF more than before, most of it
+to their neighbours at 0.51-0.54 um.
+
+The composition with the always-on device and bits 4 and 5 built as 3, 2 and 4 copies of one unit (header
+0.3/0.3 um, footer 0.3/0.5 um, bits 0-3 as now), drawn by the same script from scratch copies of the two
+networks, passes the kit's DRC and LVS and signoff's drc and lvs. Its rows are about 4 um longer, and VP and A of
+each dcell come to 2.62 and 2.54 fF, the NAND's VP and AF to 3.65 and 4.10 fF, the ring nodes to 6.07-7.45 fF
+(the same extraction of that drawing).
 
 ### The open stage chain against the ring
 
 `layout/ring_core.py` draws `stage_chain` from the same cells: each ring position in five slabs laid out as the
-ring's, its driver, the stage under test and its load in their ring slabs, the other two slabs empty, and the
-four nodes around the stage under test (S, A, Y, Z) drawn as the ring's own wires on the ring's tracks. Run:
-`signoff extract signoff/ring_core.toml ring_core stage_chain`, the sum of the extracted capacitors on each net.
+ring's, with an empty slab between positions and at both ends, its driver, the stage under test and its load in
+their ring slabs, the other two slabs empty, and the four nodes around the stage under test (S, A, Y, Z) drawn as
+the ring's own wires on the ring's tracks. Same run as above, `build/extracted/stage_chain.spice`.
 
 | chain net (ring net) | N: A, Y | 1: A, Y | 2: A, Y | 3: A, Y | 4: A, Y |
 |---|---|---|---|---|---|
 | ring node | TAP, R0 | R0, R1 | R1, R2 | R2, R3 | R3, TAP |
-| ring (fF) | 5.72, 6.09 | 6.09, 6.86 | 6.86, 6.44 | 6.44, 6.70 | 6.70, 5.72 |
-| chain (fF) | 5.76, 6.26 | 6.24, 6.63 | 6.93, 6.60 | 6.60, 6.74 | 6.41, 5.72 |
+| ring (fF) | 6.02, 6.40 | 6.40, 7.24 | 7.24, 6.83 | 6.83, 7.34 | 7.34, 6.02 |
+| chain (fF) | 6.06, 6.57 | 6.54, 7.01 | 7.32, 7.01 | 7.02, 7.37 | 7.01, 6.03 |
 
-VP and A of the stages under test: 2.12-2.14 and 1.52 fF (ring 1.98-2.11 and 1.51-1.52), the NAND's VP 2.88 fF
-(2.87). The fifth ring node, not drawn, coupled 0.25-0.59 fF to the ring's A and Y.
+VP and A of the stages under test: 1.85-1.86 and 1.62 fF (ring 1.74-1.85 and 1.62), the NAND's VP and AF 2.86 and
+3.22 fF (2.85 and 3.22).
 
 The sum of the five positions' rise and fall delays against the ring's period (`chain_period` and `core_ring`,
-`signoff run signoff/ring_core.toml`; code 0 by hand, the same two decks with the code low):
+`signoff run signoff/ring_core.toml`; code 0 by hand, the same two decks with the code low). The first row is the
+present drawing, the other two the previous one:
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 63: chain / ring (ps) | 1161.3 / 1154.6 (+0.58 %) | 1837.4 / 1834.8 (+0.14 %) | 821.2 / 811.0 (+1.26 %) |
-| 0: chain / ring (ps) | 3436.3 / 3308.9 (+3.85 %) | 5263.4 / 5144.1 (+2.3 %) | not run |
+| 63: chain / ring (ps) | 1176.3 / 1169.3 (+0.60 %) | 1861.2 / 1858.4 (+0.15 %) | 831.7 / 821.2 (+1.28 %) |
+| 63, previous drawing: chain / ring (ps) | 1161.3 / 1154.6 (+0.58 %) | 1837.4 / 1834.8 (+0.14 %) | 821.2 / 811.0 (+1.26 %) |
+| 0, previous drawing: chain / ring (ps) | 3436.3 / 3308.9 (+3.85 %) | 5263.4 / 5144.1 (+2.3 %) | not run |
+
+The present drawing's ring at code 63 is 1.3 % slower than the previous one at all three corners (538.1 MHz at
+ss_hot against 545.0), the cost of its heavier ring nodes; the macro's coverage rows are not yet rerun on it.
 
 The wiring is the ring's; the rest of the difference is in how the bench drives the chain, one edge each way
 from rest, S from a standard-cell buffer, Z driving no gate. At code 63, S ramped over 0.15 ns instead gives
