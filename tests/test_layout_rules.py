@@ -1,5 +1,5 @@
 # ==========================================================================================
-# test_layout_rules.py    The project's LU.b and wide-metal spacing measure
+# test_layout_rules.py    Layout rule measure and the ring core's network rows
 # ==========================================================================================
 import pathlib
 import subprocess
@@ -10,6 +10,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
+import ring_core  # noqa: E402
 import rules  # noqa: E402
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
@@ -110,3 +111,59 @@ def test_command_exit_status(tmp_path):
     assert subprocess.run([sys.executable, script, good]).returncode == 0
     assert subprocess.run([sys.executable, script, bad]).returncode == 1
     assert subprocess.run([sys.executable, script, str(tmp_path / "none.gds")]).returncode == 2
+
+
+# ---- the ring core's network rows ----------------------------------------------------------
+def footer_devices(rows):
+    """A footer of (instance, gate net, w, l) rows, as read_devices gives it."""
+    return {"footer": {name: ("sg13_lv_nmos", ["A", gate, "VSS", "VSS"], w, l) for name, gate, w, l in rows}}
+
+
+SCRATCH = [("XNF_ON_1", "VDD", 0.3, 0.5), ("XNF5_2", "D5", 0.3, 0.5), ("XNF0", "D0", 0.15, 3.835),
+           ("XNF_ON_2", "VDD", 0.3, 0.5), ("XNF5_1", "D5", 0.3, 0.5), ("XNF1", "D1", 0.15, 1.1)]
+
+
+def test_network_groups_copies_by_gate_net():
+    groups = ring_core.network(footer_devices(SCRATCH), "footer")
+    assert groups == {"ON": [(0.3, 0.5)] * 2, "5": [(0.3, 0.5)] * 2, "0": [(0.15, 3.835)], "1": [(0.15, 1.1)]}
+
+
+def test_network_gate_off_the_code_lines_fails():
+    with pytest.raises(SystemExit):
+        ring_core.network(footer_devices([("XNF0", "CK", 0.15, 1.0)]), "footer")
+
+
+def active_area(cell, x0, x1):
+    """Activ area of a cell between x0 and x1."""
+    window = gdstk.rectangle((x0, -10), (x1, 10))
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == ACTIV]
+    return sum(p.area() for p in gdstk.boolean(shapes, window, "and"))
+
+
+# six devices end on the rail and close with a second dummy; five end on the node, where the
+# inverter's fingers continue the row
+@pytest.mark.parametrize("rows, closed", [(SCRATCH, True), (SCRATCH[:-1], False)])
+def test_row_has_dummies_equal_spacing_and_no_neck_at_a_gate(rows, closed):
+    cell = gdstk.Cell("row")
+    order = ["0", "ON", "5", "1"] if closed else ["0", "ON", "5"]
+    row = ring_core.Row(footer_devices(rows), cell, "footer", 0.25, order, (1.95, 0.13, 2))
+    gates = row.strip.gates
+    network = range(1, 1 + len(rows))
+    assert gates[0][1] - gates[0][0] == pytest.approx(ring_core.DUMMY_LENGTH)
+    if closed:
+        assert len(gates) == len(rows) + 2
+        assert gates[-1][1] - gates[-1][0] == pytest.approx(ring_core.DUMMY_LENGTH)
+    else:
+        assert len(gates) == len(rows) + 1 + 2 and gates[-1][2] == 1.95
+    # every network gate sees its neighbours' poly at one distance, the inverter's finger aside
+    pitch = 2 * ring_core.NET_GAP + ring_core.CONT_SIZE
+    for index in network:
+        for other in (index - 1, index + 1):
+            if gates[other][2] != 1.95:
+                left, right = sorted((index, other))
+                assert gates[right][0] - gates[left][1] == pytest.approx(pitch)
+    # the active within 0.18 um of a network gate is that gate's own width, not wider
+    for index in network:
+        g0, g1, w = gates[index]
+        x0, x1 = g0 - 0.18, g1 + 0.18
+        assert active_area(cell, x0, x1) == pytest.approx((x1 - x0) * w, abs=1e-6)
