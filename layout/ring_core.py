@@ -21,6 +21,7 @@ import re
 import sys
 
 import gdstk
+import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -612,7 +613,6 @@ def strip_places(devices):
     keep every line LINE_SEPARATION from the next, the one whose most coupled line (the sum of the
     inverse distances to its two neighbours) is least coupled is drawn, at the least offset from
     the footer."""
-    import numpy
     footer_order = orders(devices)
     footer = network(devices, "footer")
     header = network(devices, "header")
