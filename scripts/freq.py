@@ -208,6 +208,33 @@ def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
     return figures
 
 
+CARRIES = ((7, 8), (15, 16), (23, 24), (31, 32), (39, 40), (47, 48), (55, 56))
+
+
+def carries(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, least=10):
+    """Every carry of bits 3-5, each code taken over at least `least` TAP periods after its settling.
+
+    A carry's step is (f(high) - f(low)) / f(low) * 100; min_carry_pct is the smallest of the seven.
+    max_spread_pct is the largest spread of the single TAP periods inside one measured window, against their
+    mean: a window that still holds the settling shows it."""
+    found = code_frequencies(waves, vdd, settle, skip, settle_periods)
+    tap = rising_edges(*waves["tap"], vdd)
+    figures, spread = {}, 0.0
+    for low, high in CARRIES:
+        for code in (low, high):
+            if code not in found:
+                raise FreqError(f"no settled stretch at code {code} in the run")
+            f_tap, _, (t_first, t_last) = found[code]
+            periods = np.diff(tap[(tap >= t_first) & (tap <= t_last)])
+            if len(periods) < least:
+                raise FreqError(f"code {code} is measured over {len(periods)} TAP periods; at least {least} are needed")
+            spread = max(spread, (periods.max() - periods.min()) * f_tap * 100)
+        figures[f"step_{low}_{high}_pct"] = (found[high][0] - found[low][0]) / found[low][0] * 100
+    figures["min_carry_pct"] = min(figures.values())
+    figures["max_spread_pct"] = spread
+    return figures
+
+
 def codestep(waves, vdd, settle_band=1e-3):
     """Overshoot and settling of the ring's period across every code change of the run.
 
@@ -308,7 +335,7 @@ def enstop(waves, vdd, en_falls, stops):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("figure", choices=["startup", "ends", "sweep", "codestep", "enstop"])
+    parser.add_argument("figure", choices=["startup", "ends", "sweep", "codestep", "enstop", "carries"])
     parser.add_argument("wave", help="the wrdata file (relative paths are taken in $SIGNOFF_DIR when it is set)")
     parser.add_argument("--names", required=True, help="the vectors of the wrdata line, comma-separated, from: tap, clk_out, "
                         "codemon, i_vdd, ckdiv, en")
@@ -340,6 +367,8 @@ def main(argv=None):
             figures = ends(waves, args.vdd, args.settle, args.skip, args.settle_periods)
         elif args.figure == "enstop":
             figures = enstop(waves, args.vdd, args.en_falls, args.stops)
+        elif args.figure == "carries":
+            figures = carries(waves, args.vdd, args.settle, args.skip, args.settle_periods)
         else:
             figures = sweep(waves, args.vdd, args.settle, args.skip, args.settle_periods)
             if args.csv:

@@ -104,6 +104,39 @@ def main():
     out = ramps(u, [r + 200e-12 for r in rises[:-1:2]] + [r + 200e-12 for r in rises[1:-1:2]])
     write("ends_carries.txt.gz", [(u, tap), (u, out), *pins(u, changes)],
           "codes 0, 15, 16, 31, 32, 63 at 300, 400, 410, 500, 510, 800 MHz; CLK_OUT toggles on each TAP rise")
+    # the carries bench's schedule: codes 7, 8, 15, 16, ... 55, 56 for sixteen ring periods each; the first five
+    # periods of each code run 1 % slow (settling), the last eleven at the code's frequency
+    for name, bumps in (("carries_min_23.txt.gz", (0.8, 1.5, 0.3, 2.0, 1.2, 0.6, 0.9)),
+                        ("carries_min_55.txt.gz", (0.9, 0.6, 1.2, 2.0, 0.7, 1.5, -0.2))):
+        write(name, carry_schedule(bumps), "codes 7 to 56 from 500 MHz up, each carry's step as listed in "
+              "tests/test_freq.py; five settling periods 1 % slow a code")
+
+
+def carry_schedule(bumps, periods=16, slow=5, edge=20e-12):
+    """Wave columns of the carries bench: each code held for `periods` ring periods, the first `slow` of them 1 %
+    long; the step into code 8k + 8 is bumps[k] %, the step 8k -> 8k + 7 is 1 %. Sampled at the ramps' own corners, so
+    that linear interpolation is exact."""
+    f, rises, changes, now = 500e6, [], [], 1e-9
+    for k, bump in enumerate(bumps):
+        for code in (8 * k + 7, 8 * k + 8):
+            if code % 8 == 0:
+                f *= 1 + bump / 100
+            elif k:
+                f *= 1.01
+            changes.append((now + 150e-12 if rises else 0, code))
+            for n in range(periods):
+                rises.append(now)
+                now += (1.01 if n < slow else 1.0) / f
+    rises.append(now)
+    falls = [a + (b - a) / 2 for a, b in zip(rises, rises[1:])]
+    toggles_tap = sorted(rises + falls)
+    toggles_out = [r + 200e-12 for r in rises]
+    corners = [x + d for x in toggles_tap + toggles_out for d in (-edge / 2, edge / 2)]
+    corners += [when + d for when, _ in changes for d in (-1e-13, 0.0)]
+    u = np.unique(np.r_[0.0, np.clip(corners, 0, None), now + 1e-9])
+    tap = ramps(u, toggles_tap, edge)
+    out = ramps(u, toggles_out, edge)
+    return [(u, tap), (u, out), *pins(u, changes)]
 
 
 if __name__ == "__main__":

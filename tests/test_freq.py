@@ -167,3 +167,44 @@ def test_enstop_wrong_en_edges_is_an_error():
     waves = enstop_waves(clock_with_stops(2e-9, 80e-9, STOPS), EN_STEPS, 80e-9)
     with pytest.raises(freq.FreqError, match="EN fell"):
         freq.enstop(waves, VDD, en_falls=8, stops=2)
+
+
+CARRIES = ["step_7_8_pct", "step_15_16_pct", "step_23_24_pct", "step_31_32_pct", "step_39_40_pct", "step_47_48_pct",
+           "step_55_56_pct"]
+
+
+@pytest.mark.parametrize("name, steps, smallest", [
+    ("carries_min_23.txt.gz", (0.8, 1.5, 0.3, 2.0, 1.2, 0.6, 0.9), 0.3),
+    ("carries_min_55.txt.gz", (0.9, 0.6, 1.2, 2.0, 0.7, 1.5, -0.2), -0.2),
+])
+def test_carries_of_the_held_schedule(name, steps, smallest):
+    figures = freq.carries(waves(name), VDD, settle_periods=5)
+    for key, step in zip(CARRIES, steps):
+        assert figures[key] == pytest.approx(step, abs=2e-3)
+    assert figures["min_carry_pct"] == pytest.approx(smallest, abs=2e-3)
+    assert figures["max_spread_pct"] < 0.01
+
+
+def test_carries_window_that_holds_the_settling_shows_its_spread():
+    figures = freq.carries(waves("carries_min_23.txt.gz"), VDD, settle_periods=3)
+    assert figures["max_spread_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_carries_needs_ten_settled_periods_a_code():
+    with pytest.raises(freq.FreqError, match="at least 10 are needed"):
+        freq.carries(waves("carries_min_23.txt.gz"), VDD, settle_periods=6)
+
+
+def test_carries_without_every_code_is_an_error():
+    with pytest.raises(freq.FreqError, match="no settled stretch at code 7"):
+        freq.carries(waves("ends_carries.txt.gz"), VDD, settle_periods=1)
+
+
+def test_carries_command_prints_the_figures(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "freq.py"), "carries", str(CASES / "carries_min_55.txt.gz"),
+                          "--names", "tap,clk_out,codemon", "--vdd", "1.2", "--settle", "0", "--settle-periods", "5"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["min_carry_pct"]) == pytest.approx(-0.2, abs=2e-3)
+    assert float(printed["step_47_48_pct"]) == pytest.approx(1.5, abs=2e-3)
