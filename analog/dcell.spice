@@ -12,6 +12,6 @@ XN2   OUT  IN   A    VSS  sg13_lv_nmos  w=3.9u    l=0.13u
 XN1   OUT  VSS  IN   VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 
 * ---- networks ----------------------------------------------------------------------------
-XHDR  VP  DB0 DB1 DB2 DB3 DB4 DB5  VDD VSS  header
-XFTR  A   D0  D1  D2  D3  D4  D5   VDD VSS  footer
+XHDR  VP  DB0 DB1 DB2 DB3 DB4 DB5  D0   VDD VSS  header
+XFTR  A   D0  D1  D2  D3  D4  D5   DB0  VDD VSS  footer
 .ends dcell

@@ -4,15 +4,15 @@
 * The same weights as the header, from the NMOS column of sizing/gon.csv: one device a weight,
 * at or near minimum width, so that little channel charge sits on A.
 * Lengths are on the kit's 5 nm drawing grid: the layout draws them as written.
-.subckt footer A D0 D1 D2 D3 D4 D5 VDD VSS
+.subckt footer A D0 D1 D2 D3 D4 D5 DB0 VDD VSS
 
 * ---- always-on ---------------------------------------------------------------------------
 * K = 26 LSB: sets f(0) and the first step
 XNF_ON  A   VDD  VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.24u
 
 * ---- binary switches ---------------------------------------------------------------------
-* 1 LSB: gon.csv, L trimmed in the ring at tt for its channel charge
-XNF0    A   D0   VSS  VSS  sg13_lv_nmos  w=0.15u  l=3.835u
+* 1 LSB: L trimmed in the ring at ff_cold and fs 1.32 V 0 C, its channel charge balanced by XND0
+XNF0    A   D0   VSS  VSS  sg13_lv_nmos  w=0.15u  l=2.27u
 * 2 LSB: gon.csv, trimmed in the ring at tt
 XNF1    A   D1   VSS  VSS  sg13_lv_nmos  w=0.15u  l=1.1u
 * 4 LSB: gon.csv, trimmed in the ring at tt
@@ -23,4 +23,8 @@ XNF3    A   D3   VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.545u
 XNF4    A   D4   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.705u
 * 32 LSB: gon.csv, trimmed in the ring at tt
 XNF5    A   D5   VSS  VSS  sg13_lv_nmos  w=1.2u   l=0.73u
+
+* ---- charge balance of bit 0 -------------------------------------------------------------
+* A gate capacitor on A, inverted while bit 0 is off, as XPD0 in the header
+XND0    A   DB0  A    VSS  sg13_lv_nmos  w=0.15u  l=0.57u
 .ends footer

@@ -5,15 +5,15 @@
 * (tt, g_on*L/W at |VGS| = VDD), so that little channel charge sits on VP. Bits 3-5 are scaled in W
 * and L together so that the 4 nm width error and Pelgrom mismatch keep the carries positive.
 * Lengths are on the kit's 5 nm drawing grid: the layout draws them as written.
-.subckt header VP DB0 DB1 DB2 DB3 DB4 DB5 VDD VSS
+.subckt header VP DB0 DB1 DB2 DB3 DB4 DB5 D0 VDD VSS
 
 * ---- always-on ---------------------------------------------------------------------------
 * K = 26 LSB: sets f(0) and the first step (3.7 % at tt)
 XPH_ON  VP  VSS  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.235u
 
 * ---- binary switches ---------------------------------------------------------------------
-* 1 LSB: gon.csv, L trimmed in the ring at tt for its channel charge
-XPH0    VP  DB0  VDD  VDD  sg13_lv_pmos  w=0.15u  l=3.86u
+* 1 LSB: L trimmed in the ring at ff_cold and fs 1.32 V 0 C, its channel charge balanced by XPD0
+XPH0    VP  DB0  VDD  VDD  sg13_lv_pmos  w=0.15u  l=2.27u
 * 2 LSB: gon.csv, trimmed in the ring at tt
 XPH1    VP  DB1  VDD  VDD  sg13_lv_pmos  w=0.15u  l=1.115u
 * 4 LSB: gon.csv, trimmed in the ring at tt
@@ -24,4 +24,10 @@ XPH3    VP  DB3  VDD  VDD  sg13_lv_pmos  w=0.3u   l=0.39u
 XPH4    VP  DB4  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.32u
 * 32 LSB: area 4x the first cut halves Pelgrom and length error (31->32 1.9-3.3 %)
 XPH5    VP  DB5  VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.285u
+
+* ---- charge balance of bit 0 -------------------------------------------------------------
+* A gate capacitor on VP, inverted while bit 0 is off, so that VP carries the same channel charge
+* with bit 0 on or off. Without it the long bit 0 gave VP a reservoir only while on, and weighed
+* 1.0 LSB at code 0 but up to 1.7 LSB at high codes, where the carries fell to 0.1 %.
+XPD0    VP  D0   VP   VDD  sg13_lv_pmos  w=0.15u  l=0.57u
 .ends header

@@ -15,6 +15,6 @@ XNE   NM   EN   AF   VSS  sg13_lv_nmos  w=6.0u   l=0.13u
 
 * ---- networks ----------------------------------------------------------------------------
 * The same networks as dcell, so that all five stages are starved alike.
-XHDR  VP  DB0 DB1 DB2 DB3 DB4 DB5  VDD VSS  header
-XFTR  AF  D0  D1  D2  D3  D4  D5   VDD VSS  footer
+XHDR  VP  DB0 DB1 DB2 DB3 DB4 DB5  D0   VDD VSS  header
+XFTR  AF  D0  D1  D2  D3  D4  D5   DB0  VDD VSS  footer
 .ends nand_en
