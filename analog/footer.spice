@@ -7,8 +7,8 @@
 .subckt footer A D0 D1 D2 D3 D4 D5 DB0 VDD VSS
 
 * ---- always-on ---------------------------------------------------------------------------
-* K = 26 LSB: sets f(0) and the first step
-XNF_ON  A   VDD  VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.24u
+* K = 26 LSB: sets f(0) and the first step; 2 % weaker, as the header's
+XNF_ON  A   VDD  VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.245u
 
 * ---- binary switches ---------------------------------------------------------------------
 * 1 LSB: L trimmed in the ring at ff_cold and fs 1.32 V 0 C, its channel charge balanced by XND0
@@ -17,12 +17,12 @@ XNF0    A   D0   VSS  VSS  sg13_lv_nmos  w=0.15u  l=2.27u
 XNF1    A   D1   VSS  VSS  sg13_lv_nmos  w=0.15u  l=1.1u
 * 4 LSB: gon.csv, trimmed in the ring at tt
 XNF2    A   D2   VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.49u
-* 8 LSB: half of bit 4's width at a similar L; 0.15 um was the worst carry error
-XNF3    A   D3   VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.545u
-* 16 LSB: gon.csv, trimmed in the ring at tt
-XNF4    A   D4   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.705u
-* 32 LSB: gon.csv, trimmed in the ring at tt
-XNF5    A   D5   VSS  VSS  sg13_lv_nmos  w=1.2u   l=0.73u
+* 8 LSB: half of bit 4's width at a similar L; 0.15 um was the worst carry error; light as the header's
+XNF3    A   D3   VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.56u
+* 16 LSB: gon.csv, trimmed in the ring; light as the header's
+XNF4    A   D4   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.725u
+* 32 LSB: gon.csv, trimmed in the ring; light as the header's
+XNF5    A   D5   VSS  VSS  sg13_lv_nmos  w=1.2u   l=0.745u
 
 * ---- charge balance of bit 0 -------------------------------------------------------------
 * A gate capacitor on A, inverted while bit 0 is off, as XPD0 in the header

@@ -8,8 +8,8 @@
 .subckt header VP DB0 DB1 DB2 DB3 DB4 DB5 D0 VDD VSS
 
 * ---- always-on ---------------------------------------------------------------------------
-* K = 26 LSB: sets f(0) and the first step (3.7 % at tt)
-XPH_ON  VP  VSS  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.235u
+* K = 26 LSB, 2 % weaker than at tt: the capacitors below raise f(0) at ff_cold by 1 %
+XPH_ON  VP  VSS  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.24u
 
 * ---- binary switches ---------------------------------------------------------------------
 * 1 LSB: L trimmed in the ring at ff_cold and fs 1.32 V 0 C, its channel charge balanced by XPD0
@@ -18,16 +18,16 @@ XPH0    VP  DB0  VDD  VDD  sg13_lv_pmos  w=0.15u  l=2.27u
 XPH1    VP  DB1  VDD  VDD  sg13_lv_pmos  w=0.15u  l=1.115u
 * 4 LSB: gon.csv, trimmed in the ring at tt
 XPH2    VP  DB2  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.505u
-* 8 LSB: 2x width for 1.3 % width error; 0.2 LSB light so 7->8 stays under 4 % at ss_hot
-XPH3    VP  DB3  VDD  VDD  sg13_lv_pmos  w=0.3u   l=0.39u
-* 16 LSB: L ~0.3 um tracks the long low bits over corners (15->16 1.8-3.7 %)
-XPH4    VP  DB4  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.32u
-* 32 LSB: area 4x the first cut halves Pelgrom and length error (31->32 1.9-3.3 %)
-XPH5    VP  DB5  VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.285u
+* 8 LSB: 2x width for 1.3 % width error; 0.4 LSB light so 7->8 stays under 3.8 % at sf 1.08 V 85 C
+XPH3    VP  DB3  VDD  VDD  sg13_lv_pmos  w=0.3u   l=0.40u
+* 16 LSB: L ~0.3 um tracks the long low bits over corners; 3 % light, as bit 3
+XPH4    VP  DB4  VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.33u
+* 32 LSB: area 4x the first cut halves Pelgrom and length error; 2 % light, as bit 3
+XPH5    VP  DB5  VDD  VDD  sg13_lv_pmos  w=1.2u   l=0.29u
 
 * ---- charge balance of bit 0 -------------------------------------------------------------
 * A gate capacitor on VP, inverted while bit 0 is off, so that VP carries the same channel charge
 * with bit 0 on or off. Without it the long bit 0 gave VP a reservoir only while on, and weighed
-* 1.0 LSB at code 0 but up to 1.7 LSB at high codes, where the carries fell to 0.1 %.
+* its share at code 0 but up to 1.7 times it at high codes, where the carries fell to 0.2 %.
 XPD0    VP  D0   VP   VDD  sg13_lv_pmos  w=0.15u  l=0.57u
 .ends header
