@@ -339,3 +339,30 @@ named with it.
 - **`make typ CODE=31` stopped on a fresh clone: "layout of ring_core: there is no file build/ring_core.gds"**. Since
   the ring core is drawn, every bench simulates its extracted layout, and only `make test` and `make layout` drew
   the GDS first. typ, sweep, testmode, tmseq and model now depend on it too.
+
+## Networks that track (schematic go/no-go)
+
+The reference is the networks of commit 6f2de59 on the schematic (`signoff sim signoff/crossings.toml sweep --corner
+C --schematic --samples 0`; `ends` at ff_cold and ss_hot, `idle` at ff_hot, `sweep` at tt, all `--schematic
+--samples 0`). Smallest and largest step with their codes: ss_cold +0.560 % (59->60) and 3.566 % (1->2), ff_cold
++0.299 % (59) and 3.652 % (0), sf_low_hot +0.496 % (59) and 4.049 % (7), sf_high_cold +0.408 % (59) and 3.543 % (1),
+fs_low_hot +0.259 % (59) and 3.577 % (0), fs_high_cold +0.156 % (55) and 3.938 % (0). Ends: f0 366.9 MHz at ff_cold,
+f63 498.0 MHz at ss_hot. Idle 184.4 nA at ff_hot; p480 216.1 uW at tt (code 13). Every step that turns bit 0 on
+weighs about 0.52 of bit 1 at code 0 and 0.74-0.76 at codes 56-60 (ff_cold): the sawtooth of the sweep.
+
+- **Attempt 1, bit 0 at L 2.05 um with a gate capacitor (W 0.15, L 1.0 um) on VP and A that is inverted while bit 0
+  is off: the sawtooth turned over** (ff_cold alone: smallest +0.586 % at 62->63, largest 3.933 % at 1->2). The
+  long bit 0 gives VP and A its channel charge only while it is on, and that reservoir counts for more as the
+  period shortens; the capacitor took away more than bit 0 brought (bit 0 weighed 0.44 of bit 1 at code 0 and 0.33
+  at code 60). From the two points, a capacitor of a quarter of bit 0's gate area balances it; kept at that.
+- **Attempt 2, bit 0 at L 2.27 um with a capacitor of W 0.15, L 0.57 um: the sawtooth is gone, but 7->8 reached
+  4.124 % at sf, 1.08 V, 85 C** (six corners; smallest and largest: ss_cold +0.748 % (59) and 3.555 % (0), ff_cold
+  +0.771 % (59) and 3.545 % (0), sf_low_hot +0.798 % (59) and 4.124 % (7), sf_high_cold +0.782 % (59) and 3.565 % (0),
+  fs_low_hot +0.742 % (59) and 3.946 % (7), fs_high_cold +0.686 % (55) and 3.592 % (1); ends f0 370.4 MHz at
+  ff_cold, f63 498.4 MHz at ss_hot; idle 187.7 nA at ff_hot). With bit 0's charge balanced the low bits weigh their
+  share at every code, and the short bits 3 and 4 stand out at the hot, low-supply crossings (7->8 and 15->16 0.6-0.8
+  LSB heavy there, 55->56 0.2 LSB light at ff_cold); the capacitors, always inverted at code 0, raise f0 by 1 %.
+- **Attempt 3, bit 2 made 5 % heavier instead: 3->4 became the largest step, 3.840 % at ff_cold** (sf_low_hot
+  3.764 % at 3->4, fs_high_cold 3.740 % at 3->4 with smallest +0.512 % at 55->56). A heavier bit 2 shrinks every
+  carry of bit 3 and keeps f63, but the step that turns bit 2 on grows by 0.2 LSB at low codes, where 1 LSB is
+  3.5 % of frequency. Bits 3-5 were made lighter instead (2-3 %, attempt 4).
