@@ -366,3 +366,11 @@ weighs about 0.52 of bit 1 at code 0 and 0.74-0.76 at codes 56-60 (ff_cold): the
   3.764 % at 3->4, fs_high_cold 3.740 % at 3->4 with smallest +0.512 % at 55->56). A heavier bit 2 shrinks every
   carry of bit 3 and keeps f63, but the step that turns bit 2 on grows by 0.2 LSB at low codes, where 1 LSB is
   3.5 % of frequency. Bits 3-5 were made lighter instead (2-3 %, attempt 4).
+- **Attempt 4, attempt 2 with bits 3-5 made 2-3 % lighter and the always-on devices 2 % weaker: kept** (the
+  committed networks; smallest and largest step: ss_cold +0.762 % (59) and 3.600 % (0), ff_cold +0.637 % (55) and
+  3.599 % (0), sf_low_hot +0.821 % (59) and 3.721 % (7), sf_high_cold +0.699 % (55) and 3.620 % (0), fs_low_hot
+  +0.760 % (59) and 3.558 % (7), fs_high_cold +0.516 % (47) and 3.641 % (1); carries bench, nominal: smallest carry
+  +0.641 % (55->56) at ff_cold, +0.516 % (47->48) at fs_high_cold). It misses two of the reference's figures: f63 at
+  ss_hot is 492.8 MHz against 498.0 (f0 at ff_cold 365.4 MHz against 366.9, so the ratio of the ends is 1.349 against
+  1.357), because the lighter upper bits lower f63 by 0.9 % and the capacitors add to the fixed share; and the
+  disabled current at ff_hot is 187.8 nA against 184.4 (the capacitors are inverted while the macro is off).
