@@ -374,3 +374,11 @@ weighs about 0.52 of bit 1 at code 0 and 0.74-0.76 at codes 56-60 (ff_cold): the
   ss_hot is 492.8 MHz against 498.0 (f0 at ff_cold 365.4 MHz against 366.9, so the ratio of the ends is 1.349 against
   1.357), because the lighter upper bits lower f63 by 0.9 % and the capacitors add to the fixed share; and the
   disabled current at ff_hot is 187.8 nA against 184.4 (the capacitors are inverted while the macro is off).
+- **Carries bench under mismatch, the kept networks at ff_cold: every carry positive, the worst +0.360 % (47->48,
+  sample 15)** (`signoff sim signoff/silringclockgen.toml carries --corner ff_cold --schematic -j 3`, 30 samples; the
+  smallest carry of a sample spreads by sigma 0.073 %; the last ten periods of a code agree within 0.026 %). A run
+  takes about 130 CPU-s on the schematic, so the 31 runs take about 4,000 CPU-s against the 1,200 planned: fourteen
+  codes of sixteen periods are 224 ring periods, and ten settled periods a code leave no shorter schedule.
+- **Not tried: the always-on device and bits 3-5 as parallel copies of one unit.** The code dependence came from bit
+  0's channel charge, whose ratio to its conductance goes with L squared; copies of a short unit for the upper bits
+  do not change it, and at about 41 units a network they would multiply the ring's device count by six.
