@@ -383,5 +383,6 @@ weighs about 0.52 of bit 1 at code 0 and 0.74-0.76 at codes 56-60 (ff_cold): the
   0's channel charge, whose ratio to its conductance goes with L squared; copies of a short unit for the upper bits
   do not change it, and at about 41 units a network they would multiply the ring's device count by six.
 - **At ss_hot the kept networks give 4.007 % at 7->8 on the schematic** (`signoff sim signoff/silringclockgen.toml
-  sweep --corner ss_hot --schematic --samples 0`; smallest +0.761 % at 59; ff_hot +0.854 % and 3.359 %). The hot,
+  sweep --corner ss_hot --schematic --samples 0`; smallest +0.761 % at 59; ff_hot +0.854 % and 3.359 %). The
+  reference networks give 4.133 % there (7->8; smallest +0.416 %) and ff_hot +0.365 % and 3.462 %. The hot,
   low-supply corners make bit 3 heavy against the long low bits (attempt 2); open, to be judged on the redrawn core.
