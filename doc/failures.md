@@ -357,3 +357,50 @@ named with it.
 - **The D2 and DB2 lines lie 0.51 um apart and carry 18.3 and 15.0 fF.** Choosing the header's order for the
   least coupled worst line, instead of the widest least gap, chose the same order, because the footer's order is
   fixed. Not fixed.
+
+## Networks that track (schematic go/no-go)
+
+The reference is the networks of commit 6f2de59 on the schematic (`signoff sim signoff/crossings.toml sweep --corner
+C --schematic --samples 0`; `ends` at ff_cold and ss_hot, `idle` at ff_hot, `sweep` at tt, all `--schematic
+--samples 0`). Smallest and largest step with their codes: ss_cold +0.560 % (59->60) and 3.566 % (1->2), ff_cold
++0.299 % (59) and 3.652 % (0), sf_low_hot +0.496 % (59) and 4.049 % (7), sf_high_cold +0.408 % (59) and 3.543 % (1),
+fs_low_hot +0.259 % (59) and 3.577 % (0), fs_high_cold +0.156 % (55) and 3.938 % (0). Ends: f0 366.9 MHz at ff_cold,
+f63 498.0 MHz at ss_hot. Idle 184.4 nA at ff_hot; p480 216.1 uW at tt (code 13). Every step that turns bit 0 on
+weighs about 0.52 of bit 1 at code 0 and 0.74-0.76 at codes 56-60 (ff_cold): the sawtooth of the sweep.
+
+- **Attempt 1, bit 0 at L 2.05 um with a gate capacitor (W 0.15, L 1.0 um) on VP and A that is inverted while bit 0
+  is off: the sawtooth turned over** (ff_cold alone: smallest +0.586 % at 62->63, largest 3.933 % at 1->2). The
+  long bit 0 gives VP and A its channel charge only while it is on, and that reservoir counts for more as the
+  period shortens; the capacitor took away more than bit 0 brought (bit 0 weighed 0.44 of bit 1 at code 0 and 0.33
+  at code 60). From the two points, a capacitor of a quarter of bit 0's gate area balances it; kept at that.
+- **Attempt 2, bit 0 at L 2.27 um with a capacitor of W 0.15, L 0.57 um: the sawtooth is gone, but 7->8 reached
+  4.124 % at sf, 1.08 V, 85 C** (six corners; smallest and largest: ss_cold +0.748 % (59) and 3.555 % (0), ff_cold
+  +0.771 % (59) and 3.545 % (0), sf_low_hot +0.798 % (59) and 4.124 % (7), sf_high_cold +0.782 % (59) and 3.565 % (0),
+  fs_low_hot +0.742 % (59) and 3.946 % (7), fs_high_cold +0.686 % (55) and 3.592 % (1); ends f0 370.4 MHz at
+  ff_cold, f63 498.4 MHz at ss_hot; idle 187.7 nA at ff_hot). With bit 0's charge balanced the low bits weigh their
+  share at every code, and the short bits 3 and 4 stand out at the hot, low-supply crossings (7->8 and 15->16 0.6-0.8
+  LSB heavy there, 55->56 0.2 LSB light at ff_cold); the capacitors, always inverted at code 0, raise f0 by 1 %.
+- **Attempt 3, bit 2 made 5 % heavier instead: 3->4 became the largest step, 3.840 % at ff_cold** (sf_low_hot
+  3.764 % at 3->4, fs_high_cold 3.740 % at 3->4 with smallest +0.512 % at 55->56). A heavier bit 2 shrinks every
+  carry of bit 3 and keeps f63, but the step that turns bit 2 on grows by 0.2 LSB at low codes, where 1 LSB is
+  3.5 % of frequency. Bits 3-5 were made lighter instead (2-3 %, attempt 4).
+- **Attempt 4, attempt 2 with bits 3-5 made 2-3 % lighter and the always-on devices 2 % weaker: kept** (the
+  committed networks; smallest and largest step: ss_cold +0.762 % (59) and 3.600 % (0), ff_cold +0.637 % (55) and
+  3.599 % (0), sf_low_hot +0.821 % (59) and 3.721 % (7), sf_high_cold +0.699 % (55) and 3.620 % (0), fs_low_hot
+  +0.760 % (59) and 3.558 % (7), fs_high_cold +0.516 % (47) and 3.641 % (1); carries bench, nominal: smallest carry
+  +0.641 % (55->56) at ff_cold, +0.516 % (47->48) at fs_high_cold). It misses two of the reference's figures: f63 at
+  ss_hot is 492.8 MHz against 498.0 (f0 at ff_cold 365.4 MHz against 366.9, so the ratio of the ends is 1.349 against
+  1.357), because the lighter upper bits lower f63 by 0.9 % and the capacitors add to the fixed share; and the
+  disabled current at ff_hot is 187.8 nA against 184.4 (the capacitors are inverted while the macro is off).
+- **Carries bench under mismatch, the kept networks at ff_cold: every carry positive, the worst +0.360 % (47->48,
+  sample 15)** (`signoff sim signoff/silringclockgen.toml carries --corner ff_cold --schematic -j 3`, 30 samples; the
+  smallest carry of a sample spreads by sigma 0.073 %; the last ten periods of a code agree within 0.026 %). A run
+  takes about 130 CPU-s on the schematic, so the 31 runs take about 4,000 CPU-s against the 1,200 planned: fourteen
+  codes of sixteen periods are 224 ring periods, and ten settled periods a code leave no shorter schedule.
+- **Not tried: the always-on device and bits 3-5 as parallel copies of one unit.** The code dependence came from bit
+  0's channel charge, whose ratio to its conductance goes with L squared; copies of a short unit for the upper bits
+  do not change it, and at about 41 units a network they would multiply the ring's device count by six.
+- **At ss_hot the kept networks give 4.007 % at 7->8 on the schematic** (`signoff sim signoff/silringclockgen.toml
+  sweep --corner ss_hot --schematic --samples 0`; smallest +0.761 % at 59; ff_hot +0.854 % and 3.359 %). The
+  reference networks give 4.133 % there (7->8; smallest +0.416 %) and ff_hot +0.365 % and 3.462 %. The hot,
+  low-supply corners make bit 3 heavy against the long low bits (attempt 2); open, to be judged on the redrawn core.
