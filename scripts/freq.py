@@ -270,19 +270,17 @@ def sweep(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, target=480e6):
     return figures
 
 
-CARRIES = ((7, 8), (15, 16), (23, 24), (31, 32), (39, 40), (47, 48), (55, 56))
+def carries(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, least=10, pairs=CARRIES):
+    """The carries `pairs` (by default every carry of bits 3-5), each code taken over at least `least` TAP periods
+    after its settling.
 
-
-def carries(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, least=10):
-    """Every carry of bits 3-5, each code taken over at least `least` TAP periods after its settling.
-
-    A carry's step is (f(high) - f(low)) / f(low) * 100; min_carry_pct is the smallest of the seven.
+    A carry's step is (f(high) - f(low)) / f(low) * 100; min_carry_pct is the smallest of them.
     max_spread_pct is the largest spread of the single TAP periods inside one measured window, against their
     mean: a window that still holds the settling shows it."""
     found = code_frequencies(waves, vdd, settle, skip, settle_periods)
     tap = rising_edges(*waves["tap"], vdd)
     figures, spread = {}, 0.0
-    for low, high in CARRIES:
+    for low, high in pairs:
         for code in (low, high):
             if code not in found:
                 raise FreqError(f"no settled stretch at code {code} in the run")
@@ -412,6 +410,8 @@ def main(argv=None):
     parser.add_argument("--csv", help="sweep: also write code,f_mhz rows to this file")
     parser.add_argument("--en-falls", type=int, default=8, help="enstop: falling edges of EN that the bench drives")
     parser.add_argument("--stops", type=int, default=1, help="enstop: least number of times CLK_OUT must stop")
+    parser.add_argument("--pairs", help="carries: the carries to judge, as LOW-HIGH,LOW-HIGH,... (default: every carry "
+                        "of bits 3-5)")
     args = parser.parse_args(argv)
     if math.isnan(args.vdd):
         parser.error("give --vdd (or run under signoff, which sets SIGNOFF_VDD)")
@@ -430,7 +430,15 @@ def main(argv=None):
         elif args.figure == "enstop":
             figures = enstop(waves, args.vdd, args.en_falls, args.stops)
         elif args.figure == "carries":
-            figures = carries(waves, args.vdd, args.settle, args.skip, args.settle_periods)
+            pairs = CARRIES
+            if args.pairs:
+                try:
+                    pairs = [tuple(int(code) for code in pair.split("-")) for pair in args.pairs.split(",")]
+                except ValueError:
+                    parser.error(f"--pairs takes LOW-HIGH,LOW-HIGH,..., not '{args.pairs}'")
+                if any(len(pair) != 2 for pair in pairs):
+                    parser.error(f"--pairs takes LOW-HIGH,LOW-HIGH,..., not '{args.pairs}'")
+            figures = carries(waves, args.vdd, args.settle, args.skip, args.settle_periods, pairs=pairs)
         else:
             figures = sweep(waves, args.vdd, args.settle, args.skip, args.settle_periods)
             if args.csv:

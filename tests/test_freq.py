@@ -384,3 +384,23 @@ def test_carries_command_prints_the_figures(tmp_path):
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["min_carry_pct"]) == pytest.approx(-0.2, abs=2e-3)
     assert float(printed["step_47_48_pct"]) == pytest.approx(1.5, abs=2e-3)
+
+
+def test_carries_of_chosen_pairs_leave_the_others_out():
+    # carries_min_55 has its smallest carry at 55->56 (-0.2 %); without it the smallest of these is 39->40 (0.7 %)
+    figures = freq.carries(waves("carries_min_55.txt.gz"), VDD, settle_periods=5, pairs=((7, 8), (39, 40), (47, 48)))
+    assert figures["min_carry_pct"] == pytest.approx(0.7, abs=2e-3)
+    assert "step_55_56_pct" not in figures
+
+
+def test_carries_command_takes_its_pairs(tmp_path):
+    base = [sys.executable, str(ROOT / "scripts" / "freq.py"), "carries", str(CASES / "carries_min_23.txt.gz"),
+            "--names", "tap,clk_out,codemon", "--vdd", "1.2", "--settle", "0", "--settle-periods", "5"]
+    run = subprocess.run(base + ["--pairs", "7-8,15-16,31-32"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["min_carry_pct"]) == pytest.approx(0.8, abs=2e-3)
+    assert "step_23_24_pct" not in printed
+    for garbled in ("7-8,15", "7:8", "a-b"):
+        run = subprocess.run(base + ["--pairs", garbled], capture_output=True, text=True)
+        assert run.returncode != 0
