@@ -34,10 +34,13 @@ ACODE  [c0 c1 c2 c3 c4 c5 c6]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SR
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 
 * ---- run ---------------------------------------------------------------------------------
-* Trapezoidal steps of 10 ps, as the ends bench
+* Trapezoidal steps of 20 ps. Against 10 ps at ss_hot: smallest step 0.3494 against 0.3475 %, largest
+* 3.8639 against 3.8645 %, every carry within 0.002 %, p480_uw 154.79 against 154.82 and the spread of a
+* window's periods 0.018 against 0.004 %, for 164 CPU-s against 292 (where the ring is slow the step is
+* held by its largest value; at ff_cold by the truncation error).
 .options method=trap
 .save v(xdut.tap) v(clk_out) v(codemon) v(stopv) i(vdd)
-.tran 10p 2u
+.tran 20p 2u
 .control
 stop when v(stopv) > 0.6
 run
