@@ -9,17 +9,21 @@
 VEN   EN_SRC  0  PWL(0 0 1n 0 1.1n {vdd})
 
 * ---- code sequencer ----------------------------------------------------------------------
-* The ring clocks its own code: a state s = 0..6 advances every four TAP periods and selects
+* The ring clocks its own code: a state s = 0..6 advances every three TAP periods and selects
 * codes 0, 15, 16, 31, 32, 63, 63; the run stops when s reaches 7. So every window is sized
-* from the corner's own period, and the run is as short as the corner allows.
+* from the corner's own period, and the run is as short as the corner allows. The first whole
+* period after a change, and after EN at code 0, is within 0.01 % of the periods that follow
+* (ff_cold and ss_hot, four periods a state), so all three are measured. Against four periods a
+* state with the first left out: f0 and f63 within 0.01 %, the carries within 0.03 % (ff_cold).
 * The count is held at 0 while EN is low, so that it starts with the ring's own first edge.
 ATAP   [xdut.tap EN]  [tapd en_d]  tobits
 AENN   en_d  en_n  inv
-* prescaler: four TAP periods a state
-AP0    p0n  tapd  null en_n  p0  p0n  dff
-AP1    p1n  p0n   null en_n  p1  p1n  dff
+* prescaler: three TAP periods a state, q1 q0 = 00, 01, 10
+AQN    [q0 q1]  q0d  nor2
+AQ0    q0d  tapd  null en_n  q0  q0n  dff
+AQ1    q0   tapd  null en_n  q1  q1n  dff
 * state s2 s1 s0
-AS0    s0n  p1n   null en_n  s0  s0n  dff
+AS0    s0n  q1n   null en_n  s0  s0n  dff
 AS1    s1n  s0n   null en_n  s1  s1n  dff
 AS2    s2n  s1n   null en_n  s2  s2n  dff
 * bits 0-3 = s0 | s2 s1;  bit 4 = s1 | s2 s0;  bit 5 = s2;  stop = s2 s1 s0
@@ -36,6 +40,7 @@ ACODE  [clow clow clow clow c4 s2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SR
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 .model and2     d_and       rise_delay=1p fall_delay=1p
 .model or2      d_or        rise_delay=1p fall_delay=1p
+.model nor2     d_nor       rise_delay=1p fall_delay=1p
 
 * ---- run ---------------------------------------------------------------------------------
 * Trapezoidal steps of 20 ps. Against 10 ps, which holds every figure within 0.05 % of a 2 ps run,
