@@ -432,6 +432,24 @@ class Strip:
         return on_grid((g0 + g1) / 2)
 
 
+# Heights of the capacitors' heads and jogs between the rows: a Metal2 jog clears the Metal2 pads
+# of the row's own heads (0.35 um either side of the head) by the Metal2 space.
+CAP_HEAD_FOOTER = on_grid(FOOT_HEAD + 0.35 + 0.21 + TRACK / 2 + 0.02)
+CAP_HEAD_HEADER = on_grid(HEIGHT - CAP_HEAD_FOOTER)
+
+
+def capacitor_jogs(cell, header, footer):
+    """Each row's capacitor heads to the other row's line of their bit: a Metal2 jog from the head
+    to under the line, and vias up to the line on Metal4."""
+    for row, other in ((header, footer), (footer, header)):
+        for bit, (x, y) in row.capacitor_heads.items():
+            x_line = other.heads[bit]
+            x0, x1 = min(x, x_line) - 0.145, max(x, x_line) + 0.145
+            grow = max(0.0, (0.75 - (x1 - x0)) / 2)
+            hline(cell, METAL2, y, x0 - grow, x1 + grow, TRACK)
+            tall_via(cell, 2, x_line, y)
+
+
 def node_via(cell, x, y):
     """Via from a node region's strap to its Metal2 bar, its Metal1 pad tall enough for M1.d."""
     via(cell, 1, x, y, upper_pad=False)
@@ -458,12 +476,20 @@ def tall_via(cell, level, x, y, top=4):
 # ---- the networks as the schematics give them ---------------------------------------------
 def network(devices, kind):
     """{group: [(w, l), ...]}: a network's devices grouped by their gate net, 'ON' for the
-    always-on copies and the bit's digit for the switches, whatever their number."""
+    always-on copies, the bit's digit for the switches, whatever their number, and 'C' and the
+    digit for a gate capacitor (source and drain both on the node), whose gate is on the other
+    row's line of that bit: D in the header, DB in the footer."""
     groups = {}
+    other = "D" if kind == "header" else "DB"
     for instance, (_, nets, _, _) in devices[kind].items():
         gate = nets[1]
         match = re.fullmatch(r"DB?(\d)", gate)
-        if gate in ("VDD", "VSS"):
+        if nets[0] == nets[2]:
+            if not (match and gate == other + match.group(1)):
+                raise SystemExit(f"ring_core: {kind}.{instance} is a capacitor with its gate on {gate}, "
+                                 f"not on a {other} line")
+            key = "C" + match.group(1)
+        elif gate in ("VDD", "VSS"):
             key = "ON"
         elif match:
             key = match.group(1)
@@ -483,11 +509,17 @@ def row_gates(groups, order):
     return gates, members
 
 
+def is_capacitor(key):
+    return key.startswith("C")
+
+
 def group_centres(groups, order, x_left=0.0):
-    """x of each group's gate head: the middle of its copies."""
+    """x of each group's gate head, the middle of its copies: the line over it. A capacitor's head
+    has no line of its own and is left out."""
     gates, members = row_gates(groups, order)
     _, spans, _ = strip_walk(x_left, gates)
-    return {key: on_grid((spans[m[0]][0] + spans[m[-1]][1]) / 2) for key, m in members.items()}
+    return {key: on_grid((spans[m[0]][0] + spans[m[-1]][1]) / 2) for key, m in members.items()
+            if not is_capacitor(key)}
 
 
 def tie_dummy(cell, strip, index, rail, head):
@@ -503,7 +535,7 @@ class Row:
     """A network's row: a dummy, the devices group by group with their gate heads, and the end.
 
     Regions alternate between the rail and the node (A or VP), the first beside the dummy on the
-    rail. Only a dummy with both regions on the rail is dropped by LVS as shorted, so the end
+    rail, but across a gate capacitor, whose two regions are both on the node. Only a dummy with both regions on the rail is dropped by LVS as shorted, so the end
     depends on the count: after an even count the last region is the rail and a second dummy
     closes the row; after an odd count it is the node, and the stage's inverter continues the
     row on it (the NAND, which has none there, gets its dummy on an island of its own). Where the
@@ -514,7 +546,11 @@ class Row:
         groups = network(devices, kind)
         gates, members = row_gates(groups, order)
         count = len(gates) - 1
-        odd = count % 2 == 1
+        capacitors = {i for key, m in members.items() if is_capacitor(key) for i in m}
+        on_node = [False, False]
+        for index in range(1, count + 1):
+            on_node.append(on_node[-1] if index in capacitors else not on_node[-1])
+        odd = on_node[-1]
         edge = NMOS_BOTTOM if nmos else PMOS_TOP
         rail = RAIL / 2 if nmos else HEIGHT - RAIL / 2
         head = FOOT_HEAD if nmos else HEIGHT - FOOT_HEAD
@@ -537,14 +573,16 @@ class Row:
         strip = self.strip
         self.x_right = strip.x_right
 
-        # regions: the outer one and the odd ones to the rail, the even ones to the node
+        # regions: the outer one and the dummy's to the rail, then each switch changes side
         self.node_x = []
-        for index in range(count + 2 + (0 if odd else 1)):
-            if index % 2 == 0 and 0 < index <= count + 1:
+        for index, node in enumerate(on_node):
+            if node:
                 node_via(cell, strip.sd[index], self.node_line)
                 self.node_x.append(strip.sd[index])
-            elif index <= count + 1 or not odd:
+            else:
                 strip.strap(cell, index, rail)
+        if not odd:
+            strip.strap(cell, count + 2, rail)
         tie_dummy(cell, strip, 0, rail, head)
         if not odd:
             tie_dummy(cell, strip, count + 1, rail, head)
@@ -566,9 +604,21 @@ class Row:
             for index in range(0, len(inverter_gates) + 1, 2):
                 node_via(cell, self.inverter.sd[index], self.node_line)
 
-        # gate heads: one head a group, the copies joined on poly, its line over it
-        self.heads = {}
+        # gate heads: one head a group, the copies joined on poly, its line over it; a capacitor's
+        # head stands between the rows, where a Metal2 jog takes it to the other row's line
+        self.heads, self.capacitor_heads = {}, {}
+        cap_head = CAP_HEAD_FOOTER if nmos else CAP_HEAD_HEADER
         for key, indices in members.items():
+            if is_capacitor(key):
+                for index in indices:
+                    strip.gate_to(cell, index, cap_head)
+                x0, x1 = strip.gates[indices[0]][0], strip.gates[indices[-1]][1]
+                centre = on_grid((x0 + x1) / 2)
+                poly_contact(cell, centre, cap_head, x0, x1)
+                via(cell, 1, centre, cap_head, upper_pad=False)
+                rect(cell, METAL1, centre - 0.105, cap_head - 0.22, centre + 0.105, cap_head + 0.22)
+                self.capacitor_heads[key[1:]] = (centre, cap_head)
+                continue
             for index in indices:
                 strip.gate_to(cell, index, head)
             x0, x1 = strip.gates[indices[0]][0], strip.gates[indices[-1]][1]
@@ -576,6 +626,11 @@ class Row:
             poly_contact(cell, centre, head, x0, x1)
             head_to_line(cell, centre, head, 3 if key == "ON" else 4)
             self.heads[key] = centre
+
+    def line_reach(self):
+        """{line: y} of each capacitor's jog, the other row's line of its bit, in the slab."""
+        other = "D" if self.strip.pmos else "DB"
+        return {other + bit: y for bit, (_, y) in self.capacitor_heads.items()}
 
     def inverter_sd(self, offset):
         """x of the inverter's region offset from its first (0, 2, ... the node, 1, 3, ... its drains)."""
@@ -595,10 +650,17 @@ def orders(devices):
     strip_places. The group at the inverter's end must be long enough for its head to clear the
     inverter's taller regions."""
     footer = network(devices, "footer")
-    first = max(footer, key=lambda k: max(l for _, l in footer[k]))
-    rest = [k for k in FOOTER_ORDER if k in footer and k != first]
-    rest += sorted(k for k in footer if k not in rest and k != first)
-    return [first] + rest
+    switches = [k for k in footer if not is_capacitor(k)]
+    first = max(switches, key=lambda k: max(l for _, l in footer[k]))
+    rest = [k for k in FOOTER_ORDER if k in switches and k != first]
+    rest += sorted(k for k in switches if k not in rest and k != first)
+    return [first] + capacitors(footer) + rest
+
+
+def capacitors(groups):
+    """The capacitor groups, drawn right after the first group: their regions are on the node, where
+    the node bar starts, so that it grows no longer."""
+    return sorted(k for k in groups if is_capacitor(k))
 
 
 FOOTER_ORDER = ["ON", "2", "3", "4", "1", "5"]
@@ -619,12 +681,13 @@ def strip_places(devices):
     if min(l for _, l in footer[footer_order[-1]]) < 0.30:
         raise SystemExit("ring_core: the footer's last group is too short for its head to clear N2")
     foot_lines = numpy.array(sorted(group_centres(footer, footer_order).values()))
-    first = max(header, key=lambda k: max(l for _, l in header[k]))
+    switches = [k for k in header if not is_capacitor(k)]
+    first = max(switches, key=lambda k: max(l for _, l in header[k]))
     shifts = numpy.round(numpy.arange(-600, 601) * GRID, 3)
     shifts = shifts[numpy.argsort(numpy.abs(shifts), kind="stable")]
     best = None
-    for rest in itertools.permutations([k for k in header if k != first]):
-        order = [first, *rest]
+    for rest in itertools.permutations([k for k in switches if k != first]):
+        order = [first, *capacitors(header), *rest]
         if min(l for _, l in header[order[-1]]) < 0.30:
             continue
         head_lines = numpy.array(list(group_centres(header, order).values()))
@@ -661,6 +724,7 @@ def dcell(devices, lib, head_x, foot_x, header_order, footer_order):
     header = Row(devices, cell, "header", head_x, header_order, (w_p1 / p1_fingers, l_p1, p1_fingers))
     footer = Row(devices, cell, "footer", foot_x, footer_order, (w_n2 / n2_fingers, l_n2, n2_fingers))
     vp_line, a_line = header.node_line, footer.node_line
+    capacitor_jogs(cell, header, footer)
 
     # ---- VP and A: the inverter's sources, then one short Metal2 bar over each row ----
     for offset in range(2, p1_fingers + 1, 2):
@@ -707,7 +771,8 @@ def dcell(devices, lib, head_x, foot_x, header_order, footer_order):
     p_implant(cell, 0, width + 0.30, PMOS_TOP - tallest)
     lines = {"D" + k: x for k, x in footer.heads.items()}
     lines.update({"DB" + k: x for k, x in header.heads.items()})
-    return cell, width, x_in, x_out, lines
+    reach = {**header.line_reach(), **footer.line_reach()}
+    return cell, width, x_in, x_out, lines, reach
 
 
 def nand_en(devices, lib, head_x, foot_x, header_order, footer_order):
@@ -716,6 +781,7 @@ def nand_en(devices, lib, head_x, foot_x, header_order, footer_order):
     header = Row(devices, cell, "header", head_x, header_order)
     footer = Row(devices, cell, "footer", foot_x, footer_order)
     vp_line, a_line = header.node_line, footer.node_line
+    capacitor_jogs(cell, header, footer)
     row_width = max(header.x_right, footer.x_right)
     w_pa, l_pa = size(devices, "nand_en", "XPA")
     w_pe, l_pe = size(devices, "nand_en", "XPE")
@@ -901,12 +967,13 @@ def draw_cells(devices, lib):
     Each stage is given as its cell, its input pad and its output bar (x, y in the slab); the
     NAND's input runs down to NAND_IN_LINE on Metal2, and its EN stack stands at x "en"."""
     head_x, foot_x, header_order, footer_order = strip_places(devices)
-    stage, stage_width, stage_in, stage_out, lines = dcell(devices, lib, head_x, foot_x, header_order,
+    stage, stage_width, stage_in, stage_out, lines, reach = dcell(devices, lib, head_x, foot_x, header_order,
                                                            footer_order)
     nand, nand_width, nand_in, nand_out, nand_en_x = nand_en(devices, lib, head_x, foot_x, header_order,
                                                              footer_order)
     slices = [code_slice(devices, lib, bit) for bit in range(6)]
-    stages = {"dcell": {"cell": stage, "input": (stage_in, POLY_BAR), "output": (stage_out, OUT_BAR)},
+    stages = {"dcell": {"cell": stage, "input": (stage_in, POLY_BAR), "output": (stage_out, OUT_BAR),
+                        "reach": reach},
               "nand": {"cell": nand, "input": (nand_in, NAND_IN_LINE), "output": (nand_out, OUT_BAR),
                        "en": nand_en_x}}
     return stages, max(stage_width, nand_width), lines, slices
@@ -958,6 +1025,8 @@ def column(top, stages, kinds, lines, slices, width):
         via(top, 2, x_line, y, vertical=False)
         tall_via(top, 3, x_line, y)
         head = FOOT_HEAD if name.startswith("D") and not name.startswith("DB") else HEIGHT - FOOT_HEAD
+        # a line that also takes a capacitor's jog runs on to it in the highest stage
+        head = max(head, stages["dcell"]["reach"].get(name, head))
         vline(top, METAL4, x_line, y - 0.145, top_y + head + 0.145, TRACK)
 
     # ---- tie lines: the footers' always-on gates to VDD at the top, the headers' to VSS at the

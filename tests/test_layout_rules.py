@@ -167,3 +167,38 @@ def test_row_has_dummies_equal_spacing_and_no_neck_at_a_gate(rows, closed):
         g0, g1, w = gates[index]
         x0, x1 = g0 - 0.18, g1 + 0.18
         assert active_area(cell, x0, x1) == pytest.approx((x1 - x0) * w, abs=1e-6)
+
+
+def with_capacitor(rows, gate="DB0"):
+    """A footer as footer_devices, with a gate capacitor XND0 whose source and drain are on A."""
+    devices = footer_devices(rows)
+    devices["footer"]["XND0"] = ("sg13_lv_nmos", ["A", gate, "A", "VSS"], 0.15, 0.57)
+    return devices
+
+
+def test_capacitor_is_a_group_of_its_own():
+    groups = ring_core.network(with_capacitor(SCRATCH), "footer")
+    assert groups["C0"] == [(0.15, 0.57)] and groups["0"] == [(0.15, 3.835)]
+
+
+def test_capacitor_on_its_own_rows_line_fails():
+    with pytest.raises(SystemExit):
+        ring_core.network(with_capacitor(SCRATCH, gate="D0"), "footer")
+
+
+# the capacitor changes no side: five switches and a capacitor still end on the node, six on the rail
+@pytest.mark.parametrize("rows, closed", [(SCRATCH, True), (SCRATCH[:-1], False)])
+def test_capacitor_has_both_regions_on_the_node(rows, closed):
+    cell = gdstk.Cell("row")
+    order = ["0", "C0", "ON", "5"] + (["1"] if closed else [])
+    row = ring_core.Row(with_capacitor(rows), cell, "footer", 0.25, order, (1.95, 0.13, 2))
+    gates, sd = row.strip.gates, row.strip.sd
+    cap = 2
+    assert gates[cap][1] - gates[cap][0] == pytest.approx(0.57)
+    assert sd[cap] in row.node_x and sd[cap + 1] in row.node_x
+    assert sd[1] not in row.node_x and sd[cap + 2] not in row.node_x
+    assert (gates[-1][2] == 1.95) == (not closed)
+    pitch = 2 * ring_core.NET_GAP + ring_core.CONT_SIZE
+    for left in (cap - 1, cap):
+        assert gates[left + 1][0] - gates[left][1] == pytest.approx(pitch)
+    assert "0" in row.capacitor_heads and "C0" not in row.heads
