@@ -59,17 +59,30 @@ ratio to 1.278, 1.291 and 1.305 at 1.25x, 1.32x and 1.40x, against power at tt o
 
 Run: `python3 layout/ring_core.py`, then `signoff extract signoff/ring_core.toml ring_core stage_chain`; the sum
 of the extracted capacitors on each net of `build/extracted/ring_core.spice`, against the estimates that the
-schematic carried. The previous drawing's figures, extracted by the same command, are given beside them.
+schematic carried. The drawing with the charge-balance capacitors (commit 486d1c1) against the previous one,
+without them, extracted by the same command.
 
 | nets | extracted (fF) | previous drawing (fF) | estimate or budget (fF) |
 |---|---|---|---|
-| ring nodes R0, R1, R2, R3, TAP | 6.40, 7.24, 6.83, 7.34, 6.02 | 6.09, 6.86, 6.44, 6.70, 5.72 | 2 (estimate) |
-| VP of D1, D2, D3, D4 | 1.85, 1.74, 1.85, 1.85 | 2.11, 1.98, 2.11, 2.11 | at most 1 (budget) |
-| A of D1, D2, D3, D4 | 1.62, 1.62, 1.62, 1.62 | 1.51, 1.51, 1.51, 1.52 | at most 1 (budget) |
-| the NAND's VP and AF | 2.85, 3.22 | 2.87, 2.92 | at most 1 (budget) |
-| input to output of the NAND, D1, D2, D3, D4 | 0.95, 1.37, 1.96, 1.40, 1.57 | 0.94, 1.16, 2.18, 1.19, 1.36 | |
-| code lines D0-D5 | 13.6, 14.0, 18.3, 13.9, 15.4, 11.9 | 16.2, 16.0, 12.8, 13.2, 13.2, 7.9 | 8 (estimate) |
-| code lines DB0-DB5 | 12.3, 18.9, 15.0, 9.8, 13.0, 18.3 | 14.3, 18.9, 15.3, 9.3, 11.6, 14.1 | 8 (estimate) |
+| ring nodes R0, R1, R2, R3, TAP | 6.41, 7.25, 6.84, 7.35, 6.03 | 6.40, 7.24, 6.83, 7.34, 6.02 | 2 (estimate) |
+| VP of D1, D2, D3, D4 | 2.04, 1.92, 2.04, 2.04 | 1.85, 1.74, 1.85, 1.85 | at most 1 (budget) |
+| A of D1, D2, D3, D4 | 1.83, 1.83, 1.83, 1.84 | 1.62, 1.62, 1.62, 1.62 | at most 1 (budget) |
+| the NAND's VP and AF | 3.04, 3.44 | 2.85, 3.22 | at most 1 (budget) |
+| input to output of the NAND, D1, D2, D3, D4 | 0.95, 1.37, 1.96, 1.40, 1.57 | 0.95, 1.37, 1.96, 1.40, 1.57 | |
+| code lines D0-D5 | 14.5, 13.9, 18.1, 14.0, 15.3, 12.0 | 13.6, 14.0, 18.3, 13.9, 15.4, 11.9 | 8 (estimate) |
+| code lines DB0-DB5 | 14.6, 18.7, 14.8, 9.7, 13.0, 18.2 | 12.3, 18.9, 15.0, 9.8, 13.0, 18.3 | 8 (estimate) |
+
+Each network's charge-balance capacitor (XPD0, XND0) stands in its row right after bit 0, the longest device,
+at the same gate spacing: both its regions are on the node, where the node bar already starts, so the row's
+regions alternate on after it as before and the row still ends on the node at the inverter. Its gate is on the
+other row's bit-0 line (D0 in the header, DB0 in the footer), which runs over bit 0's head of that row, not over
+the capacitor: the capacitor's head stands between the rows (1.0 um beyond the row's own heads) and a Metal2 jog
+takes it to under that line, with vias up to Metal4; the D0 line runs on to the header's jog in the highest
+stage. Each row is 1.23 um longer, and the node bar with it: VP rose by 0.18-0.19 fF and A by 0.21 fF (the
+capacitor's second node region and its contacts, and the longer bar), the NAND's VP and AF by 0.19 and 0.22 fF.
+D0 and DB0 carry 0.9 and 2.3 fF more, their jogs and the capacitors' heads; the ring nodes and the couplings
+between stages did not change by more than 0.01 fF. The capacitors' own gate capacitance is in the device models,
+not in these sums.
 
 The core is 34.1 x 64.6 um: the five stages stacked in one column in one orientation (NAND, D4, D1, D3, D2 from
 the bottom) between two empty slabs of rails, ties and well, the code lines vertical on Metal4 past each stage's
@@ -104,11 +117,11 @@ the ring's own wires on the ring's tracks. Same run as above, `build/extracted/s
 | chain net (ring net) | N: A, Y | 1: A, Y | 2: A, Y | 3: A, Y | 4: A, Y |
 |---|---|---|---|---|---|
 | ring node | TAP, R0 | R0, R1 | R1, R2 | R2, R3 | R3, TAP |
-| ring (fF) | 6.02, 6.40 | 6.40, 7.24 | 7.24, 6.83 | 6.83, 7.34 | 7.34, 6.02 |
-| chain (fF) | 6.06, 6.57 | 6.54, 7.01 | 7.32, 7.01 | 7.02, 7.37 | 7.01, 6.03 |
+| ring (fF) | 6.03, 6.41 | 6.41, 7.25 | 7.25, 6.84 | 6.84, 7.35 | 7.35, 6.03 |
+| chain (fF) | 6.06, 6.58 | 6.55, 7.03 | 7.34, 7.03 | 7.03, 7.38 | 7.02, 6.04 |
 
-VP and A of the stages under test: 1.85-1.86 and 1.62 fF (ring 1.74-1.85 and 1.62), the NAND's VP and AF 2.86 and
-3.22 fF (2.85 and 3.22).
+VP and A of the stages under test: 2.04-2.06 and 1.84 fF (ring 1.92-2.04 and 1.83-1.84), the NAND's VP and AF 3.05
+and 3.44 fF (3.04 and 3.44); the drawing with the charge-balance capacitors.
 
 The sum of the five positions' rise and fall delays against the ring's period (`chain_period` and `core_ring`,
 `signoff run signoff/ring_core.toml`; code 0 by hand, the same two decks with the code low). The first row is the
