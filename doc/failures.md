@@ -357,6 +357,12 @@ named with it.
 - **The D2 and DB2 lines lie 0.51 um apart and carry 18.3 and 15.0 fF.** Choosing the header's order for the
   least coupled worst line, instead of the widest least gap, chose the same order, because the footer's order is
   fixed. Not fixed.
+- **The charge-balance capacitors, drawn as copies of bit 0, failed LVS** ("port VDD also has 5 sg13_lv_pmos
+  source/drain"): grouped by bit, each took bit 0's head and a region on the rail. A device whose source and drain
+  are both the node is now its own group, drawn after bit 0 with both regions on the node (commit 486d1c1).
+- **The capacitor's head cannot stand under its line.** Its line is the other row's bit-0 head, and with bit 0
+  first in both rows the two heads would need opposite shifts between the rows; each capacitor's head stands
+  between the rows instead, joined to the line by a Metal2 jog, which adds 0.9 fF to D0 and 2.3 fF to DB0.
 
 ## Networks that track (schematic go/no-go)
 
