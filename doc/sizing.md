@@ -125,16 +125,21 @@ and 3.44 fF (3.04 and 3.44); the drawing with the charge-balance capacitors.
 
 The sum of the five positions' rise and fall delays against the ring's period (`chain_period` and `core_ring`,
 `signoff run signoff/ring_core.toml`; code 0 by hand, the same two decks with the code low). The first row is the
-present drawing, the other two the previous one:
+present drawing, with the charge-balance capacitors and the networks that carry them (`signoff run
+signoff/ring_core.toml -j 1`, extracted, commit 486d1c1: ring 850.2, 535.0 and 1209.2 MHz), the second the
+drawing before them, the other two the one before that:
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 63: chain / ring (ps) | 1176.3 / 1169.3 (+0.60 %) | 1861.2 / 1858.4 (+0.15 %) | 831.7 / 821.2 (+1.28 %) |
+| 63: chain / ring (ps) | 1183.9 / 1176.3 (+0.65 %) | 1872.7 / 1869.2 (+0.18 %) | 838.3 / 827.0 (+1.36 %) |
+| 63, before the capacitors: chain / ring (ps) | 1176.3 / 1169.3 (+0.60 %) | 1861.2 / 1858.4 (+0.15 %) | 831.7 / 821.2 (+1.28 %) |
 | 63, previous drawing: chain / ring (ps) | 1161.3 / 1154.6 (+0.58 %) | 1837.4 / 1834.8 (+0.14 %) | 821.2 / 811.0 (+1.26 %) |
 | 0, previous drawing: chain / ring (ps) | 3436.3 / 3308.9 (+3.85 %) | 5263.4 / 5144.1 (+2.3 %) | not run |
 
-The present drawing's ring at code 63 is 1.3 % slower than the previous one at all three corners (538.1 MHz at
-ss_hot against 545.0), the cost of its heavier ring nodes; the macro's coverage rows are not yet rerun on it.
+The drawing before the capacitors ran 1.3 % slower at code 63 than the one before it at all three corners (538.1
+MHz at ss_hot against 545.0), the cost of its heavier ring nodes. The present one is 0.6-0.7 % slower again (535.0
+MHz at ss_hot, 15 MHz above the core's 520 MHz row): the lighter bits 3-5 of the present networks and the
+capacitors' charge on VP and A, the ring nodes being unchanged; the macro's coverage rows are not yet rerun on it.
 
 The wiring is the ring's; the rest of the difference is in how the bench drives the chain, one edge each way
 from rest, S from a standard-cell buffer, Z driving no gate. At code 63, S ramped over 0.15 ns instead gives
