@@ -13,7 +13,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
+.PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -30,6 +30,11 @@ typ: args gds
 sweep: gds
 	$(SIM) sweep --samples 0 --out build/sweep
 	set -o pipefail; $(PYTHON) scripts/plot_sweep.py build/sweep doc/plots/sweep.png doc/plots/sweep.csv | tee build/sweep_plan.md
+
+# The step against code at the five corners and the four sf and fs crossings, in one plot, from the runs of
+# make sweep and make crossings (run both first).
+steps_plot:
+	$(PYTHON) scripts/plot_sweep.py build/sweep doc/plots/sweep.png doc/plots/sweep.csv build/crossings doc/plots/steps_corners.png
 
 # The counter's d_cosim image: Icarus, loaded by ngspice's ivlng.
 build/tm_counter.vvp: rtl/tm_counter.sv rtl/tm_counter_cosim.sv

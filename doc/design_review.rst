@@ -5,9 +5,9 @@
 Design review table
 ===================
 
-The plan of silringclockgen was read in three rounds: a review of the plan (findings R1 to R12), a second
-reading with two cases (C1, C2), and a review of the first cut with a reading of the changed plan (L1 to
-L12). This table gives, for each finding, its failing case, its severity, the fix or the reason for none,
+The plan of silringclockgen was read in five rounds: a review of the plan (findings R1 to R12), a second
+reading with two cases (C1, C2), a review of the first cut with a reading of the changed plan (L1 to L12),
+a reading of the built macro (M1 to M13) and a review of the steps that follow it (B1 to B6). This table gives, for each finding, its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. The runs named here are those of the CI run given in the README, unless
 a row names another. A row whose test does not exist yet says so, and the item is on ``signoff/pending``.
 
@@ -150,3 +150,98 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - medium
      - A CPU share for each bench; the total re-checked.
      - The CI run's CPU-seconds and the per-bench table in the README.
+   * - M1
+     - At ff_cold the nominal steps 55->56 and 47->48 were +0.096 % and +0.133 % (extracted) against a carry's spread of sigma 0.16 % under mismatch, and only 15->16 and 31->32 ran under mismatch; the low bits' weight grew with the code.
+     - high
+     - Bit 0 shortened and its channel charge balanced by a gate capacitor on VP and A that is inverted while bit 0 is off, so that the low bits weigh their share at every code; the upper bits and the always-on devices re-trimmed, and all switches shortened together to centre the range (design failures, section "Networks that track").
+     - ``sweep`` at every corner (smallest step, project figure min_carry_pct) and the carries bench: project row carries_mismatch (7->8, 23->24, 39->40, 47->48, 55->56, 30 samples at ff_cold); carry_mismatch in ``ends`` (15->16, 31->32, every corner).
+   * - M2
+     - The sweep measured each code a few periods after it changed; the spread of those periods was not printed.
+     - low
+     - ``scripts/freq.py sweep`` prints settle_spread_pct and its code; the first whole period after a change was measured within 0.01 % of those that follow, and the smallest step is now above 0.3 % everywhere.
+     - ``sweep`` printout at every corner and at the crossing; ``tests/test_freq.py``.
+   * - M3
+     - S2 missed at fs, 1.32 V, 0 C (47->48 -0.074 %, first step 4.16 %), and the crossings ran outside CI.
+     - high
+     - The networks of M1; ``signoff/crossings.toml`` is a configuration of its own that CI runs whole; the whole crossing table is ``make crossings``.
+     - Project rows crossing_monotonic and crossing_max_step (sweep at fs_high_cold); ``make crossings``, recorded in the sizing notes.
+   * - M4
+     - The phase-noise estimate was taken at the stopped ring's operating point, with the flicker term clipped and one node held at a time.
+     - high
+     - None yet: the next step (figures that can be trusted) rebuilds the estimate on the running ring.
+     - None yet; the stretch row still prints the old estimate, and the datasheet says so.
+   * - M5
+     - S6's figure cannot see a counter one count off.
+     - medium
+     - None yet: an exact-count row comes with the next step.
+     - None yet.
+   * - M6
+     - Code steps were judged against their own short window.
+     - low
+     - None yet: the long hold comes with the next step.
+     - None yet.
+   * - M7
+     - Every block sits on one ideal VDD, so the output driver's charge disturbs nothing in any bench.
+     - medium
+     - None yet: the supply bench comes when the macro is drawn; pushing and drift come with the next step.
+     - None yet.
+   * - M8
+     - EN was tried at eight coarse phases only.
+     - medium
+     - None yet: the stepping bench on the clock path comes with the next step.
+     - None yet.
+   * - M9
+     - The drawn core cannot be placed: no pin shapes, no boundary, origin not at the lower left.
+     - high
+     - None yet: the macro's top cell with its boundary, pins and LEF comes when the clock path is drawn.
+     - None yet.
+   * - M10
+     - The chip's fill would land in the core.
+     - medium
+     - None yet: no-fill shapes come with the macro's top cell.
+     - None yet.
+   * - M11
+     - The network rows were not uniform: narrow bits on an active neck, each bit with other neighbours, a poly dummy on field oxide.
+     - medium
+     - Each network row is read from its schematic and drawn at one gate spacing, with a tied dummy gate at each row end (the dcell rows end on the inverter, which continues the row), no width step within 0.18 um of a gate, and the always-on device never at a row end; the charge-balance capacitors in the rows.
+     - ``tests/test_layout_rules.py``; the kit's DRC and LVS in ``make layout``; signoff's drc, lvs and pex of ``signoff/ring_core.toml``.
+   * - M12
+     - The ring's nodes were loaded unequally: R2's stub coupled 2.18 fF into d2, and the end stages had other surroundings.
+     - low
+     - An empty slab at both ends of the column; R2's stub runs into the empty top slab (d2's input-output coupling 1.96 fF, the others 0.95-1.57 fF: the three-track column allows no other track for R1 and R2).
+     - ``signoff extract signoff/ring_core.toml`` (sizing notes, section 4).
+   * - M13
+     - CI had no room: 1860 s and 11,078 CPU-seconds on a fresh clone.
+     - medium
+     - B1.
+     - The CI run's CPU-seconds, and the per-bench table in the sizing notes.
+   * - B1
+     - The CPU budget did not close with the steps' new benches.
+     - high
+     - The model's planted fault aimed at the project row model_typ (tt alone); ends and sweep at three periods a code, all measured, and 20 ps steps; startup at 40 ps up to code 31 and 202 ns; testmode and tmseq at 40 ps up to code 31; the carries bench holds the five carries that ends does not, twelve periods a code.
+     - The CI run's CPU-seconds and the per-bench table in the sizing notes; each shortened bench checked against the run it replaces (its deck's comment).
+   * - B2
+     - S4 goes over 200 uW once the clock path's wire loads are taken at the drawn core's ratio.
+     - high
+     - Not fixed: with every clock-path wire load at three times the estimate S4 read 211.7 uW, and resizing the clock path brought it to 206.8-208.9 uW (three recorded attempts, design failures, section "Clock path against its re-estimated wire loads"); the loads that no sizing changes come to about 191 uW. The configuration keeps the estimates at 1x until the clock path is drawn, and the halved divider takes 3.2 uW off S4.
+     - ``sweep`` (S4 at tt); listed in ``signoff/pending`` (power_budget).
+   * - B3
+     - MOS decoupling cannot be useful and fit S5.
+     - high
+     - None yet: decoupling comes with the macro's top cell (MIM).
+     - None yet.
+   * - B4
+     - Series stacks of a unit are not counts in the ring.
+     - high
+     - No stacks; the networks of M1 passed the go/no-go on the schematic (sweep at ss_cold, ff_cold and the four sf and fs crossings, and the carries) before they were drawn. Unit copies of the upper bits were drawn in a scratch layout and not simulated.
+     - The go/no-go's runs in the design failures, section "Networks that track".
+   * - B5
+     - Three budget rows had no bench.
+     - medium
+     - ``freq.py sweep`` prints K, F, every carry and the settling spread; the carries bench holds each code twelve periods and measures the last ten, at ff_cold, where the nominal carries are smallest.
+     - ``sweep`` printout; project row carries_mismatch.
+   * - B6
+     - EN stepping on the whole macro costs too much for CI.
+     - medium
+     - None yet: the clock-path stepping bench comes with the next step.
+     - None yet.

@@ -136,7 +136,7 @@ the first 102 s of the run's wall clock; their CPU time was not taken apart from
 ## On a fresh machine
 
     make typ CODE=31     # the whole macro at 1.2 V, 27 C: frequency, supply current, start-up
-    make test            # pytest, the drawn core's sign-off, the macro's sign-off, the open items (what CI runs)
+    make test            # pytest, the drawn core's sign-off, the macro's sign-off, the crossing's sign-off, the open items (what CI runs)
 
 Other commands: `make sweep` (all 64 codes at every corner, `doc/plots/sweep.png` and `doc/plots/sweep.csv`),
 `make layout` (draws the ring core and the open stage chain, runs the kit's KLayout DRC and LVS and the
@@ -147,7 +147,11 @@ aborted), `make model` (the stage chain, the enable replica and the start replic
 table of each, `model/tables/CORNER.tbl`), `make flow` (the counter through the kit's OpenROAD flow and its timing at
 the slow and fast corners, `flow/run.sh`), `make datasheet` (`doc/datasheet.md` and its curves from the recorded
 sign-off run in `doc/runs/`; after a new whole sign-off, `python3 scripts/datasheet.py --record . --run "..."`
-records it first).
+records it first), `make crossings` (the short benches at the six crossings of process and supply, and the sweep at
+the four sf and fs points, on the extracted core; their table in `build/crossings.md`), `make carries_all` (the
+carries bench with 30 mismatch samples at every corner; `JOBS=8` for eight at once; `build/carries_all.md`) and
+`make steps_plot` (`doc/plots/steps_corners.png`, the step against code at every corner and sf and fs crossing, from
+the runs of `make sweep` and `make crossings`).
 
 ## Tools the project needs
 

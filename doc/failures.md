@@ -410,3 +410,45 @@ weighs about 0.52 of bit 1 at code 0 and 0.74-0.76 at codes 56-60 (ff_cold): the
   sweep --corner ss_hot --schematic --samples 0`; smallest +0.761 % at 59; ff_hot +0.854 % and 3.359 %). The
   reference networks give 4.133 % there (7->8; smallest +0.416 %) and ff_hot +0.365 % and 3.462 %. The hot,
   low-supply corners make bit 3 heavy against the long low bits (attempt 2); open, to be judged on the redrawn core.
+- **On the redrawn, extracted core the kept networks put f63 at ss_hot 1 % inside S1 under mismatch** (`signoff sim
+  signoff/silringclockgen.toml ends --corner ss_hot,ff_cold --samples 30`: worst 525.1 MHz at ss_hot, 423.3 MHz at
+  ff_cold; nominal 529.9 and 417.2 MHz). The networks lost 0.6 % of the ratio of the ends and the redrawn rows 1.3 %
+  at code 63. Centred by shortening every switch and the footer's always-on device by about 2 % (bit 3 by 1.25 %, so
+  that 7->8 does not grow): 529.6 and 422.8 MHz worst, 534.2 and 418.3 MHz nominal; the largest step at ss_hot
+  became 31->32 at 3.77 %, and 7->8 at ss_hot came down from 4.007 % on the schematic to 3.69 % extracted.
+- **Centring the range put S4 at 200.6 uW, over its 200 uW** (`sweep --corner tt`, code 18): the code nearest
+  480 MHz runs faster. Fixed with the divider at half width (stages 1-3, and the reset latch's CK devices at
+  0.15 um, taken from the cut of the clock path against its re-estimated loads below): 197.4 uW.
+- **The carries bench at fourteen codes of sixteen periods cost about 4,000 CPU-s for its 31 runs in CI** (130 CPU-s
+  a run). The first whole period after a carry is within 0.016 % of the settled period at ff_cold, so each code is
+  now held twelve periods and the last ten are measured, and the bench holds the five carries that the ends bench
+  does not (15->16 and 31->32 run there under mismatch at every corner): 77 CPU-s a run on the schematic.
+
+## Clock path against its re-estimated wire loads
+
+The clock path's estimated wire loads were raised to three times the 0.2 fF/um estimate (TAP 6 fF, CK 9 fF, CKB
+1.5 fF, Q 9 fF, QN 6 fF, ENL 30 fF, ENB 6 fF, VDDO 9 fF, X, Y and QB 0.9 fF each), because the drawn core's wiring
+came out 2.6-3.4 times its estimates. Block supplies are from a scratch deck of the macro with one supply source a
+block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with the sweep's p480_uw within 0.15 uW).
+
+- **At the old sizes S4 read 211.7 uW, over its 200 uW** (scratch deck, code 19, tt). TAP's 4 fF more slowed the
+  ring by 2.1 % (code 18 from 482.2 to 472.0 MHz), so the code nearest 480 MHz moved to 19 (483.5 MHz): ring core
+  148.1 -> 151.4 uW, clock buffer 9.8 -> 14.7, divider 7.5 -> 10.2, output driver 33.0 -> 34.3, enable latch 1.0.
+  Both ends of S1 moved down with it: f63 at ss_hot 540.1 -> 528.4 MHz, f0 at ff_cold 420.0 -> 411.2 MHz (`ends`,
+  nominal). Not fixed here: the resizing below recovered 2.9 uW of the 12.3 uW.
+- **Halving the divider and widening the predriver's NMOS left S4 at 208.9 uW** (`signoff sim
+  signoff/silringclockgen.toml sweep --corner tt --samples 0 --out build/cut1_sweep_tt`; code 19, 483.5 MHz). The
+  divider's stages at half width cut CK's gate load by 1.4 um (clock buffer 14.7 -> 13.3 uW, divider 10.2 -> 8.6),
+  and XNP at 0.45 um brought CLK_OUT's rise at ss_hot from 317 back to 295 ps for 0.3 uW. Of this cut only the divider's half width was kept (below).
+- **Every further resizing left S4 above 206 uW** (scratch deck, code 19, tt). CK's second stage at 0.75/0.35 um,
+  CKDIV's stage at 0.8/0.3 um and Q's inverter at 0.5/0.25 um gave 207.8 uW; the divider's stages at 0.22 um as
+  well, 206.8 uW, with CKDIV rising in 283 ps and Q in 277 ps at ss_hot. Not taken: 2 uW that does not close S4.
+- **S4 stays out of reach by resizing: the loads that no size changes come to about 191 uW at code 19.** The ring
+  core takes 151.4 uW (TAP's wire included), the pad and CKDIV 26.1 uW, and the wires CK, Q, QN, CKB, X, Y and QB
+  about 13.5 uW (CK alone, at the ring's rate, 6.3 uW). The devices of the committed cut take the other 18 uW. At
+  the old sizes, stage by stage: clock buffer first stage 3.3 uW, second 11.4 (CK), predriver 6.1 (QN), CLK_OUT
+  stage 22.4 against the pad's 20.9, CKDIV stage 5.9 against 5.2, divider's output inverter 4.7 (Q). Closing S4
+  needs shorter CK, Q and QN wiring (the clock path drawn as one compact cell) or power from the ring.
+- **The configuration keeps the clock path's wire loads at their 0.2 fF/um estimate** until the clock path is drawn:
+  with three times that estimate S4 is out of reach by resizing (above), and the halved divider alone is taken. With
+  the 1x estimates S4 reads 197.4 uW at tt on the centred networks.
