@@ -8,25 +8,27 @@ the clock buffer, enable latch, divider and output driver are still schematics w
 
 ## 1. Frequency plan at the five corners
 
-Run: `make layout` in a fresh clone of commit "Stage inverters at 1.3x the first cut ..." (it ends with
-`signoff sim signoff/silringclockgen.toml sweep --samples 0`), extracted, no mismatch; then
-`scripts/plot_sweep.py`, which fits each corner's 64 periods to T = a + b / (K + code) (F = a / T(63)). The curves
-are in `doc/plots/sweep.png` and every code in `doc/plots/sweep.csv`.
+Run: `signoff sim signoff/silringclockgen.toml sweep --samples 0` on commit "Networks: the switches and the footer's
+always-on device about 2 % shorter ...", extracted, no mismatch. `scripts/freq.py sweep` fits each corner's 64
+periods to T = a + b / (K + code) (F = a / T(63)) and prints K, F, every carry of bits 3-5 and the spread of each
+code's measured periods (the largest over the 64 codes).
 
-| corner | f0 (MHz) | f63 (MHz) | range f63/f0 | first step (%) | K (fit) | F at 63 (fit) | fit rms |
-|---|---|---|---|---|---|---|---|
-| tt | 299.1 | 858.8 | 2.871 | 3.81 | 25.1 | 25.3 % | 0.35 % |
-| ss_hot | 192.4 | 540.1 | 2.806 | 3.40 | 26.1 | 23.5 % | 0.59 % |
-| ss_cold | 199.0 | 572.9 | 2.878 | 3.53 | 24.6 | 25.5 % | 0.39 % |
-| ff_cold | 420.0 | 1224.5 | 2.916 | 3.89 | 25.1 | 23.8 % | 0.36 % |
-| ff_hot | 374.8 | 1082.6 | 2.888 | 3.55 | 26.5 | 19.9 % | 0.42 % |
+| corner | f0 (MHz) | f63 (MHz) | range f63/f0 | first step (%) | smallest step (%) | largest step (%) | K (fit) | F at 63 (fit) | fit rms | spread of a code's periods |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 298.6 | 849.3 | 2.844 | 3.59 | 0.581 (55->56) | 3.594 (0->1) | 25.45 | 25.1 % | 0.29 % | 0.037 % |
+| ss_hot | 192.1 | 534.3 | 2.781 | 3.24 | 0.733 (59->60) | 3.768 (31->32) | 26.45 | 23.4 % | 0.54 % | 0.021 % |
+| ss_cold | 198.4 | 566.6 | 2.856 | 3.66 | 0.736 (59->60) | 3.662 (0->1) | 24.95 | 25.5 % | 0.37 % | 0.024 % |
+| ff_cold | 418.3 | 1210.5 | 2.894 | 3.69 | 0.490 (47->48) | 3.687 (0->1) | 25.45 | 23.3 % | 0.32 % | 0.087 % |
+| ff_hot | 372.8 | 1069.6 | 2.869 | 3.34 | 0.717 (47->48) | 3.338 (0->1) | 26.85 | 19.3 % | 0.37 % | 0.067 % |
 
-S = f(ff_cold) / f(ss_hot): 2.182 at code 0, 2.267 at code 63, 2.267 at most over the 64 codes
+S = f(ff_cold) / f(ss_hot): 2.177 at code 0, 2.266 at code 63.
 
-The largest step is the first one, 0->1, at every corner but ss_hot (7->8); it is 3.89 % at ff_cold against S2's
-4 % and the 3.8 % budget. K still runs from 24.6 to 26.5 over the corners: the always-on devices (L about
-0.24 um) do not track the long LSB devices (L about 3.9 um), and ff_cold, with the smallest K, sets the first
-step. This was not changed (`signoff/pending`, k_tracking).
+Every step lies between 0.49 % and 3.77 % at the five corners, inside the budget of 0.4 % to 3.8 %. The sawtooth of
+the earlier networks is gone: bit 0's channel charge is balanced by a gate capacitor on VP and A that is inverted
+while bit 0 is off, so bit 0 weighs its share at every code, and the carries at high codes stay above 0.48 %
+(design failures, "Networks that track"). K still runs from 24.95 to 26.85 over the corners; the largest step moved
+from 0->1 to 31->32 at ss_hot when the switches were shortened to centre the range (section 2). The largest spread of
+a code's measured periods, 0.087 % at ff_cold, is a fifth of the smallest step there.
 
 ## 2. Coverage margins under mismatch
 
@@ -158,27 +160,29 @@ stage bench takes 20 ps steps: at 10 ps it was 0.49-0.59 % and 0.30 %).
 
 ## 5. Crossings of process and supply
 
-The locked corners are slow or fast in both devices, with the matching supply and temperature. The crossings
-were run by hand, outside CI, on the design of the CI run (`signoff sim signoff/crossings.toml BENCH --corner
-...`, extracted core, no mismatch; `signoff/crossings.toml` adds the six corners below to the configuration):
-`ends`, `idle`, `startup` at code 31, `codestep` and `enstop` at all six, `sweep` at the four sf and fs points.
+The locked corners are slow or fast in both devices, with the matching supply and temperature. The crossings add
+sf and fs at both ends of the supply and temperature range, ff slowed by low supply and heat, and ss sped by high
+supply and cold. CI runs the sweep at fs, 1.32 V, 0 C, where the steps are tightest, with the project rows
+crossing_monotonic and crossing_max_step (`signoff/crossings.toml`, a configuration of its own). The whole table is
+`make crossings`: `ends`, `idle`, `startup` at code 63, `codestep` and `enstop` at all six crossings and `sweep` at
+the four sf and fs points, on the extracted core with no mismatch. Run: the same commands, six at a time, on commit
+"Model tables of the five corners again from make model ...", table by `scripts/collect.py crossings`.
 
-| corner | process, VDD, temp | f0 / f63 (MHz) | smallest / largest step (%) | start-up error (%) | disabled current (nA) | code change: overshoot (%), settling (ns) | shortest EN pulse (%) |
-|---|---|---|---|---|---|---|---|
-| sf_low_hot | sf, 1.08 V, 85 C | 235.2 / 667.3 | 0.388 / 3.745 | 0.0003 | 46.4 | 2.89, 5.31 | 47.0 |
-| sf_high_cold | sf, 1.32 V, 0 C | 369.4 / 1071.8 | 0.268 / 3.723 | 0.0008 | 3.2 | 1.53, 2.93 | 46.8 |
-| fs_low_hot | fs, 1.08 V, 85 C | 231.8 / 653.7 | 0.143 / 3.759 | 0.0004 | 23.0 | 1.56, 3.19 | 47.7 |
-| fs_high_cold | fs, 1.32 V, 0 C | 368.0 / 1062.6 | **-0.074 / 4.164** | 0.0002 | 3.3 | 1.57, 2.32 | 47.4 |
-| ff_low_hot | ff, 1.08 V, 85 C | 278.2 / 795.5 | not run | 0.0008 | 149.0 | 1.62, 3.46 | 47.4 |
-| ss_high_cold | ss, 1.32 V, 0 C | 321.3 / 924.5 | not run | 0.0011 | 0.7 | 2.12, 3.80 | 47.1 |
+| corner | process, VDD, temp | f0 / f63 (MHz) | smallest / largest step (%) | smallest carry (%) | K (LSB), F (%) of the fit | start-up error at code 63 (%) | disabled current (nA) | code change: overshoot (%), settling (ns) | shortest EN pulse (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf_low_hot | sf, 1.08 V, 85 C | 233.5 / 659.3 | 0.764 / 3.491 | 0.829 | 26.1 / 23.0 | 0.0025 | 46.3 | 2.38 / 3.60 | 46.8 |
+| sf_high_cold | sf, 1.32 V, 0 C | 367.6 / 1059.5 | 0.536 / 3.688 | 0.536 | 25.2 / 24.3 | 0.0121 | 3.5 | 2.75 / 2.53 | 46.6 |
+| fs_low_hot | fs, 1.08 V, 85 C | 232.2 / 646.8 | 0.706 / 3.317 | 0.719 | 26.4 / 24.2 | 0.0039 | 23.4 | 2.07 / 4.44 | 47.2 |
+| fs_high_cold | fs, 1.32 V, 0 C | 369.0 / 1051.8 | 0.327 / 3.725 | 0.327 | 25.2 / 26.2 | 0.0002 | 4.1 | 2.15 / 3.94 | 47.0 |
+| ff_low_hot | ff, 1.08 V, 85 C | 276.6 / 785.7 | not run | not run | not run | 0.0032 | 149.1 | 2.42 / 3.02 | 47.2 |
+| ss_high_cold | ss, 1.32 V, 0 C | 321.5 / 915.0 | not run | not run | not run | 0.0134 | 0.8 | 2.20 / 3.29 | 46.7 |
 
-Every block works at every crossing, and every row holds but S2 at fs_high_cold: the step 47->48 is -0.074 %
-(f 915.6 to 914.9 MHz) and the first step 0->1 is 4.16 %. At fs the NMOS footer is fast and the PMOS header
-slow, so the header sets more of each stage's delay, and its always-on device and its short bit 4 shift against
-its long low bits. The case is listed in `signoff/pending` (fs_crossing) with these figures; it is the K tracking
-of section 1 again, in the header alone. S1 holds with room at every crossing (f0 at most 369.4 MHz, f63 at least
-653.7 MHz), and the disabled current at most 149.0 nA (ff at 1.08 V and 85 C). Power at the code nearest 480 MHz
-was 161.3, 243.1, 159.2 and 238.6 uW at the four sf and fs points; S4 bounds it at tt only.
+Every run gave its figures, and every row of the specification holds at every crossing. The steps lie between
+0.327 % and 3.725 %; the smallest, 47->48 at fs, 1.32 V, 0 C, is under the 0.4 % budget (`signoff/pending`,
+step_budget). S1 holds with room (f0 at most 369.0 MHz, f63 at least 646.8 MHz), and the disabled current is at most
+149.1 nA (ff at 1.08 V and 85 C). The earlier networks missed S2 at fs, 1.32 V, 0 C (47->48 at -0.074 %, the first
+step at 4.16 %), where the PMOS header sets more of each stage's delay and its short bits shifted against its long
+bit 0; the networks that track hold there.
 
 ## 6. Phase-noise estimate
 
