@@ -42,3 +42,15 @@ def test_record_without_run_line_fails(tmp_path):
     assert ran.returncode != 0
     assert "does not open with the line that names its run" in ran.stderr, ran.stderr
     assert not (root / "doc/datasheet.md").exists()
+
+
+def test_missing_crossing_record_fails(tmp_path):
+    """The crossing's table is recorded with the macro's run: without it the script names it and stops."""
+    root = copy_tree(tmp_path)
+    (root / "doc/runs").mkdir(parents=True)
+    for config in ("silringclockgen", "ring_core"):
+        (root / f"doc/runs/{config}_values.csv").write_text("# a run\nrow,where,value,unit,netlist\nmodel,tt,1.0,%,x\n")
+    ran = run(root)
+    assert ran.returncode != 0
+    assert "doc/runs/crossings_values.csv is missing" in ran.stderr, ran.stderr
+    assert not (root / "doc/datasheet.md").exists()
