@@ -37,7 +37,8 @@ VC5   CODE5_SRC  0  PWL(0 0 {t5} 0 {t5+50p} {vdd} {t6} {vdd} {t6+50p} 0 {t7} 0 {
 
 * ---- run ---------------------------------------------------------------------------------
 * Trapezoidal steps of 10 ps, as the ends bench
-.options method=trap
+* reltol 1e-3, as the ends bench: both figures compare periods of one run with each other
+.options method=trap reltol=1e-3
 .save v(xdut.tap) v(clk_out) v(codemon)
 .tran 10p {tend}
 .control

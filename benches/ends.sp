@@ -47,7 +47,11 @@ ACODE  [clow clow clow clow c4 s2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SR
 * f0 and f63 read 0.01 % and 0.053 % low at ss_hot and 0.04 % and 0.045 % low at ff_cold, and the
 * carries move by 0.016 % at most. Where the ring is slow the step is held by its largest value, and
 * 20 ps takes 41 % less CPU at ss_hot (17.0 against 28.8 s); at ff_cold the truncation error holds it.
-.options method=trap
+* reltol 1e-3, as the model and testmode benches: against 1e-4, f0 within 0.01 % and the carries within
+* 0.025 % at ff_cold and ss_hot, and f63 within 0.01 % at ss_hot, where S1's code-63 limit binds; at
+* ff_cold f63 and f_out63 read 0.34 % low (1206.4 against 1210.5 MHz, 603.3 against 605.3), 11 % inside
+* f_out63's 680 MHz. CPU 15 % less at ss_hot and half at ff_cold, where the truncation error holds the step.
+.options method=trap reltol=1e-3
 .save v(xdut.tap) v(clk_out) v(codemon) v(stopv)
 .tran 20p 400n
 .control

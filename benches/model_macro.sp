@@ -58,9 +58,12 @@ ACODE  [b0 b1 b2 b3 b4 b5 c6]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SR
 * code lines have settled. Checked at tt against one run at 5 ps, reltol 1e-4, trtol 1 and four
 * half periods a code (the model bench's macro deck so changed, 138 CPU-s against 56): every
 * code's frequency within 0.24 % (code 62), mean -0.04 %, and err_pct 1.277 against 1.279 %.
+* Steps of at most 20 ps since, as in the sweep bench, the largest step holds where the ring is slow:
+* against 10 ps, err_pct 1.525 against 1.694 % at tt and 1.445 against 1.496 % at ss_hot, edge_err_ns
+* 0.023 against 0.018 and 0.024 against 0.027 ns, for 27 % less CPU (signoff sim ... model --corner tt,ss_hot).
 .options method=trap reltol=1e-3
 .save v(xdut.tap) v(clk_out) v(en) v(codemon) v(stopv)
-.tran 10p {tstop}
+.tran 20p {tstop}
 .control
 set xtrtol=7
 stop when v(stopv) > 0.6

@@ -23,7 +23,8 @@ VEN   EN_SRC  0  PWL(0 0 {t0} 0 {t0+100p} {vdd})
 * held by the truncation error, and 40 ps only costs accuracy. f_mhz, which no row judges, reads up
 * to 0.7 % low at 40 ps: make typ sets tstep to 10 ps.
 .param tstep={code > 31 ? 20e-12 : 40e-12}
-.options method=trap
+* reltol 1e-3, as the ends bench: S3 compares periods of one run with each other
+.options method=trap reltol=1e-3
 .save v(xdut.tap) v(clk_out) i(vdd)
 .tran {tstep} {tend}
 .control

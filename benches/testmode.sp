@@ -15,8 +15,9 @@ VEN EN_SRC 0 PWL(0 0 100p {vdd})
 
 * ---- tester: RST_N, TM and REF_CLK through the drivers -----------------------------------
 * RST_N releases before TM rises, and both before the first REF_CLK edge. TM falls once DONE has
-* risen at every corner (303-323 ns after TM), and COUNT is read a little after that.
-.param trst=1n ttm=2n ttf=350n te=100p
+* risen at every corner (303-323 ns after TM), and COUNT is read a little after that. A DONE later
+* than TM's fall is an error of the run, never a pass.
+.param trst=1n ttm=2n ttf=335n te=100p
 .param tread={ttf+3n} tstop={ttf+5n}
 * largest time step: 40 ps up to code 31, where the ring is slow and the step is held by its largest
 * value, 20 ps above (the comment at the run)

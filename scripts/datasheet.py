@@ -290,7 +290,9 @@ The ring has five inverting positions: a NAND that closes the ring under the ena
 XNOR delay cells whose second input is tied low, so that no cell conducts from VDD to VSS. Each position is
 starved by a binary-weighted NMOS footer and a binary-weighted PMOS header, each with one always-on device. The
 code drives the footers directly and the headers through six inverters, so both networks open together and the
-frequency rises monotonically with the code. The fourth cell's output (TAP) drives a buffer, a true single-phase
+frequency rises monotonically with the code. The long bit-0 device's channel charge is balanced by a small gate
+capacitor on each network's rail that is inverted while bit 0 is off, so that the low bits weigh their share at
+every code and corner. The fourth cell's output (TAP) drives a buffer, a true single-phase
 clocked divide-by-two and two output drivers. CLK_OUT and CKDIV are therefore the ring frequency divided by two.
 
 ```

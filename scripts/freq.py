@@ -124,10 +124,12 @@ def code_frequencies(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, periods
     its first `settle_periods` TAP edges are left out too. f_out comes from CLK_OUT where the window holds a whole
     period of it, and must then agree with f_tap; the window (t_first, t_last) spans the largest even number of
     measured TAP periods, so that it is one or more whole periods of the divided waveform. A dict given as
-    `periods` receives each code's measured TAP periods."""
+    `periods` receives each code's measured TAP periods. Waves without clk_out (a bench of the ring core alone)
+    give f_out None and no divider check."""
     tap = rising_edges(*waves["tap"], vdd)
-    out = rising_edges(*waves["clk_out"], vdd)
-    divides_by_two(tap, out, skip)
+    out = rising_edges(*waves["clk_out"], vdd) if "clk_out" in waves else None
+    if out is not None:
+        divides_by_two(tap, out, skip)
     found = {}
     for value, start, end in segments(*waves["codemon"]):
         begin = max(start + settle, skip)
@@ -140,7 +142,7 @@ def code_frequencies(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, periods
         f_tap, _ = frequency(inside, inside[0], inside[-1])
         whole = inside[: 1 + 2 * ((len(inside) - 1) // 2)]
         f_out = None
-        if len(out[(out >= inside[0]) & (out <= end)]) >= 2:
+        if out is not None and len(out[(out >= inside[0]) & (out <= end)]) >= 2:
             f_out, _ = frequency(out, inside[0], end, least=2)
             agree(f_tap, f_out)
         found[value] = (f_tap, f_out, (whole[0], whole[-1]))

@@ -404,3 +404,12 @@ def test_carries_command_takes_its_pairs(tmp_path):
     for garbled in ("7-8,15", "7:8", "a-b"):
         run = subprocess.run(base + ["--pairs", garbled], capture_output=True, text=True)
         assert run.returncode != 0
+
+
+def test_carries_of_the_ring_core_alone_need_no_clk_out():
+    """A bench of the ring core alone writes no CLK_OUT: the same carries come from TAP and the code monitor."""
+    full = waves("carries_min_55.txt.gz")
+    core = {name: wave for name, wave in full.items() if name != "clk_out"}
+    assert freq.carries(core, VDD, settle_periods=5) == pytest.approx(freq.carries(full, VDD, settle_periods=5))
+    found = freq.code_frequencies(core, VDD, settle_periods=5)
+    assert all(f_out is None for _, f_out, _ in found.values())

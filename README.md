@@ -26,7 +26,9 @@ what is not met or not built yet is in `signoff/pending`, each row with its reas
 
 Each stage is a three-transistor XNOR cell with its grounded input on the footer, a binary-weighted NMOS footer and
 PMOS header (one device a weight, plus an always-on device), so frequency rises monotonically with the code. The
-NAND that closes the ring carries the same networks. EN is taken once, in a latch that lets it through only while
+long bit-0 device's channel charge is balanced by a small gate capacitor on each network's rail that is inverted
+while bit 0 is off, so that the low bits weigh their share at every code and corner. The NAND that closes the ring
+carries the same networks. EN is taken once, in a latch that lets it through only while
 the divider output Q is low and CK is high: a stop waits for the end of a Q-high pulse (at most one more than the
 present one), and no EN edge cuts a pulse on CLK_OUT or CKDIV.
 
