@@ -169,7 +169,7 @@ a row names another. A row whose test does not exist yet says so, and the item i
      - The phase-noise estimate was taken at the stopped ring's operating point, with the flicker term clipped and one node held at a time.
      - high
      - None yet: the next step (figures that can be trusted) rebuilds the estimate on the running ring.
-     - None yet; the stretch row still prints the old estimate, and the datasheet says so.
+     - None yet; the stretch row still prints the old estimate, and the sizing notes (section 6) say what it is taken at.
    * - M5
      - S6's figure cannot see a counter one count off.
      - medium

@@ -50,6 +50,7 @@ NETLIST = {
     "testmode": "extracted ring core, schematic clock path, RTL counter (d_cosim)",
     "tmseq": "extracted ring core, schematic clock path, RTL counter (d_cosim)",
     "pnoise": "extracted ring core, schematic clock path",
+    "carries": "extracted ring core, schematic clock buffer on its tap",
     "model": "model against the extracted ring core and stage chain",
     "logic": "RTL counter clocked by the model", "flow": "routed counter (OpenROAD), extracted wires",
     "core_ring": "extracted ring core alone", "chain_period": "extracted stage chain",

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import freq  # noqa: E402
+from make_cases import ramps  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NAMES = ["tap", "clk_out", "codemon"]
@@ -175,16 +176,6 @@ def test_enstop_wrong_en_edges_is_an_error():
 # settle 0 and one settling period (the bench's post line) each code's window measures its last two periods.
 
 STEP = 5e-12
-
-
-def ramps(t, toggles, edge=20e-12):
-    """A wave that starts low and toggles at each time given, with linear edges of `edge` seconds."""
-    points_t, points_v, level = [0.0], [0.0], 0.0
-    for when in sorted(toggles):
-        points_t += [when - edge / 2, when + edge / 2]
-        points_v += [level, VDD - level]
-        level = VDD - level
-    return np.interp(t, points_t, points_v)
 
 
 def model_periods(a=0.3e-9, b=40e-9, k=25.3):

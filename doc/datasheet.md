@@ -14,7 +14,9 @@ The ring has five inverting positions: a NAND that closes the ring under the ena
 XNOR delay cells whose second input is tied low, so that no cell conducts from VDD to VSS. Each position is
 starved by a binary-weighted NMOS footer and a binary-weighted PMOS header, each with one always-on device. The
 code drives the footers directly and the headers through six inverters, so both networks open together and the
-frequency rises monotonically with the code. The fourth cell's output (TAP) drives a buffer, a true single-phase
+frequency rises monotonically with the code. The long bit-0 device's channel charge is balanced by a small gate
+capacitor on each network's rail that is inverted while bit 0 is off, so that the low bits weigh their share at
+every code and corner. The fourth cell's output (TAP) drives a buffer, a true single-phase
 clocked divide-by-two and two output drivers. CLK_OUT and CKDIV are therefore the ring frequency divided by two.
 
 ```
@@ -58,40 +60,42 @@ Every figure below is judged at the following five corners unless its row names 
 
 ## 4 Characteristics
 
-All figures in this section are from the CI run of commit "Flow on the kit's own routing tracks" (bash .ci/run on a fresh clone, empty HOME; 1664 s, 10,287 CPU-seconds on 8 cores; both sign-offs SIGNOFF PASS). Each row gives its worst value over the corners (and mismatch
+All figures in this section are from the CI run of commit "CI's time: ends, carries, startup and codestep at reltol 1e-3 ..." (39a59e1; bash .ci/run on a fresh clone, empty HOME; 1748 s, 9,696 CPU-seconds on 8 cores; all three sign-offs SIGNOFF PASS). Each row gives its worst value over the corners (and mismatch
 samples) that it names, where that value occurred, and the netlist that was simulated. The ring core is
 simulated from its extracted layout with wire capacitance; the clock buffer, enable latch, divider and output
 drivers from their schematics with estimated wire loads.
 
 | id | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|---|
-| S1 | Main function at typical: ring frequency at code 0 | ≤ 440 MHz | 299.1 MHz | tt | extracted ring core, schematic clock path | met |
-| S1 | Main function at typical: ring frequency at code 63 | ≥ 520 MHz | 858.8 MHz | tt | extracted ring core, schematic clock path | met |
-| S1 | Coverage: ring frequency at code 0 | ≤ 440 MHz | 420 MHz | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
-| S1 | Coverage: ring frequency at code 63 | ≥ 520 MHz | 540.1 MHz | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
-| S1 | Coverage under mismatch, 30 fixed-seed samples at each corner: code 0 | ≤ 440 MHz | 424.7 MHz | ff_cold sample 27, 150 runs | extracted ring core, schematic clock path | met |
-| S1 | Coverage under mismatch, 30 fixed-seed samples at each corner: code 63 | ≥ 520 MHz | 537 MHz | ss_hot sample 11, 150 runs | extracted ring core, schematic clock path | met |
-| S2 | Smallest step between adjacent codes over all 64, as a share of frequency | ≥ 0 % | 0.09643 % | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
-| S2 | Largest step between adjacent codes over all 64, as a share of frequency | ≤ 4 % | 3.895 % | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
-| S3 | Start-up: worst period that begins 20 ns or more after a 100 ps enable edge, against the final period | ≤ 1 % | 0.01938 % | ff_hot code=63, 15 runs | extracted ring core, schematic clock path | met |
-| S4 | Supply power at the code nearest 480 MHz, test mode off | ≤ 200 uW | 199.5 uW | tt | extracted ring core, schematic clock path | met |
-| S5 | Supply current of the analog transistors with the macro disabled | ≤ 200 nA | 182.6 nA | ff_hot, 5 runs | extracted ring core, schematic clock path | met |
-| S6 | Test-mode count against the frequency measured from the waveform | ≤ 1 counts | 0.822 counts | ss_hot code=63, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
-| S7 | Real-number model frequency against the transistors, worst of all 64 codes | ≤ 3 % | 0.6937 % | ff_cold, 5 runs | model against the extracted ring core and stage chain | met |
+| S1 | Main function at typical: ring frequency at code 0 | ≤ 440 MHz | 298.6 MHz | tt | extracted ring core, schematic clock path | met |
+| S1 | Main function at typical: ring frequency at code 63 | ≥ 520 MHz | 848.4 MHz | tt | extracted ring core, schematic clock path | met |
+| S1 | Coverage: ring frequency at code 0 | ≤ 440 MHz | 418.2 MHz | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
+| S1 | Coverage: ring frequency at code 63 | ≥ 520 MHz | 534.2 MHz | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
+| S1 | Coverage under mismatch, 30 fixed-seed samples at each corner: code 0 | ≤ 440 MHz | 422.7 MHz | ff_cold sample 27, 150 runs | extracted ring core, schematic clock path | met |
+| S1 | Coverage under mismatch, 30 fixed-seed samples at each corner: code 63 | ≥ 520 MHz | 529.5 MHz | ss_hot sample 8, 150 runs | extracted ring core, schematic clock path | met |
+| S2 | Smallest step between adjacent codes over all 64, as a share of frequency | ≥ 0 % | 0.4745 % | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
+| S2 | Largest step between adjacent codes over all 64, as a share of frequency | ≤ 4 % | 3.766 % | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
+| S3 | Start-up: worst period that begins 20 ns or more after a 100 ps enable edge, against the final period | ≤ 1 % | 0.0607 % | ff_hot code=31, 15 runs | extracted ring core, schematic clock path | met |
+| S4 | Supply power at the code nearest 480 MHz, test mode off | ≤ 200 uW | 197.4 uW | tt | extracted ring core, schematic clock path | met |
+| S5 | Supply current of the analog transistors with the macro disabled | ≤ 200 nA | 184.6 nA | ff_hot, 5 runs | extracted ring core, schematic clock path | met |
+| S6 | Test-mode count against the frequency measured from the waveform | ≤ 1 counts | 0.8762 counts | tt code=63, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| S7 | Real-number model frequency against the transistors, worst of all 64 codes | ≤ 3 % | 1.765 % | ss_cold, 5 runs | model against the extracted ring core and stage chain | met |
 | S8 | Failed checks of the counter's own SystemVerilog bench | ≤ 0 failures | 0 failures | Icarus, once | RTL counter clocked by the model | met |
 | S8 | Output bits of the counter still unknown after reset, in Icarus | ≤ 0 bits | 0 bits | Icarus, once | RTL counter clocked by the model | met |
 | S9 | Worst setup slack of the routed counter at 700 MHz | ≥ 0 ns | 0.0927 ns | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
 | S9 | Worst hold slack of the routed counter | ≥ 0 ns | 0.0644 ns | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
 | S9 | Slew, capacitance, fanout, routing and antenna violations of the routed counter | ≤ 0 violations | 0 violations | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
-| stretch | Phase noise at 1 MHz offset: .noise at a frozen operating point with the ring's impulse sensitivity function | ≤ -88 dBc/Hz | -101.7 dBc/Hz | tt | extracted ring core, schematic clock path | met |
+| stretch | Phase noise at 1 MHz offset: .noise at a frozen operating point with the ring's impulse sensitivity function | ≤ -88 dBc/Hz | -101.8 dBc/Hz | tt | extracted ring core, schematic clock path | met |
 | project | TM entered at CKDIV phases 0, 1/4, 1/2 and 3/4, an abort in mid-window, a full measurement after it, and RST_N clearing COUNT; failed checks | ≤ 0 failures | 0 failures | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
-| project | largest count error of the four full measurements of the entry-phase sequence | ≤ 1 counts | 0.07578 counts | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
-| project | CLK_OUT at code 63 stays under the counter's 700 MHz timing | ≤ 680 MHz | 612.3 MHz | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
-| project | the steps 15->16 and 31->32 stay positive over 30 mismatch samples | ≥ 0 % | 1.263 % | ff_cold sample 24, 150 runs | extracted ring core, schematic clock path | met |
-| project | EN falling or rising at eight ring phases cuts no pulse of CLK_OUT or CKDIV below 40 % of the CLK_OUT period | ≥ 40 % | 47.2 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
-| project | any ring period after a code change stays within 5 % of the interval between the old and new code's periods | ≤ 5 % | 2.299 % | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
-| project | every ring period is within 0.1 % of the new code's within 10 ns of a code change | ≤ 10 ns | 4.474 ns | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
-| project | the model's first CLK_OUT edge after EN rises and its last edge after EN falls, against the transistors, at codes 0, 63 and 31 | ≤ 0.1 ns | 0.0604 ns | ss_hot, 5 runs | model against the extracted ring core and stage chain | met |
+| project | largest count error of the four full measurements of the entry-phase sequence | ≤ 1 counts | 0.8646 counts | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| project | CLK_OUT at code 63 stays under the counter's 700 MHz timing | ≤ 680 MHz | 603.3 MHz | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
+| project | the steps 15->16 and 31->32 stay positive over 30 mismatch samples | ≥ 0 % | 1.462 % | ff_cold sample 26, 150 runs | extracted ring core, schematic clock path | met |
+| project | EN falling or rising at eight ring phases cuts no pulse of CLK_OUT or CKDIV below 40 % of the CLK_OUT period | ≥ 40 % | 46.77 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
+| project | real-number model frequency against the transistors at typical, worst of all 64 codes | ≤ 3 % | 1.525 % | tt | model against the extracted ring core and stage chain | met |
+| project | any ring period after a code change stays within 5 % of the interval between the old and new code's periods | ≤ 5 % | 2.644 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
+| project | every ring period is within 0.1 % of the new code's within 10 ns of a code change | ≤ 10 ns | 5.658 ns | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
+| project | the model's first CLK_OUT edge after EN rises and its last edge after EN falls, against the transistors, at codes 0, 63 and 31 | ≤ 0.1 ns | 0.0394 ns | ss_cold, 5 runs | model against the extracted ring core and stage chain | met |
+| project | the carries 7->8, 23->24, 39->40, 47->48 and 55->56 stay positive over 30 mismatch samples, each code held past its settling plus 10 periods | ≥ 0 % | 0.306 % | ff_cold sample 26, 30 runs | extracted ring core, schematic clock buffer on its tap | met |
 
 ### 4.1 Frequency against code
 
@@ -103,7 +107,7 @@ frequency from its tables (dashed). The extracted curves are from the sweep's ta
 ![frequency against code](plots/frequency.png)
 
 The step from each code to the next is shown below from the same sweep. S2 requires every step to lie between
-0 and 4 %; the worst step is 3.895 % (ff_cold) and the smallest 0.09643 %
+0 and 4 %; the worst step is 3.766 % (ss_hot) and the smallest 0.4745 %
 (ff_cold).
 
 ![step against code](plots/steps.png)
@@ -111,25 +115,25 @@ The step from each code to the next is shown below from the same sweep. S2 requi
 ### 4.2 Start-up
 
 The figure below shows each CLK_OUT period against the final period after EN rises in 100 ps at tt, code 31
-(python3 scripts/datasheet.py --startup build/typ (make typ CODE=31, startup bench at tt; EN rises at 2 ns)). The first whole period begins 2.79 ns after EN and lasts 3.325 ns. S3
+(python3 scripts/datasheet.py --startup build/typ (make typ CODE=31, startup bench at tt; EN rises at 2 ns)). The first whole period begins 2.83 ns after EN and lasts 3.355 ns. S3
 judges the periods that begin 20 ns or more after EN (vertical line); its worst error over codes 0, 31 and 63
-at every corner is 0.01938 % (ff_hot code=63).
+at every corner is 0.0607 % (ff_hot code=31).
 
 ![start-up](plots/startup.png)
 
 ### 4.3 Stop, code changes and supply
 
 EN falling stops the outputs at the end of a whole pulse: the shortest CLK_OUT or CKDIV pulse over EN edges at
-eight phases is 47.2 % of the period (ss_cold). After a code change the period stays
-within the two codes' interval to 2.299 % and settles to 0.1 % in 4.474 ns.
-The supply power at the code nearest 480 MHz is 199.5 uW at tt (S4), and the disabled supply current
-182.6 nA at worst (ff_hot, S5).
+eight phases is 46.77 % of the period (ss_cold). After a code change the period stays
+within the two codes' interval to 2.644 % and settles to 0.1 % in 5.658 ns.
+The supply power at the code nearest 480 MHz is 197.4 uW at tt (S4), and the disabled supply current
+184.6 nA at worst (ff_hot, S5).
 
 ## 5 Test mode
 
 With TM = 1 the counter counts CKDIV edges over eight REF_CLK cycles and holds the result in COUNT after TM
 falls; RST_N clears it. The count against the frequency measured from the same run's waveform (whole circuit in
-ngspice, counter RTL through d_cosim, codes 0 and 63) is within 0.822 counts at every corner (S6). The
+ngspice, counter RTL through d_cosim, codes 0 and 63) is within 0.8762 counts at every corner (S6). The
 counter's own bench (RTL, clocked by the model) reports 0 failures and
 0 bits still unknown after reset (S8). Routed by the kit's stock OpenROAD flow and timed at
 700 MHz at the slow and fast Liberty corners with a 5 % derate, its worst setup slack is 0.0927 ns,
@@ -144,18 +148,18 @@ the next stage's input); the clock buffer's rise and fall delays are taken at ea
 cycle after EN is longer than the settled ones, since the code lines come up with the enable: the tables carry
 that excess at each code, from a start replica on a ring core of its own (benches/stage_start.sp). EN is taken
 by the model's latch as by the macro's. Against the extracted ring over
-all 64 codes its frequency is within 0.6937 % at every corner (S7), and its first edge and stop after EN
-within 0.0604 ns.
+all 64 codes its frequency is within 1.765 % at every corner (S7), and its first edge and stop after EN
+within 0.0394 ns.
 
 ## 7 Layout
 
 The ring core and the open stage chain are drawn by layout/ring_core.py and pass the kit's DRC, LVS and
-extraction in their own sign-off (the CI run of commit "Flow on the kit's own routing tracks" (bash .ci/run on a fresh clone, empty HOME; 1664 s, 10,287 CPU-seconds on 8 cores; both sign-offs SIGNOFF PASS)). The core's rows there are listed below.
+extraction in their own sign-off (the CI run of commit "CI's time: ends, carries, startup and codestep at reltol 1e-3 ..." (39a59e1; bash .ci/run on a fresh clone, empty HOME; 1748 s, 9,696 CPU-seconds on 8 cores; all three sign-offs SIGNOFF PASS)). The core's rows there are listed below.
 
 | id | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|---|
-| project | Ring frequency of the extracted core alone at code 63, TAP loaded by the clock buffer's gate | ≥ 520 MHz | 545 MHz | ss_hot, 3 runs | extracted ring core alone | met |
-| project | Sum of the five ring positions' rise and fall delays in the extracted stage chain at code 63, Y4 loaded by the clock buffer's gate | ≤ 1923 ps | 1837 ps | ss_hot, 3 runs | extracted stage chain | met |
+| project | Ring frequency of the extracted core alone at code 63, TAP loaded by the clock buffer's gate | ≥ 520 MHz | 539.4 MHz | ss_hot, 3 runs | extracted ring core alone | met |
+| project | Sum of the five ring positions' rise and fall delays in the extracted stage chain at code 63, Y4 loaded by the clock buffer's gate | ≤ 1923 ps | 1857 ps | ss_hot, 3 runs | extracted stage chain | met |
 
 ![layout](plots/layout.png)
 
@@ -165,10 +169,10 @@ The rows below are open in signoff/pending, each with its reason.
 
 | key | reason |
 |---|---|
-| `vp_a_wiring` | a budget, not a specification row: the drawn core puts 2.0-2.1 fF of wiring on each stage's VP and 1.5 fF on each A (the NAND's 2.9 fF), against at most 1 fF; the stage inverters were widened to win back the range it costs. Four recorded attempts (design failures, "Drawn core"): 11-12.5 fF, 3.0-3.7 fF, 1.6 and 1.4 fF in a stage alone, 2.0-2.25 and 1.6 fF in the column; best 2.0-2.1 and 1.5 fF |
-| `ring_hops` | out of reach by analysis: the column's ring hops are 14.3, 14.3, 7.9, 15.3 and 9.1 um (an odd number of stages in one column cannot have five equal hops); extracted ring nodes 6.1-6.9 fF |
-| `k_tracking` | K was not made to track the LSB over corners: the first step 0->1 is the largest step at tt and ff_cold, 3.81 % at tt and 3.90 % at ff_cold (sweep, extracted core) against the 3.8 % budget; S2's 4 % holds. Three recorded attempts (design failures, "Ring core"): K = 24 (first step 4.2 %), long upper header bits (tracking inverted), bits 3-5 binary at tt (4.29 % at ss_hot); best the present 3.90 % |
-| `fs_crossing` | outside the locked corners and CI; not attempted apart from k_tracking: S2 misses at the fs crossing at 1.32 V and 0 C (signoff/crossings.toml, sweep, extracted core): the step 47->48 is -0.074 % and the first step 0->1 is 4.16 %; the header's always-on device and its short bit 4 shift against its long low bits where the PMOS is slow. The locked corners all hold; the fix is the K tracking above, in the header |
-| `idle_budget` | a budget, not a specification row, not attempted beyond the sizing: 182.6 nA disabled current at ff_hot (S5: 200 nA) against the 160 nA budget; the wider stage inverters leak more |
-| `power_budget` | a budget, not a specification row, not attempted beyond the sizing: 199.5 uW at tt at the code nearest 480 MHz (S4: 200 uW) against the 185 uW budget; ring core 148 uW, output driver 34 uW, clock buffer 10 uW, divider 8 uW (block supplies at code 18, tt) |
+| `vp_a_wiring` | a budget, not a specification row: the redrawn core puts 1.92-2.04 fF of wiring on each stage's VP and 1.83-1.84 fF on each A (the NAND's VP 3.04 fF and AF 3.44 fF) against at most 1 fF (signoff extract signoff/ring_core.toml ring_core). Six recorded attempts (design failures, "Drawn core" and "Redrawn core"): 11-12.5 fF, 3.0-3.7 fF, 1.6 and 1.4 fF in a stage alone, 2.0-2.25 and 1.6 fF in the column, 1.74-1.85 and 1.62 fF with uniform rows and dummies, 1.92-2.04 and 1.83 fF with the charge-balance capacitors in the rows; best 1.74-1.85 and 1.62 fF, without the capacitors |
+| `ring_hops` | out of reach by analysis: the column's ring hops are 14.3, 14.3, 7.9, 15.3 and 9.1 um (an odd number of stages in one column cannot have five equal hops); extracted ring nodes 6.0-7.4 fF |
+| `s1_margin` | a budget, not a specification row: the worst of 30 mismatch samples at code 63 is 529.5 MHz at ss_hot (S1: at least 520 MHz; budget at least 536), and at code 0 422.7 MHz at ff_cold (S1: at most 440; budget at most 427; the CI run named in the README): the worst-sample ratio 1.253 is under the 1.2553 that both budgets need. Three recorded attempts (design failures, "Networks that track" and "Redrawn core"): the networks that track lost 0.6 % of the ratio, the redrawn rows 1.3 % at code 63, and shortening every switch by about 2 % centred the range (f63 529.9 -> 534.2 MHz nominal at ss_hot) with the largest step at ss_hot at 3.77 %, against the 3.8 % budget; best the present figures |
+| `step_budget` | a budget, not a specification row: the smallest step at fs, 1.32 V, 0 C is 0.327 % (47->48; make crossings, sweep, extracted core) against the 0.4 % budget; S2's limit of 0 and the locked corners' budget hold (smallest 0.474 % at ff_cold in the CI run named in the README). Five recorded attempts on the networks (design failures, "Networks that track"); best 0.327 % |
+| `idle_budget` | a budget, not a specification row, not attempted beyond the sizing: 184.6 nA disabled current at ff_hot (the CI run named in the README) (S5: 200 nA) against the 180 nA budget; the charge-balance capacitors stay inverted while the macro is off and add about 3 nA |
+| `power_budget` | a budget, not a specification row: 197.4 uW at tt at the code nearest 480 MHz (S4: 200 uW) against the 195 uW budget, with the clock path's wire loads at their 0.2 fF/um estimate. At three times that estimate, the drawn core's ratio, S4 read 211.7 uW and resizing the clock path brought it to 206.8-208.9 uW (three recorded attempts, design failures, "Clock path against its re-estimated wire loads"): the loads that no sizing changes come to about 191 uW, so the configuration keeps the 1x estimates until the clock path is drawn and S4 can be closed against its real wiring |
 | `outdrv_edge` | a budget, not a specification row, not attempted beyond the sizing: CLK_OUT's 10-90 % rise at ss_hot is about 300 ps against the ~150 ps aim (power against edge in analog/outdrv.spice) |

@@ -452,3 +452,13 @@ block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with 
 - **The configuration keeps the clock path's wire loads at their 0.2 fF/um estimate** until the clock path is drawn:
   with three times that estimate S4 is out of reach by resizing (above), and the halved divider alone is taken. With
   the 1x estimates S4 reads 197.4 uW at tt on the centred networks.
+
+## CI's time with the networks that track and the carries bench (`.ci/run`)
+
+- **The first CI run with the carries bench took 2061 s and 12,209 CPU-seconds** (fresh clone of commit "The model's
+  planted chain fault rewritten ...", every sign-off PASS), over the 10,800 CPU-s that a 2-core machine allows: the
+  carries bench's 30 samples took 2,434 CPU-s, and every bench ran 15-60 % slower than in the README's earlier run
+  with all eight cores busy (codestep, pnoise and flow, which did not change, took 549, 300 and 286 CPU-s against 414,
+  190 and 157). Fixed by reltol 1e-3 in ends, carries, startup and codestep, 20 ps steps in the model's macro sweep,
+  TM falling 15 ns sooner in testmode, and the carries bench on the ring core alone with the macro's load on its
+  tap, each checked against the run it replaced (its deck's comment).

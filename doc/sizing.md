@@ -8,44 +8,54 @@ the clock buffer, enable latch, divider and output driver are still schematics w
 
 ## 1. Frequency plan at the five corners
 
-Run: `signoff sim signoff/silringclockgen.toml sweep --samples 0` on commit "Networks: the switches and the footer's
-always-on device about 2 % shorter ...", extracted, no mismatch. `scripts/freq.py sweep` fits each corner's 64
-periods to T = a + b / (K + code) (F = a / T(63)) and prints K, F, every carry of bits 3-5 and the spread of each
-code's measured periods (the largest over the 64 codes).
+Run: `make sweep` on commit "CI's time: ends, carries, startup and codestep at reltol 1e-3 ..." (`signoff sim
+signoff/silringclockgen.toml sweep --samples 0`), extracted, no mismatch; the curves are in `doc/plots/sweep.png`
+and every code in `doc/plots/sweep.csv`. `scripts/freq.py sweep` fits each corner's 64 periods to
+T = a + b / (K + code) (F = a / T(63)) and prints K, F, every carry of bits 3-5 and the spread of each code's
+measured periods (the largest over the 64 codes).
 
 | corner | f0 (MHz) | f63 (MHz) | range f63/f0 | first step (%) | smallest step (%) | largest step (%) | K (fit) | F at 63 (fit) | fit rms | spread of a code's periods |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 298.6 | 849.3 | 2.844 | 3.59 | 0.581 (55->56) | 3.594 (0->1) | 25.45 | 25.1 % | 0.29 % | 0.037 % |
-| ss_hot | 192.1 | 534.3 | 2.781 | 3.24 | 0.733 (59->60) | 3.768 (31->32) | 26.45 | 23.4 % | 0.54 % | 0.021 % |
-| ss_cold | 198.4 | 566.6 | 2.856 | 3.66 | 0.736 (59->60) | 3.662 (0->1) | 24.95 | 25.5 % | 0.37 % | 0.024 % |
-| ff_cold | 418.3 | 1210.5 | 2.894 | 3.69 | 0.490 (47->48) | 3.687 (0->1) | 25.45 | 23.3 % | 0.32 % | 0.087 % |
-| ff_hot | 372.8 | 1069.6 | 2.869 | 3.34 | 0.717 (47->48) | 3.338 (0->1) | 26.85 | 19.3 % | 0.37 % | 0.067 % |
+| tt | 298.6 | 849.3 | 2.844 | 3.59 | 0.581 (55->56) | 3.595 (0->1) | 25.45 | 25.1 % | 0.29 % | 0.063 % |
+| ss_hot | 192.1 | 534.2 | 2.781 | 3.23 | 0.725 (59->60) | 3.766 (31->32) | 26.45 | 23.4 % | 0.54 % | 0.014 % |
+| ss_cold | 198.4 | 566.6 | 2.856 | 3.66 | 0.734 (59->60) | 3.662 (0->1) | 24.95 | 25.5 % | 0.37 % | 0.021 % |
+| ff_cold | 418.3 | 1210.5 | 2.894 | 3.69 | 0.474 (55->56) | 3.686 (0->1) | 25.45 | 23.3 % | 0.32 % | 0.065 % |
+| ff_hot | 372.8 | 1069.5 | 2.869 | 3.34 | 0.731 (55->56) | 3.339 (0->1) | 26.85 | 19.3 % | 0.37 % | 0.108 % |
 
-S = f(ff_cold) / f(ss_hot): 2.177 at code 0, 2.266 at code 63.
+S = f(ff_cold) / f(ss_hot): 2.178 at code 0, 2.266 at code 63.
 
-Every step lies between 0.49 % and 3.77 % at the five corners, inside the budget of 0.4 % to 3.8 %. The sawtooth of
+Every step lies between 0.47 % and 3.77 % at the five corners, inside the budget of 0.4 % to 3.8 %. The sawtooth of
 the earlier networks is gone: bit 0's channel charge is balanced by a gate capacitor on VP and A that is inverted
-while bit 0 is off, so bit 0 weighs its share at every code, and the carries at high codes stay above 0.48 %
+while bit 0 is off, so bit 0 weighs its share at every code, and the carries at high codes stay above 0.47 %
 (design failures, "Networks that track"). K still runs from 24.95 to 26.85 over the corners; the largest step moved
 from 0->1 to 31->32 at ss_hot when the switches were shortened to centre the range (section 2). The largest spread of
-a code's measured periods, 0.087 % at ff_cold, is a fifth of the smallest step there.
+a code's measured periods, 0.108 % at ff_hot, is a seventh of the smallest step there. The step against code at
+every corner and at the four sf and fs crossings is in `doc/plots/steps_corners.png` (make steps_plot, from this run
+and the run of section 5).
+
+![steps](plots/steps_corners.png)
 
 ## 2. Coverage margins under mismatch
 
 Run: the CI run named in the README (`signoff run signoff/silringclockgen.toml`, `ends` with 30 fixed-seed
-mismatch samples at every corner, extracted core). The margin is the distance from the limit as a share of it.
+mismatch samples at every corner, extracted core). The margin is the distance from the limit as a share of it; the
+worst sample's number is in brackets.
 
-| corner | f0 nominal (MHz) | f0, worst sample | margin to 440 MHz | f63 nominal (MHz) | f63, worst sample | margin to 520 MHz | smallest carry step |
+| corner | f0 nominal (MHz) | f0, worst sample | margin to 440 MHz | f63 nominal (MHz) | f63, worst sample | margin to 520 MHz | smallest carry 15->16, 31->32 |
 |---|---|---|---|---|---|---|---|
-| tt | 299.1 | 302.6 | 31.2 % | 858.8 | 854.1 | 64.3 % | 1.61 % |
-| ss_hot | 192.4 | 194.7 | 55.8 % | 540.1 | 537.0 | 3.3 % | 2.82 % |
-| ss_cold | 199.0 | 201.3 | 54.3 % | 572.9 | 569.4 | 9.5 % | 2.42 % |
-| ff_cold | 420.0 | 424.7 | 3.5 % | 1224.5 | 1217.2 | 134.1 % | 1.26 % |
-| ff_hot | 374.8 | 378.8 | 13.9 % | 1082.5 | 1076.1 | 106.9 % | 1.94 % |
+| tt | 298.6 | 301.8 (27) | 31.4 % | 848.4 | 842.0 (10) | 61.9 % | 1.79 % |
+| ss_hot | 192.1 | 194.2 (27) | 55.9 % | 534.2 | 529.5 (8) | 1.8 % | 3.18 % |
+| ss_cold | 198.4 | 200.6 (27) | 54.4 % | 566.6 | 561.3 (8) | 7.9 % | 2.42 % |
+| ff_cold | 418.2 | 422.7 (27) | 3.9 % | 1206.6 | 1197.4 (10) | 130.3 % | 1.46 % |
+| ff_hot | 372.7 | 376.8 (27) | 14.4 % | 1067.1 | 1059.3 (10) | 103.7 % | 2.12 % |
 
-Both ends keep at least 3 % under mismatch: 3.5 % at ff_cold, code 0 (sample 27) and 3.3 % at ss_hot, code 63
-(sample 11). The worst-sample ratio f63(ss_hot) / f0(ff_cold) is 537.0 / 424.7 = 1.265, against the budget of
-1.255. Mismatch moves f0 at ff_cold up by 1.1 % at most and f63 at ss_hot down by 0.6 %.
+S1 holds at every corner and sample, with 3.9 % at ff_cold, code 0, and 1.8 % at ss_hot, code 63. The worst-sample
+ratio f63(ss_hot) / f0(ff_cold) is 529.5 / 422.7 = 1.253, under the 1.255 that both 3 % margins need (budget 536 and
+427 MHz; `signoff/pending`, s1_margin): the networks that track lost 0.6 % of it, the redrawn rows 1.3 % at code 63,
+and shortening every switch by about 2 % moved the range up by 0.8 % at code 63 and 0.2 % at code 0, which is as
+far as the largest step at ss_hot (3.77 %, 31->32) allows under its 3.8 % budget. The carries bench's five carries
+(7->8, 23->24, 39->40, 47->48 and 55->56) stay positive in all 30 samples at ff_cold, the worst 0.306 % (sample 26;
+project row carries_mismatch, on the ring core with the macro's load on its tap).
 
 ## 3. Range lost to the drawing, and regained
 
@@ -186,19 +196,62 @@ bit 0; the networks that track hold there.
 
 ## 6. Phase-noise estimate
 
-Run: the CI run's `pnoise` bench (tt, code 31, extracted core; `scripts/pnoise.py`): -101.68 dBc/Hz at 1 MHz
-from a 602.0 MHz ring at 247.6 uW. The inverter-ring bound 10 log(7.33 kT/P (f0/df)^2) at that power is
--103.52 dBc/Hz, so the estimate sits 1.8 dB above it. Of the estimate, the footer networks give 66.0 %, the header
-networks 21.9 %, the stage inverters (P1, N2, N1) 7.6 %, the NAND's own devices 4.5 % and the clock buffer's
-input under 0.05 %. The flicker share at 1 MHz rounds to 0.00 %: in this estimate each node's noise at 1 MHz is
-below its noise at f0, so only the white part counts. The estimate takes each stage as noisy at every phase,
-so it errs high; it keeps 13.7 dB to the stretch row's -88 dBc/Hz.
+Run: the CI run's `pnoise` bench (tt, code 31, extracted core; `scripts/pnoise.py`), which prints -101.8 dBc/Hz at
+1 MHz. This figure is not an estimate of the running ring. The script's `.op` and `.noise` decks drive EN with a
+PWL source whose DC value is 0 V, so the frozen operating point is the stopped ring with ENL low and every code
+switch off; its flicker share prints 0 % because the excess is clipped at zero, one node is held at a time while
+the other four stages stay an open chain, and the bound uses the whole macro's power (read from the script; it was
+not rerun with other settings here). The estimate is rebuilt on the running ring, with every ring node held at once
+and the flicker term unclipped, in the next step; until then the stretch row prints the old figure.
 
 ## 7. Disabled current, start-up and the budgets
 
-The CI run gives the disabled current at ff_hot as 182.6 nA (S5: 200 nA), above the 160 nA budget: the wider stage
-inverters leak more, and the enable latch adds about 9 nA. Start-up holds within 0.0031 % from 20 ns on at every
-corner and code (S3: 1 %); the first CLK_OUT edge comes at most 6.75 ns after EN (code 0, slow corners). Power at
-tt is 199.55 uW at code 18 against S4's 200 uW and the 185 uW budget; with a supply a block (scratch deck, code 18,
-tt), the ring core takes 148 uW, the output driver 34 uW, the clock buffer 10 uW, the divider 8 uW and the enable
-latch 1 uW.
+The CI run named in the README gives the disabled current at ff_hot as 184.6 nA (S5: 200 nA), above the 180 nA
+budget: the wider stage inverters leak more, the enable latch adds about 9 nA, and the charge-balance capacitors,
+inverted while the macro is off, about 3 nA. Start-up holds within 0.061 % from 20 ns on at every corner and code
+(S3: 1 %; 40 ps steps up to code 31). Power at tt is 197.4 uW at code 18 against S4's 200 uW and the 195 uW budget,
+with the clock path's wire loads at their 0.2 fF/um estimate. At three times that estimate S4 reads 206.8-211.7 uW
+and TAP's 4 fF more slows the ring by 2.1 % at both ends, which would put f63 at ss_hot under S1 in the worst
+sample: the loads stay at 1x in the configuration until the clock path is drawn (design failures, "Clock path
+against its re-estimated wire loads").
+
+## 8. Run time of the benches
+
+CI must end inside 30 minutes on 8 cores and under 10,800 CPU-seconds, aiming at 10,000, so that a 2-core machine
+ends inside 120 minutes. The first CI run with the networks that track and the carries bench (commit "The model's
+planted chain fault rewritten ...") took 2061 s and 12,209 CPU-seconds; the CI run named in the README, after the
+changes below, 1748 s and 9,696. CPU-seconds of each bench from its run folders (first to last file of each run, one
+thread a run, all eight cores busy; the model bench runs two decks at once, so its figure is below its CPU time):
+
+| bench | runs | first CI run | CI run of the README | budget |
+|---|---|---|---|---|
+| `ends` | 155 | 2906 | 2184 | 2800 |
+| `carries` | 30 | 2434 | 1538 | 1200 |
+| `model` | 5 | 1504 | 1121 | 1100 |
+| `testmode` | 10 | 986 | 890 | 900 with tmseq |
+| `sweep` | 5 | 782 | 679 | 1100 |
+| `startup` | 15 | 717 | 578 | 400 |
+| `codestep` | 5 | 549 | 490 | 450 |
+| `enstop` | 5 | 371 | 354 | 350 with its fault |
+| `tmseq` | 1 | 330 | 265 | with testmode |
+| `flow` | 1 | 286 | 244 | 650 with the rest |
+| `pnoise` | 1 | 300 | 210 | 300 |
+| `idle` | 5 | 102 | 94 | with flow |
+| `logic` | 1 | 8 | 7 | with flow |
+
+Each shortened bench was checked once against the run it replaces, and its deck says how:
+- `ends`: three periods a state, all measured, since the first whole period after a change is within 0.01 % of
+  those that follow (f0 and f63 within 0.01 %, carries within 0.03 % of four periods a state); 20 ps steps (f0 and
+  f63 within 0.05 % of 10 ps); reltol 1e-3 (f0, the carries and f63 at ss_hot within 0.025 %; f63 and f_out63 at
+  ff_cold 0.34 % low, 11 % inside f_out63's 680 MHz).
+- `sweep`: three periods a code and 20 ps steps (at ss_hot the smallest and largest step within 0.002 % of four
+  periods at 10 ps).
+- `startup`: 202 ns after EN (the definition asks 200), 40 ps steps up to code 31 (max_err_pct 0.0028-0.042 % against
+  0.0007-0.0021 % at 10 ps; make typ keeps 10 ps for its frequency), reltol 1e-3.
+- `testmode` and `tmseq`: 40 ps steps up to code 31 (count error within 0.006 of 10 ps at code 0, ss_hot); TM falls
+  15 ns sooner, 10 ns after the latest DONE. The counter's window and synchronisers set the rest of the run.
+- `carries`: the five carries that `ends` does not hold, twelve periods a code with the last ten measured, reltol
+  1e-3, on the ring core alone with the macro's load on its tap (every carry within 0.002 % of the whole macro).
+- `codestep`: reltol 1e-3 (overshoot 1.381 against 1.385 %, settling 5.66 ns as before, ss_hot).
+- `model`: the macro's sweep at 20 ps steps (err_pct within 0.17 % and edge_err_ns within 0.005 ns of 10 ps), and
+  its planted fault aimed at the row model_typ at tt alone.
