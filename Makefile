@@ -13,6 +13,15 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
+# The Python packages that the scripts, the layout script and the tests import, from the one list that
+# .ci/run installs too; every target that runs Python depends on this stamp, so that a fresh machine with
+# the kit, signoff and the EDA tools needs no other set-up.
+PYDEPS := build/python.stamp
+$(PYDEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
+
 .PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
@@ -23,17 +32,17 @@ args:
 # The whole macro at 1.2 V and 27 C: frequency, supply current and start-up time (the startup bench). Every
 # bench simulates the drawn ring core from its extracted layout, so the GDS comes first. Steps of 10 ps, for
 # a frequency within 0.1 % (the bench takes 20-40 ps, which S3 allows).
-typ: args gds
+typ: args gds $(PYDEPS)
 	$(SIM) startup --corner tt --samples 0 --at code=$(CODE) --at tstep=10e-12 --out build/typ
 
 # All 64 codes at every corner; a CSV and a PNG of frequency against code.
-sweep: gds
+sweep: gds $(PYDEPS)
 	$(SIM) sweep --samples 0 --out build/sweep
 	set -o pipefail; $(PYTHON) scripts/plot_sweep.py build/sweep doc/plots/sweep.png doc/plots/sweep.csv | tee build/sweep_plan.md
 
 # The step against code at the five corners and the four sf and fs crossings, in one plot, from the runs of
 # make sweep and make crossings (run both first).
-steps_plot:
+steps_plot: $(PYDEPS)
 	$(PYTHON) scripts/plot_sweep.py build/sweep doc/plots/sweep.png doc/plots/sweep.csv build/crossings doc/plots/steps_corners.png
 
 # The counter's d_cosim image: Icarus, loaded by ngspice's ivlng.
@@ -44,7 +53,7 @@ build/tm_counter.vvp: rtl/tm_counter.sv rtl/tm_counter_cosim.sv
 # The counter against the transistors at 1.2 V, 27 C, in ngspice with d_cosim. TM = 1: one measurement,
 # count, f_mhz and count_err. TM = 0: TM held low while the macro runs; there is no count to judge, so the
 # target passes only when the run printed DONE low throughout (done_max = 0) and no error.
-testmode: args build/tm_counter.vvp gds
+testmode: args build/tm_counter.vvp gds $(PYDEPS)
 ifeq ($(TM),1)
 	$(SIM) testmode --corner tt --samples 0 --at code=$(CODE) --at tm=1 --out build/testmode
 else
@@ -55,7 +64,7 @@ else
 endif
 
 # The counter entered at four CKDIV phases and aborted in mid-window, at 1.2 V, 27 C.
-tmseq: build/tm_counter.vvp gds
+tmseq: build/tm_counter.vvp gds $(PYDEPS)
 	$(SIM) tmseq --corner tt --samples 0 --out build/tmseq
 
 # The counter through the kit's stock OpenROAD flow at 700 MHz, timed at the slow and fast corners.
@@ -64,7 +73,7 @@ flow:
 
 # pytest, the drawn core and its own sign-off, the macro's sign-off, the sweep at the crossing fs, 1.32 V, 0 C
 # (signoff/crossings.toml), then what is still open.
-test: build/tm_counter.vvp gds
+test: build/tm_counter.vvp gds $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/ring_core.gds --top ring_core
 	$(PYTHON) layout/rules.py build/stage_chain.gds --top stage_chain
@@ -83,7 +92,7 @@ test: build/tm_counter.vvp gds
 CROSS_CORNERS := sf_low_hot sf_high_cold fs_low_hot fs_high_cold ff_low_hot ss_high_cold
 CROSS_SWEEP := sf_low_hot sf_high_cold fs_low_hot fs_high_cold
 CROSS_BENCHES := ends startup idle codestep enstop
-crossings: gds
+crossings: gds $(PYDEPS)
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES) sweep; do \
@@ -99,7 +108,7 @@ crossings: gds
 # Every carry at every locked corner under mismatch: the carries bench with its 30 fixed-seed samples at each of the
 # five corners (150 runs), and the worst (smallest) sample of each figure to build/carries_all.md. Give the cores
 # the machine can spare: make carries_all JOBS=8.
-carries_all: gds
+carries_all: gds $(PYDEPS)
 	rm -rf build/carries_all
 	@mkdir -p build/carries_all
 	for corner in $(CORNERS); do \
@@ -115,7 +124,7 @@ carries_all: gds
 DRAWN := ring_core stage_chain
 CELL_BLOCKS := nand_en dcell header footer codein codeinv
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-build/ring_core.gds build/stage_chain.gds &: layout/ring_core.py $(DRAWN:%=analog/%.spice) $(CELL_BLOCKS:%=analog/%.spice)
+build/ring_core.gds build/stage_chain.gds &: layout/ring_core.py $(DRAWN:%=analog/%.spice) $(CELL_BLOCKS:%=analog/%.spice) | $(PYDEPS)
 	@mkdir -p build
 	$(PYTHON) layout/ring_core.py --out build/ring_core.gds --chain-out build/stage_chain.gds
 
@@ -145,7 +154,7 @@ layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%.cdl)
 # The stage chain, the enable replica and the start replica at every corner, and the model's table of each from them
 # (model/tables/CORNER.tbl, committed with this target).
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-model: gds
+model: gds $(PYDEPS)
 	rm -rf build/model build/model_enable build/model_start
 	$(SIM) stage --samples 0 -j 2 --out build/model
 	$(SIM) stage_enable --samples 0 -j 2 --out build/model_enable
@@ -158,13 +167,13 @@ model: gds
 	done
 
 # The datasheet's layout figure: both drawn cells side by side, at one scale.
-layout_plot: $(DRAWN:%=build/%.gds)
+layout_plot: $(DRAWN:%=build/%.gds) $(PYDEPS)
 	$(PYTHON) scripts/plot_layout.py doc/plots/layout.png $(foreach cell,$(DRAWN),build/$(cell).gds:$(cell))
 
 # The datasheet (doc/datasheet.md), its curves and the README's table of results, from the recorded run in
 # doc/runs/, the sweep's table and the model's tables. After a whole sign-off run, record it first:
 #   python3 scripts/datasheet.py --record . --run "the CI run of commit ..."
-datasheet:
+datasheet: $(PYDEPS)
 	$(PYTHON) scripts/datasheet.py
 
 clean:

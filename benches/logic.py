@@ -19,12 +19,22 @@ ROOT = Path(__file__).resolve().parents[1]
 COUNTER = ROOT / "rtl/tm_counter.sv"
 BENCH = ROOT / "benches/logic_tb.sv"
 RESET_BENCH = ROOT / "benches/logic_reset_tb.sv"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
 def fail(message):
     print(f"logic: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def kit_verilog():
+    """The kit's standard-cell Verilog, under $PDK_ROOT: the environment names the kit's place, never this script."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        fail("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    folder = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    if not folder.is_dir():
+        fail(f"the kit's standard-cell Verilog is not at {folder} (PDK_ROOT={root})")
+    return folder
 
 
 # ---- kit clock gate ------------------------------------------------------------------------
@@ -33,12 +43,13 @@ def kit_clock_gate(out):
 
     The kit's whole cell file draws Icarus 'sorry' messages for unrelated cells, so only the
     clock gate is taken from it."""
-    cells = (KIT_VERILOG / "sg13g2_stdcell.v").read_text()
-    udps = (KIT_VERILOG / "sg13g2_udp.v").read_text()
+    folder = kit_verilog()
+    cells = (folder / "sg13g2_stdcell.v").read_text()
+    udps = (folder / "sg13g2_udp.v").read_text()
     module = re.search(r"(?ms)^module sg13g2_lgcp_1 \(.*?^endmodule", cells)
     latch = re.search(r"(?ms)^primitive ihp_latch \(.*?^endprimitive", udps)
     if not module or not latch:
-        fail(f"sg13g2_lgcp_1 or ihp_latch not found under {KIT_VERILOG}")
+        fail(f"sg13g2_lgcp_1 or ihp_latch not found under {folder}")
     path = out / "sg13g2_lgcp_1.v"
     path.write_text("// taken unchanged from the kit's sg13g2_udp.v and sg13g2_stdcell.v by benches/logic.py\n"
                     "`timescale 1ns/10ps\n" + latch.group(0) + "\n\n" + module.group(0) + "\n")

@@ -25,7 +25,8 @@ import tempfile
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+# the environment names the kit's place (PDK_ROOT); without it main() stops with a message
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
 LIB = os.path.join(KIT, "models", "cornerMOSlv.lib")
 OSDI = os.path.join(KIT, "osdi", "psp103.osdi")
@@ -171,6 +172,8 @@ def main():
     for c in corners:
         if c not in CORNERS:
             sys.exit("gmid.py: unknown corner %s" % c)
+    if not PDK_ROOT:
+        sys.exit("gmid.py: PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
     if not os.path.exists(LIB):
         sys.exit("gmid.py: kit models not found at %s" % LIB)
     cmd = "python3 scripts/gmid.py" + ("" if args.corners == ",".join(CORNERS) else " --corners " + args.corners)

@@ -72,7 +72,8 @@ def test_wrapper_flags_unknown(tmp_path):
 def test_counter_synthesisable(tmp_path):
     """Yosys read_slang takes the counter as synthesisable RTL, the clock gate as the kit cell."""
     assert shutil.which("yosys"), "Yosys is not installed: the check cannot run"
-    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the check needs the kit's Liberty under it"
+    liberty = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     assert liberty.exists(), f"the kit's standard-cell Liberty is not at {liberty}"
     script = f"read_liberty -lib {liberty}; read_slang {COUNTER} --top tm_counter; synth -top tm_counter; stat"
     done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300, cwd=tmp_path)

@@ -143,6 +143,10 @@ How each bench was shortened, and checked against the run it replaced, is in `do
 
 ## On a fresh machine
 
+With the kit at `$PDK_ROOT/ihp-sg13g2`, signoff and the EDA tools below installed, and `PDK_ROOT` set, these two
+commands do their own set-up: each first installs the Python packages of `requirements.txt` (the list that CI
+installs too) into the `python3` on the path, once (`build/python.stamp`).
+
     make typ CODE=31     # the whole macro at 1.2 V, 27 C: frequency, supply current, start-up
     make test            # pytest, the drawn core's sign-off, the macro's sign-off, the crossing's sign-off, the open items (what CI runs)
 
@@ -167,9 +171,10 @@ the runs of `make sweep` and `make crossings`).
   `signoff run signoff/ring_core.toml` for the drawn core). Its last line is the verdict: only **SIGNOFF PASS**
   is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim), Yosys, KLayout with its Python module, Magic
-  and netgen (signoff's extraction), Python 3 with numpy, pytest, matplotlib and gdstk.
-- OpenROAD with the kit's stock flow at `$FLOW_HOME` (default `/opt/orfs/flow`), for the counter (`make flow`).
-- The kit at `$PDK_ROOT/ihp-sg13g2`.
+  and netgen (signoff's extraction), Python 3 with the packages of `requirements.txt` (numpy, matplotlib, pytest, gdstk), which `make` installs.
+- OpenROAD with the kit's stock flow at `$FLOW_HOME`, for the counter (`make flow`).
+- The kit at `$PDK_ROOT/ihp-sg13g2`: `PDK_ROOT` must be set (only CI's own script names a default place); a script
+  run without it stops with a message that says so.
 
 ## Tree
 
