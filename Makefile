@@ -22,7 +22,7 @@ $(PYDEPS): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	touch $@
 
-.PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
+.PHONY: pushing steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -118,6 +118,20 @@ carries_all: gds $(PYDEPS)
 	done
 	$(PYTHON) scripts/collect.py carries build/carries_all build/carries_all.md \
 	  --command "make carries_all: $(SIM) carries --corner CORNER --samples 30, extracted ring core"
+
+# Frequency pushing (%/V, 1.08-1.32 V at 27 C) and drift (%/C, 0-85 C at 1.2 V) at codes 0, 31 and 63, and CLK_OUT's
+# duty cycle at code 63, at the typical, slow and fast processes: the pushing bench (the ends bench's schedule at
+# reltol 1e-4) at the fifteen corners of benches/pushing.toml, a configuration run by hand, about 20 CPU-s a run.
+# Its figures gate nothing; the table goes to build/pushing.md (the datasheet's table). JOBS runs at once.
+PUSH_CORNERS := $(foreach p,tt ss ff,$(p)_1v08 $(p)_1v20 $(p)_1v32 $(p)_0c $(p)_85c)
+pushing: gds $(PYDEPS)
+	rm -rf build/pushing
+	@mkdir -p build/pushing
+	printf '%s\n' $(PUSH_CORNERS) | xargs -P $(JOBS) -I{} bash -c 'echo "signoff sim benches/pushing.toml pushing --corner {} --samples 0"; \
+	  signoff sim benches/pushing.toml pushing --corner {} --samples 0 -j 1 --out build/pushing/pushing@{} \
+	    > build/pushing/pushing@{}.log 2>&1; echo $$? > build/pushing/pushing@{}.rc'
+	$(PYTHON) scripts/collect.py pushing build/pushing build/pushing.md --config benches/pushing.toml \
+	  --command "make pushing: signoff sim benches/pushing.toml pushing --corner CORNER --samples 0, extracted ring core"
 
 # The drawn ring core and the open stage chain: one run of the gdstk script writes both GDS files,
 # which are never committed.

@@ -4,12 +4,15 @@
 # ==========================================================================================
 """Figures of hand runs of benches (signoff sim --out RUNS/BENCH@CORNER), as a Markdown table.
 
-    python3 scripts/collect.py crossings|carries RUNS OUT.md
+    python3 scripts/collect.py crossings|carries|pushing RUNS OUT.md
 
 A run's figures are the "name = number" lines of its post.log and run.log. A run that gave none of the figures
 its table needs is listed under the table as failed, with its exit status (BENCH@CORNER.rc) and first error line;
 the exit status is then 1, and 2 when RUNS cannot be read. The worst of the carries bench's figures is the
-smallest, as each is a step that must stay positive.
+smallest, as each is a step that must stay positive. The pushing table reads each run's waves (the pushing
+bench's ends.txt) through scripts/freq.py: the ring frequency at codes 0, 31 and 63 and CLK_OUT's duty cycle at
+code 63, then for each process pushing = (f(1.32 V) - f(1.08 V)) / f(1.2 V) / 0.24 V at 27 C and drift =
+(f(85 C) - f(0 C)) / f(27 C) / 85 C at 1.2 V, in % a volt and % a degree.
 """
 
 import argparse
@@ -17,6 +20,9 @@ import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from freq import FreqError, code_frequencies, pulse_widths, read_wrdata  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 ERROR = re.compile(r"error|failed|cannot|too few|freq\.py:", re.IGNORECASE)
@@ -92,7 +98,8 @@ def failure_lines(failed):
     lines = ["", "Runs that failed (no figure of the table):", ""]
     for run in failed:
         status = "no exit status recorded" if run.rc is None else f"exit status {run.rc}"
-        lines.append(f"- {run.bench} at {run.corner}: {status}; {first_error(run)}")
+        why = getattr(run, "why", None) or first_error(run)
+        lines.append(f"- {run.bench} at {run.corner}: {status}; {why}")
     return lines
 
 
@@ -157,17 +164,90 @@ def carries(runs):
     return rows + failure_lines(failed), failed
 
 
+PUSH_CODES = (0, 31, 63)
+
+
+def wave_figures(path, vdd):
+    """{code: f (Hz)} at codes 0, 31 and 63 and CLK_OUT's duty cycle (%) at code 63, from one pushing run's waves.
+
+    The duty cycle is the mean high time over the mean period of CLK_OUT's whole pulses inside the code-63 window
+    (after its first TAP period); at least one high and one low pulse must lie there."""
+    waves = read_wrdata(path, ["tap", "clk_out", "codemon"])
+    found = code_frequencies(waves, vdd)
+    missing = [code for code in PUSH_CODES if code not in found]
+    if missing:
+        raise FreqError(f"no settled stretch at code {missing[0]} in {path}")
+    t_first, t_last = found[63][2]
+    pulses = [(width, level) for width, start, level in pulse_widths(*waves["clk_out"], vdd)
+              if start >= t_first and start + width <= t_last]
+    high = [width for width, level in pulses if level == 1]
+    low = [width for width, level in pulses if level == 0]
+    if not high or not low or min(high + low) <= 0:
+        raise FreqError(f"no whole high and low pulse of CLK_OUT (or a runt) at code 63 in {path}")
+    mean_high, mean_low = sum(high) / len(high), sum(low) / len(low)
+    return {code: found[code][0] for code in PUSH_CODES}, 100 * mean_high / (mean_high + mean_low)
+
+
+def pushing(runs, config):
+    """(markdown, failed runs) of pushing and drift at each process, from runs pushing@CORNER of config's corners.
+
+    Each process needs its five points: 1.08, 1.2 and 1.32 V at 27 C, and 0 and 85 C at 1.2 V."""
+    corners = {corner["name"]: corner for corner in tomllib.loads(Path(config).read_text()).get("corner", [])}
+    if not corners:
+        raise CollectError(f"{config} names no corner")
+    found = read_runs(runs)
+    stray = sorted(stem for stem in found if found[stem].bench != "pushing" or found[stem].corner not in corners)
+    if stray:
+        raise CollectError(f"runs of no corner of {config}: {', '.join(stray)}")
+    failed, points, incomplete = [], {}, []
+    for stem, run in sorted(found.items()):
+        corner = corners[run.corner]
+        wave = run.folder / "spec" / "pushing" / run.corner / "ends.txt"
+        try:
+            if not wave.exists():
+                raise FreqError(f"{wave} is missing")
+            points[(corner["process"], float(corner["vdd"]), float(corner["temp"]))] = wave_figures(wave, corner["vdd"])
+        except FreqError as error:
+            run.why = str(error)
+            failed.append(run)
+    rows = ["| process | code | f at 1.2 V, 27 C (MHz) | pushing, 1.08-1.32 V (%/V) | drift, 0-85 C (%/C) |",
+            "|---|---|---|---|---|"]
+    duty_rows = ["| process | CLK_OUT duty cycle at code 63 (%), at 1.08 / 1.2 / 1.32 V (27 C) and 0 / 85 C (1.2 V) |",
+                 "|---|---|"]
+    for process in dict.fromkeys(corner["process"] for corner in corners.values()):
+        need = [(process, 1.08, 27.0), (process, 1.2, 27.0), (process, 1.32, 27.0), (process, 1.2, 0.0),
+                (process, 1.2, 85.0)]
+        absent = [point for point in need if point not in points]
+        if absent:
+            rows.append(f"| {process} | all | **failed: no figures at {absent[0][1]:g} V, {absent[0][2]:g} C** | | |")
+            incomplete.append(process)
+            continue
+        low, mid, high, cold, hot = (points[point] for point in need)
+        for code in PUSH_CODES:
+            f = mid[0][code]
+            push = (high[0][code] - low[0][code]) / f / 0.24 * 100
+            drift = (hot[0][code] - cold[0][code]) / f / 85 * 100
+            rows.append(f"| {process} | {code} | {f / 1e6:.1f} | {push:+.1f} | {drift:+.4f} |")
+        duty_rows.append(f"| {process} | " + " / ".join(f"{point[1]:.1f}" for point in (low, mid, high, cold, hot))
+                         + " |")
+    notes = [f"", f"Processes without all five points: {', '.join(incomplete)}."] if incomplete else []
+    return rows + [""] + duty_rows + failure_lines(failed) + notes, failed or incomplete
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("table", choices=["crossings", "carries"])
+    parser.add_argument("table", choices=["crossings", "carries", "pushing"])
     parser.add_argument("runs", help="the folder of the runs, BENCH@CORNER each")
     parser.add_argument("out", help="the Markdown file to write")
-    parser.add_argument("--config", default="signoff/crossings.toml", help="crossings: the corners' configuration")
+    parser.add_argument("--config", help="crossings, pushing: the corners' configuration (default "
+                        "signoff/crossings.toml and benches/pushing.toml)")
     parser.add_argument("--command", default="", help="the command that made the runs, for the table's first line")
     args = parser.parse_args(argv)
     try:
         if args.table == "crossings":
-            rows, failed = crossings(args.runs, args.config)
+            rows, failed = crossings(args.runs, args.config or "signoff/crossings.toml")
+        elif args.table == "pushing":
+            rows, failed = pushing(args.runs, args.config or "benches/pushing.toml")
         else:
             rows, failed = carries(args.runs)
     except (CollectError, OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,3 +103,74 @@ def test_garbled_figure_lines_are_not_figures(tmp_path):
     run(tmp_path, "carries", "tt", {"sample_0": ("step_15_16_pct = 0.8.1\nstep_31_32_pct = nan\n= 3\n", "")})
     rows, failed = collect.carries(tmp_path)
     assert len(failed) == 1 and "Runs that failed" in "\n".join(rows)
+
+
+# ---- pushing and drift -------------------------------------------------------------------------------------------
+sys.path.insert(0, str(ROOT / "tests"))
+from make_cases import ramps  # noqa: E402
+
+PUSH_CONFIG = ROOT / "benches" / "pushing.toml"
+
+
+def pushing_wave(path, f_by_code, vdd, duty=0.55, periods=8, edge=20e-12):
+    """The pushing bench's waves (tap, clk_out, codemon) at the corner's vdd: codes 0, 31 and 63 held `periods` ring
+    periods each, TAP at f_by_code[code], CLK_OUT at half its rate, high for `duty` of its own period."""
+    rises, changes, now = [], [], 1e-9
+    for code in (0, 31, 63):
+        changes.append((now + 150e-12 if rises else 0.0, code))
+        for _ in range(periods):
+            rises.append(now)
+            now += 1 / f_by_code[code]
+    rises.append(now)
+    tap_toggles = sorted(rises + [a + (b - a) / 2 for a, b in zip(rises, rises[1:])])
+    out_toggles = []
+    for a, b in zip(rises[::2], rises[2::2]):
+        out_toggles += [a + 100e-12, a + 100e-12 + duty * (b - a)]
+    t = np.unique(np.r_[0.0, [x + d for x in tap_toggles + out_toggles for d in (-edge / 2, edge / 2)],
+                        [when + d for when, _ in changes for d in (-1e-13, 0.0)], now + 1e-9])
+    code = np.zeros(len(t))
+    for start, value in changes:
+        code[t >= start] = value
+    swing = vdd / 1.2  # make_cases' ramps swing 1.2 V
+    columns = [(t, swing * ramps(t, tap_toggles, edge)), (t, swing * ramps(t, out_toggles, edge)), (t, code)]
+    path.parent.mkdir(parents=True)
+    np.savetxt(path, np.column_stack([part for pair in columns for part in pair]), fmt="%.9e")
+
+
+def test_pushing_and_drift_of_known_waves(tmp_path):
+    """Known answers: at tt each code moves by +12 % at 1.32 V and -12 % at 1.08 V (100 %/V), by +1.7 % at 0 C and
+    -1.7 % at 85 C (-0.04 %/C); at ss the supply moves it unequally, -15 % and +4 % (79.2 %/V). The duty cycle is 55 %."""
+    base = {0: 300e6, 31: 600e6, 63: 850e6}
+    scale = {("tt", "1v08"): 0.88, ("tt", "1v20"): 1.0, ("tt", "1v32"): 1.12, ("tt", "0c"): 1.017,
+             ("tt", "85c"): 0.983, ("ss", "1v08"): 0.85, ("ss", "1v20"): 1.0, ("ss", "1v32"): 1.04,
+             ("ss", "0c"): 1.0, ("ss", "85c"): 1.0}
+    vdd = {"1v08": 1.08, "1v32": 1.32}
+    for (process, point), factor in scale.items():
+        corner = f"{process}_{point}"
+        pushing_wave(tmp_path / f"pushing@{corner}" / "spec" / "pushing" / corner / "ends.txt",
+                     {code: f * factor for code, f in base.items()}, vdd.get(point, 1.2))
+        (tmp_path / f"pushing@{corner}.rc").write_text("0\n")
+        (tmp_path / f"pushing@{corner}.log").write_text("Not a sign-off.\n")
+    rows, failed = collect.pushing(tmp_path, PUSH_CONFIG)
+    text = "\n".join(rows)
+    assert "| tt | 31 | 600.0 | +100.0 | -0.0400 |" in text, text
+    assert "| ss | 63 | 850.0 | +79.2 | +0.0000 |" in text, text
+    assert "| tt | 55.0 / 55.0 / 55.0 / 55.0 / 55.0 |" in text, text
+    # ff was not run: its row says so, and the table fails
+    assert "| ff | all | **failed: no figures at 1.08 V, 27 C** |" in text, text
+    assert failed
+
+
+def test_pushing_run_without_waves_is_listed_as_failed(tmp_path):
+    (tmp_path / "pushing@tt_1v20").mkdir()
+    (tmp_path / "pushing@tt_1v20.rc").write_text("1\n")
+    (tmp_path / "pushing@tt_1v20.log").write_text("ERROR: ngspice stopped\n")
+    rows, failed = collect.pushing(tmp_path, PUSH_CONFIG)
+    assert [run.corner for run in failed if hasattr(run, "corner")] == ["tt_1v20"]
+    assert any("pushing at tt_1v20: exit status 1" in row and "is missing" in row for row in rows)
+
+
+def test_pushing_rejects_a_run_of_another_corner(tmp_path):
+    (tmp_path / "pushing@nokit_1v20").mkdir()
+    with pytest.raises(collect.CollectError):
+        collect.pushing(tmp_path, PUSH_CONFIG)
