@@ -129,6 +129,31 @@ within the two codes' interval to 2.644 % and settles to 0.1 % in 5.658 ns.
 The supply power at the code nearest 480 MHz is 197.4 uW at tt (S4), and the disabled supply current
 184.6 nA at worst (ff_hot, S5).
 
+### 4.4 Supply and temperature
+
+The ring frequency moves with the supply (pushing, over 1.08 to 1.32 V at 27 °C, against the frequency at 1.2 V)
+and with temperature (drift, over 0 to 85 °C at 1.2 V, against the frequency at 27 °C), at codes 0, 31 and 63 and
+each process, both devices alike; the second table gives CLK_OUT's duty cycle at code 63 at the same points. These
+figures gate nothing; a PLL's loop sizes its supply rejection on them. From make pushing JOBS=2 on commit dc2fe71 ("Pushing and drift: ..."), extracted ring core, schematic clock path; 15 runs, 225 CPU-seconds:
+
+| process | code | f at 1.2 V, 27 C (MHz) | pushing, 1.08-1.32 V (%/V) | drift, 0-85 C (%/C) |
+|---|---|---|---|---|
+| tt | 0 | 298.6 | +159.0 | -0.0973 |
+| tt | 31 | 595.7 | +161.2 | -0.1152 |
+| tt | 63 | 849.3 | +163.3 | -0.1087 |
+| ss | 0 | 253.8 | +188.4 | -0.0853 |
+| ss | 31 | 503.0 | +189.3 | -0.1088 |
+| ss | 63 | 716.3 | +189.2 | -0.1065 |
+| ff | 0 | 348.4 | +135.0 | -0.1122 |
+| ff | 31 | 697.4 | +136.5 | -0.1289 |
+| ff | 63 | 999.5 | +140.0 | -0.1202 |
+
+| process | CLK_OUT duty cycle at code 63 (%), at 1.08 / 1.2 / 1.32 V (27 C) and 0 / 85 C (1.2 V) |
+|---|---|
+| tt | 53.0 / 53.0 / 53.0 / 53.1 / 52.9 |
+| ss | 53.1 / 53.1 / 53.2 / 53.2 / 53.0 |
+| ff | 52.8 / 52.8 / 52.8 / 52.9 / 52.8 |
+
 ## 5 Test mode
 
 With TM = 1 the counter counts CKDIV edges over eight REF_CLK cycles and holds the result in COUNT after TM

@@ -255,3 +255,21 @@ Each shortened bench was checked once against the run it replaces, and its deck 
 - `codestep`: reltol 1e-3 (overshoot 1.381 against 1.385 %, settling 5.66 ns as before, ss_hot).
 - `model`: the macro's sweep at 20 ps steps (err_pct within 0.17 % and edge_err_ns within 0.005 ns of 10 ps), and
   its planted fault aimed at the row model_typ at tt alone.
+
+## 9. Supply and temperature
+
+Run: `make pushing JOBS=2` on commit dc2fe71 (the pushing bench, that is the ends bench's schedule at reltol 1e-4,
+at fifteen corners of `benches/pushing.toml`: typical, slow and fast transistors at 1.08, 1.2 and 1.32 V at 27 C and
+at 0 and 85 C at 1.2 V; extracted ring core, schematic clock path, no mismatch; 225 CPU-seconds). The table is
+recorded in `doc/runs/pushing.md` and printed in the datasheet, section 4.4.
+
+- Pushing is +159 to +163 %/V at tt over codes 0-63, +188 to +189 %/V at ss and +135 to +140 %/V at ff: the starved
+  stages run on the supply less the header's and footer's overdrive, so a 10 mV step of the supply moves the ring
+  by about 1.6 %, nearly two codes' LSB at code 63. The loop must see a quiet supply or correct it within its
+  bandwidth; the supply bench of the drawn macro gives the package's share.
+- Drift is -0.085 to -0.129 %/C: over 0-85 C the frequency moves by 7-11 %, which the code's range covers (S1 is
+  judged at both temperatures) and which the loop tracks at thermal rates.
+- CLK_OUT's duty cycle at code 63 is 52.8-53.2 % at every point: the divider's Q is symmetric, and the output stage
+  rises slower than it falls into the 60 fF pad load (outdrv_edge in `signoff/pending`), so the high phase gains
+  about 3 %. It hardly moves with supply or temperature. The alternation of ring periods by the output driver's
+  supply current (M7) needs the package and grid in series with VDD, which no bench carries yet.
