@@ -183,8 +183,8 @@ a row names another. A row whose test does not exist yet says so, and the item i
    * - M7
      - Every block sits on one ideal VDD, so the output driver's charge disturbs nothing in any bench.
      - medium
-     - None yet: the supply bench comes when the macro is drawn; pushing and drift come with the next step.
-     - None yet.
+     - In part: frequency pushing (%/V) and drift (%/C) at codes 0, 31 and 63 at the typical, slow and fast processes, and CLK_OUT's duty cycle at code 63, from the pushing bench (the datasheet, section 4.4). Not yet: the package, grid and rail resistance in series with VDD and the even/odd alternation of the ring periods that the output driver's current causes, which come with the supply bench of the drawn macro.
+     - ``make pushing`` on commit dc2fe71 (sizing notes, section 9: +135 to +189 %/V, -0.085 to -0.129 %/C, duty cycle 52.8-53.2 %); no supply bench yet.
    * - M8
      - EN was tried at eight coarse phases only.
      - medium
