@@ -55,10 +55,14 @@ ACODE  [clow clow clow u0 u1 u2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC 
 .model xor2     d_xor       rise_delay=1p fall_delay=1p
 
 * ---- run ---------------------------------------------------------------------------------
-* reltol 1e-3: every carry within 0.001 % of reltol 1e-4 at ff_cold, for 6-24 % less CPU
+* reltol 1e-3: every carry within 0.001 % of reltol 1e-4 at ff_cold, for 6-24 % less CPU.
+* Steps of 20 ps: against 10 ps at ff_cold (no mismatch), every carry within 0.004 % (smallest 0.4781
+* against 0.4762 % at 47->48), for 26 CPU-s against 43; the spread of the periods inside a code's
+* window grows from 0.032 to 0.107 %, the step's own jitter, which the ten-period mean averages out.
 .options method=trap reltol=1e-3
 .save v(tap) v(codemon) v(stopv)
-.tran 10p 600n
+.param tstep=20e-12
+.tran {tstep} 600n
 .control
 stop when v(stopv) > 0.6
 run
