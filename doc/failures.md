@@ -449,6 +449,12 @@ block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with 
   the old sizes, stage by stage: clock buffer first stage 3.3 uW, second 11.4 (CK), predriver 6.1 (QN), CLK_OUT
   stage 22.4 against the pad's 20.9, CKDIV stage 5.9 against 5.2, divider's output inverter 4.7 (Q). Closing S4
   needs shorter CK, Q and QN wiring (the clock path drawn as one compact cell) or power from the ring.
+- **Stopping CKDIV while TM = 0 would not close S4 either** (estimate from the stage split above, not built). The
+  CKDIV stage and its 15 fF pin take about 5.9 uW at code 19, so S4 would read about 201 uW at the 206.8 uW cut,
+  still over 200. A plain AND with the asynchronous TM is the runt-pulse fault R2 of the design review; a latch that
+  passes TM only while Q is low, as the enable latch does EN, costs about 1 uW of its own at the ring's rate, and
+  CKDIV's stop would add a TM port to the analog top, the model and every bench. TAP's 4 fF more also moves f63 at
+  ss_hot down by 2.1 %, which S1's worst mismatch sample (529.5 MHz) cannot give (about 518 MHz against 520).
 - **The configuration keeps the clock path's wire loads at their 0.2 fF/um estimate** until the clock path is drawn:
   with three times that estimate S4 is out of reach by resizing (above), and the halved divider alone is taken. With
   the 1x estimates S4 reads 197.4 uW at tt on the centred networks.
