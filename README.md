@@ -163,7 +163,9 @@ records it first), `make crossings` (the short benches at the six crossings of p
 the four sf and fs points, on the extracted core; their table in `build/crossings.md`), `make carries_all` (the
 carries bench with 30 mismatch samples at every corner; `JOBS=8` for eight at once; `build/carries_all.md`) and
 `make steps_plot` (`doc/plots/steps_corners.png`, the step against code at every corner and sf and fs crossing, from
-the runs of `make sweep` and `make crossings`).
+the runs of `make sweep` and `make crossings`) and `make pushing` (pushing against the supply, drift against
+temperature and CLK_OUT's duty cycle at codes 0, 31 and 63 at the typical, slow and fast processes, by the hand-run
+configuration `benches/pushing.toml`; `build/pushing.md`, recorded for the datasheet in `doc/runs/pushing.md`).
 
 ## Tools the project needs
 
