@@ -1,6 +1,6 @@
-* carries: the carries of bits 3-5 that ends does not hold, each state held past its settling
+* carries: every carry of bits 3-5, each state held past its settling
 * ==========================================================================================
-* carries.sp    Five carries of bits 3-5, held codes
+* carries.sp    The seven carries of bits 3-5, held codes
 * ==========================================================================================
 .include ring_tap.spice
 .param vdd=1.2
@@ -9,10 +9,10 @@
 VEN   EN_SRC  0  PWL(0 0 1n 0 1.1n {vdd})
 
 * ---- code sequencer ----------------------------------------------------------------------
-* The ring clocks its own code: a state s = 0..9 advances every twelve TAP periods and selects
-* codes 7, 8, 23, 24, 39, 40, 47, 48, 55, 56, the carries that the ends bench does not hold
-* (15->16 and 31->32 run there under mismatch at every corner). With j = s >> 1 and m = 0, 2, 4, 5,
-* 6 for j = 0..4, code = 8 m + 7 + (s & 1); the run stops when s reaches 10, which keeps code 56.
+* The ring clocks its own code: a state s = 0..13 advances every twelve TAP periods and selects
+* codes 7, 8, 15, 16, ..., 55, 56, every carry of bits 3-5 (15->16 and 31->32 also run under
+* mismatch at every corner in the ends bench, three periods a code). With j = s >> 1 = 0..6,
+* code = 8 j + 7 + (s & 1); the run stops when s reaches 14, which keeps code 56.
 * The period is within 0.016 % of its final value from the first whole period after a change (ff_cold,
 * the sixteen-period version of this deck), so the post step leaves out one TAP edge and measures the
 * next ten periods.
@@ -30,19 +30,15 @@ AS0    s0n  q1n   null en_n  s0  s0n  dff
 AS1    s1n  s0n   null en_n  s1  s1n  dff
 AS2    s2n  s1n   null en_n  s2  s2n  dff
 AS3    s3n  s2n   null en_n  s3  s3n  dff
-* m0 = j0 j1;  m1 = j0 not j1 + j2;  m2 = j1 + j2;  stop = j2 j0
-AM0    [s1 s2]     m0    and2
-AM1A   [s1 s2n]    m1a   and2
-AM1    [m1a s3]    m1    or2
-AM2    [s2 s3]     m2    or2
-ASTOP  [s3 s1]     stop  and2
-* bits 0-2 = not (odd or stop);  bits 3-5 = m + odd
+* stop = j == 7;  bits 0-2 = not (odd or stop);  bits 3-5 = j + odd
+AST    [s3 s2]     s32   and2
+ASTOP  [s32 s1]    stop  and2
 ALOW   [s0 stop]   clow  nor2
-AU0    [m0 s0]     u0    xor2
-AK0    [m0 s0]     k0    and2
-AU1    [m1 k0]     u1    xor2
-AK1    [m1 k0]     k1    and2
-AU2    [m2 k1]     u2    xor2
+AU0    [s1 s0]     u0    xor2
+AK0    [s1 s0]     k0    and2
+AU1    [s2 k0]     u1    xor2
+AK1    [s2 k0]     k1    and2
+AU2    [s3 k1]     u2    xor2
 ACODE  [clow clow clow u0 u1 u2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC CODE4_SRC CODE5_SRC STOPV]  tovolts
 * XSPICE's default delays of 1 ns would smear the schedule: 1 ps, and the pins' edges from buf_1
 .model tobits   adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -50,7 +46,6 @@ ACODE  [clow clow clow u0 u1 u2 stop]  [CODE0_SRC CODE1_SRC CODE2_SRC CODE3_SRC 
 .model inv      d_inverter  rise_delay=1p fall_delay=1p
 .model dff      d_dff       clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 .model and2     d_and       rise_delay=1p fall_delay=1p
-.model or2      d_or        rise_delay=1p fall_delay=1p
 .model nor2     d_nor       rise_delay=1p fall_delay=1p
 .model xor2     d_xor       rise_delay=1p fall_delay=1p
 
