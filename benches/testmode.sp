@@ -14,10 +14,10 @@ VEN EN_SRC 0 PWL(0 0 100p {vdd})
 .include code_dc.spice
 
 * ---- tester: RST_N, TM and REF_CLK through the drivers -----------------------------------
-* RST_N releases before TM rises, and both before the first REF_CLK edge. TM falls once DONE has
-* risen at every corner (303-323 ns after TM), and COUNT is read a little after that. A DONE later
-* than TM's fall is an error of the run, never a pass.
-.param trst=1n ttm=2n ttf=335n te=100p
+* RST_N releases before TM rises, and both before the first REF_CLK edge. DONE rises at a REF_CLK
+* rise, 303 or 323 ns after TM; TM falls 5 ns after the later one, and COUNT is read a little after
+* that. A DONE later than TM's fall is an error of the run, never a pass.
+.param trst=1n ttm=2n ttf=330n te=100p
 .param tread={ttf+3n} tstop={ttf+5n}
 * largest time step: 40 ps up to code 31, where the ring is slow and the step is held by its largest
 * value, 20 ps above (the comment at the run)
@@ -36,9 +36,10 @@ XDRV_REF  REF_CLK  REF_SRC    VDRV 0  sg13g2_buf_1
 * destroy a 600 MHz clock.
 AIN  [RST_N TM REF_CLK CKDIV] [rst_d tm_d ref_d ckdiv_d] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d win_d done_d cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] tmcount
+ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d winc_d win_d done_d cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] tmcount
 .model tmcount d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/tm_counter.vvp"]
-AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d unk_d] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN UNK]
+AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d winc_d unk_d]
++ [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN WINC UNK]
 + tovolts
 * The shim hands a Verilog 1 over as UNKNOWN, so UNKNOWN reads high. The wrapper sends only
 * clean bits, and flags an x or z on its own output UNK.
@@ -52,7 +53,7 @@ BCOUNT COUNT 0 V = v(Q0) + 2*v(Q1) + 4*v(Q2) + 8*v(Q3) + 16*v(Q4) + 32*v(Q5) + 6
 * for 39 CPU-s against 68.
 .options method=trap reltol=1e-3
 .control
-save v(xdut.tap) v(clk_out) v(tm) v(win) v(done) v(count) v(unk)
+save v(xdut.tap) v(clk_out) v(ckdiv) v(tm) v(win) v(winc) v(done) v(count) v(unk)
 tran $&tmax $&tstop
 let vh = 0.5*@vdd[dc]
 
@@ -76,7 +77,7 @@ end
 
 * ---- one measurement ---------------------------------------------------------------------
 * Every value is set to -1 before its measure, so a failed measure is never read with an old
-* value. The measures print nothing: the figures are count, f_mhz and count_err alone.
+* value. The measures print nothing: the figures are count, f_mhz, count_err and count_diff alone.
 let bad = 0
 let ttmr = -1
 let ttmf = -1
@@ -111,6 +112,32 @@ let ftap = nt/(ttn - tt1)
 if abs(ftap/(2*fclk) - 1) > 1e-3
   let bad = 1
   echo "ERROR: f(TAP) $&ftap Hz and 2 f(CLK_OUT) disagree by more than 0.1 percent"
+end
+
+* CKDIV rises that the counter counted, from the waveform. The counter adds one on each gated
+* CKDIV rise at which WINC was already high: the rise that raises WINC is not counted, the rise
+* that lowers it is. The bridge sees a CKDIV rise at the first time point after its VDD/2 crossing,
+* so WINC moves a few ps to one time step after the crossing that moved it, and the counted rises
+* are those that cross VDD/2 after WINC rises and before it falls. At most 1100 are looked for.
+let tks = -1
+let tke = -1
+meas tran tks when v(winc)=0.5 rise=1 > /dev/null
+meas tran tke when v(winc)=0.5 fall=1 > /dev/null
+let edges = 0
+let more = 1
+while more
+  let kr = edges + 1
+  let tr = -1
+  meas tran tr when v(ckdiv)=$&vh rise=$&kr td=$&tks > /dev/null
+  if tr > tks & tr < tke & edges < 1100
+    let edges = edges + 1
+  else
+    let more = 0
+  end
+end
+if tks < tws | tke < twe | tr < tke
+  let bad = 1
+  echo "ERROR: WINC ($&tks to $&tke s) does not follow WIN, or no CKDIV rise after it fell"
 end
 
 * COUNT at DONE, and read back after TM fell
@@ -161,13 +188,17 @@ if unk_max ne 0
 end
 
 let err = abs(cnt - fclk*160e-9)
+let diff = abs(cnt - edges)
 let lat = tdn - ttmr
 echo "  window $&tws to $&twe s; DONE $&lat s after TM; f(TAP) $&ftap Hz"
+echo "  count enable $&tks to $&tke s, enclosing $&edges CKDIV rises"
 if bad
   let err = 1000
+  let diff = 1000
 end
 let f_mhz = fclk/1e6
 echo "count = $&cnt"
 echo "f_mhz = $&f_mhz"
 echo "count_err = $&err"
+echo "count_diff = $&diff"
 .endc

@@ -12,10 +12,11 @@ VEN EN_SRC 0 PWL(0 0 100p {vdd})
 
 * ---- tester: RST_N and REF_CLK through the drivers ---------------------------------------
 * RST_N is low at the start, and pulses low again after the last measurement to clear COUNT.
-* Each request is high for thigh, which holds a measurement (DONE 303-315 ns after TM at tt);
-* the abort's request falls inside its window, which opens 85 ns after TM and lasts 160 ns.
+* Each request is high for thigh, which holds a measurement (DONE 303-315 ns after TM at tt, at a
+* REF_CLK rise) with 15 ns to spare; the abort's request falls inside its window, which opens 85 ns
+* after TM and lasts 160 ns.
 .param te=100p trst=1n
-.param tslot=360n thigh=340n tabort=170n tlow=20n
+.param tslot=350n thigh=330n tabort=170n tlow=20n
 .param tr0=5n tr1={tr0+tslot} tra={tr0+2*tslot}
 .param tr2={tra+tabort+tlow} tr3={tr2+tslot}
 .param tclr={tr3+thigh+25n} tstop={tclr+6n}
@@ -62,9 +63,10 @@ XDRV_TM  TM  TM_SRC  VDRV 0  sg13g2_buf_1
 * destroy a 600 MHz clock.
 AIN  [RST_N TM REF_CLK CKDIV] [rst_d tm_d ref_d ckdiv_d] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d win_d done_d cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] tmcount
+ACNT [rst_d tm_d ref_d ckdiv_d] [unk_d winc_d win_d done_d cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0] tmcount
 .model tmcount d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/tm_counter.vvp"]
-AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d unk_d] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN UNK]
+AOUT [cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 done_d win_d winc_d unk_d]
++ [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 DONE WIN WINC UNK]
 + tovolts
 * The shim hands a Verilog 1 over as UNKNOWN, so UNKNOWN reads high. The wrapper sends only
 * clean bits, and flags an x or z on its own output UNK.
@@ -78,13 +80,14 @@ BCOUNT COUNT 0 V = v(Q0) + 2*v(Q1) + 4*v(Q2) + 8*v(Q3) + 16*v(Q4) + 32*v(Q5) + 6
 * a period over 300 ns, and a correct counter gives either count of a window holding 23.90 periods.
 .options method=trap reltol=1e-3
 .control
-save v(xdut.tap) v(clk_out) v(ckdiv) v(tm) v(win) v(done) v(count) v(unk)
+save v(xdut.tap) v(clk_out) v(ckdiv) v(tm) v(win) v(winc) v(done) v(count) v(unk)
 tran $&tmax $&tstop
 let vh = 0.5*@vdd[dc]
 * Every value is set to -1 before its measure, so a failed measure is never read with an old
-* value. The measures print nothing: the figures are failures and count_err alone.
+* value. The measures print nothing: the figures are failures, count_err and count_diff alone.
 let failures = 0
 let errmax = 0
+let diffmax = 0
 let ndone = 0
 compose trise values $&tr0 $&tr1 $&tr2 $&tr3
 
@@ -129,6 +132,29 @@ foreach kw 1 2 4 5
     echo "ERROR: window $kw: f(TAP) $&ftap Hz and 2 f(CLK_OUT) disagree by more than 0.1 percent"
   end
 
+* CKDIV rises inside the count enable WINC, counted as in the testmode bench: those that cross
+* VDD/2 after WINC rises and before it falls, at most 1100
+  let tks = -1
+  let tke = -1
+  meas tran tks when v(winc)=0.5 rise=$kw > /dev/null
+  meas tran tke when v(winc)=0.5 fall=$kw > /dev/null
+  let edges = 0
+  let more = 1
+  while more
+    let kr = edges + 1
+    let tr = -1
+    meas tran tr when v(ckdiv)=$&vh rise=$&kr td=$&tks > /dev/null
+    if tr > tks & tr < tke & edges < 1100
+      let edges = edges + 1
+    else
+      let more = 0
+    end
+  end
+  if tks < tws | tke < twe | tke > ttf | tr < tke
+    let failures = failures + 1
+    echo "ERROR: window $kw: WINC ($&tks to $&tke s) does not follow WIN inside TM, or no CKDIV rise after it"
+  end
+
 * the count 1 ns after DONE rose, and again 5 ns after TM fell
   let tdn = -1
   meas tran tdn when v(done)=0.5 rise=$&ndone > /dev/null
@@ -164,6 +190,10 @@ foreach kw 1 2 4 5
   if err > errmax
     let errmax = err
   end
+  let diff = abs(cnt - edges)
+  if diff > diffmax
+    let diffmax = diff
+  end
   if ndone eq 2
     let cnt_before = cnt
   end
@@ -174,6 +204,7 @@ foreach kw 1 2 4 5
   let phase = 1 - (tck - ttm)*fclk
   let lat = tdn - ttm
   echo "  window $kw: TM at phase $&phase; count $&cnt, f(CLK_OUT) $&fclk Hz, error $&err counts, DONE $&lat s after TM"
+  echo "  window $kw: count enable $&tks to $&tke s, enclosing $&edges CKDIV rises"
 end
 
 * ---- the abort: its window opened before TM fell, DONE stayed low, COUNT kept ------------
@@ -209,7 +240,9 @@ end
 
 if failures > 0
   let errmax = 1000
+  let diffmax = 1000
 end
 echo "failures = $&failures"
 echo "count_err = $&errmax"
+echo "count_diff = $&diffmax"
 .endc

@@ -297,35 +297,51 @@ def carries(waves, vdd, settle=0.0, skip=0.0, settle_periods=0, least=10, pairs=
     return figures
 
 
-def codestep(waves, vdd, settle_band=1e-3):
+def codestep(waves, vdd, hold=30e-9, tail=15e-9, settle_band=1e-3, least=2):
     """Overshoot and settling of the ring's period across every code change of the run.
 
-    For each change, T_old is the mean of the last two TAP periods that end before it, T_new the mean of the last
-    two periods of the new code's stretch. overshoot_pct: how far any period after the change goes outside
-    [min(T_old, T_new), max(T_old, T_new)], as a share of the larger end. settle_ns: from the change to the start of
-    the first period from which on every period is within settle_band of T_new. Both are the worst over all
-    changes; each change is also printed on a line of its own."""
+    Every code must be held for at least `hold`; its period is the mean of the whole TAP periods in the last `tail`
+    of its hold, where it has settled. For each change, T_old is that period of the code before the change and T_new
+    that of the code after it. overshoot_pct: the largest excursion of any period that ends inside the new code's
+    hold outside [min(T_old, T_new), max(T_old, T_new)], as a share of the shorter of T_old and T_new; each change's
+    line gives it as a share of |T_new - T_old| too. settle_ns: from the change to
+    the start of the first period from which on every period of the hold is within settle_band of T_new. Both are
+    the worst over all changes; each change is also printed on a line of its own."""
     tap = rising_edges(*waves["tap"], vdd)
     divides_by_two(tap, rising_edges(*waves["clk_out"], vdd), tap[0] if len(tap) else 0.0)
     stretches = [part for part in segments(*waves["codemon"]) if part[2] > part[1]]
     periods, starts = np.diff(tap), tap[:-1]
+
+    held = []
+    for code, t_start, t_end in stretches:
+        if t_end - t_start < hold:
+            raise FreqError(f"code {code} is held {(t_end - t_start) * 1e9:.3f} ns from {t_start * 1e9:.3f} ns; "
+                            f"every code must be held at least {hold * 1e9:g} ns")
+        last = periods[(starts >= t_end - tail) & (tap[1:] <= t_end)]
+        if len(last) < least:
+            raise FreqError(f"{len(last)} whole ring periods in the last {tail * 1e9:g} ns of code {code}'s hold at "
+                            f"{t_start * 1e9:.3f} ns; at least {least} are needed for its period")
+        held.append(last.mean())
+
     overshoot, settle, lines = 0.0, 0.0, []
-    for (old, _, _), (new, t_change, t_end) in zip(stretches, stretches[1:]):
-        before = periods[tap[1:] <= t_change][-2:]
+    for (old, _, _), (new, t_change, t_end), t_old, t_new in zip(stretches, stretches[1:], held, held[1:]):
+        interval = abs(t_new - t_old)
+        if interval <= 1e-6 * t_old:
+            raise FreqError(f"the change {old}->{new} at {t_change * 1e9:.3f} ns does not move the ring's period "
+                            f"({t_old * 1e12:.3f} ps to {t_new * 1e12:.3f} ps): no interval to judge it against")
         after_mask = (tap[1:] > t_change) & (tap[1:] <= t_end)
         after, after_start = periods[after_mask], starts[after_mask]
-        if len(before) < 2 or len(after) < 3:
-            raise FreqError(f"the change {old}->{new} at {t_change * 1e9:.3f} ns has too few ring periods around it")
-        t_old, t_new = before.mean(), after[-2:].mean()
         low, high = min(t_old, t_new), max(t_old, t_new)
         outside = np.maximum.reduce([np.zeros(len(after)), after - high, low - after])
-        share = outside.max() / high * 100
+        share = outside.max() / low * 100
         off = np.flatnonzero(np.abs(after / t_new - 1) > settle_band)
         settled_from = after_start[off[-1] + 1] if len(off) else after_start[0]
         wait = max(settled_from - t_change, 0.0)
         phase = (t_change - tap[tap <= t_change][-1]) / t_old
-        lines.append(f"change {old}->{new} at {t_change * 1e9:.3f} ns, phase {phase:.2f} of the ring period: "
-                     f"overshoot {share:.3f} %, settled after {wait * 1e9:.3f} ns")
+        lines.append(f"change {old}->{new} at {t_change * 1e9:.3f} ns, phase {phase:.2f} of the ring period, periods "
+                     f"{t_old * 1e12:.2f} -> {t_new * 1e12:.2f} ps: overshoot {share:.3f} % of the shorter period "
+                     f"({outside.max() * 1e12:.3f} ps, {outside.max() / interval * 100:.1f} % of the interval), "
+                     f"settled after {wait * 1e9:.3f} ns")
         overshoot, settle = max(overshoot, share), max(settle, wait)
     if not lines:
         raise FreqError("the run holds no code change")

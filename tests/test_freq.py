@@ -404,3 +404,95 @@ def test_carries_of_the_ring_core_alone_need_no_clk_out():
     assert freq.carries(core, VDD, settle_periods=5) == pytest.approx(freq.carries(full, VDD, settle_periods=5))
     found = freq.code_frequencies(core, VDD, settle_periods=5)
     assert all(f_out is None for _, f_out, _ in found.values())
+
+
+# ---- code steps ---------------------------------------------------------------------------------------------
+# Waves of the codestep bench built from TAP periods: each code is held from its change to the next one, its TAP
+# rises go on at its steady period after a list of first periods of its own, and the period that spans a change
+# belongs to the code before it. CLK_OUT toggles 200 ps after every TAP rise. The run starts with EN low.
+
+def codestep_waves(holds, start=1e-9, out_delay=200e-12):
+    """holds: [(code, length, steady period, [first periods after the change])]."""
+    changes, rises, now = [], [], start + 0.2e-9
+    t_change = start
+    for code, length, period, first in holds:
+        changes.append((t_change, code))
+        end, k = t_change + length, 0
+        while now < end:
+            rises.append(now)
+            now += first[k] if k < len(first) else period
+            k += 1
+        t_change = end
+    falls = [r + (s - r) / 2 for r, s in zip(rises, rises[1:])]
+    t = np.arange(0, t_change + 1e-9, STEP)
+    code = np.full(len(t), -1.0)
+    for when, value in changes:
+        code[t >= when] = value
+    code[t > t_change] = changes[-1][1]
+    return {"tap": (t, ramps(t, rises[:-1] + falls)),
+            "clk_out": (t, ramps(t, [r + out_delay for r in rises[:-1]])),
+            "codemon": (t, code)}
+
+
+def changes(waves):
+    """The times of the code changes, as the script reads them from the monitor's samples."""
+    return [start for _, start, _ in freq.segments(*waves["codemon"])[1:]]
+
+
+def test_codestep_of_clean_changes_has_no_overshoot():
+    """Each code at its steady period from the first rise after the change: no excursion, and settled from that
+    rise, whose distance after the change is known."""
+    waves = codestep_waves([(15, 32e-9, 2.00e-9, []), (16, 30.37e-9, 1.90e-9, []), (15, 30.37e-9, 2.00e-9, [])])
+    figures = freq.codestep(waves, VDD)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.02)
+    tap = freq.rising_edges(*waves["tap"], VDD)
+    waits = [tap[tap > when][0] - when for when in changes(waves)]
+    assert figures["settle_ns"] == pytest.approx(max(waits) * 1e9, abs=0.002)
+
+
+@pytest.mark.parametrize("first, second", [(0.030e-9, 0.012e-9), (0.012e-9, 0.030e-9)])
+def test_codestep_overshoot_is_a_share_of_the_shorter_period_in_either_order(first, second):
+    """Two changes of 2.0 <-> 1.9 ns, each with one period that strays outside the interval (30 and 12 ps, each in
+    turn the larger): the figure is the larger excursion over the shorter period, 1.9 ns."""
+    waves = codestep_waves([(15, 32e-9, 2.00e-9, []),
+                            (16, 30.37e-9, 1.90e-9, [2.00e-9 + first]),
+                            (15, 30.37e-9, 2.00e-9, [1.90e-9 - second])])
+    figures = freq.codestep(waves, VDD)
+    assert figures["overshoot_pct"] == pytest.approx(max(first, second) / 1.9e-9 * 100, rel=2e-3)
+
+
+def test_codestep_settles_against_the_long_hold():
+    """After 15->16 the periods approach 1.9 ns as 1.9 x (1 + 0.4 %, 0.2 %, 0.08 %, 0.05 %): the last one outside
+    0.1 % of the held period is the second, so the code is settled from the start of the third."""
+    first = [1.9e-9 * (1 + x) for x in (0.004, 0.002, 0.0008, 0.0005)]
+    waves = codestep_waves([(15, 32e-9, 2.00e-9, []), (16, 30.37e-9, 1.90e-9, first),
+                            (15, 30.37e-9, 2.00e-9, [])])
+    tap, when = freq.rising_edges(*waves["tap"], VDD), changes(waves)[0]
+    after = tap[tap > when]
+    assert freq.codestep(waves, VDD)["settle_ns"] == pytest.approx((after[2] - when) * 1e9, abs=0.002)
+
+
+def test_codestep_takes_each_period_from_the_end_of_its_hold():
+    """The new code runs 0.3 % slow for its first 12 ns and then at 1.9 ns: the period is the held one, so a
+    period of 1.9 x 1.003 ns counts as unsettled and as no overshoot, while the last two periods of a 12 ns
+    window would have taken 1.9 x 1.003 ns as the new period."""
+    first = [1.9e-9 * 1.003] * 6
+    waves = codestep_waves([(15, 32e-9, 2.00e-9, []), (16, 30.37e-9, 1.90e-9, first),
+                            (15, 30.37e-9, 2.00e-9, [])])
+    figures = freq.codestep(waves, VDD)
+    tap, when = freq.rising_edges(*waves["tap"], VDD), changes(waves)[0]
+    after = tap[tap > when]
+    assert figures["settle_ns"] == pytest.approx((after[6] - when) * 1e9, abs=0.002)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_codestep_hold_shorter_than_30_ns_is_an_error():
+    waves = codestep_waves([(15, 32e-9, 2.00e-9, []), (16, 25e-9, 1.90e-9, []), (15, 30.37e-9, 2.00e-9, [])])
+    with pytest.raises(freq.FreqError, match="every code must be held at least 30 ns"):
+        freq.codestep(waves, VDD)
+
+
+def test_codestep_change_that_keeps_the_period_is_an_error():
+    waves = codestep_waves([(15, 32e-9, 2.00e-9, []), (16, 30.37e-9, 2.00e-9, [])])
+    with pytest.raises(freq.FreqError, match="no interval to judge it against"):
+        freq.codestep(waves, VDD)
