@@ -59,6 +59,12 @@ named with it.
   TM requests with XSPICE flops clocked by CKDIV, its complement and TAP's falls.
 - **The bench took 20 minutes a run at a 5 ps step** (tt, whole macro, 2.4 us): the step is the transient's
   largest. Raised to 20 ps (see the run time in `docs/sizing.md`).
+- **S6's figure passed a counter one count high** (`testmode` at tt, code 0, with the result register loaded plus
+  one): COUNT 24 gave count_err 0.136, since a correct count lies anywhere in [0, 1) of f x 160 ns. Fixed by the
+  rows testmode_count and tmseq_count, which compare COUNT with the CKDIV rises inside the counter's own count enable.
+- **A code step's overshoot read 140-160 % of the interval between the codes** (`codestep` at tt, 30 ns holds, 20
+  and 10 ps): 1-LSB steps of 8-47 ps drew single periods up to 47 ps outside it, far below the loop's resolution of a
+  stage delay. The row's words now say what its figure measures, the excursion as a share of the shorter period.
 
 ## Benches and scripts
 

@@ -255,3 +255,85 @@ Each shortened bench was checked once against the run it replaces, and its deck 
 - `codestep`: reltol 1e-3 (overshoot 1.381 against 1.385 %, settling 5.66 ns as before, ss_hot).
 - `model`: the macro's sweep at 20 ps steps (err_pct within 0.17 % and edge_err_ns within 0.005 ns of 10 ps), and
   its planted fault aimed at the row model_typ at tt alone.
+
+## 9. Exact test-mode count
+
+S6's figure, |COUNT - f x 160 ns|, lies in [0, 1) for a correct counter and in [0, 2) for one that counts one edge
+too many, so it passes such a counter about half the time. The d_cosim wrapper (`rtl/tm_counter_cosim.sv`) therefore
+brings out the counter's own count enable, the window after its CKDIV synchroniser (`u_dut.ck_win_sync[1]`, node
+WINC), beside the REF-domain window WIN; the counter's logic is unchanged. The counter adds one on each gated CKDIV
+rise at which WINC was already high, so the rise that raises WINC is not counted and the rise that lowers it is.
+The adc_bridge sees a CKDIV rise at the first time point after its VDD/2 crossing, and WINC moves a few ps to one
+time step after the crossing that moved it. `testmode` and `tmseq` therefore count the CKDIV rises whose VDD/2
+crossing lies after WINC rises and before it falls, and print count_diff = |COUNT - rises|, `tmseq` the largest of
+its four full measurements. A run whose measures fail prints 1000. The rows testmode_count (every corner, codes 0
+and 63) and tmseq_count (tt) require 0.
+
+Run: `signoff sim signoff/silringclockgen.toml testmode --samples 0 -j 2` (extracted core, schematic clock path,
+counter RTL in d_cosim), 688.6 + 4.4 CPU-seconds for the ten runs on a machine shared with other runs.
+
+| corner | code 0: COUNT, rises, count_err | code 63: COUNT, rises, count_err |
+|---|---|---|
+| tt | 23, 23, 0.864 | 67, 67, 0.877 |
+| ss_hot | 15, 15, 0.362 | 43, 43, 0.264 |
+| ss_cold | 16, 16, 0.135 | 45, 45, 0.325 |
+| ff_cold | 33, 33, 0.399 | 96, 96, 0.501 |
+| ff_hot | 29, 29, 0.776 | 85, 85, 0.365 |
+
+The planted patch `tests/faults/count_result_one_high.patch` loads the result register with the frozen count plus
+one. Run once by hand on `testmode` at tt, code 0 (the run folder's deck with the patched counter image), it gave
+COUNT 24 against 23 rises: count_diff 1, while count_err read 0.136 and S6 passed. It is not a `[[fault]]` of the
+configuration: a fault reruns its row, and one more `tmseq` run (about 210 CPU-seconds here, 265 in CI) does not fit
+the run-time budget of `testmode` and `tmseq` (section 8). The wrapper's own Icarus bench
+(`tests/cases/tm_counter_cosim_tb.sv`) counts the CKDIV rises that WINC encloses in the same way and fails on the
+patched counter (COUNT 65 against 64 rises, which its older check of 64 +-1 passed).
+
+Run time. `testmode` and `tmseq` together were to fall from about 890 + 265 to 900 CPU-seconds. Both runs are held
+by their time step over a length that the counter's handshakes fix: 85 ns from TM to the window, the 160 ns window,
+and 60 or 80 ns more to DONE. At code 63 the step is at its 20 ps limit throughout (17,227 time points in 340 ns at
+tt); 30 ps saved only 8 % of the run (72.1 against 78.3 CPU-s at tt) and moved f_mhz by 0.28 % (423.05 against
+424.23 MHz), so the limit stays. Stopping the ring once the count is frozen saved nothing, since the stopped
+macro is still stepped at the same limit. What was shortened: TM falls 5 ns after the latest DONE (330 instead of
+335 ns; DONE rose at 305 or 325 ns at every corner and code) and each `tmseq` request is held 330 ns in a 350 ns
+slot (340 in 360; DONE at most 315 ns after TM at tt). The `testmode` figures are those of the longer runs, since
+the runs are alike up to TM's fall. `tmseq` at tt (`signoff sim signoff/silringclockgen.toml tmseq --corner tt
+--samples 0 -j 1`) gave failures 0, count_err 0.8646 and count_diff 0 in both the 360 ns and the 350 ns slots, with
+the same four counts (23, 24, 24, 24, each equal to its enclosed CKDIV rises), in 208 and 227 CPU-seconds on the
+shared machine: the saving of 2.4 % of the run is below the spread between two runs. Measured on this machine,
+`testmode` took 693 and `tmseq` 227 CPU-seconds, 920 together, and CI's figures run about 1.3 times this machine's:
+the budget of 900 CPU-seconds in CI is not met.
+
+The planted patch run by hand on `tmseq` at tt (the run folder's deck with the patched counter image) gave COUNT 24
+against 23 rises in the first measurement (count_err 0.135) and 25 against 24 in the other three (count_err 1.135):
+failures 3, count_err and count_diff at their error value 1000.
+
+## 10. Code steps against a long hold
+
+`codestep` now holds every code for 30.37 ns (the first for 40 ns, with the start-up) in the sequence
+15, 16, 15, 31, 32, 31, 47, 48, 47, 0, 63, 0: each of 15<->16, 31<->32, 47<->48 and 0<->63 once in each direction,
+joined by 15->31, 31->47 and 47->0, which are judged too. `scripts/freq.py codestep` takes each code's period as the
+mean of the whole TAP periods in the last 15 ns of its hold, rejects a hold shorter than 30 ns, and judges each change
+against the held periods of the code before it and after it. The overshoot is the largest excursion of any period
+that ends in the new code's hold outside [T_old, T_new], as a share of the shorter of the two periods, the share that
+the loop's resolution of one stage delay bounds; the row's words now say so. Settling is measured against the
+held period. Before, each code ran 12.37 or 20.37 ns, its period was the mean of its last two periods, and the
+excursion was divided by the longer period.
+
+Run: `signoff sim signoff/silringclockgen.toml codestep --samples 0 -j 2` (extracted core, 20 ps steps), 399
+CPU-seconds for the five runs on the shared machine (the old deck took 98 CPU-seconds at tt there, the new one 72
+at tt alone). Each change's line in the run's post log gives the excursion in ps and as a share of the interval
+too.
+
+| corner | overshoot (% of the shorter period) | worst change | settling (ns) | largest share of the interval |
+|---|---|---|---|---|
+| tt | 3.157 | 63->0, 37.2 ps | 3.865 | 140 % (48->47, 11.6 ps) |
+| ss_hot | 2.188 | 32->31, 56.2 ps | 3.317 | 85 % (48->47, 22.1 ps) |
+| ss_cold | 1.187 | 15->16, 38.5 ps | 3.421 | 111 % (48->47, 23.3 ps) |
+| ff_cold | 2.624 | 32->31, 30.4 ps | 3.312 | 197 % (48->47, 8.9 ps) |
+| ff_hot | 2.574 | 63->0, 24.1 ps | 3.245 | 104 % (48->47, 8.2 ps) |
+
+The 20 ps step was checked once against 10 ps at tt (`--at tstep=10e-12`): the held periods moved by 0.05-0.08 %,
+which shifts the phase of every later change, so single changes differ. The overshoot read 3.156 % at 20 ps and
+2.863 % at 10 ps (32->31, 46.8 ps, at a phase of 0.11 against 0.06), and the settling 3.865 against 3.293 ns. A
+share of the interval cannot be met by a 1-LSB step: the 47<->48 interval is 8-24 ps, and single periods stray 8-56 ps
+outside the intervals at every corner, far below the loop's resolution of a tenth of the period.
