@@ -335,5 +335,5 @@ too.
 The 20 ps step was checked once against 10 ps at tt (`--at tstep=10e-12`): the held periods moved by 0.05-0.08 %,
 which shifts the phase of every later change, so single changes differ. The overshoot read 3.156 % at 20 ps and
 2.863 % at 10 ps (32->31, 46.8 ps, at a phase of 0.11 against 0.06), and the settling 3.865 against 3.293 ns. A
-share of the interval cannot be met by a 1-LSB step: the 47<->48 interval is 8-24 ps, and single periods stray 8-56 ps
+share of the interval cannot be met by a 1-LSB step: the 47<->48 interval is 4.5-26 ps, and single periods stray 8-56 ps
 outside the intervals at every corner, far below the loop's resolution of a tenth of the period.
