@@ -387,8 +387,9 @@ at every corner is {fig("startup")[0]} ({fig("startup")[1]}).
 ### 4.3 Stop, code changes and supply
 
 EN falling stops the outputs at the end of a whole pulse: the shortest CLK_OUT or CKDIV pulse over EN edges at
-eight phases is {fig("en_pulse")[0]} of the period ({fig("en_pulse")[1]}). After a code change the period stays
-within the two codes' interval to {fig("code_overshoot")[0]} and settles to 0.1 % in {fig("code_settle")[0]}.
+eight phases is {fig("en_pulse")[0]} of the period ({fig("en_pulse")[1]}). After a code change no ring period lies
+outside the interval between the two codes' periods, each held 30 ns, by more than {fig("code_overshoot")[0]} of the
+shorter of them, and the period settles to within 0.1 % of the new code's in {fig("code_settle")[0]}.
 The supply power at the code nearest 480 MHz is {fig("power")[0]} at tt (S4), and the disabled supply current
 {fig("disabled_current")[0]} at worst ({fig("disabled_current")[1]}, S5).
 
@@ -405,7 +406,9 @@ figures gate nothing; a PLL's loop sizes its supply rejection on them. From {pus
 
 With TM = 1 the counter counts CKDIV edges over eight REF_CLK cycles and holds the result in COUNT after TM
 falls; RST_N clears it. The count against the frequency measured from the same run's waveform (whole circuit in
-ngspice, counter RTL through d_cosim, codes 0 and 63) is within {fig("testmode")[0]} at every corner (S6). The
+ngspice, counter RTL through d_cosim, codes 0 and 63) is within {fig("testmode")[0]} at every corner (S6), and COUNT
+differs from the CKDIV rises inside the counter's own synchronised window, counted on the waveform, by
+{fig("testmode_count")[0]} at every corner and {fig("tmseq_count")[0]} in the entry-phase sequence. The
 counter's own bench (RTL, clocked by the model) reports {fig("counter_function")[0]} and
 {fig("counter_reset")[0]} still unknown after reset (S8). Routed by the kit's stock OpenROAD flow and timed at
 700 MHz at the slow and fast Liberty corners with a 5 % derate, its worst setup slack is {fig("counter_setup")[0]},
