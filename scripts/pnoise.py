@@ -2,22 +2,26 @@
 # ==========================================================================================
 # pnoise.py    Phase-noise estimate from .noise and the ring's ISF
 # ==========================================================================================
-"""Phase noise of the ring at an offset: device noise from .noise at a frozen operating point, combined with
-the ring's impulse sensitivity function (ISF). The figure is an estimate that errs high.
+"""Phase noise of the running ring at an offset: device noise from .noise at the ring's frozen operating point,
+combined with its impulse sensitivity function (ISF). The figure is an estimate that errs high.
 
-  1. ISF. A reference transient of the whole macro at the code, and one more for each distinct ring node in
+  1. Frozen point. EN at VDD at DC and every ring node set near mid-rail: the odd loop settles at its mid-rail
+     solution, every stage at its switching voltage and both networks conducting. The point is checked (ENL at
+     VDD, ring nodes between 0.3 and 0.7 VDD, code lines at the code's levels, each stage's VP and A rails off
+     the supplies, the ring core drawing current) and the run fails otherwise.
+  2. Noise. All five ring nodes are held at once, each by its own source at its DC voltage, and .noise reads the
+     single-sided short-circuit noise current S_n(f) into each hold in turn, device by device, so that no open
+     chain amplifies the other stages' noise. A stage is that noisy only while it switches, so taking the noise
+     at every phase over-estimates it.
+  3. ISF. A reference transient of the whole macro at the code, and one more for each distinct ring node in
      which a charge dq is injected at N phases of the period, M periods apart. Each injection moves the later
      TAP edges by dt; dphi = -2 pi dt / T and g(phase) = dphi / dq. Over the N phases g_rms^2 = mean(g^2) and
-     g_dc = mean(g). The four stages are alike, so one dcell node stands for the three untapped ones.
-  2. Noise. The frozen point of the odd loop has every stage at its switching voltage. Node n is held at its
-     DC voltage by a source that a 1 V/A sense reads, and .noise gives the single-sided short-circuit noise
-     current S_n(f) into it, thermal and flicker, device by device. A stage is that noisy only while it
-     switches, so taking the noise at every phase over-estimates it.
-  3. L(df) = sum_n w_n [ g_rms,n^2 S_n(f0) + g_dc,n^2 (S_n(df) - S_n(f0)) ] / (2 (2 pi df)^2), with w_n the
-     number of ring nodes that node n stands for: S_n(f0) is the white part that every harmonic folds down, the
-     excess at the offset is flicker noise that only the ISF's mean up-converts.
-Each device group's share of L, the flicker share and the inverter-ring bound 10 log(7.33 kT/P (f0/df)^2) at
-the run's own power are printed beside the figure.
+     g_dc = mean(g). The untapped dcell outputs are alike, so one stands for the others.
+  4. L(df) = sum_n [ g_rms,n^2 W_n(f0) + g_dc,n^2 F_n(df) ] / (2 (2 pi df)^2), with W_n the thermal and shot part
+     of S_n at f0, which every harmonic folds down, and F_n the flicker part at the offset, read from the devices'
+     flicker sources, which only the ISF's mean up-converts.
+Each device group's share of L, the flicker share and the inverter-ring bound 10 log(7.33 kT/P (f0/df)^2), with P
+the ring core's own supply power in the reference transient, are printed beside the figure.
 """
 
 import argparse
@@ -33,17 +37,24 @@ sys.path.insert(0, str(Path(__file__).parent))
 from freq import FreqError, read_wrdata, rising_edges  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
 
 
 class SimError(Exception):
     pass
 
 
-def ngspice(folder, name, body):
+class FrozenPointError(Exception):
+    pass
+
+
+def ngspice(folder, name, body, includes=None):
     """Run one deck in folder; return the log. Any error, or a missing value, is a SimError."""
+    if includes is None:
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     deck = folder / f"{name}.sp"
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    deck.write_text(f"* pnoise: {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
+    lines = "".join(f".include \"{path}\"\n" for path in includes)
+    deck.write_text(f"* pnoise: {name}\n{lines}{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -54,28 +65,194 @@ def ngspice(folder, name, body):
     return log
 
 
-def sources(vdd, code, extra=""):
-    """The macro in the benches' harness (pin drivers, loads), EN rising at 1 ns, the code held."""
-    bits = "".join(f"VC{k} CODE{k}_SRC 0 {vdd * ((code >> k) & 1)}\n" for k in range(6))
-    return f".param vdd={vdd}\n.include \"{ROOT}/benches/harness.spice\"\nVEN EN_SRC 0 PWL(0 0 1n 0 1.1n {vdd})\n{bits}{extra}"
+# ---- the macro with its ring core on a metered supply ---------------------------------------------------------
 
+CORE_CURRENT = "v.xdut.vcore#branch"
+
+
+def metered_top():
+    """The analog top with a 0 V source in the ring core's supply, so that its own current can be read.
+
+    Defined ahead of the harness, it stands in for the top that the harness includes (ngspice keeps the first
+    definition of a subcircuit)."""
+    text = (ROOT / "analog" / "silringclockgen.spice").read_text()
+    found = re.search(r"^\.subckt\s+silringclockgen\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not found:
+        raise SimError("analog/silringclockgen.spice holds no subcircuit silringclockgen")
+    lines, metered = found.group(0).splitlines(), 0
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 3 and words[0].lower().startswith("x") and words[-1].lower() == "ring_core":
+            if words[-3].upper() != "VDD":
+                raise SimError(f"the ring core's supply pin is {words[-3]}, not VDD: {line}")
+            words[-3] = "VDDCORE"
+            lines[k] = " ".join(words) + "\nVCORE VDD VDDCORE 0"
+            metered += 1
+    if metered != 1:
+        raise SimError(f"analog/silringclockgen.spice instances the ring core {metered} times, not once")
+    return "\n".join(lines) + "\n"
+
+
+def sources(vdd, code, extra="", enable="edge"):
+    """The macro in the benches' harness (pin drivers, loads), the code held; EN rising at 1 ns, or at VDD at DC."""
+    bits = "".join(f"VC{k} CODE{k}_SRC 0 {vdd * ((code >> k) & 1)}\n" for k in range(6))
+    en = f"PWL(0 0 1n 0 1.1n {vdd})" if enable == "edge" else f"DC {vdd}"
+    return (f"{metered_top()}.param vdd={vdd}\n.include \"{ROOT}/benches/harness.spice\"\nVEN EN_SRC 0 {en}\n"
+            f"{bits}{extra}")
+
+
+# ---- frozen operating point ---------------------------------------------------------------------------------
+
+def read_values(text):
+    """{name: value} from ngspice's 'print all' of an operating point (lines 'name = value')."""
+    values = {}
+    for line in text.splitlines():
+        name, equal, value = line.partition(" = ")
+        if equal:
+            try:
+                values[name.strip().lower()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise FrozenPointError(f"unreadable operating-point line: {line.strip()}") from None
+    if not values:
+        raise FrozenPointError("the operating point printed no values")
+    return values
+
+
+def check_frozen_point(values, vdd, code, ring):
+    """The list of what is wrong with the frozen point for a phase-noise estimate of the running ring; empty if
+    nothing is. Every value the check needs must be there."""
+    wrong = []
+
+    def value(name):
+        if name not in values:
+            wrong.append(f"no value for {name}")
+            return None
+        return values[name]
+
+    enl = value("xdut.enl")
+    if enl is not None and abs(enl - vdd) > 0.05 * vdd:
+        wrong.append(f"ENL is {enl:.3f} V, not within 5 % of VDD: the ring is stopped")
+    for node in ring:
+        level = value(node)
+        if level is not None and not 0.3 * vdd <= level <= 0.7 * vdd:
+            wrong.append(f"ring node {node} is at {level:.3f} V, outside 0.3-0.7 VDD")
+    for k in range(6):
+        bit = (code >> k) & 1
+        for line, high in ((f"xdut.xcore.d{k}", bit), (f"xdut.xcore.db{k}", 1 - bit)):
+            level = value(line)
+            if level is not None and (level < 0.9 * vdd if high else level > 0.1 * vdd):
+                wrong.append(f"code line {line} is at {level:.3f} V, not {'high' if high else 'low'} for code {code}")
+    rails = {name: level for name, level in values.items() if re.fullmatch(r"xdut\.xcore\.x\w+?[._](vp|af?)", name)}
+    tops = {name: level for name, level in rails.items() if name.endswith("vp")}
+    bottoms = {name: level for name, level in rails.items() if not name.endswith("vp")}
+    if len(tops) != 5 or len(bottoms) != 5:
+        wrong.append(f"found {len(tops)} VP and {len(bottoms)} A rails of the five stages")
+    for name, level in tops.items():
+        if not 0.5 * vdd <= level <= 0.99 * vdd:
+            wrong.append(f"{name} is at {level:.3f} V: the header does not conduct")
+    for name, level in bottoms.items():
+        if not 0.01 * vdd <= level <= 0.5 * vdd:
+            wrong.append(f"{name} is at {level:.3f} V: the footer does not conduct")
+    current = value(CORE_CURRENT)
+    if current is not None and current < 10e-6:
+        wrong.append(f"the ring core draws {current * 1e6:.3f} uA, under 10 uA")
+    return wrong
+
+
+def frozen_point(folder, vdd, code, ring, name="op", extra=""):
+    """The checked frozen point: {name: value} of every node and source current. FrozenPointError otherwise."""
+    nodeset = " ".join(f"v({node})={vdd / 2:g}" for node in ring)
+    ngspice(folder, name, sources(vdd, code, f"{extra}.nodeset {nodeset}\n", enable="dc")
+            + f".op\n.control\nrun\nprint all > {name}_values.txt\n.endc")
+    path = folder / f"{name}_values.txt"
+    if not path.exists():
+        raise FrozenPointError(f"the operating point wrote no {path.name}")
+    values = read_values(path.read_text())
+    wrong = check_frozen_point(values, vdd, code, ring)
+    if wrong:
+        raise FrozenPointError("the frozen point is not the running ring's mid-rail solution: " + "; ".join(wrong))
+    return values
+
+
+# ---- short-circuit noise of the held ring nodes -------------------------------------------------------------
+
+def read_noise(path, frequencies):
+    """{column: S at each frequency} of one node's noise file, single-sided, in A^2/Hz (the sense is 1 V/A).
+
+    Only leaf sources are kept (a device's own total column, whose sources follow as name_part, is left out), and
+    they must add up to onoise_spectrum within 1 %."""
+    try:
+        names = path.read_text().splitlines()[0].split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"cannot read noise file {path}: {error}") from None
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimError(f"{path} holds {data.shape} values under {len(names)} names")
+    f = data[:, 0]
+    if min(frequencies) < f.min() * 0.999 or max(frequencies) > f.max() * 1.001:
+        raise SimError(f"{path} spans {f.min():.3g}-{f.max():.3g} Hz, not {min(frequencies):.3g}-{max(frequencies):.3g}")
+
+    def at(column):
+        density = data[:, column] ** 2
+        if not density.any():
+            return np.zeros(len(frequencies))
+        return np.exp(np.interp(np.log(frequencies), np.log(f), np.log(np.maximum(density, 1e-300))))
+
+    sources = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    leaves = {}
+    for column, name in enumerate(names):
+        if name in sources and not any(other.startswith(name + "_") for other in sources):
+            leaves[name] = leaves.get(name, 0.0) + at(column)
+    if "onoise_spectrum" not in names:
+        raise SimError(f"{path} holds no onoise_spectrum")
+    total = at(names.index("onoise_spectrum"))
+    summed = sum(leaves.values()) if leaves else np.zeros(len(frequencies))
+    if np.any(np.abs(summed - total) > 0.01 * total + 1e-40):
+        raise SimError(f"the noise sources in {path} do not add up to onoise_spectrum")
+    return leaves
+
+
+def is_flicker(source):
+    return source.endswith(("_flicker", "_1overf"))
+
+
+def device_of(source):
+    """The flattened device name of a noise source column: onoise_n.xdut.xcore.x1.nsg13_lv_nmos_idid -> xdut.xcore.x1."""
+    part = re.fullmatch(r"onoise_n\.(.+)\.nsg13_lv_[np]mos_\w+", source)
+    return part.group(1) if part else source.removeprefix("onoise_").rsplit("_", 1)[0]
+
+
+def hold_noise(folder, name, prelude, holds, frequencies, start, stop, includes=None):
+    """Hold every node of holds ({node: volts}) at once, each by its own source, and read each one's short-circuit
+    noise current at the frequencies: {node: {source column: S(f)}} in A^2/Hz. The prelude is the deck's circuit;
+    the operating point with the holds in place is written to NAME_values.txt."""
+    lines, control = [], [f".control\nop\nprint all > {name}_values.txt"]
+    for k, (node, volts) in enumerate(holds.items()):
+        lines.append(f"VHOLD{k} {node} 0 DC {volts:.10g} AC 1\nHSENSE{k} NSENSE{k} 0 VHOLD{k} 1")
+        control.append(f"noise v(nsense{k}) vhold{k} dec 10 {start:g} {stop:g} 1\nsetplot noise{2 * k + 1}\n"
+                       f"set wr_vecnames\nset wr_singlescale\nwrdata {name}_{k}.txt all")
+    ngspice(folder, name, prelude + "\n".join(lines) + "\n" + "\n".join(control) + "\n.endc", includes)
+    return {node: read_noise(folder / f"{name}_{k}.txt", frequencies) for k, node in enumerate(holds)}
+
+
+# ---- impulse sensitivity function ---------------------------------------------------------------------------
 
 STEP = "10p"  # trapezoidal; an injection's shift is a difference of two runs at the same step
 
 
 def tap_edges(folder, name, vdd, code, tend, extra="", current=False):
-    """TAP's rising edges of one transient; with current, also (time, supply current) of the macro's VDD."""
+    """TAP's rising edges of one transient; with current, also (time, supply current) of the ring core."""
     body = sources(vdd, code, extra) + (
-        f".save v(xdut.tap) i(vdd)\n.options method=trap\n.tran {STEP} {tend}\n.control\nrun\n"
-        f"wrdata {name}.txt v(xdut.tap) i(vdd)\n.endc")
+        f".save v(xdut.tap) i(v.xdut.vcore)\n.options method=trap\n.tran {STEP} {tend}\n.control\nrun\n"
+        f"wrdata {name}.txt v(xdut.tap) i(v.xdut.vcore)\n.endc")
     ngspice(folder, name, body)
-    waves = read_wrdata(folder / f"{name}.txt", ["tap", "i_vdd"])
+    waves = read_wrdata(folder / f"{name}.txt", ["tap", "i_core"])
     edges = rising_edges(*waves["tap"], vdd)
-    return (edges, waves["i_vdd"]) if current else edges
+    return (edges, waves["i_core"]) if current else edges
 
 
 def isf(folder, vdd, code, nodes, phases, spacing, dq, settle=10e-9, width=10e-12):
-    """{node: array of g(phase) in rad/C}, the period T and the supply power, from injected charge at each phase."""
+    """{node: array of g(phase) in rad/C}, the period T and the ring core's power, from injected charge."""
     probe = tap_edges(folder, "period", vdd, code, settle + 15e-9)
     late = probe[probe > settle]
     if len(late) < 4:
@@ -83,9 +260,11 @@ def isf(folder, vdd, code, nodes, phases, spacing, dq, settle=10e-9, width=10e-1
     period = np.diff(late).mean()
     start = late[1]
     tend = start + (phases * spacing + 6) * period
-    ref, (t_i, i_vdd) = tap_edges(folder, "reference", vdd, code, tend, current=True)
+    ref, (t_i, i_core) = tap_edges(folder, "reference", vdd, code, tend, current=True)
     whole = (t_i >= ref[-11]) & (t_i <= ref[-1])
-    power = vdd * abs(np.trapezoid(i_vdd[whole], t_i[whole]) / (t_i[whole][-1] - t_i[whole][0]))
+    power = vdd * np.trapezoid(i_core[whole], t_i[whole]) / (t_i[whole][-1] - t_i[whole][0])
+    if power <= 0:
+        raise FreqError(f"the ring core's supply power reads {power:.3g} W")
     found = {}
     for n, node in enumerate(nodes):
         times = [start + (k * spacing + k / phases) * period for k in range(phases)]
@@ -105,6 +284,8 @@ def isf(folder, vdd, code, nodes, phases, spacing, dq, settle=10e-9, width=10e-1
         found[node] = -2 * np.pi * np.diff(levels) / period / dq
     return found, period, power
 
+
+# ---- device groups ------------------------------------------------------------------------------------------
 
 GROUPS = ("P1, N2 and N1", "header", "footer", "NAND", "clkbuf", "other")
 
@@ -168,53 +349,52 @@ def devices(netlist_files):
     return groups
 
 
-def noise(folder, vdd, code, node, f0, offset):
-    """Short-circuit noise current into the node at the frozen point, single-sided, in A^2/Hz.
+# ---- estimate -----------------------------------------------------------------------------------------------
 
-    Returns ({group: (S(f0), S(offset))}, flicker S(offset)): each device's sources summed into its group."""
-    log = ngspice(folder, "op", sources(vdd, code) + f".op\n.control\nrun\nprint v({node})\n.endc")
-    value = [line.split("=")[1] for line in log.splitlines() if line.strip().lower().startswith(f"v({node.lower()})")]
-    if not value:
-        raise SimError(f"the operating point printed no v({node})")
-    vnode = float(value[0])
-    tag = node.replace(".", "_")
-    body = sources(vdd, code, f"VHOLD {node} 0 DC {vnode} AC 1\nHSENSE NSENSE 0 VHOLD 1\n") + (
-        f".noise v(NSENSE) VHOLD dec 10 {offset / 10:g} {f0 * 3:g} 1\n.control\nrun\nsetplot noise1\n"
-        f"set wr_vecnames\nset wr_singlescale\nwrdata noise_{tag}.txt all\n.endc")
-    ngspice(folder, f"noise_{tag}", body)
-    path = folder / f"noise_{tag}.txt"
-    names = path.read_text().splitlines()[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    f = data[:, 0]
+def parse_nodes(text):
+    """{held ring node: the node whose ISF it takes}, from 'a,b,c=b,...' (c takes b's ISF)."""
+    nodes = {}
+    for item in text.split(","):
+        node, _, like = item.strip().lower().partition("=")
+        if not node or node in nodes:
+            raise ValueError(f"ring node list '{text}' names '{node}' twice or not at all")
+        nodes[node] = like or node
+    for node, like in nodes.items():
+        if nodes.get(like) != like:
+            raise ValueError(f"{node} takes the ISF of {like}, which is not a ring node with its own ISF")
+    if len(nodes) != 5:
+        raise ValueError(f"the ring has five nodes, the list names {len(nodes)}")
+    return nodes
 
-    def at(column, freq):
-        return float(np.interp(np.log(freq), np.log(f), data[:, column] ** 2))
 
-    # the listed blocks' netlist last, so that a drawn block's extraction stands in for its schematic
-    groups = devices([*sorted((ROOT / "analog").glob("*.spice")), os.environ["SIGNOFF_NETLIST"]])
-    shares = {group: [0.0, 0.0] for group in GROUPS}
-    flicker, total = 0.0, None
-    for column, name in enumerate(names):
-        if name == "onoise_spectrum":
-            total = (at(column, f0), at(column, offset))
-        part = re.fullmatch(r"onoise_n\.(.+)\.nsg13_lv_[np]mos_(\w+)", name)
-        if not part:
-            continue
-        group = groups.get(part.group(1), "other")
-        shares[group][0] += at(column, f0)
-        shares[group][1] += at(column, offset)
-        if name.endswith("_flicker"):
-            flicker += at(column, offset)
-    if total is None:
-        raise SimError(f"the noise run at {node} wrote no onoise_spectrum")
-    return total, shares, flicker
+def estimate(g, noise, nodes, groups, f0, offset):
+    """(L in 1/Hz, {group: share of L}, flicker share of L, {node: (white at f0, flicker at offset)}) from the ISF
+    g ({ISF node: g(phase)}) and the held nodes' noise ({node: {source: (S(f0), S(offset))}})."""
+    total, parts, flicker_part, levels = 0.0, {group: 0.0 for group in GROUPS}, 0.0, {}
+    scale = 2 * (2 * np.pi * offset) ** 2
+    for node, like in nodes.items():
+        g_rms2, g_dc2 = np.mean(g[like] ** 2), np.mean(g[like]) ** 2
+        white = flicker = 0.0
+        for source, (at_f0, at_offset) in noise[node].items():
+            term = g_dc2 * at_offset if is_flicker(source) else g_rms2 * at_f0
+            if is_flicker(source):
+                flicker += at_offset
+                flicker_part += term
+            else:
+                white += at_f0
+            parts[groups.get(device_of(source), "other")] += term
+            total += term
+        levels[node] = (white, flicker)
+    if not total > 0:
+        raise SimError("the estimate adds up to no noise at all")
+    return total / scale, {group: part / total for group, part in parts.items()}, flicker_part / total, levels
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--code", type=int, required=True)
-    parser.add_argument("--nodes", required=True, help="the distinct ring nodes as the top level names them, each "
-                        "with the number of ring nodes it stands for: xdut.xcore.r1*3")
+    parser.add_argument("--nodes", required=True, help="the five ring nodes as the top level names them; node=other "
+                        "takes other's ISF: xdut.xcore.r0,xdut.xcore.r1,xdut.xcore.r2=xdut.xcore.r1,...")
     parser.add_argument("--offset", type=float, default=1e6)
     parser.add_argument("--phases", type=int, default=10, help="phases of the ISF a node")
     parser.add_argument("--spacing", type=int, default=4, help="periods between injections")
@@ -223,33 +403,38 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    weights = {}
-    for item in args.nodes.split(","):
-        node, _, count = item.strip().partition("*")
-        weights[node] = int(count or 1)
     try:
-        g, period, power = isf(folder, vdd, args.code, list(weights), args.phases, args.spacing, args.dq)
-        total, parts, flicker_part = 0.0, {group: 0.0 for group in GROUPS}, 0.0
-        for node, weight in weights.items():
-            (s_white, s_offset), shares, flicker = noise(folder, vdd, args.code, node, 1 / period, args.offset)
-            g_rms2, g_dc = np.mean(g[node] ** 2), np.mean(g[node])
-            total += weight * (g_rms2 * s_white + g_dc ** 2 * max(s_offset - s_white, 0.0))
-            for group, (white, at_offset) in shares.items():
-                parts[group] += weight * (g_rms2 * white + g_dc ** 2 * max(at_offset - white, 0.0))
-            flicker_part += weight * g_dc ** 2 * flicker
-            print(f"isf node {node} (x{weight}): g_rms {np.sqrt(g_rms2):.4g} rad/C, g_dc {g_dc:.4g} rad/C, "
-                  f"noise {np.sqrt(s_white):.3g} A/rtHz white, {np.sqrt(s_offset):.3g} A/rtHz at the offset")
-    except (SimError, FreqError) as error:
+        nodes = parse_nodes(args.nodes)
+        point = frozen_point(folder, vdd, args.code, list(nodes))
+        print(f"frozen point: ENL {point['xdut.enl']:.3f} V, ring nodes "
+              + ", ".join(f"{point[node]:.3f}" for node in nodes)
+              + f" V, ring core {point[CORE_CURRENT] * 1e6:.1f} uA")
+        g, period, power = isf(folder, vdd, args.code, sorted(set(nodes.values())), args.phases, args.spacing, args.dq)
+        f0 = 1 / period
+        frequencies = [f0, args.offset]
+        noise = hold_noise(folder, "noise", sources(vdd, args.code, enable="dc"), {node: point[node] for node in nodes},
+                           frequencies, args.offset / 10, 3 * f0)
+        held = read_values((folder / "noise_values.txt").read_text())
+        wrong = check_frozen_point(held, vdd, args.code, list(nodes))
+        if wrong:
+            raise FrozenPointError("with the ring nodes held, the point moved: " + "; ".join(wrong))
+        groups = devices([*sorted((ROOT / "analog").glob("*.spice")), os.environ["SIGNOFF_NETLIST"]])
+        pairs = {node: {source: tuple(values) for source, values in found.items()} for node, found in noise.items()}
+        level, shares, flicker_share, levels = estimate(g, pairs, nodes, groups, f0, args.offset)
+    except (SimError, FreqError, FrozenPointError, ValueError) as error:
         print(f"pnoise.py: {error}", file=sys.stderr)
         return 1
-    level = 10 * np.log10(total / (2 * (2 * np.pi * args.offset) ** 2))
-    f0 = 1 / period
-    bound = 10 * np.log10(7.33 * 1.380649e-23 * (temp + 273.15) / power * (f0 / args.offset) ** 2)
+    for node, like in nodes.items():
+        white, flicker = levels[node]
+        print(f"node {node} (ISF of {like}): g_rms {np.sqrt(np.mean(g[like] ** 2)):.4g} rad/C, "
+              f"g_dc {np.mean(g[like]):.4g} rad/C, noise {np.sqrt(white):.3g} A/rtHz white at f0, "
+              f"{np.sqrt(flicker):.3g} A/rtHz flicker at the offset")
     for group in GROUPS:
-        print(f"share of {group}: {parts[group] / total * 100:.1f} %")
-    print(f"flicker share at the offset: {flicker_part / total * 100:.2f} %")
-    print(f"power {power * 1e6:.1f} uW; inverter-ring bound 10 log(7.33 kT/P (f0/df)^2): {bound:.2f} dBc/Hz")
-    print(f"pn_1mhz_dbc = {level:.2f}")
+        print(f"share of {group}: {shares[group] * 100:.1f} %")
+    print(f"flicker share at the offset: {flicker_share * 100:.2f} %")
+    bound = 10 * np.log10(7.33 * BOLTZMANN * (temp + 273.15) / power * (f0 / args.offset) ** 2)
+    print(f"ring core power {power * 1e6:.1f} uW; inverter-ring bound 10 log(7.33 kT/P (f0/df)^2): {bound:.2f} dBc/Hz")
+    print(f"pn_1mhz_dbc = {10 * np.log10(level):.2f}")
     print(f"f_mhz = {f0 / 1e6:.3f}")
     return 0
 
