@@ -13,7 +13,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
+.PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise trnoise args clean crossings carries_all
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -156,6 +156,18 @@ model: gds
 	    build/model_start/spec/stage_start/$$corner --corner $$corner --out model/tables/$$corner.tbl \
 	    --command "make model (signoff sim $(CONFIG) stage, stage_enable and stage_start, then model/stage_tables.py)" || exit 1; \
 	done
+
+# The transient-noise cross-check of the phase-noise estimate (doc/sizing.md, section 6): the pnoise bench at tt,
+# then the whole macro at code 31 with seeded noise currents at its five ring nodes, sized from the same .noise: a
+# white run of 800 periods and a flicker run of 1600, one a core, then 200 periods without noise for the numerical
+# floor. About 3,000 CPU-s; not run by CI. The table goes to build/trnoise.md, the spectra to doc/plots/trnoise.png.
+TRNOISE_RUN := build/trnoise/pnoise
+trnoise: gds
+	rm -rf build/trnoise
+	$(SIM) pnoise --corner tt --samples 0 -j 1 --out $(TRNOISE_RUN)
+	set -o pipefail; SPICE_USERINIT_DIR=$(CURDIR)/$(TRNOISE_RUN)/spice PDK=ihp-sg13g2 $(PYTHON) scripts/trnoise.py \
+	  --run $(TRNOISE_RUN)/spec/pnoise/tt --code 31 --jobs 2 --out build/trnoise/runs --plot doc/plots/trnoise.png \
+	  | tee build/trnoise.md
 
 # The datasheet's layout figure: both drawn cells side by side, at one scale.
 layout_plot: $(DRAWN:%=build/%.gds)

@@ -148,10 +148,10 @@ def check_frozen_point(values, vdd, code, ring):
     if len(tops) != 5 or len(bottoms) != 5:
         wrong.append(f"found {len(tops)} VP and {len(bottoms)} A rails of the five stages")
     for name, level in tops.items():
-        if not 0.5 * vdd <= level <= 0.99 * vdd:
+        if not 0.5 * vdd <= level <= 0.998 * vdd:
             wrong.append(f"{name} is at {level:.3f} V: the header does not conduct")
     for name, level in bottoms.items():
-        if not 0.01 * vdd <= level <= 0.5 * vdd:
+        if not 0.002 * vdd <= level <= 0.5 * vdd:
             wrong.append(f"{name} is at {level:.3f} V: the footer does not conduct")
     current = value(CORE_CURRENT)
     if current is not None and current < 10e-6:
@@ -163,7 +163,7 @@ def frozen_point(folder, vdd, code, ring, name="op", extra=""):
     """The checked frozen point: {name: value} of every node and source current. FrozenPointError otherwise."""
     nodeset = " ".join(f"v({node})={vdd / 2:g}" for node in ring)
     ngspice(folder, name, sources(vdd, code, f"{extra}.nodeset {nodeset}\n", enable="dc")
-            + f".op\n.control\nrun\nprint all > {name}_values.txt\n.endc")
+            + f".control\nop\nprint all > {name}_values.txt\n.endc")
     path = folder / f"{name}_values.txt"
     if not path.exists():
         raise FrozenPointError(f"the operating point wrote no {path.name}")

@@ -1,5 +1,5 @@
 # ==========================================================================================
-# test_pnoise.py    Frozen point, noise reading and groups of the phase-noise estimate
+# test_pnoise.py    Phase-noise estimate and its transient cross-check
 # ==========================================================================================
 import shutil
 import sys
@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import pnoise  # noqa: E402
+import trnoise  # noqa: E402
 
 RING = ["xdut.xcore.r0", "xdut.xcore.r1", "xdut.xcore.r2", "xdut.xcore.r3", "xdut.tap"]
 
@@ -24,6 +25,11 @@ def recorded(name):
 
 def test_the_running_ring_at_mid_rail_passes_the_check():
     assert pnoise.check_frozen_point(recorded("pnoise_running_op.txt"), 1.2, 31, RING) == []
+
+
+def test_the_running_ring_at_the_slow_cold_corner_passes_the_check():
+    # ss, 1.08 V, 0 C: 49 uA through the ring core, each A rail at 9 mV
+    assert pnoise.check_frozen_point(recorded("pnoise_running_op_ss_cold.txt"), 1.08, 31, RING) == []
 
 
 def test_the_stopped_ring_fails_the_check_on_every_count():
@@ -123,3 +129,38 @@ def test_a_later_netlist_stands_in_for_an_earlier_one():
     schematic = ROOT / "tests" / "cases" / "pnoise_groups.spice"
     groups = pnoise.devices([ROOT / "analog" / "ring_core.spice", schematic])
     assert "xdut.xcore.x6" in groups and not any(".xnand." in name for name in groups)
+
+
+# ---- transient-noise analysis -------------------------------------------------------------
+
+def test_white_frequency_noise_comes_back_as_period_jitter_and_its_phase_noise():
+    f0, sigma = 600e6, 1e-12
+    periods = 1 / f0 + np.random.default_rng(7).normal(0, sigma, 40000)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    _, rms, c2c, accumulated, x = trnoise.jitter(edges, 20)
+    assert rms == pytest.approx(sigma, rel=0.02) and c2c == pytest.approx(np.sqrt(2) * sigma, rel=0.02)
+    assert np.polyfit(np.arange(1, 21), accumulated, 1)[0] == pytest.approx(sigma ** 2, rel=0.05)
+    f, level = trnoise.phase_spectrum(x, f0, 1024)
+    white, _ = trnoise.power_law(f, level, 2e6, 20e6, 1e6, 2.0)
+    assert 10 * np.log10(white) == pytest.approx(10 * np.log10(f0 ** 3 * sigma ** 2 / 1e12), abs=0.3)
+    _, slope = trnoise.power_law(f, level, 2e6, 20e6, 1e6)
+    assert slope == pytest.approx(2.0, abs=0.1)
+
+
+def test_synthesised_flicker_current_has_its_level_and_slope():
+    step, count = 1e-9, 1 << 16
+    wave = trnoise.flicker_wave(np.random.default_rng(3), 4e-22, 1.1, 1e6, step, count)
+    f = np.fft.rfftfreq(count, step)[1:]
+    measured = (2 * step / count * np.abs(np.fft.rfft(wave)) ** 2)[1:]
+    level, slope = trnoise.power_law(f, measured, 1e5, 1e7, 1e6)
+    assert slope == pytest.approx(1.1, abs=0.05)
+    assert level == pytest.approx(4e-22, rel=0.15)
+
+
+def test_a_pnoise_log_without_its_figures_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    (tmp_path / "command.log").write_text("pn_1mhz_dbc = -98.73\nf_mhz = 596.144\n")
+    with pytest.raises(pnoise.SimError, match="flicker_share"):
+        trnoise.run_settings(tmp_path)
+    (tmp_path / "command.log").write_text("pn_1mhz_dbc = -98.73\nf_mhz = 596.144\nflicker share at the offset: 19.44 %\n")
+    assert trnoise.run_settings(tmp_path) == (1.2, 27.0, {"pn": -98.73, "f_mhz": 596.144, "flicker_share": 19.44})
