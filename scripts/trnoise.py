@@ -11,9 +11,13 @@ gives the numerical floor. From TAP's rising edges, counted from the settled rin
   white run    period jitter sigma_T (rms of the periods, less the floor's) and cycle-to-cycle jitter; the
                accumulated variance var(t[i+m] - t[i]) grows as m sigma_T^2 for white noise. With white
                frequency noise alone, L(df) = f0^3 sigma_T^2 / df^2.
-  flicker run  the accumulated variance grows as m^2; the phase spectrum L(f) = (2 pi f0)^2 S_x(f) / 2 of the edges'
-               time error x, by Welch's method, is fitted with a power law of slope 2 + alpha (the sources' own) over
-               the bins from 1 to 20 MHz and read at the offset.
+  flicker run  the accumulated variance grows as m^2. The flicker currents are slow, so the edges' time error
+               follows x(t) = -(1 / (2 pi f0)) sum_n g_n Q_n(t), with Q_n the charge that source n has delivered;
+               a least-squares fit of the edge times on Q_n (with an offset and a period) gives each node's
+               up-conversion g_n in rad/C, to set beside the ISF's mean g_dc, and
+               L(df) = sum_n g_n^2 F_n(df) / (2 (2 pi df)^2). The phase spectrum L(f) = (2 pi f0)^2 S_x(f) / 2 of
+               the edges' time error, by Welch's method and read at the offset with the sources' own slope, is a
+               coarse check of it: three segments, and above 3 MHz the flicker near the harmonics takes over.
 
 The transient estimate, the sum of both, is set beside the ISF estimate of the pnoise run that the run folder holds.
 Both take the noise at the frozen mid-rail point at every phase, so the cross-check tests the ISF, its sampling and
@@ -40,7 +44,7 @@ FLICKER_STEP = 1e-9     # PWL samples of the flicker currents; flicker at 500 MH
 
 
 def run_settings(folder):
-    """(VDD, temperature, ISF figures) from a pnoise run folder of signoff sim."""
+    """(VDD, temperature, ISF figures) from a pnoise run folder of signoff sim; g_dc maps each node to its ISF's mean."""
     header = (folder / "header.spice").read_text()
     vdd = re.search(r"^\.param\s+vdd\s*=\s*([\d.eE+-]+)", header, re.M)
     temp = re.search(r"^\.temp\s+([\d.eE+-]+)", header, re.M)
@@ -52,7 +56,12 @@ def run_settings(folder):
                                                                        (("vdd", vdd), ("temp", temp)) if not found]
     if missing:
         raise pnoise.SimError(f"the pnoise run in {folder} does not give {', '.join(missing)}")
-    return float(vdd.group(1)), float(temp.group(1)), {name: float(found.group(1)) for name, found in figures.items()}
+    settings = {name: float(found.group(1)) for name, found in figures.items()}
+    settings["g_dc"] = {node: float(value) for node, value in
+                        re.findall(r"^node (\S+) \(ISF of \S+\): g_rms \S+ rad/C, g_dc (\S+) rad/C", log, re.M)}
+    if len(settings["g_dc"]) != 5:
+        raise pnoise.SimError(f"the pnoise run in {folder} gives the ISF of {len(settings['g_dc'])} ring nodes, not 5")
+    return float(vdd.group(1)), float(temp.group(1)), settings
 
 
 def flicker_wave(rng, level, alpha, offset, step, count):
@@ -117,10 +126,30 @@ def phase_spectrum(x, f0, segment):
     return f[1:], ((2 * np.pi * f0) ** 2 * s_x / 2)[1:]
 
 
+def upconversion(edges, waves, step):
+    """(g_n of each wave in rad/C, rms residual in s): the edge times fitted by least squares with an offset, a
+    period and the charges Q_n(t) that the waves (currents into the nodes, sampled step apart) have delivered."""
+    grid = np.arange(len(waves[0])) * step
+    index = np.arange(len(edges))
+    columns = [np.ones(len(edges)), index]
+    for wave in waves:
+        charge = np.concatenate([[0.0], np.cumsum((wave[1:] + wave[:-1]) / 2) * step])
+        columns.append(np.interp(edges, grid, charge))
+    matrix = np.column_stack(columns)
+    scale = np.sqrt(np.mean(matrix ** 2, axis=0))
+    if not np.all(scale > 0):
+        raise FreqError("a flicker source delivers no charge over the run")
+    x = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    fitted = np.linalg.lstsq(matrix / scale, x, rcond=None)[0] / scale
+    residual = x - matrix @ fitted
+    f0 = (len(edges) - 1) / (edges[-1] - edges[0])
+    return -2 * np.pi * f0 * fitted[2:], np.sqrt(np.mean(residual ** 2))
+
+
 def power_law(f, level, low, high, offset, slope=None):
     """(L at the offset, slope) of L(f) = L(offset) (offset / f)^slope over low..high; the slope fitted if not given."""
     band = (f >= low) & (f <= high)
-    if band.sum() < 4:
+    if band.sum() < 3:
         raise FreqError(f"only {band.sum()} spectrum bins lie between {low:g} and {high:g} Hz")
     if slope is None:
         slope = -np.polyfit(np.log(f[band] / offset), np.log(level[band]), 1)[0]
@@ -170,9 +199,10 @@ def main(argv=None):
             f"INW{k} 0 {node} TRRANDOM(2 {WHITE_STEP:g} 0 {np.sqrt(white / (2 * WHITE_STEP)):.5e} 0)\n"
             for k, (node, (white, _, _)) in enumerate(sizes.items()))
         count = int(np.ceil(tend["flicker"] / FLICKER_STEP)) + 2
-        flicker_sources = "".join(
-            f"INF{k} 0 {node} {pwl(flicker_wave(np.random.default_rng([args.seed, k]), level, alpha, args.offset, FLICKER_STEP, count), FLICKER_STEP)}\n"
-            for k, (node, (_, level, alpha)) in enumerate(sizes.items()))
+        flicker_waves = [flicker_wave(np.random.default_rng([args.seed, k]), level, alpha, args.offset, FLICKER_STEP,
+                                      count) for k, (_, level, alpha) in enumerate(sizes.values())]
+        flicker_sources = "".join(f"INF{k} 0 {node} {pwl(wave, FLICKER_STEP)}\n"
+                                  for k, (node, wave) in enumerate(zip(sizes, flicker_waves)))
         jobs = {"flicker": (flicker_sources, None), "white": (white_sources, args.seed), "floor": ("", None)}
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = {name: pool.submit(transient, args.out, name, vdd, args.code, tend[name], extra, seed)
@@ -193,7 +223,8 @@ def main(argv=None):
         f_run = 1 / white_periods.mean()
         sigma_t2 = white_rms ** 2 - floor_rms ** 2
         lag = np.arange(1, lags + 1)
-        slope, intercept = np.polyfit(lag, white_accumulated, 1)
+        early = lag <= 20
+        slope = np.sum(lag[early] * white_accumulated[early]) / np.sum(lag[early] ** 2)
         white_level = f_run ** 3 * sigma_t2 / args.offset ** 2
         white_slope_level = f_run ** 3 * slope / args.offset ** 2
         quadratic = np.linalg.lstsq(np.column_stack([lag, lag ** 2]), flicker_accumulated, rcond=None)[0]
@@ -201,8 +232,9 @@ def main(argv=None):
         f_f, l_f = phase_spectrum(flicker_x, f_run, args.segment)
         alpha = np.mean([size[2] for size in sizes.values()])
         white_fit, _ = power_law(f_w, l_w, 2e6, 20e6, args.offset, 2.0)
-        flicker_level, _ = power_law(f_f, l_f, 1e6, 20e6, args.offset, 2 + alpha)
-        _, flicker_slope = power_law(f_f, l_f, 1e6, 20e6, args.offset)
+        welch_level, _ = power_law(f_f, l_f, 0.7e6, 2.5e6, args.offset, 2 + alpha)
+        gains, residual = upconversion(flicker_edges, flicker_waves, FLICKER_STEP)
+        flicker_level = sum(g ** 2 * size[1] for g, size in zip(gains, sizes.values())) / (2 * (2 * np.pi * args.offset) ** 2)
     except (pnoise.SimError, pnoise.FrozenPointError, FreqError, ValueError, OSError) as error:
         print(f"trnoise.py: {error}", file=sys.stderr)
         return 1
@@ -219,16 +251,21 @@ def main(argv=None):
         ("cycle-to-cycle jitter rms, white run", f"{white_c2c * 1e15:.1f} fs", ""),
         ("period jitter rms, flicker run", f"{flicker_rms * 1e15:.1f} fs", ""),
         ("period jitter rms, no noise (numerical floor)", f"{floor_rms * 1e15:.2f} fs", ""),
-        ("accumulated variance, white: slope over lags 1-50 periods", f"{slope * 1e30:.4g} fs^2/period",
-         f"intercept {intercept * 1e30:.3g} fs^2"),
-        ("accumulated variance, flicker: a m + b m^2", f"a {quadratic[0] * 1e30:.3g} fs^2, b {quadratic[1] * 1e30:.3g} fs^2", ""),
+        ("accumulated variance, white: slope through zero over lags 1-20 periods", f"{slope * 1e30:.4g} fs^2/period",
+         ""),
+        ("accumulated variance, flicker: a m + b m^2 over lags 1-50 periods",
+         f"a {quadratic[0] * 1e30:.3g} fs^2, b {quadratic[1] * 1e30:.3g} fs^2", ""),
         ("L(1 MHz), white: f0^3 sigma_T^2 / df^2", f"{db(white_level):.2f} dBc/Hz",
          f"{db(isf_total - isf_flicker):.2f} dBc/Hz (ISF, white part)"),
         ("L(1 MHz), white: from the accumulated variance's slope", f"{db(white_slope_level):.2f} dBc/Hz", ""),
         ("L(1 MHz), white: Welch spectrum, 1/f^2 fit 2-20 MHz", f"{db(white_fit):.2f} dBc/Hz", ""),
-        (f"L(1 MHz), flicker: Welch spectrum, 1/f^{2 + alpha:.2f} fit 1-20 MHz", f"{db(flicker_level):.2f} dBc/Hz",
+        *((f"up-conversion g of {node}'s flicker current", f"{g:.4g} rad/C", f"g_dc {isf['g_dc'][node]:.4g} rad/C")
+          for node, g in zip(sizes, gains)),
+        ("rms residual of that fit", f"{residual * 1e15:.1f} fs", ""),
+        ("L(1 MHz), flicker: sum g^2 F(df) / (2 (2 pi df)^2)", f"{db(flicker_level):.2f} dBc/Hz",
          f"{db(isf_flicker):.2f} dBc/Hz (ISF, flicker part)"),
-        ("flicker run's fitted slope, 1-20 MHz", f"{flicker_slope:.2f}", f"{2 + alpha:.2f} from the sources"),
+        (f"L(1 MHz), flicker: Welch spectrum, 1/f^{2 + alpha:.2f} over 0.7-2.5 MHz (coarse)",
+         f"{db(welch_level):.2f} dBc/Hz", ""),
         ("L(1 MHz), white + flicker", f"{db(total):.2f} dBc/Hz", f"{isf['pn']:.2f} dBc/Hz (ISF estimate)"),
         ("transient less ISF", f"{db(total) - isf['pn']:+.2f} dB", ""),
     ]

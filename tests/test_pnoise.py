@@ -162,5 +162,26 @@ def test_a_pnoise_log_without_its_figures_fails(tmp_path):
     (tmp_path / "command.log").write_text("pn_1mhz_dbc = -98.73\nf_mhz = 596.144\n")
     with pytest.raises(pnoise.SimError, match="flicker_share"):
         trnoise.run_settings(tmp_path)
-    (tmp_path / "command.log").write_text("pn_1mhz_dbc = -98.73\nf_mhz = 596.144\nflicker share at the offset: 19.44 %\n")
-    assert trnoise.run_settings(tmp_path) == (1.2, 27.0, {"pn": -98.73, "f_mhz": 596.144, "flicker_share": 19.44})
+    figures = "pn_1mhz_dbc = -98.73\nf_mhz = 596.144\nflicker share at the offset: 19.44 %\n"
+    isf = "".join(f"node {node} (ISF of {node}): g_rms 1.1e+13 rad/C, g_dc {k + 1}e+12 rad/C, noise ...\n"
+                  for k, node in enumerate(RING))
+    (tmp_path / "command.log").write_text(figures + isf[:isf.rindex("node")])
+    with pytest.raises(pnoise.SimError, match="4 ring nodes"):
+        trnoise.run_settings(tmp_path)
+    (tmp_path / "command.log").write_text(figures + isf)
+    assert trnoise.run_settings(tmp_path) == (1.2, 27.0, {"pn": -98.73, "f_mhz": 596.144, "flicker_share": 19.44,
+                                                          "g_dc": {node: (k + 1) * 1e12 for k, node in enumerate(RING)}})
+
+
+def test_the_up_conversion_of_known_slow_currents_comes_back():
+    step, f0 = 1e-9, 600e6
+    rng = np.random.default_rng(5)
+    waves = [trnoise.flicker_wave(rng, 5e-23, 1.0, 1e6, step, 4096) for _ in range(3)]
+    gains = np.array([1.5e12, 2.5e12, -0.5e12])
+    grid = np.arange(4096) * step
+    edges = np.arange(2000) / f0 + 2e-9
+    charges = [np.interp(edges, grid, np.concatenate([[0.0], np.cumsum((w[1:] + w[:-1]) / 2) * step])) for w in waves]
+    edges = edges - sum(g * q for g, q in zip(gains, charges)) / (2 * np.pi * f0) + rng.normal(0, 20e-15, len(edges))
+    found, residual = trnoise.upconversion(edges, waves, step)
+    assert found == pytest.approx(gains, rel=0.02)
+    assert residual == pytest.approx(20e-15, rel=0.1)

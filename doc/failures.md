@@ -462,3 +462,13 @@ block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with 
   190 and 157). Fixed by reltol 1e-3 in ends, carries, startup and codestep, 20 ps steps in the model's macro sweep,
   TM falling 15 ns sooner in testmode, and the carries bench on the ring core alone with the macro's load on its
   tap, each checked against the run it replaced (its deck's comment).
+
+## Phase-noise estimate of the running ring (`scripts/pnoise.py`)
+
+- **The estimate was taken on the stopped ring** (-101.8 dBc/Hz, the CI run named in the README). Its `.op` and
+  `.noise` decks drove EN with PWL(0 0 ...), whose DC value is 0 V, so ENL was low and every code switch off; one
+  node was held at a time and the flicker excess was clipped at zero. Fixed by EN at VDD at DC with the ring nodes
+  set to mid-rail, a checked frozen point, all five nodes held at once and the flicker sources read directly.
+- **The first frozen-point check failed the running ring at ss_cold.** It asked each A rail to sit 1 % of VDD above
+  ground, and at ss, 1.08 V, 0 C the ring core's 49 uA holds A at 9.2 mV. The rails' limits are now 0.2 % of VDD
+  from their supply; the stopped ring has A at 0 V and VP at VDD within microvolts.
