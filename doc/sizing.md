@@ -194,15 +194,104 @@ step_budget). S1 holds with room (f0 at most 369.0 MHz, f63 at least 646.8 MHz),
 step at 4.16 %), where the PMOS header sets more of each stage's delay and its short bits shifted against its long
 bit 0; the networks that track hold there.
 
-## 6. Phase-noise estimate
+## 6. Phase noise of the running ring
 
-Run: the CI run's `pnoise` bench (tt, code 31, extracted core; `scripts/pnoise.py`), which prints -101.8 dBc/Hz at
-1 MHz. This figure is not an estimate of the running ring. The script's `.op` and `.noise` decks drive EN with a
-PWL source whose DC value is 0 V, so the frozen operating point is the stopped ring with ENL low and every code
-switch off; its flicker share prints 0 % because the excess is clipped at zero, one node is held at a time while
-the other four stages stay an open chain, and the bound uses the whole macro's power (read from the script; it was
-not rerun with other settings here). The estimate is rebuilt on the running ring, with every ring node held at once
-and the flicker term unclipped, in the next step; until then the stretch row prints the old figure.
+The estimate combines the device noise of the ring at a frozen operating point with the ring's impulse sensitivity
+function (ISF), as `scripts/pnoise.py` describes. The frozen point is the enabled ring at its mid-rail solution.
+EN is held at VDD at DC and every ring node is set near VDD/2, so that the odd loop settles with each stage at its
+switching voltage and both networks conducting. The script checks the point and fails with no figure otherwise.
+ENL must be within 5 % of VDD, every ring node between 0.3 and 0.7 VDD, each code line D and DB at its code's
+level, every stage's VP and A rail at least 0.2 % of VDD from its supply, and the ring core must draw at least
+10 uA from its own metered supply. The stopped ring fails every one of these (`tests/cases/pnoise_stopped_op.txt`).
+All five ring nodes are then held at once, each by its own source at its DC voltage, and `.noise` reads the
+short-circuit noise current into each hold in turn, so that no open chain amplifies the other stages' noise. The
+check is repeated on the held point.
+
+The phase noise at the offset is
+
+    L(df) = sum over the five nodes of [ g_rms^2 W(f0) + g_dc^2 F(df) ] / (2 (2 pi df)^2)
+
+where W is the thermal and shot part of a node's noise at the ring frequency f0, F the flicker part at the offset
+read from the devices' own flicker sources, and g(phase) the ISF in rad/C from charge injected at ten phases.
+Flicker enters through the ISF's mean g_dc only, with no clipping. The untapped dcell outputs R2 and R3 take the
+ISF of R1. The noise is taken at every phase at its mid-rail level, while a real stage is that noisy only while it
+switches, so the estimate errs high. The bound 10 log(7.33 kT/P (f0/df)^2) of an inverter ring is printed beside
+it, with P the ring core's own supply power in the reference transient.
+
+The table below gives the figures at the five corners, code 31, extracted ring core, from
+`signoff sim signoff/silringclockgen.toml pnoise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` with the
+script of commit da4a0ed. The ss_cold run was repeated alone after the rails' limits were set (design failures,
+"Phase-noise estimate of the running ring"); the limits change no figure of the other corners.
+
+| corner | f (MHz) | frozen point: ENL, ring nodes, ring core current | L(1 MHz) (dBc/Hz) | flicker share | ring core power (uW) | bound (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| tt | 596.1 | 1.200 V, 0.582-0.586 V, 207.0 uA | -98.73 | 19.4 % | 183.9 | -102.31 |
+| ss_hot | 375.1 | 1.080 V, 0.532-0.534 V, 87.7 uA | -100.11 | 10.5 % | 90.3 | -102.48 |
+| ss_cold | 397.6 | 1.080 V, 0.537-0.538 V, 49.4 uA | -102.22 | 9.8 % | 94.3 | -103.34 |
+| ff_cold | 843.9 | 1.320 V, 0.625-0.632 V, 419.4 uA | -97.63 | 28.8 % | 335.5 | -102.32 |
+| ff_hot | 740.6 | 1.320 V, 0.617-0.626 V, 439.4 uA | -97.43 | 23.1 % | 314.7 | -101.99 |
+
+The stretch row (-88 dBc/Hz at tt) holds with 10.7 dB to spare, and the estimate stays under -88 dBc/Hz at every
+corner by at least 9.4 dB (ff_hot). At tt the header devices give 42.1 % of the phase noise, the stage inverters
+(P1, N2 and N1) 35.9 %, the footer 15.3 % and the NAND 6.7 %. The header's share grows at the fast corners (48.7 %
+at ff_cold, 51.7 % at ff_hot), where the flicker share rises too. The estimate lies 3.6 dB above the bound at tt
+and 1.1-4.7 dB above it over the corners. With every ring node held, each node's short-circuit noise at tt is
+3.49-3.53 pA/rtHz white at f0 and 7.99-8.23 pA/rtHz flicker at 1 MHz, and the ISF gives g_rms 1.12-1.24e13 rad/C
+and g_dc 1.70-2.65e12 rad/C.
+
+The bench costs 180 CPU-seconds at tt, the one corner that CI runs, and 1,006 CPU-seconds at all five corners. The
+transient ISF runs take most of it, the operating point and the five noise analyses about 10 s.
+
+### Transient-noise cross-check
+
+`make trnoise` runs the pnoise bench at tt and then `scripts/trnoise.py`. The whole macro in the benches' harness,
+code 31, tt, 1.2 V, 27 C, runs with a current source at each of the five ring nodes, sized from the same `.noise` at
+the same frozen point. By superposition, which holds while the phase moves little in a period, the white and the
+flicker parts run in separate transients, one a core. The white currents are ngspice `trrandom` sources whose
+Gaussian value is held for 20 ps (single-sided level 2 sigma^2 TS, 3 % low at 5 GHz), seeded by `setseed 1`. The
+flicker currents are PWL waveforms sampled every 1 ns and synthesised with fixed numpy seeds at the level and slope
+that `.noise` gives at 0.1 and 1 MHz. A third run without noise gives the numerical floor. Each run's length is a
+count of TAP periods after the first 10 ns: 800 in the white run, 1600 in the flicker run and 200 without noise.
+
+For white frequency noise, the period jitter sigma_T sets the phase noise as
+
+    L(df) = f0^3 sigma_T^2 / df^2
+
+which assumes that successive periods are independent and that the offset lies far below f0 and above the flicker
+corner. The cycle-to-cycle jitter, 0.988 times sqrt(2) sigma_T, confirms the first assumption. The flicker currents
+are slow, so the edges' time error follows the charge Q_n(t) that each source has delivered,
+x(t) = -(1 / (2 pi f0)) sum_n g_n Q_n(t). A least-squares fit of the edge times gives each node's up-conversion g_n,
+and the flicker part is sum_n g_n^2 F_n(df) / (2 (2 pi df)^2), the estimate's own formula with the transient's g_n in
+place of the ISF's mean. The flicker run's accumulated variance grows as the square of the lag (about 432 fs^2 times
+m^2 over 1-50 periods), where the white run's grows in proportion to it.
+
+The table below is from `make trnoise` at commit 5a31f95 (`build/trnoise.md`); the figure `doc/plots/trnoise.png`
+shows both runs' phase spectra against the estimate.
+
+| figure | transient | ISF estimate |
+|---|---|---|
+| period jitter rms, white part (floor of 36.3 fs removed) | 719.0 fs | 713.6 fs |
+| cycle-to-cycle jitter rms, white part | 1004.9 fs | |
+| L(1 MHz), white part | -99.60 dBc/Hz | -99.67 dBc/Hz |
+| up-conversion of flicker current at R0 | 1.81e12 rad/C | 1.70e12 rad/C |
+| up-conversion of flicker current at R1, R2, R3 | 2.32e12, 2.24e12, 2.23e12 rad/C | 2.65e12 rad/C |
+| up-conversion of flicker current at TAP | 2.24e12 rad/C | 2.57e12 rad/C |
+| L(1 MHz), flicker part | -106.96 dBc/Hz | -105.84 dBc/Hz |
+| L(1 MHz) | -98.87 dBc/Hz | -98.73 dBc/Hz |
+
+The two estimates agree within 0.14 dB, against the 3 dB allowed. The white parts agree within 0.07 dB, and the
+white run's own spectrum (1/f^2 fit from 2 to 20 MHz, -100.05 dBc/Hz) and its accumulated variance (-99.75 dBc/Hz)
+lie within 0.45 dB of its period jitter. The flicker part comes out 1.1 dB lower in the transient, because the
+ISF's mean at R1-R3 and TAP is 12-15 % above the up-conversion that the transient shows. The mean is taken from ten
+phases of an ISF whose rms is 4.4 times larger, and ten phases resolve it only to about that. The fit leaves a
+residual of 115 fs against the flicker run's 2.35 ps rms time error, and the Welch spectrum of the flicker run,
+read at 1 MHz with the sources' slope from three segments, gives -106.08 dBc/Hz. Both runs take the noise of the
+frozen mid-rail point at every phase, as the estimate does, so the cross-check tests the ISF, its sampling and its
+formula, not the over-estimate of a stage's noise outside its switching. The period jitter above is therefore an
+upper estimate as well. The target took 2,709 CPU-seconds (user and sys) and 24 minutes on two cores, about 180
+CPU-seconds of it the pnoise bench.
+
+![phase spectra of the white and flicker runs against the estimate](plots/trnoise.png)
 
 ## 7. Disabled current, start-up and the budgets
 
