@@ -168,18 +168,18 @@ a row names another. A row whose test does not exist yet says so, and the item i
    * - M4
      - The phase-noise estimate was taken at the stopped ring's operating point, with the flicker term clipped and one node held at a time.
      - high
-     - None yet: the next step (figures that can be trusted) rebuilds the estimate on the running ring.
-     - None yet; the stretch row still prints the old estimate, and the sizing notes (section 6) say what it is taken at.
+     - ``scripts/pnoise.py`` freezes the enabled ring at its mid-rail point (EN at VDD at DC, a ``.nodeset`` at VDD/2 on the ring nodes) and gives no figure unless ENL is within 5 % of VDD, every ring node between 0.3 and 0.7 VDD, D and DB at the code's levels, every VP and A rail off its supply and at least 10 uA in the ring core on its own metered supply, before and after the holds. All five ring nodes are held at once; flicker is read from the devices' flicker sources and enters through the ISF's mean, unclipped; the bound uses the ring core's own power.
+     - ``tests/test_pnoise.py`` (a recorded stopped-ring point fails the check; known resistor noise on held nodes comes back at 4kT/R and KF I^AF/f); the ``pnoise`` bench (stretch row, tt); its five corners and ``make trnoise`` on commit 5a31f95 (-98.87 dBc/Hz by transient noise against the estimate's -98.73 at tt) in the sizing notes, section 6.
    * - M5
      - S6's figure cannot see a counter one count off.
      - medium
-     - None yet: an exact-count row comes with the next step.
-     - None yet.
+     - The d_cosim wrapper brings out the counter's synchronised count enable (WINC); ``testmode`` and ``tmseq`` count the CKDIV rises it encloses on the waveform and print count_diff = abs(COUNT - rises); the counter's logic is unchanged.
+     - Project rows testmode_count (every corner, codes 0 and 63) and tmseq_count (tt), both at most 0; ``tests/cases/tm_counter_cosim_tb.sv``. The planted patch ``tests/faults/count_result_one_high.patch`` (result one high) is not run by CI, for want of CPU time; run by hand it gave count_diff 1 on ``testmode`` at tt, code 0, where S6 read 0.136 and passed, and 3 failures in ``tmseq`` (sizing notes, section 10).
    * - M6
      - Code steps were judged against their own short window.
      - low
-     - None yet: the long hold comes with the next step.
-     - None yet.
+     - ``codestep`` holds every code 30.37 ns (15, 16, 15, 31, 32, 31, 47, 48, 47, 0, 63, 0) and takes each code's period from the last 15 ns of its hold; the overshoot is the excursion outside the interval between the held periods as a share of the shorter period, the share that the loop's resolution bounds, and the row's words say so. As a share of the interval itself a 1-LSB step reads 85-197 % (excursions of 8-56 ps), far below that resolution.
+     - Project rows code_overshoot and code_settle at every corner; ``tests/test_freq.py`` (codestep cases with known answers); the five corners in the sizing notes, section 11.
    * - M7
      - Every block sits on one ideal VDD, so the output driver's charge disturbs nothing in any bench.
      - medium
