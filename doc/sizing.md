@@ -444,3 +444,25 @@ which shifts the phase of every later change, so single changes differ. The over
 2.863 % at 10 ps (32->31, 46.8 ps, at a phase of 0.11 against 0.06), and the settling 3.865 against 3.293 ns. A
 share of the interval cannot be met by a 1-LSB step: the 47<->48 interval is 4.5-26 ps, and single periods stray 8-56 ps
 outside the intervals at every corner, far below the loop's resolution of a tenth of the period.
+
+## 12. Every carry at every corner under mismatch
+
+Run: `make carries_all JOBS=2` on commit cb91fd5 (the carries bench, every carry of bits 3-5 with each code held
+twelve TAP periods and the last ten measured, 30 fixed-seed mismatch samples at each of the five corners, 150 runs;
+extracted ring core with the macro's load on its tap; 70 minutes and 8,380 CPU-seconds on two cores beside other
+runs). Every run gave its figures (`build/carries_all.md`). Range of each carry over the 30 samples, in %:
+
+| corner | 7->8 | 15->16 | 23->24 | 31->32 | 39->40 | 47->48 | 55->56 | smallest (sample) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.257-2.850 | 1.791-2.496 | 1.199-1.551 | 2.228-3.020 | 0.714-0.953 | 0.423-0.772 | 0.484-0.676 | 0.423 (26) |
+| ss_hot | 3.321-3.973 | 3.185-3.956 | 1.805-2.195 | 3.320-4.224 | 1.124-1.377 | 1.006-1.382 | 0.811-1.008 | 0.811 (21) |
+| ss_cold | 2.491-3.141 | 2.420-3.244 | 1.376-1.755 | 2.683-3.659 | 0.884-1.131 | 0.823-1.205 | 0.645-0.835 | 0.645 (21) |
+| ff_cold | 2.027-2.586 | 1.457-2.121 | 1.059-1.417 | 2.135-2.847 | 0.608-0.862 | 0.300-0.618 | 0.386-0.596 | 0.300 (26) |
+| ff_hot | 2.740-3.334 | 2.123-2.796 | 1.490-1.887 | 2.798-3.490 | 0.892-1.170 | 0.574-0.900 | 0.625-0.835 | 0.574 (26) |
+
+Every carry stays positive in every sample at every corner; the smallest, 0.300 % at 47->48 at ff_cold, is the
+corner that the project row carries_mismatch names, and its sample 26 is the same sample as CI's. The largest carry
+under mismatch is 4.224 % at 31->32 at ss_hot (sample spread sigma 0.225 %): S2's 4 % is judged without mismatch,
+where that step reads 3.77 % at most, but about one chip in ten at ss_hot would see a step above 4 % there. The
+carries are not tied to one another by the networks' common devices, so the smallest and the largest come from
+different samples. Not fixed: a lighter bit 5 would lower 31->32 and lift 63's range less than S1's margin allows.
