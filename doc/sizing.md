@@ -463,6 +463,7 @@ runs). Every run gave its figures (`build/carries_all.md`). Range of each carry 
 Every carry stays positive in every sample at every corner; the smallest, 0.300 % at 47->48 at ff_cold, is the
 corner that the project row carries_mismatch names, and its sample 26 is the same sample as CI's. The largest carry
 under mismatch is 4.224 % at 31->32 at ss_hot (sample spread sigma 0.225 %): S2's 4 % is judged without mismatch,
-where that step reads 3.77 % at most, but about one chip in ten at ss_hot would see a step above 4 % there. The
+where the steps at ss_hot read 3.77 % at most, but 5 of the 30 samples at ss_hot step by more than 4 % at 31->32
+(4.008-4.224 %). The
 carries are not tied to one another by the networks' common devices, so the smallest and the largest come from
 different samples. Not fixed: a lighter bit 5 would lower 31->32 and lift 63's range less than S1's margin allows.
