@@ -13,7 +13,7 @@ CODE ?= 31
 TM ?= 1
 PYTHON ?= python3
 
-.PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all
+.PHONY: steps_plot typ sweep testmode tmseq flow test layout gds layout_plot datasheet model pnoise args clean crossings carries_all enstep_macro
 
 # CODE and TM are checked before anything runs: a code outside 0..63, or not a whole number, stops here.
 args:
@@ -109,6 +109,31 @@ carries_all: gds
 	done
 	$(PYTHON) scripts/collect.py carries build/carries_all build/carries_all.md \
 	  --command "make carries_all: $(SIM) carries --corner CORNER --samples 30, extracted ring core"
+
+# EN stepped across the enable latch on the whole macro at tt (doc/sizing.md, section "EN stepped across the latch"):
+# for codes 0 and 63 a reference run with EN held high gives the landmarks (the CK fall that closes the latch's
+# window, the Q rise after it), then one run for each of 41 offsets (5 ps steps through +-100 ps) around each: 164
+# stop-and-starts of about 7 CPU-s, 1,160 CPU-s in all. Give at most the cores the machine can spare: make
+# enstep_macro JOBS=2. A failed run does not stop the others; the table, failures listed under it, goes to
+# build/enstep_macro.md and the target fails if any run did.
+ENSTEP_OFFSETS := $(shell seq -f "%ge-12" -s, -100 5 100)
+enstep_macro: gds
+	rm -rf build/enstep_macro
+	@mkdir -p build/enstep_macro
+	for code in 0 63; do \
+	  $(SIM) enstep_macro --corner tt --samples 0 --at code=$$code -j 1 --out build/enstep_macro/ref$$code \
+	    > build/enstep_macro/ref$$code.log 2>&1 || { cat build/enstep_macro/ref$$code.log; exit 1; }; \
+	  land_c=$$(sed -n 's/.*land_c_ns=\([-+0-9.e]*\).*/\1/p' build/enstep_macro/ref$$code.log); \
+	  land_q=$$(sed -n 's/.*land_q_ns=\([-+0-9.e]*\).*/\1/p' build/enstep_macro/ref$$code.log); \
+	  [[ -n "$$land_c" && -n "$$land_q" ]] || { echo "no landmarks in build/enstep_macro/ref$$code.log"; exit 1; }; \
+	  echo "code $$code: CK falls at $$land_c ns, Q rises at $$land_q ns"; \
+	  $(SIM) enstep_macro --corner tt --samples 0 --at code=$$code --at land=$${land_c}e-9,$${land_q}e-9 \
+	    --at shift=$(ENSTEP_OFFSETS) -j $(JOBS) --out build/enstep_macro/code$$code \
+	    > build/enstep_macro/code$$code.log 2>&1; \
+	done
+	$(PYTHON) scripts/enstep.py collect build/enstep_macro --vdd 1.2 --out build/enstep_macro.md \
+	  --command "make enstep_macro: $(SIM) enstep_macro --corner tt --samples 0 --at code=CODE --at land=LANDMARK \
+	  --at shift=OFFSET"
 
 # The drawn ring core and the open stage chain: one run of the gdstk script writes both GDS files,
 # which are never committed.

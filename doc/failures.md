@@ -462,3 +462,18 @@ block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with 
   190 and 157). Fixed by reltol 1e-3 in ends, carries, startup and codestep, 20 ps steps in the model's macro sweep,
   TM falling 15 ns sooner in testmode, and the carries bench on the ring core alone with the macro's load on its
   tap, each checked against the run it replaced (its deck's comment).
+
+## EN stepped across the latch (`benches/enstep.sp`, ss_hot, code 63)
+
+- **An initial condition in each of 165 copies made the transient's operating point cost 184 CPU-s** against 30 s
+  without it (`signoff sim ... enstep --corner ss_hot`, 164 cases): ngspice's handling of many `.ic` nodes grows
+  with their number. Fixed by starting every copy stopped, EN low and CK high, a state with one solution.
+- **EN's 100 ps PWL ramps at 5 ps spacing forced 1,502 time points** (two breakpoints an edge, 328 edges in two
+  windows of 200 ps), about 700 CPU-s a run. Fixed with tanh edges of the same 80 ps (10-90 %), which set no
+  breakpoints: 250 points.
+- **With the default 50 ps step EN landed up to 19 ps from its nominal offset**, in a pattern that repeated every
+  50 ps: two or three time points on each edge. Fixed with a 20 ps largest step (spread of the offsets within 0.7 ps;
+  10 ps gives 0.1 ps at 1.5 times the CPU).
+- **Rising cases near Q's rise gave no whole CLK_OUT pulse before the run ended**: an ENL that crosses half VDD after
+  CK falls waits a whole ring period for the divider's reset to be released, so the first Q rise comes one period
+  later. Fixed by running to ta + 5.5 ring periods + 1.2 ns.

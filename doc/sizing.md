@@ -2,7 +2,8 @@
 
 This note gives the measured figures behind the frequency plan of the drawn core: the range and spread at each
 corner, the margins of the coverage rows under mismatch, the wiring that the drawing adds, the process and supply
-crossings, the phase-noise estimate beside its bound, and the cost of each bench. Every figure names its run.
+crossings, the phase-noise estimate beside its bound, the cost of each bench, and EN stepped across the enable
+latch. Every figure names its run.
 "Extracted" means the ring core simulated from its extracted layout (`layout/ring_core.py`, capacitance only);
 the clock buffer, enable latch, divider and output driver are still schematics with estimated wire loads.
 
@@ -255,3 +256,95 @@ Each shortened bench was checked once against the run it replaces, and its deck 
 - `codestep`: reltol 1e-3 (overshoot 1.381 against 1.385 %, settling 5.66 ns as before, ss_hot).
 - `model`: the macro's sweep at 20 ps steps (err_pct within 0.17 % and edge_err_ns within 0.005 ns of 10 ps), and
   its planted fault aimed at the row model_typ at tt alone.
+
+## 9. EN stepped across the latch
+
+The enable latch (`analog/enlatch.spice`) passes EN to ENL while Q is low and CK is high. It decides twice a CLK_OUT
+period: at CK's fall, where it closes after the first half of Q's low phase, and at Q's rise, which ends the short
+transparency between CK's rise and Q's rise. The `enstop` bench tries eight coarse EN phases on the whole macro and
+never came near either decision (its shortest pulse is 47.2-47.4 % at every corner). Here EN's edge is stepped in
+5 ps steps through ±100 ps around both, falling and rising.
+
+### 9.1 The bench on the clock path alone
+
+`benches/enstep.sp` holds 165 copies of the clock path (`benches/clock_path.spice`: the clock buffer, enable
+latch, divider and output driver instanced and loaded as in `analog/silringclockgen.spice`, which
+`tests/test_enstep.py` compares line by line). Each case is its own copy, with CLK_OUT's 60 fF pad load, CKDIV's
+15 fF and the ring core's EN input on ENL (18.3-21.0 fF, charge over swing up to 95 % of VDD, measured by the bench
+on a drawn ring core driven by an enable latch). A kit `sg13g2_buf_1` drives each copy's clock buffer input, as the
+ring's tap does, so that CK's edges are the clock buffer's own into the macro's CK load; a kit buffer on CK itself
+would give its own edges and leave the clock buffer out. The source is the corner's ring period at code 63 or code 0
+(one over `ends.f_code63_mhz` and `ends.f_code0_mhz` of the CI run named in the README), half high. EN comes
+through the kit buffer from an edge of 80 ps (10-90 %), as in the other benches.
+
+Every copy starts stopped, with EN low and CK high, which has one operating point. The falling cases start at
+0.1 ns and run for two ring periods before EN falls. The rising cases stay stopped while CK runs. In the macro CK
+stops within a ring period once ENL falls, so a rising EN meets a running CK only while the ring is still stopping;
+with CK running throughout, the bench tries each rising edge against every CK edge that the macro could give it. One
+reference copy runs throughout; its CK fall two ring periods after the first, and its Q rise after that, are the
+landmarks. The deck types each corner's delays from the sources to the landmarks and to the EN pin
+(`scripts/enstep.py` prints them and each group's mean offset error).
+
+`scripts/enstep.py cases` takes, for each case:
+
+- the offset: EN's 50 % crossing minus the nearest landmark of its kind. A case more than 2.5 ps (half a step) from
+  its nominal offset fails the run;
+- the shortest whole pulse, high or low, of CLK_OUT and CKDIV that ends after EN's crossing, as a share of the
+  CLK_OUT period (twice the reference's CK period); a runt counts as 0, and so does a case whose ENL does not end
+  within 10 % of its new rail, whose outputs rise after ENL has settled low, or that gives no whole high pulse after
+  EN rises;
+- ENL's settling: from EN's crossing to ENL's last entry into the band within 10 % of its new rail. It includes the
+  wait for the latch's open phase, up to a CLK_OUT period;
+- ENL's swing: from ENL's last exit from its old rail's band to that entry, the time it spends between the rails.
+
+### 9.2 Results on the clock path
+
+Runs: `signoff sim signoff/silringclockgen.toml enstep --corner CORNER --samples 0 [--at code=0] -j 1`, schematic
+clock path, one run a line, 164 cases each:
+
+| corner | code | shortest pulse | where | longest ENL settling | longest ENL swing | CPU-s |
+|---|---|---|---|---|---|---|
+| ss_hot | 63 | 46.94 % | CKDIV low, EN rising 100 ps before CK's fall | 4.098 ns | 455 ps | 215 |
+| ss_cold | 63 | 46.78 % | CKDIV low, EN falling 5 ps before Q's rise | 3.928 ns | 435 ps | 240 |
+| ss_hot | 0 | 48.88 % | CKDIV low, EN falling 18 ps before Q's rise | 9.093 ns | 449 ps | 346 |
+| ss_cold | 0 | 48.87 % | CKDIV low, EN falling 11 ps before Q's rise | 8.842 ns | 433 ps | 340 |
+| tt | 63 | 46.89 % | CLK_OUT low, EN falling 18 ps before Q's rise | 2.588 ns | 293 ps | 236 |
+
+EN landed within 1.5 ps of its nominal offset in every case of the four slow runs. In the run at tt it landed 21-30
+ps late (the corner's delays were typed from twelve cases before the run and have been moved by its errors since),
+so that run covered -79 to +130 ps; the ff corners have not been run on all 164 cases.
+
+No EN edge cuts a pulse. The shortest pulse is the output's own duty cycle, low 46.8-46.9 % at code 63 and 48.9 %
+at code 0, within 0.1 % of the cases far from either landmark; it is the same as `enstop`'s. The longest settling is EN falling 100 ps before CK's fall: the latch has just closed, and ENL follows at the
+next open phase, a CLK_OUT period later. ENL's swing, 10 to 90 % of its way, is 0.43-0.46 ns at the slow corners
+with the ring core's 20 fF on it; no case left ENL between the rails longer than that, so the latch's decision
+never stalled at these steps.
+
+The project row `en_step` runs the bench at code 63 at ss_hot and ss_cold in CI: the shortest period is where a cut
+of a given length is the largest share of the pulse, and the slow corners have the slowest latch and ENL against
+it. Each run costs 215-240 CPU-s at code 63 and about 340 at code 0: about 20 s to read 11,000 transistors, 30 s
+for the operating point and the rest for the transient at 20 ps steps at most. Both slow corners together take 455
+CPU-s against the 200 that section 8's budget gives them (design failures, "EN stepped across the latch"), and code 0
+is run by hand only.
+
+### 9.3 The whole macro
+
+Run: `make enstep_macro JOBS=2` (`signoff sim signoff/silringclockgen.toml enstep_macro --corner tt --samples 0`,
+extracted ring core, schematic clock path). For codes 0 and 63 a reference run with EN held high gives the
+landmarks, the CK fall that closes the latch's window at least four ring periods after EN rises and the Q rise
+after it; then each of 41 offsets around each landmark is one run in which EN falls at that offset and rises again
+once the ring has stopped. The run up to EN's fall is the reference run, so each offset is exact; the deck types
+EN's fall delay at the pin. `scripts/enstep.py collect` reads every run again:
+
+| code | landmark | runs | offsets | shortest pulse | at offset | longest ENL settling | longest ENL swing |
+|---|---|---|---|---|---|---|---|
+| 0 | CK's fall, 16.579 ns | 41 | -85.9 to +114.1 ps | 48.93 % | -75.9 ps | 5.960 ns | 293 ps |
+| 0 | Q's rise, 18.468 ns | 41 | -85.9 to +114.1 ps | 48.93 % | -25.9 ps | 4.073 ns | 293 ps |
+| 63 | CK's fall, 7.174 ns | 41 | -85.9 to +114.1 ps | 46.94 % | -40.9 ps | 2.618 ns | 301 ps |
+| 63 | Q's rise, 7.883 ns | 41 | -86.0 to +114.1 ps | 46.92 % | -25.9 ps | 1.912 ns | 301 ps |
+
+All 164 runs stopped the ring after a whole pulse and restarted it; no EN edge cut a pulse. In this run the deck's
+EN fall delay was 14 ps short of the pin's, so EN landed 14 ps late and the offsets ran from -86 to +114 ps rather
+than ±100 ps; the delay has been moved for the next run. The whole macro took 1,156 CPU-s (166 runs, 7.0 CPU-s each, 596 s on two cores). At tt the
+clock path alone gives the same shortest pulses within 0.05 % and ENL swings within 3 % (293 against 301 ps), which
+shows that its ENL load stands in for the ring core's.
