@@ -113,7 +113,7 @@ carries_all: gds
 # EN stepped across the enable latch on the whole macro at tt (doc/sizing.md, section "EN stepped across the latch"):
 # for codes 0 and 63 a reference run with EN held high gives the landmarks (the CK fall that closes the latch's
 # window, the Q rise after it), then one run for each of 41 offsets (5 ps steps through +-100 ps) around each: 164
-# stop-and-starts of about 7 CPU-s, 1,160 CPU-s in all. Give at most the cores the machine can spare: make
+# stop-and-starts of about 6.6 CPU-s, 1,100 CPU-s in all. Give at most the cores the machine can spare: make
 # enstep_macro JOBS=2. A failed run does not stop the others; the table, failures listed under it, goes to
 # build/enstep_macro.md and the target fails if any run did.
 ENSTEP_OFFSETS := $(shell seq -f "%ge-12" -s, -100 5 100)
@@ -132,8 +132,7 @@ enstep_macro: gds
 	    > build/enstep_macro/code$$code.log 2>&1; \
 	done
 	$(PYTHON) scripts/enstep.py collect build/enstep_macro --vdd 1.2 --out build/enstep_macro.md \
-	  --command "make enstep_macro: $(SIM) enstep_macro --corner tt --samples 0 --at code=CODE --at land=LANDMARK \
-	  --at shift=OFFSET"
+	  --command "make enstep_macro: $(SIM) enstep_macro --corner tt --samples 0, a run a code, landmark and offset"
 
 # The drawn ring core and the open stage chain: one run of the gdstk script writes both GDS files,
 # which are never committed.

@@ -308,14 +308,14 @@ clock path, one run a line, 164 cases each:
 | ss_cold | 63 | 46.78 % | CKDIV low, EN falling 5 ps before Q's rise | 3.928 ns | 435 ps | 240 |
 | ss_hot | 0 | 48.88 % | CKDIV low, EN falling 18 ps before Q's rise | 9.093 ns | 449 ps | 346 |
 | ss_cold | 0 | 48.87 % | CKDIV low, EN falling 11 ps before Q's rise | 8.842 ns | 433 ps | 340 |
-| tt | 63 | 46.89 % | CLK_OUT low, EN falling 18 ps before Q's rise | 2.588 ns | 293 ps | 236 |
+| tt | 63 | 46.89 % | CLK_OUT low, EN falling 19 ps before Q's rise | 2.609 ns | 293 ps | 234 |
 
-EN landed within 1.5 ps of its nominal offset in every case of the four slow runs. In the run at tt it landed 21-30
-ps late (the corner's delays were typed from twelve cases before the run and have been moved by its errors since),
-so that run covered -79 to +130 ps; the ff corners have not been run on all 164 cases.
+EN landed within 1.5 ps of its nominal offset in every case of these runs (group means within 0.04 ps at tt); the
+ff corners have not been run on all 164 cases.
 
 No EN edge cuts a pulse. The shortest pulse is the output's own duty cycle, low 46.8-46.9 % at code 63 and 48.9 %
-at code 0, within 0.1 % of the cases far from either landmark; it is the same as `enstop`'s. The longest settling is EN falling 100 ps before CK's fall: the latch has just closed, and ENL follows at the
+at code 0, within 0.1 % of the cases far from either landmark; `enstop` gives 46.77 % at ss_cold in the CI run named
+in the README. The longest settling is EN falling 100 ps before CK's fall: the latch has just closed, and ENL follows at the
 next open phase, a CLK_OUT period later. ENL's swing, 10 to 90 % of its way, is 0.43-0.46 ns at the slow corners
 with the ring core's 20 fF on it; no case left ENL between the rails longer than that, so the latch's decision
 never stalled at these steps.
@@ -338,13 +338,13 @@ EN's fall delay at the pin. `scripts/enstep.py collect` reads every run again:
 
 | code | landmark | runs | offsets | shortest pulse | at offset | longest ENL settling | longest ENL swing |
 |---|---|---|---|---|---|---|---|
-| 0 | CK's fall, 16.579 ns | 41 | -85.9 to +114.1 ps | 48.93 % | -75.9 ps | 5.960 ns | 293 ps |
-| 0 | Q's rise, 18.468 ns | 41 | -85.9 to +114.1 ps | 48.93 % | -25.9 ps | 4.073 ns | 293 ps |
-| 63 | CK's fall, 7.174 ns | 41 | -85.9 to +114.1 ps | 46.94 % | -40.9 ps | 2.618 ns | 301 ps |
-| 63 | Q's rise, 7.883 ns | 41 | -86.0 to +114.1 ps | 46.92 % | -25.9 ps | 1.912 ns | 301 ps |
+| 0 | CK's fall, 16.579 ns | 41 | -99.9 to +100.1 ps | 48.93 % | -94.9 ps | 5.974 ns | 293 ps |
+| 0 | Q's rise, 18.468 ns | 41 | -99.9 to +100.1 ps | 48.93 % | -24.9 ps | 4.087 ns | 293 ps |
+| 63 | CK's fall, 7.174 ns | 41 | -99.9 to +100.1 ps | 46.94 % | -44.9 ps | 2.633 ns | 301 ps |
+| 63 | Q's rise, 7.883 ns | 41 | -99.9 to +100.1 ps | 46.92 % | -24.9 ps | 1.925 ns | 301 ps |
 
-All 164 runs stopped the ring after a whole pulse and restarted it; no EN edge cut a pulse. In this run the deck's
-EN fall delay was 14 ps short of the pin's, so EN landed 14 ps late and the offsets ran from -86 to +114 ps rather
-than ±100 ps; the delay has been moved for the next run. The whole macro took 1,156 CPU-s (166 runs, 7.0 CPU-s each, 596 s on two cores). At tt the
-clock path alone gives the same shortest pulses within 0.05 % and ENL swings within 3 % (293 against 301 ps), which
-shows that its ENL load stands in for the ring core's.
+All 164 runs stopped the ring after a whole pulse and restarted it, and no EN edge cut a pulse: the shortest is the
+output's duty cycle, as on the clock path. The whole macro took 1,095 CPU-s (166 runs, 6.6 CPU-s each, 561 s on two
+cores). A first run with the deck's EN fall delay 14 ps short of the pin's covered -86 to +114 ps with the same
+shortest pulses. At tt the clock path alone gives the same shortest pulse within 0.05 % and ENL swings within 3 %
+(293 against 301 ps), which shows that its ENL load stands in for the ring core's.
