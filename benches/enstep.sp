@@ -30,12 +30,14 @@
 .param core_tt={code == 0 ? 18.3f : 21.0f} core_sh={code == 0 ? 19.4f : 20.0f} core_sc={code == 0 ? 19.8f : 20.4f}
 + core_fc={code == 0 ? 20.2f : 20.9f} core_fh={code == 0 ? 18.6f : 19.2f}
 * The landmarks: the CK fall that closes the latch's window two ring periods after the first
-* fall at ta, and the Q rise half a period later
-.param ta=1n
-.param lc_tt={ta+2*per_tt+dck_tt} lc_sh={ta+2*per_sh+dck_sh} lc_sc={ta+2*per_sc+dck_sc}
-+ lc_fc={ta+2*per_fc+dck_fc} lc_fh={ta+2*per_fh+dck_fh}
-.param lq_tt={ta+2.5*per_tt+dq_tt} lq_sh={ta+2.5*per_sh+dq_sh} lq_sc={ta+2.5*per_sc+dq_sc}
-+ lq_fc={ta+2.5*per_fc+dq_fc} lq_fh={ta+2.5*per_fh+dq_fh}
+* fall at ta, and the Q rise half a period later. early moves both windows earlier, to step
+* across the latch's own decision, which comes before both landmarks (doc/sizing.md).
+.param ta=1n early=0
+.param lead={early}
+.param lc_tt={ta+2*per_tt+dck_tt-lead} lc_sh={ta+2*per_sh+dck_sh-lead} lc_sc={ta+2*per_sc+dck_sc-lead}
++ lc_fc={ta+2*per_fc+dck_fc-lead} lc_fh={ta+2*per_fh+dck_fh-lead}
+.param lq_tt={ta+2.5*per_tt+dq_tt-lead} lq_sh={ta+2.5*per_sh+dq_sh-lead} lq_sc={ta+2.5*per_sc+dq_sc-lead}
++ lq_fc={ta+2.5*per_fc+dq_fc-lead} lq_fh={ta+2.5*per_fh+dq_fh-lead}
 
 * ---- clock -------------------------------------------------------------------------------
 * The ring's tap at the corner's period, half high, 50 ps edges, high until its first fall at

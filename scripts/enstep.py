@@ -11,7 +11,8 @@ the falls of REF.ck and the rises of REF.q of a reference copy that runs through
 VDD, interpolated linearly.
 
 - Offset: EN's crossing minus the nearest landmark of the case's kind. It must lie within half a step of the
-  nominal offset, or the bench did not place EN where its names say.
+  nominal offset (less the bench's early, when it moved its windows), or the bench did not place EN where its names
+  say.
 - Pulses: every whole high or low pulse of CLK_OUT and CKDIV that ends after EN's crossing, as a share of the
   CLK_OUT period (twice the reference's CK period). A runt counts as a pulse of width 0. A case whose ENL does not
   end within 10 % of its new rail, whose outputs rise after ENL has settled low or end above 30 % of VDD after EN
@@ -161,7 +162,7 @@ def reference_delays(waves, vdd, en_edges=(0.1e-9, 0.9e-9)):
             "en_fall_ps": (fall[0] - en_edges[1]) * 1e12, "core_en_ff": charge / (0.95 * vdd) * 1e15}
 
 
-def enstep(waves, vdd, reference="xref.xp", tolerance=2.5e-12):
+def enstep(waves, vdd, reference="xref.xp", tolerance=2.5e-12, early=0.0):
     """Figures of one run and one row per case: (figures, rows)."""
     t = waves.get("time")
     ck, q = waves.get(f"{reference}.ck"), waves.get(f"{reference}.q")
@@ -185,9 +186,10 @@ def enstep(waves, vdd, reference="xref.xp", tolerance=2.5e-12):
         t_en = edges[0]
         marks = landmarks[entry["landmark"]]
         offset = t_en - marks[np.argmin(np.abs(marks - t_en))]
-        if abs(offset - entry["nominal"]) > tolerance:
+        nominal = entry["nominal"] - early
+        if abs(offset - nominal) > tolerance:
             raise FreqError(f"case {case}: EN crosses {offset * 1e12:+.1f} ps from its landmark, not "
-                            f"{entry['nominal'] * 1e12:+.0f} ps")
+                            f"{nominal * 1e12:+.0f} ps")
         note, shortest = "", np.inf
         for signal in ("clk_out", "ckdiv"):
             pulses = pulse_widths(t, entry[signal], vdd)
@@ -212,7 +214,7 @@ def enstep(waves, vdd, reference="xref.xp", tolerance=2.5e-12):
         if not np.isfinite(shortest):
             raise FreqError(f"case {case}: no whole pulse of CLK_OUT or CKDIV after EN's edge")
         rows.append({"case": case, "direction": "rise" if rising else "fall",
-                     "error_ps": (offset - entry["nominal"]) * 1e12,
+                     "error_ps": (offset - nominal) * 1e12,
                      "landmark": "CK fall" if entry["landmark"] == "c" else "Q rise", "offset_ps": offset * 1e12,
                      "min_pulse_pct": shortest / period * 100, "enl_settle_ns": settle_time * 1e9,
                      "enl_swing_ps": swing * 1e12, "note": note})
@@ -358,6 +360,8 @@ def main(argv=None):
                         "and q give the landmarks")
     parser.add_argument("--tolerance", type=float, default=2.5e-12, help="cases: largest distance of EN's edge from "
                         "its nominal offset (s); half a step by default")
+    parser.add_argument("--early", type=float, default=float(os.environ.get("SIGNOFF_EARLY", "0")),
+                        help="cases: how far the bench moved its windows before the landmarks (s)")
     parser.add_argument("--csv", help="cases: also write one row per case to this file")
     parser.add_argument("--out", help="collect: the Markdown table to write")
     parser.add_argument("--command", default="make enstep_macro", help="collect: the command named in the table")
@@ -376,7 +380,7 @@ def main(argv=None):
             figures = macro(waves, args.vdd, args.land) if args.land > 0 else macro_landmarks(waves, args.vdd)
             rows = []
         else:
-            figures, rows = enstep(waves, args.vdd, args.reference.lower(), args.tolerance)
+            figures, rows = enstep(waves, args.vdd, args.reference.lower(), args.tolerance, args.early)
     except FreqError as error:
         print(f"enstep.py: {error}", file=sys.stderr)
         return 1

@@ -102,3 +102,11 @@ def test_clock_path_is_the_macros():
     bench = block_lines(ROOT / "benches" / "clock_path.spice", names)
     assert set(top) == names
     assert bench == top
+
+
+def test_early_moves_the_nominal_offsets():
+    waves = enstep.read_raw(CASES / "enstep_order_a.raw.gz")
+    with pytest.raises(FreqError, match="not -10 ps"):
+        enstep.enstep(waves, VDD, early=5e-12)
+    found, rows = enstep.enstep(waves, VDD, early=-5e-12, tolerance=5.1e-12)
+    assert found["min_pulse_pct"] == pytest.approx(30.0, abs=0.05)

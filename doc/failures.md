@@ -477,3 +477,8 @@ block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with 
 - **Rising cases near Q's rise gave no whole CLK_OUT pulse before the run ended**: an ENL that crosses half VDD after
   CK falls waits a whole ring period for the divider's reset to be released, so the first Q rise comes one period
   later. Fixed by running to ta + 5.5 ring periods + 1.2 ns.
+- **No step of ±100 ps around CK's fall or Q's rise crossed the latch's decision** (ss_hot, ss_cold and tt, and the
+  whole macro at tt): ENL's settling fell one for one with the offset, so every edge was passed at the same later
+  phase. The latch needs EN about 190 ps (tt) to 320 ps (ss_hot) before CK's fall, and never passes it between CK's
+  rise and Q's rise. The deck's early parameter moves both windows; the decisions were stepped across with it
+  (sizing notes, section 9.4), and the row keeps its ±100 ps windows.

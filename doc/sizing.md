@@ -317,8 +317,8 @@ No EN edge cuts a pulse. The shortest pulse is the output's own duty cycle, low 
 at code 0, within 0.1 % of the cases far from either landmark; `enstop` gives 46.77 % at ss_cold in the CI run named
 in the README. The longest settling is EN falling 100 ps before CK's fall: the latch has just closed, and ENL follows at the
 next open phase, a CLK_OUT period later. ENL's swing, 10 to 90 % of its way, is 0.43-0.46 ns at the slow corners
-with the ring core's 20 fF on it; no case left ENL between the rails longer than that, so the latch's decision
-never stalled at these steps.
+with the ring core's 20 fF on it; no case left ENL between the rails longer than that, since no step crossed the
+latch's decision (section 9.4).
 
 The project row `en_step` runs the bench at code 63 at ss_hot and ss_cold in CI: the shortest period is where a cut
 of a given length is the largest share of the pulse, and the slow corners have the slowest latch and ENL against
@@ -348,3 +348,26 @@ output's duty cycle, as on the clock path. The whole macro took 1,095 CPU-s (166
 cores). A first run with the deck's EN fall delay 14 ps short of the pin's covered -86 to +114 ps with the same
 shortest pulses. At tt the clock path alone gives the same shortest pulse within 0.05 % and ENL swings within 3 %
 (293 against 301 ps), which shows that its ENL load stands in for the ring core's.
+
+### 9.4 Where the latch decides
+
+In every run above, ENL's settling falls one for one as EN's offset grows, in all four groups and over the whole
+±100 ps: ENL follows each EN edge at the same later moment, so no step crossed the latch's decision. The latch needs
+EN at its input well before CK's fall, through a stack of three minimum devices onto MB, and between CK's rise and
+Q's rise it never passes EN at all. The decision was found by moving both windows earlier, with the deck's early
+parameter (`--at early=...`, which scripts/enstep.py reads back), and on the whole macro with earlier shifts:
+
+| run | EN | decision | settling just before it | shortest pulse |
+|---|---|---|---|---|
+| clock path, ss_hot, code 63, windows 200 and 350 ps earlier | rising | 260-264 ps before CK's fall | 0.89 ns, against 0.72 ns far from it | 46.94 % |
+| clock path, ss_hot, code 63, windows 350 ps earlier (200 and 500 on either side) | falling | 320-325 ps before CK's fall | 1.14 ns, against 0.93 ns far from it | 46.94 % |
+| whole macro, tt, code 63, shifts -300 to -100 ps | falling | 190-195 ps before CK's fall | 0.75 ns, against 0.59 ns far from it | 46.9 % |
+
+Around Q's rise no decision was met from 600 ps before it to 100 ps after. Near each decision ENL comes later by up
+to 0.2 ns as the latch regenerates, and its swing stays within 7 ps of its usual 455 ps; on either side the pulse in
+flight is whole and the shortest pulse is the duty cycle. The clock-path runs were hand runs of the deck with both
+landmark delays of ss_hot moved 200, 350 and 500 ps earlier, what `--at early=200e-12` (and so on) now does, at 211-226
+CPU-s each; the whole macro's were `signoff sim signoff/silringclockgen.toml enstep_macro --corner tt --samples 0
+--at code=63 --at land=7.1737e-9,7.8834e-9 --at shift=-300e-12,...,-100e-12` (82 runs). The `en_step` row keeps its
+windows at ±100 ps around each landmark; a row that steps across the decisions would centre its windows about 300 ps
+before CK's fall at the slow corners.
