@@ -484,3 +484,23 @@ block, at a fixed code and tt, averaged over 20 CLK_OUT periods (it agrees with 
 - **The first frozen-point check failed the running ring at ss_cold.** It asked each A rail to sit 1 % of VDD above
   ground, and at ss, 1.08 V, 0 C the ring core's 49 uA holds A at 9.2 mV. The rails' limits are now 0.2 % of VDD
   from their supply; the stopped ring has A at 0 V and VP at VDD within microvolts.
+
+## EN stepped across the latch (`benches/enstep.sp`, ss_hot, code 63)
+
+- **An initial condition in each of 165 copies made the transient's operating point cost 184 CPU-s** against 30 s
+  without it (`signoff sim ... enstep --corner ss_hot`, 164 cases): ngspice's handling of many `.ic` nodes grows
+  with their number. Fixed by starting every copy stopped, EN low and CK high, a state with one solution.
+- **EN's 100 ps PWL ramps at 5 ps spacing forced 1,502 time points** (two breakpoints an edge, 328 edges in two
+  windows of 200 ps), about 700 CPU-s a run. Fixed with tanh edges of the same 80 ps (10-90 %), which set no
+  breakpoints: 250 points.
+- **With the default 50 ps step EN landed up to 19 ps from its nominal offset**, in a pattern that repeated every
+  50 ps: two or three time points on each edge. Fixed with a 20 ps largest step (spread of the offsets within 0.7 ps;
+  10 ps gives 0.1 ps at 1.5 times the CPU).
+- **Rising cases near Q's rise gave no whole CLK_OUT pulse before the run ended**: an ENL that crosses half VDD after
+  CK falls waits a whole ring period for the divider's reset to be released, so the first Q rise comes one period
+  later. Fixed by running to ta + 5.5 ring periods + 1.2 ns.
+- **No step of ±100 ps around CK's fall or Q's rise crossed the latch's decision** (ss_hot, ss_cold and tt, and the
+  whole macro at tt): ENL's settling fell one for one with the offset, so every edge was passed at the same later
+  phase. The latch needs EN about 190 ps (tt) to 320 ps (ss_hot) before CK's fall, and never passes it between CK's
+  rise and Q's rise. The deck's early parameter moves both windows; the decisions were stepped across with it
+  (sizing notes, section 13.4), and the row keeps its ±100 ps windows.

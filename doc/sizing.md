@@ -2,7 +2,8 @@
 
 This note gives the measured figures behind the frequency plan of the drawn core: the range and spread at each
 corner, the margins of the coverage rows under mismatch, the wiring that the drawing adds, the process and supply
-crossings, the phase-noise estimate beside its bound, and the cost of each bench. Every figure names its run.
+crossings, the phase-noise estimate beside its bound, the cost of each bench, and EN stepped across the enable
+latch. Every figure names its run.
 "Extracted" means the ring core simulated from its extracted layout (`layout/ring_core.py`, capacitance only);
 the clock buffer, enable latch, divider and output driver are still schematics with estimated wire loads.
 
@@ -467,3 +468,118 @@ where the steps at ss_hot read 3.77 % at most, but 5 of the 30 samples at ss_hot
 (4.008-4.224 %). The
 carries are not tied to one another by the networks' common devices, so the smallest and the largest come from
 different samples. Not fixed: a lighter bit 5 would lower 31->32 and lift 63's range less than S1's margin allows.
+
+## 13. EN stepped across the latch
+
+The enable latch (`analog/enlatch.spice`) passes EN to ENL while Q is low and CK is high. It decides twice a CLK_OUT
+period: at CK's fall, where it closes after the first half of Q's low phase, and at Q's rise, which ends the short
+transparency between CK's rise and Q's rise. The `enstop` bench tries eight coarse EN phases on the whole macro and
+never came near either decision (its shortest pulse is 47.2-47.4 % at every corner). Here EN's edge is stepped in
+5 ps steps through ±100 ps around both, falling and rising.
+
+### 13.1 The bench on the clock path alone
+
+`benches/enstep.sp` holds 165 copies of the clock path (`benches/clock_path.spice`: the clock buffer, enable
+latch, divider and output driver instanced and loaded as in `analog/silringclockgen.spice`, which
+`tests/test_enstep.py` compares line by line). Each case is its own copy, with CLK_OUT's 60 fF pad load, CKDIV's
+15 fF and the ring core's EN input on ENL (18.3-21.0 fF, charge over swing up to 95 % of VDD, measured by the bench
+on a drawn ring core driven by an enable latch). A kit `sg13g2_buf_1` drives each copy's clock buffer input, as the
+ring's tap does, so that CK's edges are the clock buffer's own into the macro's CK load; a kit buffer on CK itself
+would give its own edges and leave the clock buffer out. The source is the corner's ring period at code 63 or code 0
+(one over `ends.f_code63_mhz` and `ends.f_code0_mhz` of the CI run named in the README), half high. EN comes
+through the kit buffer from an edge of 80 ps (10-90 %), as in the other benches.
+
+Every copy starts stopped, with EN low and CK high, which has one operating point. The falling cases start at
+0.1 ns and run for two ring periods before EN falls. The rising cases stay stopped while CK runs. In the macro CK
+stops within a ring period once ENL falls, so a rising EN meets a running CK only while the ring is still stopping;
+with CK running throughout, the bench tries each rising edge against every CK edge that the macro could give it. One
+reference copy runs throughout; its CK fall two ring periods after the first, and its Q rise after that, are the
+landmarks. The deck types each corner's delays from the sources to the landmarks and to the EN pin
+(`scripts/enstep.py` prints them and each group's mean offset error).
+
+`scripts/enstep.py cases` takes, for each case:
+
+- the offset: EN's 50 % crossing minus the nearest landmark of its kind. A case more than 2.5 ps (half a step) from
+  its nominal offset fails the run;
+- the shortest whole pulse, high or low, of CLK_OUT and CKDIV that ends after EN's crossing, as a share of the
+  CLK_OUT period (twice the reference's CK period); a runt counts as 0, and so does a case whose ENL does not end
+  within 10 % of its new rail, whose outputs rise after ENL has settled low, or that gives no whole high pulse after
+  EN rises;
+- ENL's settling: from EN's crossing to ENL's last entry into the band within 10 % of its new rail. It includes the
+  wait for the latch's open phase, up to a CLK_OUT period;
+- ENL's swing: from ENL's last exit from its old rail's band to that entry, the time it spends between the rails.
+
+### 13.2 Results on the clock path
+
+Runs: `signoff sim signoff/silringclockgen.toml enstep --corner CORNER --samples 0 [--at code=0] -j 1`, schematic
+clock path, one run a line, 164 cases each:
+
+| corner | code | shortest pulse | where | longest ENL settling | longest ENL swing | CPU-s |
+|---|---|---|---|---|---|---|
+| ss_hot | 63 | 46.94 % | CKDIV low, EN rising 100 ps before CK's fall | 4.098 ns | 455 ps | 215 |
+| ss_cold | 63 | 46.78 % | CKDIV low, EN falling 5 ps before Q's rise | 3.928 ns | 435 ps | 240 |
+| ss_hot | 0 | 48.88 % | CKDIV low, EN falling 18 ps before Q's rise | 9.093 ns | 449 ps | 346 |
+| ss_cold | 0 | 48.87 % | CKDIV low, EN falling 11 ps before Q's rise | 8.842 ns | 433 ps | 340 |
+| tt | 63 | 46.89 % | CLK_OUT low, EN falling 19 ps before Q's rise | 2.609 ns | 293 ps | 234 |
+
+EN landed within 1.5 ps of its nominal offset in every case of these runs (group means within 0.04 ps at tt); the
+ff corners have not been run on all 164 cases.
+
+No EN edge cuts a pulse. The shortest pulse is the output's own duty cycle, low 46.8-46.9 % at code 63 and 48.9 %
+at code 0, within 0.1 % of the cases far from either landmark; `enstop` gives 46.77 % at ss_cold in the CI run named
+in the README. The longest settling is EN falling 100 ps before CK's fall: the latch has just closed, and ENL follows at the
+next open phase, a CLK_OUT period later. ENL's swing, 10 to 90 % of its way, is 0.43-0.46 ns at the slow corners
+with the ring core's 20 fF on it; no case left ENL between the rails longer than that, since no step crossed the
+latch's decision (section 13.4).
+
+The project row `en_step` runs the bench at code 63 at ss_hot and ss_cold in CI: the shortest period is where a cut
+of a given length is the largest share of the pulse, and the slow corners have the slowest latch and ENL against
+it. Each run costs 215-240 CPU-s at code 63 and about 340 at code 0: about 20 s to read 11,000 transistors, 30 s
+for the operating point and the rest for the transient at 20 ps steps at most. Both slow corners together take 455
+CPU-s against the 200 that section 8's budget gives them (design failures, "EN stepped across the latch"), and code 0
+is run by hand only.
+
+### 13.3 The whole macro
+
+Run: `make enstep_macro JOBS=2` (`signoff sim signoff/silringclockgen.toml enstep_macro --corner tt --samples 0`,
+extracted ring core, schematic clock path). For codes 0 and 63 a reference run with EN held high gives the
+landmarks, the CK fall that closes the latch's window at least four ring periods after EN rises and the Q rise
+after it; then each of 41 offsets around each landmark is one run in which EN falls at that offset and rises again
+once the ring has stopped. The run up to EN's fall is the reference run, so each offset is exact; the deck types
+EN's fall delay at the pin. `scripts/enstep.py collect` reads every run again:
+
+| code | landmark | runs | offsets | shortest pulse | at offset | longest ENL settling | longest ENL swing |
+|---|---|---|---|---|---|---|---|
+| 0 | CK's fall, 16.579 ns | 41 | -99.9 to +100.1 ps | 48.93 % | -94.9 ps | 5.974 ns | 293 ps |
+| 0 | Q's rise, 18.468 ns | 41 | -99.9 to +100.1 ps | 48.93 % | -24.9 ps | 4.087 ns | 293 ps |
+| 63 | CK's fall, 7.174 ns | 41 | -99.9 to +100.1 ps | 46.94 % | -44.9 ps | 2.633 ns | 301 ps |
+| 63 | Q's rise, 7.883 ns | 41 | -99.9 to +100.1 ps | 46.92 % | -24.9 ps | 1.925 ns | 301 ps |
+
+All 164 runs stopped the ring after a whole pulse and restarted it, and no EN edge cut a pulse: the shortest is the
+output's duty cycle, as on the clock path. The whole macro took 1,095 CPU-s (166 runs, 6.6 CPU-s each, 561 s on two
+cores). A first run with the deck's EN fall delay 14 ps short of the pin's covered -86 to +114 ps with the same
+shortest pulses. At tt the clock path alone gives the same shortest pulse within 0.05 % and ENL swings within 3 %
+(293 against 301 ps), which shows that its ENL load stands in for the ring core's.
+
+### 13.4 Where the latch decides
+
+In every run above, ENL's settling falls one for one as EN's offset grows, in all four groups and over the whole
+±100 ps: ENL follows each EN edge at the same later moment, so no step crossed the latch's decision. The latch needs
+EN at its input well before CK's fall, through a stack of three minimum devices onto MB, and between CK's rise and
+Q's rise it never passes EN at all. The decision was found by moving both windows earlier, with the deck's early
+parameter (`--at early=...`, which scripts/enstep.py reads back), and on the whole macro with earlier shifts:
+
+| run | EN | decision | settling just before it | shortest pulse |
+|---|---|---|---|---|
+| clock path, ss_hot, code 63, windows 200 and 350 ps earlier | rising | 260-264 ps before CK's fall | 0.89 ns, against 0.72 ns far from it | 46.94 % |
+| clock path, ss_hot, code 63, windows 350 ps earlier (200 and 500 on either side) | falling | 320-325 ps before CK's fall | 1.14 ns, against 0.93 ns far from it | 46.94 % |
+| whole macro, tt, code 63, shifts -300 to -100 ps | falling | 190-195 ps before CK's fall | 0.75 ns, against 0.59 ns far from it | 46.9 % |
+
+Around Q's rise no decision was met from 600 ps before it to 100 ps after. Near each decision ENL comes later by up
+to 0.2 ns as the latch regenerates, and its swing stays within 7 ps of its usual 455 ps; on either side the pulse in
+flight is whole and the shortest pulse is the duty cycle. The clock-path runs were hand runs of the deck with both
+landmark delays of ss_hot moved 200, 350 and 500 ps earlier, what `--at early=200e-12` (and so on) now does, at 211-226
+CPU-s each; the whole macro's were `signoff sim signoff/silringclockgen.toml enstep_macro --corner tt --samples 0
+--at code=63 --at land=7.1737e-9,7.8834e-9 --at shift=-300e-12,...,-100e-12` (82 runs). The `en_step` row keeps its
+windows at ±100 ps around each landmark; a row that steps across the decisions would centre its windows about 300 ps
+before CK's fall at the slow corners.
