@@ -580,6 +580,12 @@ to 0.2 ns as the latch regenerates, and its swing stays within 7 ps of its usual
 flight is whole and the shortest pulse is the duty cycle. The clock-path runs were hand runs of the deck with both
 landmark delays of ss_hot moved 200, 350 and 500 ps earlier, what `--at early=200e-12` (and so on) now does, at 211-226
 CPU-s each; the whole macro's were `signoff sim signoff/silringclockgen.toml enstep_macro --corner tt --samples 0
---at code=63 --at land=7.1737e-9,7.8834e-9 --at shift=-300e-12,...,-100e-12` (82 runs). The `en_step` row keeps its
-windows at ±100 ps around each landmark; a row that steps across the decisions would centre its windows about 300 ps
-before CK's fall at the slow corners.
+--at code=63 --at land=7.1737e-9,7.8834e-9 --at shift=-300e-12,...,-100e-12` (82 runs).
+
+The `en_step` row therefore steps with its windows 300 ps earlier (`at = {early = [300e-12]}`), 400 to 200 ps before
+CK's fall and before Q's rise. Run with the committed deck (`signoff sim signoff/silringclockgen.toml enstep --corner
+ss_hot` and `--corner ss_cold`, `--samples 0 --at early=300e-12`), ENL's arrival after the landmark jumps by one latch
+window between two adjacent steps in every group before CK's fall: EN falling between 325 and 320 ps before it at
+ss_hot and between 335 and 326 ps at ss_cold, EN rising between 264 and 260 ps at ss_hot and over 270 to 250 ps at
+ss_cold, where the latch takes longer to resolve. The shortest pulse is 46.94 % at ss_hot and 46.81 % at ss_cold, the
+output's duty cycle, and ENL settles within 4.32 and 4.15 ns.
