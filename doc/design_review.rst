@@ -188,8 +188,8 @@ a row names another. A row whose test does not exist yet says so, and the item i
    * - M8
      - EN was tried at eight coarse phases only.
      - medium
-     - None yet: the stepping bench on the clock path comes with the next step.
-     - None yet.
+     - EN stepped in 5 ps steps through 200 ps windows, falling and rising, on the clock path alone (``benches/enstep.sp``, ``scripts/enstep.py``; the latch, divider and output driver with the top's loads, CK from the clock buffer driven by a kit buffer at the corner's ring period). Around CK's fall and Q's rise (+-100 ps) no step crosses the latch's decision, which lies 190-335 ps before CK's fall; the row's windows are moved 300 ps earlier, where every group crosses it at both slow corners. No step cuts a pulse: the shortest is the output's duty cycle, 46.8-48.9 %.
+     - Project row en_step (code 63, ss_hot and ss_cold, windows 300 ps early); the runs at early 0, at code 0 and at tt, and ``make enstep_macro`` (the whole macro at tt, 164 stop-and-starts, shortest pulse 46.92 %), in the sizing notes, section 13.
    * - M9
      - The drawn core cannot be placed: no pin shapes, no boundary, origin not at the lower left.
      - high
@@ -243,5 +243,5 @@ a row names another. A row whose test does not exist yet says so, and the item i
    * - B6
      - EN stepping on the whole macro costs too much for CI.
      - medium
-     - None yet: the clock-path stepping bench comes with the next step.
-     - None yet.
+     - The stepping runs on the clock path alone, 164 copies in one run, in CI at code 63 at ss_hot and ss_cold; code 0 (about 340 CPU-s a corner) is run by hand. The whole macro is ``make enstep_macro`` at tt (1,095 CPU-s, 6.6 a run). The CI row costs about twice its 200 CPU-s share (``signoff/pending``, en_step_cpu).
+     - Project row en_step in CI; ``make enstep_macro`` recorded in the sizing notes, section 13.3.

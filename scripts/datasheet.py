@@ -410,7 +410,9 @@ at every corner is {fig("startup")[0]} ({fig("startup")[1]}).
 ### 4.3 Stop, code changes and supply
 
 EN falling stops the outputs at the end of a whole pulse: the shortest CLK_OUT or CKDIV pulse over EN edges at
-eight phases is {fig("en_pulse")[0]} of the period ({fig("en_pulse")[1]}). After a code change no ring period lies
+eight phases is {fig("en_pulse")[0]} of the period ({fig("en_pulse")[1]}), and with EN stepped in 5 ps steps, falling
+and rising, across the enable latch's decision on the clock path alone it is {fig("en_step")[0]}
+({fig("en_step")[1]}). After a code change no ring period lies
 outside the interval between the two codes' periods, each held 30 ns, by more than {fig("code_overshoot")[0]} of the
 shorter of them, and the period settles to within 0.1 % of the new code's in {fig("code_settle")[0]}.
 The supply power at the code nearest 480 MHz is {fig("power")[0]} at tt (S4), and the disabled supply current
