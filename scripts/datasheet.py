@@ -51,6 +51,7 @@ NETLIST = {
     "tmseq": "extracted ring core, schematic clock path, RTL counter (d_cosim)",
     "pnoise": "extracted ring core, schematic clock path",
     "carries": "extracted ring core, schematic clock buffer on its tap",
+    "enstep": "schematic clock path alone, its clock buffer driven by a kit buffer",
     "model": "model against the extracted ring core and stage chain",
     "logic": "RTL counter clocked by the model", "flow": "routed counter (OpenROAD), extracted wires",
     "core_ring": "extracted ring core alone", "chain_period": "extracted stage chain",

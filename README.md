@@ -47,10 +47,10 @@ present one), and no EN edge cuts a pulse on CLK_OUT or CKDIV.
 
 ## Results
 
-All figures below are from the CI run of commit "CI's time: ends, carries, startup and codestep at reltol 1e-3 ..."
-(`bash .ci/run` on a fresh clone with an empty HOME, that is `make test`: pytest, `signoff run
-signoff/ring_core.toml`, `signoff run signoff/silringclockgen.toml`, `signoff run signoff/crossings.toml`; 1748 s on
-8 cores, 9,696 CPU-seconds; all three sign-offs SIGNOFF PASS). The ring core and the open stage chain are simulated
+All figures below are from the CI run of commit "Datasheet script: one reader of the recorded hand-run tables"
+(125266c; `bash .ci/run` on a fresh clone with an empty HOME, that is `make test`: pytest, `signoff run
+signoff/ring_core.toml`, `signoff run signoff/silringclockgen.toml`, `signoff run signoff/crossings.toml`; 1402 s on
+8 cores, 7,693 CPU-seconds; all three sign-offs SIGNOFF PASS). The ring core and the open stage chain are simulated
 from their extracted layout (capacitance only); the clock buffer, enable latch, divider and output driver are
 schematics with estimated wire loads, which is why signoff labels each transistor row "met on the schematic". S7 and
 the model-edge row compare the real-number model with the extracted ring and chain; S8 runs the counter's RTL in
@@ -72,24 +72,27 @@ names fewer. `make datasheet` writes this table and `doc/datasheet.md` from the 
 | S3 | Start-up: worst period that begins 20 ns or more after a 100 ps enable edge, against the final period | ≤ 1 % | 0.0607 % | ff_hot code=31, 15 runs | extracted ring core, schematic clock path | met |
 | S4 | Supply power at the code nearest 480 MHz, test mode off | ≤ 200 uW | 197.4 uW | tt | extracted ring core, schematic clock path | met |
 | S5 | Supply current of the analog transistors with the macro disabled | ≤ 200 nA | 184.6 nA | ff_hot, 5 runs | extracted ring core, schematic clock path | met |
-| S6 | Test-mode count against the frequency measured from the waveform | ≤ 1 counts | 0.8762 counts | tt code=63, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| S6 | Test-mode count against the frequency measured from the waveform | ≤ 1 counts | 0.8765 counts | tt code=63, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
 | S7 | Real-number model frequency against the transistors, worst of all 64 codes | ≤ 3 % | 1.765 % | ss_cold, 5 runs | model against the extracted ring core and stage chain | met |
 | S8 | Failed checks of the counter's own SystemVerilog bench | ≤ 0 failures | 0 failures | Icarus, once | RTL counter clocked by the model | met |
 | S8 | Output bits of the counter still unknown after reset, in Icarus | ≤ 0 bits | 0 bits | Icarus, once | RTL counter clocked by the model | met |
 | S9 | Worst setup slack of the routed counter at 700 MHz | ≥ 0 ns | 0.0927 ns | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
 | S9 | Worst hold slack of the routed counter | ≥ 0 ns | 0.0644 ns | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
 | S9 | Slew, capacitance, fanout, routing and antenna violations of the routed counter | ≤ 0 violations | 0 violations | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
-| stretch | Phase noise at 1 MHz offset: .noise at a frozen operating point with the ring's impulse sensitivity function | ≤ -88 dBc/Hz | -101.8 dBc/Hz | tt | extracted ring core, schematic clock path | met |
+| stretch | Phase noise at 1 MHz offset: .noise at a frozen operating point with the ring's impulse sensitivity function | ≤ -88 dBc/Hz | -98.73 dBc/Hz | tt | extracted ring core, schematic clock path | met |
 | project | TM entered at CKDIV phases 0, 1/4, 1/2 and 3/4, an abort in mid-window, a full measurement after it, and RST_N clearing COUNT; failed checks | ≤ 0 failures | 0 failures | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
 | project | largest count error of the four full measurements of the entry-phase sequence | ≤ 1 counts | 0.8646 counts | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| project | COUNT equals the CKDIV rises inside the synchronised count enable, worst of the four full measurements of the entry-phase sequence | ≤ 0 counts | 0 counts | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| project | COUNT equals the CKDIV rises inside the counter's synchronised count enable, read from the waveform, codes 0 and 63 | ≤ 0 counts | 0 counts | tt code=0, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
 | project | CLK_OUT at code 63 stays under the counter's 700 MHz timing | ≤ 680 MHz | 603.3 MHz | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
 | project | the steps 15->16 and 31->32 stay positive over 30 mismatch samples | ≥ 0 % | 1.462 % | ff_cold sample 26, 150 runs | extracted ring core, schematic clock path | met |
 | project | EN falling or rising at eight ring phases cuts no pulse of CLK_OUT or CKDIV below 40 % of the CLK_OUT period | ≥ 40 % | 46.77 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
+| project | EN falling or rising in 5 ps steps through +-100 ps around points 300 ps before CK's fall and Q's rise, on the clock path alone at the ring period of code 63, cuts no pulse of CLK_OUT or CKDIV below 40 % of the CLK_OUT period; the window before CK's fall holds the latch's decision (325-320 ps before it falling, 270-250 ps rising, at both slow corners) | ≥ 40 % | 46.81 % | ss_cold early=3e-10, 2 runs | schematic clock path alone, its clock buffer driven by a kit buffer | met |
 | project | real-number model frequency against the transistors at typical, worst of all 64 codes | ≤ 3 % | 1.525 % | tt | model against the extracted ring core and stage chain | met |
-| project | any ring period after a code change stays within 5 % of the interval between the old and new code's periods | ≤ 5 % | 2.644 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
-| project | every ring period is within 0.1 % of the new code's within 10 ns of a code change | ≤ 10 ns | 5.658 ns | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
+| project | no ring period after a code change lies outside the interval between the old and new code's held periods by more than 5 % of the shorter of them | ≤ 5 % | 3.156 % | tt, 5 runs | extracted ring core, schematic clock path | met |
+| project | every ring period is within 0.1 % of the new code's held period from at most 10 ns after a code change | ≤ 10 ns | 3.865 ns | tt, 5 runs | extracted ring core, schematic clock path | met |
 | project | the model's first CLK_OUT edge after EN rises and its last edge after EN falls, against the transistors, at codes 0, 63 and 31 | ≤ 0.1 ns | 0.0394 ns | ss_cold, 5 runs | model against the extracted ring core and stage chain | met |
-| project | the carries 7->8, 23->24, 39->40, 47->48 and 55->56 stay positive over 30 mismatch samples, each code held past its settling plus 10 periods | ≥ 0 % | 0.306 % | ff_cold sample 26, 30 runs | extracted ring core, schematic clock buffer on its tap | met |
+| project | every carry of bits 3-5 (7->8, 15->16, ..., 55->56) stays positive over 30 mismatch samples, each code held past its settling plus 10 periods | ≥ 0 % | 0.3005 % | ff_cold sample 26, 30 runs | extracted ring core, schematic clock buffer on its tap | met |
 | project | smallest step between adjacent codes at fs, 1.32 V, 0 C, as a share of frequency | ≥ 0 % | 0.327 % | fs_high_cold | extracted ring core, schematic clock path | met |
 | project | largest step between adjacent codes at fs, 1.32 V, 0 C, as a share of frequency | ≤ 4 % | 3.725 % | fs_high_cold | extracted ring core, schematic clock path | met |
 <!-- end of results table -->
@@ -116,27 +119,29 @@ design failure met on the way is in `doc/failures.md`, and the design review's f
 ## Run time
 
 CI must finish inside 30 minutes on 8 cores and 10,800 CPU-seconds, aiming at 10,000, so that a 2-core machine
-finishes inside CI's 120 minutes; `.ci/run` prints both. The CI run above took 1748 s and 9,696 CPU-seconds. This
-machine's speed with all eight cores busy varies from run to run: the first CI run of the same benches before their
-last trims took 2061 s and 12,209 CPU-seconds, and benches that had not changed ran 15-60 % slower in it than in an
-earlier run, so a slow run may still cross 10,000. The runs of each bench in the run above, from their run folders
-(one thread a run, all eight cores busy; the model bench runs two decks at once and prints its own CPU time):
+finishes inside CI's 120 minutes; `.ci/run` prints both. The CI run above took 1402 s and 7,693 CPU-seconds. This
+machine's speed with all eight cores busy varies from run to run: the same benches ran 15-60 % slower in one run than
+in another (the CI run of commit 39a59e1 took 1748 s and 9,696 CPU-seconds with `ends` unchanged at 2184 CPU-s
+against 1584 here), so a slow run of this commit may come near 10,000. The runs of each bench in the run above, from
+their run folders (one thread a run, all eight cores busy; the model bench runs two decks at once and prints its own
+CPU time):
 
-| bench | runs | CPU-s |
-|---|---|---|
-| `ends` (S1, carries 15->16 and 31->32, f_out63; 30 mismatch samples at every corner) | 155 | 2184 |
-| `carries` (the other five carries of bits 3-5, 30 mismatch samples at ff_cold) | 30 | 1538 |
-| `model` (S7, model edges) | 5 | 1121 |
-| `testmode` (S6, codes 0 and 63) | 10 | 890 |
-| `sweep` (S2, S4) | 5 | 679 |
-| `startup` (S3, codes 0, 31, 63) | 15 | 578 |
-| `codestep` | 5 | 490 |
-| `enstop` | 5 | 354 |
-| `tmseq` | 1 | 265 |
-| `flow` (S9) | 1 | 244 |
-| `pnoise` | 1 | 210 |
-| `idle` (S5) | 5 | 94 |
-| `logic` (S8) | 1 | 7 |
+| bench | runs | CPU-s | share (architecture's run-time table) |
+|---|---|---|---|
+| `ends` (S1, carries 15->16 and 31->32, f_out63; 30 mismatch samples at every corner) | 155 | 1584 | 2800 |
+| `carries` (every carry of bits 3-5, 30 mismatch samples at ff_cold) | 30 | 1065 | 1200 |
+| `model` (S7, model edges) | 5 | 911 | 1100 |
+| `testmode` (S6 and the exact count, codes 0 and 63) | 10 | 685 | 900 with tmseq |
+| `sweep` (S2, S4) | 5 | 537 | 1100 |
+| `startup` (S3, codes 0, 31, 63) | 15 | 433 | 400 |
+| `enstep` (EN stepped across the latch, clock path alone, ss_hot and ss_cold) | 2 | 404 | 200 |
+| `codestep` | 5 | 361 | 450 |
+| `enstop` | 5 | 275 | 350 with its fault |
+| `tmseq` | 1 | 215 | with testmode |
+| `flow` (S9) | 1 | 195 | 650 with the rest |
+| `pnoise` | 1 | 192 | 300 |
+| `idle` (S5) | 5 | 76 | with flow |
+| `logic` (S8) | 1 | 6 | with flow |
 
 The rest is the installs, the GDS, pytest, the drawn core's sign-off, the planted faults and the crossing's sweep.
 How each bench was shortened, and checked against the run it replaced, is in `doc/sizing.md`, section 8.
@@ -163,7 +168,10 @@ records it first), `make crossings` (the short benches at the six crossings of p
 the four sf and fs points, on the extracted core; their table in `build/crossings.md`), `make carries_all` (the
 carries bench with 30 mismatch samples at every corner; `JOBS=8` for eight at once; `build/carries_all.md`) and
 `make steps_plot` (`doc/plots/steps_corners.png`, the step against code at every corner and sf and fs crossing, from
-the runs of `make sweep` and `make crossings`) and `make pushing` (pushing against the supply, drift against
+the runs of `make sweep` and `make crossings`), `make trnoise` (the phase-noise estimate at tt and its cross-check by
+seeded transient noise, period jitter included; `build/trnoise.md`, recorded in `doc/runs/trnoise.md`), `make
+enstep_macro` (EN stepped in 5 ps steps across the enable latch on the whole macro at tt; `build/enstep_macro.md`)
+and `make pushing` (pushing against the supply, drift against
 temperature and CLK_OUT's duty cycle at codes 0, 31 and 63 at the typical, slow and fast processes, by the hand-run
 configuration `benches/pushing.toml`; `build/pushing.md`, recorded for the datasheet in `doc/runs/pushing.md`).
 
@@ -185,9 +193,9 @@ configuration `benches/pushing.toml`; `build/pushing.md`, recorded for the datas
 | `analog/` | one block a file; `silringclockgen.spice` is the analog top |
 | `rtl/` | the test-mode counter and its d_cosim wrapper |
 | `flow/` | the counter's OpenROAD configuration, constraints and `run.sh`, which prints its timing and violations |
-| `benches/` | one ngspice deck a bench; `harness.spice` is the macro with its pin drivers and loads; `model.py` and `logic.py` run the model and the counter's own bench in Icarus |
+| `benches/` | one ngspice deck a bench; `harness.spice` is the macro with its pin drivers and loads, `clock_path.spice` the clock path alone (EN stepping), `ring_tap.spice` the ring core with the macro's load on its tap (carries); `model.py` and `logic.py` run the model and the counter's own bench in Icarus; `pushing.toml` is the hand-run configuration of `make pushing` |
 | `layout/` | `ring_core.py` (gdstk) draws the core and the open stage chain; `rules.py` measures latch-up and wide-metal spacing |
-| `scripts/` | `freq.py` (frequency, steps, start-up, power, pulses from waveforms), `gmid.py` (sizing tables), `pnoise.py`, `plot_sweep.py`, `plot_layout.py` |
+| `scripts/` | `freq.py` (frequency, steps, start-up, power, pulses from waveforms), `enstep.py` (pulses and ENL's settling with EN stepped), `pnoise.py` (phase noise from `.noise` and the ISF) and `trnoise.py` (its transient-noise cross-check), `collect.py` (tables of hand runs), `gmid.py` (sizing tables), `plot_sweep.py`, `plot_layout.py`, `datasheet.py` |
 | `sizing/` | the tables that `scripts/gmid.py` writes |
 | `model/` | the real-number model, `stage_tables.py` that makes its tables, and the tables of each corner (`make model`) |
 | `signoff/` | the configurations, the locked limits copy, `pending` |

@@ -60,7 +60,7 @@ Every figure below is judged at the following five corners unless its row names 
 
 ## 4 Characteristics
 
-All figures in this section are from the CI run of commit "CI's time: ends, carries, startup and codestep at reltol 1e-3 ..." (39a59e1; bash .ci/run on a fresh clone, empty HOME; 1748 s, 9,696 CPU-seconds on 8 cores; all three sign-offs SIGNOFF PASS). Each row gives its worst value over the corners (and mismatch
+All figures in this section are from the CI run of commit 125266c ("Datasheet script: one reader of the recorded hand-run tables"): bash .ci/run on a fresh clone with an empty HOME, 1402 s on 8 cores, 7,693 CPU-seconds, all three sign-offs SIGNOFF PASS. Each row gives its worst value over the corners (and mismatch
 samples) that it names, where that value occurred, and the netlist that was simulated. The ring core is
 simulated from its extracted layout with wire capacitance; the clock buffer, enable latch, divider and output
 drivers from their schematics with estimated wire loads.
@@ -78,24 +78,27 @@ drivers from their schematics with estimated wire loads.
 | S3 | Start-up: worst period that begins 20 ns or more after a 100 ps enable edge, against the final period | ≤ 1 % | 0.0607 % | ff_hot code=31, 15 runs | extracted ring core, schematic clock path | met |
 | S4 | Supply power at the code nearest 480 MHz, test mode off | ≤ 200 uW | 197.4 uW | tt | extracted ring core, schematic clock path | met |
 | S5 | Supply current of the analog transistors with the macro disabled | ≤ 200 nA | 184.6 nA | ff_hot, 5 runs | extracted ring core, schematic clock path | met |
-| S6 | Test-mode count against the frequency measured from the waveform | ≤ 1 counts | 0.8762 counts | tt code=63, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| S6 | Test-mode count against the frequency measured from the waveform | ≤ 1 counts | 0.8765 counts | tt code=63, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
 | S7 | Real-number model frequency against the transistors, worst of all 64 codes | ≤ 3 % | 1.765 % | ss_cold, 5 runs | model against the extracted ring core and stage chain | met |
 | S8 | Failed checks of the counter's own SystemVerilog bench | ≤ 0 failures | 0 failures | Icarus, once | RTL counter clocked by the model | met |
 | S8 | Output bits of the counter still unknown after reset, in Icarus | ≤ 0 bits | 0 bits | Icarus, once | RTL counter clocked by the model | met |
 | S9 | Worst setup slack of the routed counter at 700 MHz | ≥ 0 ns | 0.0927 ns | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
 | S9 | Worst hold slack of the routed counter | ≥ 0 ns | 0.0644 ns | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
 | S9 | Slew, capacitance, fanout, routing and antenna violations of the routed counter | ≤ 0 violations | 0 violations | slow and fast Liberty | routed counter (OpenROAD), extracted wires | met |
-| stretch | Phase noise at 1 MHz offset: .noise at a frozen operating point with the ring's impulse sensitivity function | ≤ -88 dBc/Hz | -101.8 dBc/Hz | tt | extracted ring core, schematic clock path | met |
+| stretch | Phase noise at 1 MHz offset: .noise at a frozen operating point with the ring's impulse sensitivity function | ≤ -88 dBc/Hz | -98.73 dBc/Hz | tt | extracted ring core, schematic clock path | met |
 | project | TM entered at CKDIV phases 0, 1/4, 1/2 and 3/4, an abort in mid-window, a full measurement after it, and RST_N clearing COUNT; failed checks | ≤ 0 failures | 0 failures | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
 | project | largest count error of the four full measurements of the entry-phase sequence | ≤ 1 counts | 0.8646 counts | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| project | COUNT equals the CKDIV rises inside the synchronised count enable, worst of the four full measurements of the entry-phase sequence | ≤ 0 counts | 0 counts | tt | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
+| project | COUNT equals the CKDIV rises inside the counter's synchronised count enable, read from the waveform, codes 0 and 63 | ≤ 0 counts | 0 counts | tt code=0, 10 runs | extracted ring core, schematic clock path, RTL counter (d_cosim) | met |
 | project | CLK_OUT at code 63 stays under the counter's 700 MHz timing | ≤ 680 MHz | 603.3 MHz | ff_cold, 5 runs | extracted ring core, schematic clock path | met |
 | project | the steps 15->16 and 31->32 stay positive over 30 mismatch samples | ≥ 0 % | 1.462 % | ff_cold sample 26, 150 runs | extracted ring core, schematic clock path | met |
 | project | EN falling or rising at eight ring phases cuts no pulse of CLK_OUT or CKDIV below 40 % of the CLK_OUT period | ≥ 40 % | 46.77 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
+| project | EN falling or rising in 5 ps steps through +-100 ps around points 300 ps before CK's fall and Q's rise, on the clock path alone at the ring period of code 63, cuts no pulse of CLK_OUT or CKDIV below 40 % of the CLK_OUT period; the window before CK's fall holds the latch's decision (325-320 ps before it falling, 270-250 ps rising, at both slow corners) | ≥ 40 % | 46.81 % | ss_cold early=3e-10, 2 runs | schematic clock path alone, its clock buffer driven by a kit buffer | met |
 | project | real-number model frequency against the transistors at typical, worst of all 64 codes | ≤ 3 % | 1.525 % | tt | model against the extracted ring core and stage chain | met |
-| project | any ring period after a code change stays within 5 % of the interval between the old and new code's periods | ≤ 5 % | 2.644 % | ss_cold, 5 runs | extracted ring core, schematic clock path | met |
-| project | every ring period is within 0.1 % of the new code's within 10 ns of a code change | ≤ 10 ns | 5.658 ns | ss_hot, 5 runs | extracted ring core, schematic clock path | met |
+| project | no ring period after a code change lies outside the interval between the old and new code's held periods by more than 5 % of the shorter of them | ≤ 5 % | 3.156 % | tt, 5 runs | extracted ring core, schematic clock path | met |
+| project | every ring period is within 0.1 % of the new code's held period from at most 10 ns after a code change | ≤ 10 ns | 3.865 ns | tt, 5 runs | extracted ring core, schematic clock path | met |
 | project | the model's first CLK_OUT edge after EN rises and its last edge after EN falls, against the transistors, at codes 0, 63 and 31 | ≤ 0.1 ns | 0.0394 ns | ss_cold, 5 runs | model against the extracted ring core and stage chain | met |
-| project | the carries 7->8, 23->24, 39->40, 47->48 and 55->56 stay positive over 30 mismatch samples, each code held past its settling plus 10 periods | ≥ 0 % | 0.306 % | ff_cold sample 26, 30 runs | extracted ring core, schematic clock buffer on its tap | met |
+| project | every carry of bits 3-5 (7->8, 15->16, ..., 55->56) stays positive over 30 mismatch samples, each code held past its settling plus 10 periods | ≥ 0 % | 0.3005 % | ff_cold sample 26, 30 runs | extracted ring core, schematic clock buffer on its tap | met |
 
 ### 4.1 Frequency against code
 
@@ -124,8 +127,11 @@ at every corner is 0.0607 % (ff_hot code=31).
 ### 4.3 Stop, code changes and supply
 
 EN falling stops the outputs at the end of a whole pulse: the shortest CLK_OUT or CKDIV pulse over EN edges at
-eight phases is 46.77 % of the period (ss_cold). After a code change the period stays
-within the two codes' interval to 2.644 % and settles to 0.1 % in 5.658 ns.
+eight phases is 46.77 % of the period (ss_cold), and with EN stepped in 5 ps steps, falling
+and rising, across the enable latch's decision on the clock path alone it is 46.81 %
+(ss_cold early=3e-10). After a code change no ring period lies
+outside the interval between the two codes' periods, each held 30 ns, by more than 3.156 % of the
+shorter of them, and the period settles to within 0.1 % of the new code's in 3.865 ns.
 The supply power at the code nearest 480 MHz is 197.4 uW at tt (S4), and the disabled supply current
 184.6 nA at worst (ff_hot, S5).
 
@@ -154,11 +160,28 @@ figures gate nothing; a PLL's loop sizes its supply rejection on them. From make
 | ss | 53.1 / 53.1 / 53.2 / 53.2 / 53.0 |
 | ff | 52.8 / 52.8 / 52.8 / 52.9 / 52.8 |
 
+### 4.5 Phase noise
+
+The phase noise at 1 MHz from the carrier is -98.73 dBc/Hz at tt, code 31 (stretch row: −88 dBc/Hz). It is
+estimated by `scripts/pnoise.py` from the device noise of the running ring and its impulse sensitivity function
+(ISF). The ring is frozen at its enabled mid-rail operating point (EN at VDD at DC, the ring nodes set to VDD/2), and
+the script gives no figure unless ENL is within 5 % of VDD, every ring node lies between 0.3 and 0.7 VDD, the code
+lines are at the code's levels and both networks conduct. All five ring nodes are held at once while `.noise` reads
+each one's short-circuit noise current; white noise enters through the ISF's rms value and flicker noise, unclipped,
+through its mean, from charge injected into the running ring. The noise is taken at its mid-rail level at every phase,
+so the estimate errs high. A transient of the whole macro with seeded noise currents at the five ring nodes, sized
+from the same `.noise`, measures the same figure from the edges themselves: -98.87 dBc/Hz against the estimate's
+-98.73 dBc/Hz at the same point, with 719.0 fs rms period jitter and 1004.9 fs rms cycle-to-cycle
+jitter, upper estimates for the same reason (make trnoise on commit 5a31f95 (tt, code 31, extracted ring core; pnoise bench then scripts/trnoise.py, seed 1; 2,709 CPU-seconds)). The method, its checks and the figures at every corner
+are in the sizing notes, section 6.
+
 ## 5 Test mode
 
 With TM = 1 the counter counts CKDIV edges over eight REF_CLK cycles and holds the result in COUNT after TM
 falls; RST_N clears it. The count against the frequency measured from the same run's waveform (whole circuit in
-ngspice, counter RTL through d_cosim, codes 0 and 63) is within 0.8762 counts at every corner (S6). The
+ngspice, counter RTL through d_cosim, codes 0 and 63) is within 0.8765 counts at every corner (S6), and COUNT
+differs from the CKDIV rises inside the counter's own synchronised window, counted on the waveform, by
+0 counts at every corner and 0 counts in the entry-phase sequence. The
 counter's own bench (RTL, clocked by the model) reports 0 failures and
 0 bits still unknown after reset (S8). Routed by the kit's stock OpenROAD flow and timed at
 700 MHz at the slow and fast Liberty corners with a 5 % derate, its worst setup slack is 0.0927 ns,
@@ -179,7 +202,7 @@ within 0.0394 ns.
 ## 7 Layout
 
 The ring core and the open stage chain are drawn by layout/ring_core.py and pass the kit's DRC, LVS and
-extraction in their own sign-off (the CI run of commit "CI's time: ends, carries, startup and codestep at reltol 1e-3 ..." (39a59e1; bash .ci/run on a fresh clone, empty HOME; 1748 s, 9,696 CPU-seconds on 8 cores; all three sign-offs SIGNOFF PASS)). The core's rows there are listed below.
+extraction in their own sign-off (the CI run of commit 125266c ("Datasheet script: one reader of the recorded hand-run tables"): bash .ci/run on a fresh clone with an empty HOME, 1402 s on 8 cores, 7,693 CPU-seconds, all three sign-offs SIGNOFF PASS). The core's rows there are listed below.
 
 | id | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|---|
@@ -201,3 +224,4 @@ The rows below are open in signoff/pending, each with its reason.
 | `idle_budget` | a budget, not a specification row, not attempted beyond the sizing: 184.6 nA disabled current at ff_hot (the CI run named in the README) (S5: 200 nA) against the 180 nA budget; the charge-balance capacitors stay inverted while the macro is off and add about 3 nA |
 | `power_budget` | a budget, not a specification row: 197.4 uW at tt at the code nearest 480 MHz (S4: 200 uW) against the 195 uW budget, with the clock path's wire loads at their 0.2 fF/um estimate. At three times that estimate, the drawn core's ratio, S4 read 211.7 uW and resizing the clock path brought it to 206.8-208.9 uW (three recorded attempts, design failures, "Clock path against its re-estimated wire loads"): the loads that no sizing changes come to about 191 uW, so the configuration keeps the 1x estimates until the clock path is drawn and S4 can be closed against its real wiring |
 | `outdrv_edge` | a budget, not a specification row, not attempted beyond the sizing: CLK_OUT's 10-90 % rise at ss_hot is about 300 ps against the ~150 ps aim (power against edge in analog/outdrv.spice) |
+| `bench_cpu` | a budget, not a specification row: CPU shares of the architecture's run-time table missed in the CI run named in the README (1402 s, 7,693 CPU-seconds in all, inside the 10,000 aim): enstep 404 CPU-s against 200 (one run of 164 clock-path copies at each slow corner, bound by the 20 ps steps that place EN within 2.5 ps of its offset; three recorded attempts, design failures, "EN stepped across the latch": PWL edges about 700 CPU-s a run, tanh edges at 50 ps 134 CPU-s with EN up to 19 ps off, 20 ps 209-240 CPU-s), startup 433 against 400 (the 200 ns run that S3's definition asks, not attempted beyond the step sizes), and testmode with tmseq 900 against 900 here but 1,155 in the CI run of 39a59e1 (time-step bound over the counter's handshakes; sizing notes, section 10) |

@@ -309,25 +309,35 @@ against its re-estimated wire loads").
 
 CI must end inside 30 minutes on 8 cores and under 10,800 CPU-seconds, aiming at 10,000, so that a 2-core machine
 ends inside 120 minutes. The first CI run with the networks that track and the carries bench (commit "The model's
-planted chain fault rewritten ...") took 2061 s and 12,209 CPU-seconds; the CI run named in the README, after the
-changes below, 1748 s and 9,696. CPU-seconds of each bench from its run folders (first to last file of each run, one
-thread a run, all eight cores busy; the model bench runs two decks at once, so its figure is below its CPU time):
+planted chain fault rewritten ...") took 2061 s and 12,209 CPU-seconds; the CI run of commit 39a59e1, after the
+changes below, 1748 s and 9,696; the CI run named in the README (commit 125266c), with the exact count, the long
+holds of `codestep`, the phase noise of the running ring, EN stepped on the clock path and every carry in the
+carries bench, 1402 s and 7,693. The same unchanged bench ran 27 % faster in the last run than in the one before it
+(`ends`, 2184 against 1584 CPU-s), so the two runs differ by the machine as much as by the benches. CPU-seconds of
+each bench from its run folders (first to last file of each run, symbolic links left out, one thread a run, all
+eight cores busy; the model bench runs two decks at once, so its figure is below its CPU time):
 
-| bench | runs | first CI run | CI run of the README | budget |
-|---|---|---|---|---|
-| `ends` | 155 | 2906 | 2184 | 2800 |
-| `carries` | 30 | 2434 | 1538 | 1200 |
-| `model` | 5 | 1504 | 1121 | 1100 |
-| `testmode` | 10 | 986 | 890 | 900 with tmseq |
-| `sweep` | 5 | 782 | 679 | 1100 |
-| `startup` | 15 | 717 | 578 | 400 |
-| `codestep` | 5 | 549 | 490 | 450 |
-| `enstop` | 5 | 371 | 354 | 350 with its fault |
-| `tmseq` | 1 | 330 | 265 | with testmode |
-| `flow` | 1 | 286 | 244 | 650 with the rest |
-| `pnoise` | 1 | 300 | 210 | 300 |
-| `idle` | 5 | 102 | 94 | with flow |
-| `logic` | 1 | 8 | 7 | with flow |
+| bench | runs | first CI run | CI run of 39a59e1 | CI run of the README | budget |
+|---|---|---|---|---|---|
+| `ends` | 155 | 2906 | 2184 | 1584 | 2800 |
+| `carries` | 30 | 2434 | 1538 (five carries) | 1065 (seven carries) | 1200 |
+| `model` | 5 | 1504 | 1121 | 911 | 1100 |
+| `testmode` | 10 | 986 | 890 | 685 | 900 with tmseq |
+| `sweep` | 5 | 782 | 679 | 537 | 1100 |
+| `startup` | 15 | 717 | 578 | 433 | 400 |
+| `enstep` | 2 | - | - | 404 | 200 |
+| `codestep` | 5 | 549 | 490 | 361 (30 ns holds) | 450 |
+| `enstop` | 5 | 371 | 354 | 275 | 350 with its fault |
+| `tmseq` | 1 | 330 | 265 | 215 | with testmode |
+| `flow` | 1 | 286 | 244 | 195 | 650 with the rest |
+| `pnoise` | 1 | 300 | 210 | 192 (running ring) | 300 |
+| `idle` | 5 | 102 | 94 | 76 | with flow |
+| `logic` | 1 | 8 | 7 | 6 | with flow |
+
+Over their shares in the README's run: `enstep` (404 against 200; one run of 164 copies a corner, bound by its 20 ps
+steps, which place EN within 2.5 ps of its offset; sizing notes, section 13) and `startup` (433 against 400, a run
+of the 200 ns that S3's definition asks); `testmode` with `tmseq` meets its 900 at 900 in this run but took about
+1,155 in the CI run of 39a59e1 (with TM falling 5 ns later), and a slow run would put it over again. These are listed in `signoff/pending` (bench_cpu).
 
 Each shortened bench was checked once against the run it replaces, and its deck says how:
 - `ends`: three periods a state, all measured, since the first whole period after a change is within 0.01 % of
@@ -340,8 +350,9 @@ Each shortened bench was checked once against the run it replaces, and its deck 
   0.0007-0.0021 % at 10 ps; make typ keeps 10 ps for its frequency), reltol 1e-3.
 - `testmode` and `tmseq`: 40 ps steps up to code 31 (count error within 0.006 of 10 ps at code 0, ss_hot); TM falls
   15 ns sooner, 10 ns after the latest DONE. The counter's window and synchronisers set the rest of the run.
-- `carries`: the five carries that `ends` does not hold, twelve periods a code with the last ten measured, reltol
-  1e-3, on the ring core alone with the macro's load on its tap (every carry within 0.002 % of the whole macro).
+- `carries`: every carry of bits 3-5, twelve periods a code with the last ten measured, reltol 1e-3, 20 ps steps
+  (every carry within 0.004 % of 10 ps at ff_cold, for 40 % less CPU), on the ring core alone with the macro's load
+  on its tap (every carry within 0.002 % of the whole macro).
 - `codestep`: reltol 1e-3 (overshoot 1.381 against 1.385 %, settling 5.66 ns as before, ss_hot).
 - `model`: the macro's sweep at 20 ps steps (err_pct within 0.17 % and edge_err_ns within 0.005 ns of 10 ps), and
   its planted fault aimed at the row model_typ at tt alone.
