@@ -81,6 +81,11 @@ def read_raw(path):
 # ---------------------------------------------------------------------------------------------------------------
 # Crossings
 
+def crossing_at(t, v, k, level):
+    """The time where v crosses level between samples k and k + 1, interpolated linearly."""
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
 def crossings(t, v, level, direction):
     """Times where v crosses level upward (direction 1), downward (-1) or either way (0), interpolated."""
     above = v > level
@@ -90,7 +95,7 @@ def crossings(t, v, level, direction):
         index = np.flatnonzero(above[:-1] & ~above[1:])
     else:
         index = np.flatnonzero(above[1:] != above[:-1])
-    return np.array([t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]) for k in index])
+    return np.array([crossing_at(t, v, k, level) for k in index])
 
 
 def final_entry(t, v, band, rising):
@@ -104,14 +109,14 @@ def final_entry(t, v, band, rising):
         return t[0], t[0]
     k = outside[-1]
     level = 1 - band if rising else band
-    entry = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    entry = crossing_at(t, v, k, level)
     old = v < band if rising else v > 1 - band
     left = np.flatnonzero(old[:k + 1])
     if len(left) == 0:
         return t[0], entry
     j = left[-1]
     level = band if rising else 1 - band
-    exit_ = t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+    exit_ = crossing_at(t, v, j, level)
     return exit_, entry
 
 

@@ -99,11 +99,16 @@ def counted(edges, periods, name):
     return late[:periods + 1]
 
 
+def detrended(y):
+    """y less its least-squares straight line over its index: the time error of edges about their mean period."""
+    index = np.arange(len(y))
+    return y - np.polyval(np.polyfit(index, y, 1), index)
+
+
 def jitter(edges, lags):
     """(periods, rms period jitter, rms cycle-to-cycle jitter, accumulated variance at lags 1..lags, time error x)."""
     periods = np.diff(edges)
-    index = np.arange(len(edges))
-    x = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    x = detrended(edges)
     accumulated = np.array([np.var(edges[m:] - edges[:-m]) for m in range(1, lags + 1)])
     return periods, periods.std(), np.sqrt(np.mean(np.diff(periods) ** 2)), accumulated, x
 
@@ -112,14 +117,12 @@ def phase_spectrum(x, f0, segment):
     """(f, L(f)) of the time error x, sampled once a period, by Welch's method: Hann windows, half overlap, each
     segment detrended; L = (2 pi f0)^2 S_x / 2 with S_x single-sided."""
     window = np.hanning(segment)
-    index = np.arange(segment)
     starts = range(0, len(x) - segment + 1, segment // 2)
     if not starts:
         raise FreqError(f"{len(x)} edges are fewer than one segment of {segment}")
     power = np.zeros(segment // 2 + 1)
     for start in starts:
-        part = x[start:start + segment]
-        part = part - np.polyval(np.polyfit(index, part, 1), index)
+        part = detrended(x[start:start + segment])
         power += np.abs(np.fft.rfft(window * part)) ** 2
     s_x = 2 * power / len(starts) / (f0 * np.sum(window ** 2))
     f = np.fft.rfftfreq(segment, 1 / f0)
@@ -139,7 +142,7 @@ def upconversion(edges, waves, step):
     scale = np.sqrt(np.mean(matrix ** 2, axis=0))
     if not np.all(scale > 0):
         raise FreqError("a flicker source delivers no charge over the run")
-    x = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    x = detrended(edges)
     fitted = np.linalg.lstsq(matrix / scale, x, rcond=None)[0] / scale
     residual = x - matrix @ fitted
     f0 = (len(edges) - 1) / (edges[-1] - edges[0])
