@@ -139,7 +139,8 @@ The supply power at the code nearest 480 MHz is 197.4 uW at tt (S4), and the dis
 
 The ring frequency moves with the supply (pushing, over 1.08 to 1.32 V at 27 °C, against the frequency at 1.2 V)
 and with temperature (drift, over 0 to 85 °C at 1.2 V, against the frequency at 27 °C), at codes 0, 31 and 63 and
-each process, both devices alike; the second table gives CLK_OUT's duty cycle at code 63 at the same points. These
+each process, both devices alike; the second table gives CLK_OUT's duty cycle at code 63 at the same points, from the
+one high and two low pulses of CLK_OUT that the bench's code-63 window holds. These
 figures gate nothing; a PLL's loop sizes its supply rejection on them. From make pushing JOBS=2 on commit dc2fe71 ("Pushing and drift: ..."), extracted ring core, schematic clock path; 15 runs, 225 CPU-seconds:
 
 | process | code | f at 1.2 V, 27 C (MHz) | pushing, 1.08-1.32 V (%/V) | drift, 0-85 C (%/C) |

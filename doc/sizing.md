@@ -370,6 +370,10 @@ recorded in `doc/runs/pushing.md` and printed in the datasheet, section 4.4.
   bandwidth; the supply bench of the drawn macro gives the package's share.
 - Drift is -0.085 to -0.129 %/C: over 0-85 C the frequency moves by 7-11 %, which the code's range covers (S1 is
   judged at both temperatures) and which the loop tracks at thermal rates.
+- The figures come from short windows: each code's frequency from the two whole TAP periods of its window (the ends
+  bench holds each state three periods and measures from the first edge after the change), and the duty cycle from
+  the whole CLK_OUT pulses inside the code-63 window, one high and two low pulses at every point (read from the
+  runs' waves for tt at 1.2 V, ss at 1.08 V and ff at 1.32 V).
 - CLK_OUT's duty cycle at code 63 is 52.8-53.2 % at every point: the divider's Q is symmetric, and the output stage
   rises slower than it falls into the 60 fF pad load (outdrv_edge in `signoff/pending`), so the high phase gains
   about 3 %. It hardly moves with supply or temperature. The alternation of ring periods by the output driver's
