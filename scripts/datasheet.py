@@ -439,12 +439,14 @@ estimated by `scripts/pnoise.py` from the device noise of the running ring and i
 the script gives no figure unless ENL is within 5 % of VDD, every ring node lies between 0.3 and 0.7 VDD, the code
 lines are at the code's levels and both networks conduct. All five ring nodes are held at once while `.noise` reads
 each one's short-circuit noise current; white noise enters through the ISF's rms value and flicker noise, unclipped,
-through its mean, from charge injected into the running ring. The noise is taken at its mid-rail level at every phase,
-so the estimate errs high. A transient of the whole macro with seeded noise currents at the five ring nodes, sized
-from the same `.noise`, measures the same figure from the edges themselves: {noise["total"]} against the estimate's
-{noise["isf"]} at the same point, with {noise["jitter"]} rms period jitter and {noise["c2c"]} rms cycle-to-cycle
-jitter, upper estimates for the same reason ({noise_run}). The method, its checks and the figures at every corner
-are in the sizing notes, section 6.
+through its mean, from charge injected into the running ring. Every device's noise is weighted by the ISF of the
+ring node at which `.noise` reads it, so the flicker of the header and footer devices, which enters at the VP and A
+rails, is under-weighted and the figure can be low. The noise is taken at its mid-rail level at every phase, so
+the white part errs high. A transient of the whole macro with seeded noise currents at the same five ring nodes,
+sized from the same `.noise` and so weighted alike, measures the same figure from the edges themselves:
+{noise["total"]} against the estimate's {noise["isf"]} at the same point, with {noise["jitter"]} rms period jitter
+and {noise["c2c"]} rms cycle-to-cycle jitter of its white part, which errs high for the same reason ({noise_run}).
+The method, its checks and the figures at every corner are in the sizing notes, section 6.
 
 ## 5 Test mode
 

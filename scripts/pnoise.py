@@ -3,7 +3,7 @@
 # pnoise.py    Phase-noise estimate from .noise and the ring's ISF
 # ==========================================================================================
 """Phase noise of the running ring at an offset: device noise from .noise at the ring's frozen operating point,
-combined with its impulse sensitivity function (ISF). The figure is an estimate that errs high.
+combined with its impulse sensitivity function (ISF).
 
   1. Frozen point. EN at VDD at DC and every ring node set near mid-rail: the odd loop settles at its mid-rail
      solution, every stage at its switching voltage and both networks conducting. The point is checked (ENL at
@@ -12,14 +12,16 @@ combined with its impulse sensitivity function (ISF). The figure is an estimate 
   2. Noise. All five ring nodes are held at once, each by its own source at its DC voltage, and .noise reads the
      single-sided short-circuit noise current S_n(f) into each hold in turn, device by device, so that no open
      chain amplifies the other stages' noise. A stage is that noisy only while it switches, so taking the noise
-     at every phase over-estimates it.
+     at every phase over-estimates its white part.
   3. ISF. A reference transient of the whole macro at the code, and one more for each distinct ring node in
      which a charge dq is injected at N phases of the period, M periods apart. Each injection moves the later
      TAP edges by dt; dphi = -2 pi dt / T and g(phase) = dphi / dq. Over the N phases g_rms^2 = mean(g^2) and
      g_dc = mean(g). The untapped dcell outputs are alike, so one stands for the others.
   4. L(df) = sum_n [ g_rms,n^2 W_n(f0) + g_dc,n^2 F_n(df) ] / (2 (2 pi df)^2), with W_n the thermal and shot part
      of S_n at f0, which every harmonic folds down, and F_n the flicker part at the offset, read from the devices'
-     flicker sources, which only the ISF's mean up-converts.
+     flicker sources, which only the ISF's mean up-converts. Every device's noise is weighted by the ISF of the
+     ring node at which .noise reads it, so the flicker of the header and footer devices, which enters at the VP
+     and A rails, is under-weighted and the figure can be low.
 Each device group's share of L, the flicker share and the inverter-ring bound 10 log(7.33 kT/P (f0/df)^2), with P
 the ring core's own supply power in the reference transient, are printed beside the figure.
 """

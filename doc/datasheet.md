@@ -169,12 +169,14 @@ estimated by `scripts/pnoise.py` from the device noise of the running ring and i
 the script gives no figure unless ENL is within 5 % of VDD, every ring node lies between 0.3 and 0.7 VDD, the code
 lines are at the code's levels and both networks conduct. All five ring nodes are held at once while `.noise` reads
 each one's short-circuit noise current; white noise enters through the ISF's rms value and flicker noise, unclipped,
-through its mean, from charge injected into the running ring. The noise is taken at its mid-rail level at every phase,
-so the estimate errs high. A transient of the whole macro with seeded noise currents at the five ring nodes, sized
-from the same `.noise`, measures the same figure from the edges themselves: -98.87 dBc/Hz against the estimate's
--98.73 dBc/Hz at the same point, with 719.0 fs rms period jitter and 1004.9 fs rms cycle-to-cycle
-jitter, upper estimates for the same reason (make trnoise on commit 5a31f95 (tt, code 31, extracted ring core; pnoise bench then scripts/trnoise.py, seed 1; 2,709 CPU-seconds)). The method, its checks and the figures at every corner
-are in the sizing notes, section 6.
+through its mean, from charge injected into the running ring. Every device's noise is weighted by the ISF of the
+ring node at which `.noise` reads it, so the flicker of the header and footer devices, which enters at the VP and A
+rails, is under-weighted and the figure can be low. The noise is taken at its mid-rail level at every phase, so
+the white part errs high. A transient of the whole macro with seeded noise currents at the same five ring nodes,
+sized from the same `.noise` and so weighted alike, measures the same figure from the edges themselves:
+-98.87 dBc/Hz against the estimate's -98.73 dBc/Hz at the same point, with 719.0 fs rms period jitter
+and 1004.9 fs rms cycle-to-cycle jitter of its white part, which errs high for the same reason (make trnoise on commit 5a31f95 (tt, code 31, extracted ring core; pnoise bench then scripts/trnoise.py, seed 1; 2,709 CPU-seconds)).
+The method, its checks and the figures at every corner are in the sizing notes, section 6.
 
 ## 5 Test mode
 
@@ -225,4 +227,4 @@ The rows below are open in signoff/pending, each with its reason.
 | `idle_budget` | a budget, not a specification row, not attempted beyond the sizing: 184.6 nA disabled current at ff_hot (the CI run named in the README) (S5: 200 nA) against the 180 nA budget; the charge-balance capacitors stay inverted while the macro is off and add about 3 nA |
 | `power_budget` | a budget, not a specification row: 197.4 uW at tt at the code nearest 480 MHz (S4: 200 uW) against the 195 uW budget, with the clock path's wire loads at their 0.2 fF/um estimate. At three times that estimate, the drawn core's ratio, S4 read 211.7 uW and resizing the clock path brought it to 206.8-208.9 uW (three recorded attempts, design failures, "Clock path against its re-estimated wire loads"): the loads that no sizing changes come to about 191 uW, so the configuration keeps the 1x estimates until the clock path is drawn and S4 can be closed against its real wiring |
 | `outdrv_edge` | a budget, not a specification row, not attempted beyond the sizing: CLK_OUT's 10-90 % rise at ss_hot is about 300 ps against the ~150 ps aim (power against edge in analog/outdrv.spice) |
-| `bench_cpu` | a budget, not a specification row: CPU shares of the architecture's run-time table missed in the CI run named in the README (1402 s, 7,693 CPU-seconds in all, inside the 10,000 aim): enstep 404 CPU-s against 200 (one run of 164 clock-path copies at each slow corner, bound by the 20 ps steps that place EN within 2.5 ps of its offset; three recorded attempts, design failures, "EN stepped across the latch": PWL edges about 700 CPU-s a run, tanh edges at 50 ps 134 CPU-s with EN up to 19 ps off, 20 ps 209-240 CPU-s), startup 433 against 400 (the 200 ns run that S3's definition asks, not attempted beyond the step sizes), and testmode with tmseq 900 against 900 here but 1,155 in the CI run of 39a59e1 (time-step bound over the counter's handshakes; sizing notes, section 10) |
+| `bench_cpu` | a budget, not a specification row: CPU shares of the architecture's run-time table missed in the CI run named in the README (1402 s, 7,693 CPU-seconds in all, inside the 10,000 aim): enstep 404 CPU-s against 200 (one run of 164 clock-path copies at each slow corner, bound by the 20 ps steps that place EN within 2.5 ps of its offset; three recorded attempts, design failures, "EN stepped across the latch": PWL edges about 700 CPU-s a run, tanh edges at 50 ps 134 CPU-s with EN up to 19 ps off, 20 ps 209-240 CPU-s), startup 433 against 400 (the 200 ns run that S3's definition asks, not attempted beyond the step sizes), and testmode with tmseq 900 against 900 there but 1,155 in the CI run of 39a59e1 (time-step bound over the counter's handshakes; sizing notes, section 10). The CI run of commit 2bd52c5 (1495 s, 8,361 CPU-seconds) gave enstep 457, startup 469, testmode with tmseq 937 and carries 1,207 against its 1,200 (twelve periods a code, 20 ps steps, not attempted beyond that) |

@@ -214,9 +214,13 @@ The phase noise at the offset is
 
 where W is the thermal and shot part of a node's noise at the ring frequency f0, F the flicker part at the offset
 read from the devices' own flicker sources, and g(phase) the ISF in rad/C from charge injected at ten phases.
-Flicker enters through the ISF's mean g_dc only, with no clipping. The untapped dcell outputs R2 and R3 take the
-ISF of R1. The noise is taken at every phase at its mid-rail level, while a real stage is that noisy only while it
-switches, so the estimate errs high. The bound 10 log(7.33 kT/P (f0/df)^2) of an inverter ring is printed beside
+Flicker enters through the ISF's mean g_dc only, with no clipping. Every device's noise is weighted by the ISF of
+the ring node at which `.noise` reads it, so the flicker of the header and footer devices, which enters at the VP
+and A rails, is under-weighted and the figure can be low: a rail's noise reaches the ring node only while that
+stage's PMOS or NMOS conducts, so it acts on one edge, and the mean of a rail's ISF is not cut by the cancelling
+rising and falling edges that make a ring node's g_dc small. The untapped dcell outputs R2 and R3 take the ISF of
+R1. The noise is taken at every phase at its mid-rail level, while a real stage is that noisy only while it
+switches, so the white part errs high. The bound 10 log(7.33 kT/P (f0/df)^2) of an inverter ring is printed beside
 it, with P the ring core's own supply power in the reference transient.
 
 The table below gives the figures at the five corners, code 31, extracted ring core, from
@@ -287,9 +291,10 @@ ISF's mean at R1-R3 and TAP is 12-15 % above the up-conversion that the transien
 phases of an ISF whose rms is 4.4 times larger, and ten phases resolve it only to about that. The fit leaves a
 residual of 115 fs against the flicker run's 2.35 ps rms time error, and the Welch spectrum of the flicker run,
 read at 1 MHz with the sources' slope from three segments, gives -106.08 dBc/Hz. Both runs take the noise of the
-frozen mid-rail point at every phase, as the estimate does, so the cross-check tests the ISF, its sampling and its
-formula, not the over-estimate of a stage's noise outside its switching. The period jitter above is therefore an
-upper estimate as well. The target took 2,709 CPU-seconds (user and sys) and 24 minutes on two cores, about 180
+frozen mid-rail point at every phase and inject it at the five ring nodes, as the estimate does, so the cross-check
+tests the ISF, its sampling and its formula, not the over-estimate of a stage's white noise outside its switching
+nor the weighting of the rails' flicker. The period jitter above, from the white run, is therefore an upper
+estimate as well. The target took 2,709 CPU-seconds (user and sys) and 24 minutes on two cores, about 180
 CPU-seconds of it the pnoise bench.
 
 ![phase spectra of the white and flicker runs against the estimate](plots/trnoise.png)
